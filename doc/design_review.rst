@@ -1,0 +1,26 @@
+Design review
+=============
+
+Findings of the plan's design review and of the second plan review, with the fix and what covers it.
+"Open" means nothing in the project covers the finding yet.
+
+===== ========= ================================================================ =====================================
+id    severity  fix                                                              covered by
+===== ========= ================================================================ =====================================
+R1    blocker   headers instantiated as an explicit chain in ``pgctl``; pdngen   open (block not built)
+                builds rails and straps only
+R2    blocker   ``VNW`` as a ``USE POWER`` LEF pin of every row cell             open (LEF writer not built)
+R3    serious   floorplan script drops via stacks onto tap and header pillars    open (block not built)
+R4    serious   L chosen at tt, shortest within 2 % of the peak                  open (issue 3)
+R5    serious   tapcell distance derived from LU.a with the tap width            open (template not built)
+R6    serious   reduced tables, bounded bisections, budget script                open (characteriser not built)
+R7    serious   area goal of ``ug_dfrbp_1`` set by dffnr_x1 plus inv_x1         partly: 12 tracks clean in the kit
+                                                                                 DRC, ``doc/row_height.rst``
+R8    serious   headers extracted with RC; pillar cuts fixed in the template     open (header not built)
+R9    minor     ``make_tracks.tcl`` generated from the template                  open (block not built)
+P1    serious   a flop whose D drives a pass gate can hold a sleeping VDDV up    the flop's D drives only the gates of
+                through its feedback PMOS; D must drive gates only               an input inverter
+                                                                                 (``cells/ug_dfrbp_1/ug_dfrbp_1.cdl``);
+                                                                                 the sleep run is open
+                                                                                 (``plan:study_sleep_backpower``)
+===== ========= ================================================================ =====================================

@@ -1,0 +1,70 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SITE = 0.48
+TRACKS = 12
+HEIGHT = TRACKS*0.42
+RAIL = 0.35
+NWELL_EDGE = 2.52
+DBU = 0.001
+
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "generate.py"), "--out", str(out)],
+        check=True,
+    )
+    layout = kdb.Layout()
+    layout.read(str(out / "ug_dfrbp_1.gds"))
+    return layout, layout.top_cell()
+
+
+def _box(layout, cell, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    assert index is not None, f"no shapes on {layer}/{datatype}"
+    return cell.bbox_per_layer(index)
+
+
+def test_width_whole_sites(flop):
+    layout, cell = flop
+    metal1 = _box(layout, cell, 8, 0)
+    sites = metal1.width()*DBU/SITE
+    assert abs(sites - round(sites)) < 1e-6
+    assert round(metal1.height()*DBU, 3) == pytest.approx(HEIGHT)
+
+
+def test_rails(flop):
+    layout, cell = flop
+    region = kdb.Region(cell.begin_shapes_rec(layout.find_layer(8, 0)))
+    width = cell.bbox().width()
+    bottom = region & kdb.Region(kdb.Box(0, 0, width, round(RAIL/DBU)))
+    top = region & kdb.Region(kdb.Box(0, round((HEIGHT - RAIL)/DBU), width, round(HEIGHT/DBU)))
+    metal1 = _box(layout, cell, 8, 0)
+    for rail in (bottom, top):
+        box = rail.merged().bbox()
+        assert box.width() == metal1.width()
+        assert box.height() == round(RAIL/DBU)
+
+
+def test_nwell_edge(flop):
+    layout, cell = flop
+    assert _box(layout, cell, 31, 0).bottom*DBU == pytest.approx(NWELL_EDGE)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: flexcell places pin columns off the Metal2 tracks (signoff/pending ughvsync:pins_on_tracks)")
+def test_signal_pins_on_metal2_tracks(flop):
+    layout, cell = flop
+    index = layout.find_layer(8, 2)
+    for shape in cell.shapes(index).each():
+        if shape.is_text() or shape.bbox().height() < 1000 and shape.bbox().width() > 2000:
+            continue
+        centre = shape.bbox().center().x*DBU
+        offset = (centre - 0.24)/SITE
+        assert abs(offset - round(offset)) < 1e-6, f"pin at x={centre}"
