@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all gds test signoff clean
+.PHONY: all gds views template test signoff clean
 
 all: gds
 
@@ -12,6 +12,14 @@ all: gds
 
 gds: $(PYTHON)
 	$(PYTHON) layout/generate.py --out build/gds
+	$(PYTHON) layout/lef.py build/gds/ug_dfrbp_1.gds build/lef/ug_dfrbp_1.lef --cdl cells/ug_dfrbp_1/ug_dfrbp_1.cdl
+
+# committed views are copies of the built ones; signoff's rebuilt check compares them
+views: gds
+	cp build/lef/ug_dfrbp_1.lef views/lef/
+
+template: $(PYTHON)
+	$(PYTHON) template/derive.py --row-run tests/cases/template/row_height_12clean.toml
 
 test: gds
 	$(PYTHON) -m pytest -q tests

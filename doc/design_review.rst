@@ -9,10 +9,12 @@ id    severity  fix                                                             
 ===== ========= ================================================================ =====================================
 R1    blocker   headers instantiated as an explicit chain in ``pgctl``; pdngen   open (block not built)
                 builds rails and straps only
-R2    blocker   ``VNW`` as a ``USE POWER`` LEF pin of every row cell             open (LEF writer not built)
+R2    blocker   ``VNW`` as a ``USE POWER`` LEF pin of every row cell             ``layout/lef.py``; signoff lef of
+                                                                                 ``ug_dfrbp_1``; routed LVS open
 R3    serious   floorplan script drops via stacks onto tap and header pillars    open (block not built)
 R4    serious   L chosen at tt, shortest within 2 % of the peak                  open (issue 3)
-R5    serious   tapcell distance derived from LU.a with the tap width            open (template not built)
+R5    serious   tapcell distance derived from LU.a with the tap width            ``template/derive.py``,
+                                                                                 ``tests/test_template.py``; block open
 R6    serious   reduced tables, bounded bisections, budget script                open (characteriser not built)
 R7    serious   area goal of ``ug_dfrbp_1`` set by dffnr_x1 plus inv_x1         partly: 12 tracks clean in the kit
                                                                                  DRC, ``doc/row_height.rst``

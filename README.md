@@ -9,7 +9,9 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` from the pinned packages on first use and writes every cell's GDS to `build/gds/` |
+| `make` | creates `.venv` from the pinned packages on first use, writes every cell's GDS to `build/gds/` and its LEF to `build/lef/` |
+| `make views` | copies the built LEF to `views/lef/`, where signoff's rebuilt check compares them |
+| `make template` | regenerates `template/template.toml` and the site LEF |
 | `make test` | pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last
@@ -24,7 +26,7 @@ numpy 2.4.6 and pytest 8.4.2, all served at those versions.
 
 | cell | function | path | state |
 |---|---|---|---|
-| ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame) | GDS generated without Q_N; not signed off |
+| ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame) and a flexcell inverter for Q_N, joined with klayout.db | lvs, pex and lef pass; drc waits for ug_tap |
 | ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db, because flexcell ties the well to the row rail | not drawn |
 
 Flexcell draws a well tie and a substrate tie under each rail of every cell. The library is
@@ -35,5 +37,5 @@ both ties. PMOS bodies are then on the NWell alone (port `VNW`), which `ug_tap` 
 
 | cell | ughvsync | goal | nearest sg13g2_stdcell cell (context only) |
 |---|---|---|---|
-| ug_dfrbp_1 | not measured (flop without Q_N: 13.92 x 5.04 = 70.16 um2 from the GDS) | 88.48 um2 | sg13g2_dfrbp_1 |
+| ug_dfrbp_1 | 77.41 um2 (15.36 x 5.04 um, signoff lvs) | 88.48 um2 | sg13g2_dfrbp_1 |
 | ug_tap | not drawn | 5.53 um2 | none (the kit's cells are tapped) |
