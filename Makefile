@@ -1,4 +1,5 @@
 PYTHON ?= .venv/bin/python
+CELLS = ug_tap ug_dfrbp_1
 
 .PHONY: all gds views template test signoff clean
 
@@ -12,11 +13,14 @@ all: gds
 
 gds: $(PYTHON)
 	$(PYTHON) layout/generate.py --out build/gds
-	$(PYTHON) layout/lef.py build/gds/ug_dfrbp_1.gds build/lef/ug_dfrbp_1.lef --cdl cells/ug_dfrbp_1/ug_dfrbp_1.cdl
+	$(PYTHON) layout/tap.py --out build/gds/ug_tap.gds
+	for cell in $(CELLS); do \
+		$(PYTHON) layout/lef.py build/gds/$$cell.gds build/lef/$$cell.lef --cdl cells/$$cell/$$cell.cdl || exit 1; \
+	done
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them
 views: gds
-	cp build/lef/ug_dfrbp_1.lef views/lef/
+	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/ || exit 1; done
 
 template: $(PYTHON)
 	$(PYTHON) template/derive.py --row-run tests/cases/template/row_height_12clean.toml

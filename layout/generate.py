@@ -1,8 +1,10 @@
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
 from canvas import Dff, Inv, make_canvas, make_library  # noqa: E402
 
 RENAME = {"i": "D", "clk": "CLK", "nrst": "RESET_B", "q": "Q", "vdd": "VDD", "vss": "VSS"}
@@ -94,11 +96,14 @@ def add_qn(layout):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--tracks", type=int, default=12)
-    parser.add_argument("--rail", type=float, default=0.35)
-    parser.add_argument("--nwell-edge", type=float, default=2.52)
+    parser.add_argument("--template", default=str(ROOT / "template" / "template.toml"))
     args = parser.parse_args(argv)
-    for path in build(Path(args.out), args.tracks, args.rail, args.nwell_edge):
+    with open(args.template, "rb") as handle:
+        template = tomllib.load(handle)
+    tracks = template["row"]["tracks"]
+    rail = template["rail"]["width_in_cell_um"]
+    edge = template["wells"]["nwell_edge_um"]
+    for path in build(Path(args.out), tracks, rail, edge):
         print(path)
 
 

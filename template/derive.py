@@ -23,6 +23,7 @@ BODY_PINS = ("VNW", "VPW")
 # the rule JSON has no thick-oxide width rule (Gat.a3 and Gat.a4 are lengths), so the
 # minimum W of the sg13_hv_nmos/sg13_hv_pmos models is used for both devices
 HV_MIN_WIDTH_UM = 0.30
+FLEXCELL_POLY_PAST_RAIL_UM = 0.41
 
 
 class DeriveError(Exception):
@@ -277,7 +278,10 @@ def _derive(rules_path, lef_path, row_run_path, body_pins):
     # site and rails
     height = tracks*m1_pitch
     two_cuts = 2*v1_a + v1_b + 2*v1_c1
-    rail = ceil_to(two_cuts, 2*grid)//2
+    gat_b = rule(rules, rules_path, "Gat_b")
+    # flexcell ends the gate poly this far past the inner edge of the rail (measured on the
+    # generated flop); flipped rows meet at the rail centre, so the poly must stay Gat.b/2 inside
+    rail = max(ceil_to(two_cuts, 2*grid)//2, nm(FLEXCELL_POLY_PAST_RAIL_UM) + ceil_to(gat_b, 2*grid)//2)
     nwell_edge = height//2//grid*grid
 
     # rule bound on the row height
@@ -393,7 +397,8 @@ def render(result, work, rules_path, lef_path, row_run_path):
         "",
         "[rail]",
         f"layer = {v(rail['layer'])}",
-        "# half of a shared rail with two rows of Via1 cuts: (2 x V1.a + V1.b + 2 x V1.c1) / 2,"
+        "# the larger of half a shared rail with two rows of Via1 cuts, (2 x V1.a + V1.b + 2 x V1.c1) / 2,"
+        f" and flexcell's gate poly past the rail ({FLEXCELL_POLY_PAST_RAIL_UM} um) plus Gat.b / 2,"
         " rounded up to MANUFACTURINGGRID",
         f"width_in_cell_um = {v(rail['width_in_cell_um'])}",
         "",

@@ -1,16 +1,18 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SITE = 0.48
-TRACKS = 12
-HEIGHT = TRACKS*0.42
-RAIL = 0.35
-NWELL_EDGE = 2.52
+with open(ROOT / "template" / "template.toml", "rb") as handle:
+    TEMPLATE = tomllib.load(handle)
+SITE = TEMPLATE["site"]["width_um"]
+HEIGHT = TEMPLATE["site"]["height_um"]
+RAIL = TEMPLATE["rail"]["width_in_cell_um"]
+NWELL_EDGE = TEMPLATE["wells"]["nwell_edge_um"]
 DBU = 0.001
 
 

@@ -79,13 +79,13 @@ def test_site_and_row(kit):
     assert result["row"]["tracks"] == 12
     assert result["row"]["metal1_pitch_um"] == 0.42
     assert result["row"]["digibnd"] is False
-    assert result["row"]["min_tracks"] == math.ceil((2*0.35 + 2*0.18 + 0.62 + 0.62 + 2*0.30)/0.42) == 7
+    assert result["row"]["min_tracks"] == math.ceil((2*0.50 + 2*0.18 + 0.62 + 0.62 + 2*0.30)/0.42) == 8
 
 
 def test_rail_and_pins(kit):
     result = template.derive(*kit, CASE)
-    assert result["rail"] == {"layer": "Metal1", "width_in_cell_um": approx((2*0.19 + 0.22 + 2*0.05)/2)}
-    assert result["rail"]["width_in_cell_um"] == 0.35
+    assert result["rail"] == {"layer": "Metal1", "width_in_cell_um": approx(max((2*0.19 + 0.22 + 2*0.05)/2, 0.41 + 0.18/2))}
+    assert result["rail"]["width_in_cell_um"] == 0.50
     pins = result["pins"]
     assert pins["track_pitch_um"] == 0.48
     assert pins["track_offset_um"] == approx(0.48/2)
@@ -145,11 +145,20 @@ def test_latchup_leaves_no_site(kit):
 
 
 def test_via1_space_widens_rail_and_pillar(kit):
+    set_rules(kit[0], V1_b=0.225, Gat_b=0.0)
+    result = template.derive(*kit, CASE)
+    assert result["rail"]["width_in_cell_um"] == approx(0.41)
     set_rules(kit[0], V1_b=0.225)
     result = template.derive(*kit, CASE)
-    assert result["rail"]["width_in_cell_um"] == approx(0.355)
     assert result["pillar"]["width_um"] == approx(0.71)
     assert result["pillar"]["cuts_per_via"]["Via1"] == 2
+
+
+def test_gate_space_widens_rail(kit):
+    set_rules(kit[0], Gat_b=0.185)
+    assert template.derive(*kit, CASE)["rail"]["width_in_cell_um"] == approx(0.41 + 0.19/2)
+    set_rules(kit[0], Gat_b=0.0, V1_b=0.40)
+    assert template.derive(*kit, CASE)["rail"]["width_in_cell_um"] == approx((2*0.19 + 0.40 + 2*0.05)/2)
 
 
 def test_lef_via1_spacing_drops_a_cut(kit):
@@ -174,9 +183,9 @@ def test_pillar_must_fit_tap(kit):
 
 
 def test_rows_below_rule_bound(kit, tmp_path):
-    assert template.derive(*kit, row_run(tmp_path, (7, False, 0)))["row"]["tracks"] == 7
+    assert template.derive(*kit, row_run(tmp_path, (8, False, 0)))["row"]["tracks"] == 8
     with pytest.raises(template.DeriveError, match="row_height.toml.*7 tracks"):
-        template.derive(*kit, row_run(tmp_path, (6, False, 0)))
+        template.derive(*kit, row_run(tmp_path, (7, False, 0)))
 
 
 # row choice
@@ -203,7 +212,7 @@ def test_digibnd_only_clean_row(kit, tmp_path, variants):
     result = template.derive(*kit, row_run(tmp_path, *variants))
     assert (result["row"]["tracks"], result["row"]["digibnd"]) == (12, True)
     assert result["wells"]["nwell_overhang_um"] == 0.31
-    assert result["row"]["min_tracks"] == math.ceil((2*0.35 + 2*0.18 + 0.31 + 0.31 + 2*0.30)/0.42) == 6
+    assert result["row"]["min_tracks"] == math.ceil((2*0.50 + 2*0.18 + 0.31 + 0.31 + 2*0.30)/0.42) == 7
 
 
 def test_digibnd_rule_from_json(kit, tmp_path):

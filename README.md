@@ -26,8 +26,8 @@ numpy 2.4.6 and pytest 8.4.2, all served at those versions.
 
 | cell | function | path | state |
 |---|---|---|---|
-| ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame) and a flexcell inverter for Q_N, joined with klayout.db | lvs, pex and lef pass; drc waits for ug_tap |
-| ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db, because flexcell ties the well to the row rail | not drawn |
+| ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame) and a flexcell inverter for Q_N, joined with klayout.db | drc, abutment, lvs, pex, lef and original pass in signoff |
+| ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db (`layout/tap.py`), because flexcell ties the well to the row rail | drc, abutment, lvs, pex and lef pass in signoff |
 
 Flexcell draws a well tie and a substrate tie under each rail of every cell. The library is
 tapless, so `layout/canvas.py` replaces flexcell's frame with one that keeps the implants and drops
@@ -38,4 +38,4 @@ both ties. PMOS bodies are then on the NWell alone (port `VNW`), which `ug_tap` 
 | cell | ughvsync | goal | nearest sg13g2_stdcell cell (context only) |
 |---|---|---|---|
 | ug_dfrbp_1 | 77.41 um2 (15.36 x 5.04 um, signoff lvs) | 88.48 um2 | sg13g2_dfrbp_1 |
-| ug_tap | not drawn | 5.53 um2 | none (the kit's cells are tapped) |
+| ug_tap | 4.84 um2 (0.96 x 5.04 um, signoff lvs) | 5.53 um2 | none (the kit's cells are tapped) |
