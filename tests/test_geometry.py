@@ -16,13 +16,24 @@ NWELL_EDGE = TEMPLATE["wells"]["nwell_edge_um"]
 DBU = 0.001
 
 
+GENERATORS = {"ug_dfrbp_1": "generate.py", "ug_tap": "tap.py"}
+
+
+@pytest.fixture(scope="module", params=sorted(GENERATORS))
+def cell(request, tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    name = request.param
+    target = ["--out", str(out)] if name == "ug_dfrbp_1" else ["--out", str(out / "ug_tap.gds")]
+    subprocess.run([sys.executable, str(ROOT / "layout" / GENERATORS[name]), *target], check=True)
+    layout = kdb.Layout()
+    layout.read(str(out / f"{name}.gds"))
+    return layout, layout.top_cell()
+
+
 @pytest.fixture(scope="module")
 def flop(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    subprocess.run(
-        [sys.executable, str(ROOT / "layout" / "generate.py"), "--out", str(out)],
-        check=True,
-    )
+    out = tmp_path_factory.mktemp("flop")
+    subprocess.run([sys.executable, str(ROOT / "layout" / "generate.py"), "--out", str(out)], check=True)
     layout = kdb.Layout()
     layout.read(str(out / "ug_dfrbp_1.gds"))
     return layout, layout.top_cell()
@@ -34,16 +45,16 @@ def _box(layout, cell, layer, datatype):
     return cell.bbox_per_layer(index)
 
 
-def test_width_whole_sites(flop):
-    layout, cell = flop
+def test_width_whole_sites(cell):
+    layout, cell = cell
     metal1 = _box(layout, cell, 8, 0)
     sites = metal1.width()*DBU/SITE
     assert abs(sites - round(sites)) < 1e-6
     assert round(metal1.height()*DBU, 3) == pytest.approx(HEIGHT)
 
 
-def test_rails(flop):
-    layout, cell = flop
+def test_rails(cell):
+    layout, cell = cell
     region = kdb.Region(cell.begin_shapes_rec(layout.find_layer(8, 0)))
     width = cell.bbox().width()
     bottom = region & kdb.Region(kdb.Box(0, 0, width, round(RAIL/DBU)))
@@ -55,8 +66,8 @@ def test_rails(flop):
         assert box.height() == round(RAIL/DBU)
 
 
-def test_nwell_edge(flop):
-    layout, cell = flop
+def test_nwell_edge(cell):
+    layout, cell = cell
     assert _box(layout, cell, 31, 0).bottom*DBU == pytest.approx(NWELL_EDGE)
 
 
@@ -70,3 +81,16 @@ def test_signal_pins_on_metal2_tracks(flop):
         centre = shape.bbox().center().x*DBU
         offset = (centre - 0.24)/SITE
         assert abs(offset - round(offset)) < 1e-6, f"pin at x={centre}"
+
+
+def test_tap_pillar_reaches_nwell_tie(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "layout" / "tap.py"), "--out", str(tmp_path / "t.gds")], check=True)
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "t.gds"))
+    cell = layout.top_cell()
+    region = {name: kdb.Region(cell.shapes(layout.find_layer(*number)))
+              for name, number in {"Activ": (1, 0), "Cont": (6, 0), "Via1": (19, 0), "Metal2": (10, 0), "NWell": (31, 0)}.items()}
+    tie = region["Activ"] & region["NWell"]
+    assert not tie.is_empty()
+    assert not (region["Cont"] & tie).is_empty()
+    assert not (region["Via1"] & region["Metal2"]).is_empty()
