@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CELLS = ug_tap ug_dfrbp_1
 
-.PHONY: all gds views template test signoff clean
+.PHONY: all gds views row-height template test signoff clean
 
 all: gds
 
@@ -22,8 +22,12 @@ gds: $(PYTHON)
 views: gds
 	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/ || exit 1; done
 
+# the kit DRC of the flop at 12 and 13 tracks, with and without DigiBnd (a few minutes)
+row-height: $(PYTHON)
+	PYTHON_EXE=$${PYTHON_EXE:-python3} $(PYTHON) layout/row_height.py
+
 template: $(PYTHON)
-	$(PYTHON) template/derive.py --row-run tests/cases/template/row_height_12clean.toml
+	$(PYTHON) template/derive.py
 
 test: gds
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,8 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 |---|---|
 | `make` | creates `.venv` from the pinned packages on first use, writes every cell's GDS to `build/gds/` and its LEF to `build/lef/` |
 | `make views` | copies the built LEF to `views/lef/`, where signoff's rebuilt check compares them |
-| `make template` | regenerates `template/template.toml` and the site LEF |
+| `make row-height` | runs the kit DRC on the flop at 12 and 13 tracks, with and without DigiBnd (a few minutes) |
+| `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
 | `make test` | pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last
