@@ -1,30 +1,27 @@
 PYTHON ?= .venv/bin/python
-CELLS = ug_tap ug_dfrbp_1
+CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
 .PHONY: all gds views row-height template test signoff clean
 
 all: gds
 
+# the project's own package (layout/ughvsync) is installed editable, with the pinned packages
 .venv/bin/python: pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q --upgrade pip
-	.venv/bin/pip install -q "PDKMaster==0.12.1" "c4m-flexcell==0.4.7" "c4m-pdk-ihpsg13g2==0.1.3" "klayout==0.30.12" "numpy==2.4.6" "pytest==8.4.2"
+	.venv/bin/pip install -q -e .
 	touch $@
 
 gds: $(PYTHON)
-	$(PYTHON) layout/generate.py --out build/gds
-	$(PYTHON) layout/tap.py --out build/gds/ug_tap.gds
-	for cell in $(CELLS); do \
-		$(PYTHON) layout/lef.py build/gds/$$cell.gds build/lef/$$cell.lef --cdl cells/$$cell/$$cell.cdl || exit 1; \
-	done
+	$(PYTHON) -m ughvsync.build
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them
 views: gds
 	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/ || exit 1; done
 
-# the kit DRC of the flop at 12 and 13 tracks, with and without DigiBnd (a few minutes)
+# kit DRC of every cell from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores)
 row-height: $(PYTHON)
-	PYTHON_EXE=$${PYTHON_EXE:-python3} $(PYTHON) layout/row_height.py
+	PYTHON_EXE=$${PYTHON_EXE:-python3} $(PYTHON) template/row_height.py
 
 template: $(PYTHON)
 	$(PYTHON) template/derive.py

@@ -209,6 +209,7 @@ def cut_rule(lef, path, layer):
 # row-height run
 
 def pick_row(path):
+    """Lowest clean (tracks, digibnd): every cell of the run drawn and free of DRC errors there."""
     try:
         data = tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
@@ -217,26 +218,39 @@ def pick_row(path):
     if not isinstance(variants, list) or not variants:
         raise DeriveError(path, "no [[variant]] entries")
 
-    errors = {}
+    clean = {}
     for index, variant in enumerate(variants, 1):
-        tracks = variant.get("tracks") if isinstance(variant, dict) else None
-        digibnd = variant.get("digibnd") if isinstance(variant, dict) else None
-        count = variant.get("drc_errors") if isinstance(variant, dict) else None
+        if not isinstance(variant, dict):
+            raise DeriveError(path, f"variant {index}: not a table")
+        cell = variant.get("cell", "")
+        tracks = variant.get("tracks")
+        digibnd = variant.get("digibnd")
+        count = variant.get("drc_errors")
+        failure = variant.get("error")
+        if not isinstance(cell, str):
+            raise DeriveError(path, f"variant {index}: cell must be a name")
         if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks <= 0:
             raise DeriveError(path, f"variant {index}: tracks must be a positive integer")
         if not isinstance(digibnd, bool):
             raise DeriveError(path, f"variant {index}: digibnd must be true or false")
-        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        if failure is not None:
+            # the generator could not draw the cell at this height
+            if not isinstance(failure, str) or not failure.strip() or count is not None:
+                raise DeriveError(path, f"variant {index}: error must be a message, with no drc_errors")
+        elif isinstance(count, bool) or not isinstance(count, int) or count < 0:
             raise DeriveError(path, f"variant {index}: drc_errors must be a count")
-        if (tracks, digibnd) in errors:
-            raise DeriveError(path, f"variant {index}: tracks = {tracks}, digibnd = {str(digibnd).lower()} given twice")
-        errors[tracks, digibnd] = count
+        if (cell, tracks, digibnd) in clean:
+            raise DeriveError(path, f"variant {index}: {cell + ', ' if cell else ''}tracks = {tracks},"
+                                    f" digibnd = {str(digibnd).lower()} given twice")
+        clean[cell, tracks, digibnd] = failure is None and count == 0
 
     # lowest clean height first, and at that height the variant without DigiBnd
-    clean = sorted(key for key, count in errors.items() if count == 0)
-    if not clean:
-        raise DeriveError(path, "no variant is free of DRC errors")
-    return clean[0]
+    cells = {cell for cell, _, _ in clean}
+    heights = sorted({(tracks, digibnd) for _, tracks, digibnd in clean})
+    passing = [key for key in heights if all(clean.get((cell, *key), False) for cell in cells)]
+    if not passing:
+        raise DeriveError(path, "no height is free of DRC errors for every cell")
+    return passing[0]
 
 
 # derivation
@@ -246,9 +260,18 @@ def derive(rules_path, lef_path, row_run_path, body_pins=("VNW",)):
 
 
 def _derive(rules_path, lef_path, row_run_path, body_pins):
+    tracks, digibnd = pick_row(row_run_path)
+    return _derive_at(rules_path, lef_path, tracks, digibnd, body_pins, row_run_path)
+
+
+def derive_at(rules_path, lef_path, tracks, digibnd, body_pins=("VNW",)):
+    """The template at a given height, as the row-height run tries it."""
+    return _derive_at(rules_path, lef_path, tracks, digibnd, body_pins, "--tracks")[0]
+
+
+def _derive_at(rules_path, lef_path, tracks, digibnd, body_pins, row_run_path):
     rules = load_rules(rules_path)
     lef = load_lef(lef_path)
-    tracks, digibnd = pick_row(row_run_path)
     grid = lef["grid"]
 
     for pin in body_pins:
@@ -388,7 +411,7 @@ def render(result, work, rules_path, lef_path, row_run_path):
         f"height_um = {v(site['height_um'])}  # {row['tracks']} x Metal1 PITCH",
         "",
         "[row]",
-        f"tracks = {row['tracks']}  # lowest height with a variant free of DRC errors in {shown(row_run_path)}",
+        f"tracks = {row['tracks']}  # lowest height at which every cell is free of DRC errors in {shown(row_run_path)}",
         f"metal1_pitch_um = {v(row['metal1_pitch_um'])}  # Metal1 PITCH",
         f"# 2 x rail + 2 x M1.b + NW.d1{dig} + NW.c1{dig} + 2 x hv minimum W {v(um(work['hv_width']))}"
         f" (sg13_hv_nmos/pmos model, no JSON rule) = {v(um(work['stack']))} um, over Metal1 PITCH, rounded up",

@@ -343,3 +343,52 @@ def test_command_line(tmp_path):
     done = subprocess.run([*command, "--row-run", str(missing)], capture_output=True, text=True)
     assert done.returncode != 0
     assert "absent_row_height.toml" in done.stderr
+
+
+# row choice over several cells
+
+def cell_run(tmp_path, *variants):
+    lines = []
+    for cell, tracks, digibnd, outcome in variants:
+        lines += ["[[variant]]", f'cell = "{cell}"', f"tracks = {tracks}", f"digibnd = {str(digibnd).lower()}"]
+        lines.append(f'error = "{outcome}"' if isinstance(outcome, str) else f"drc_errors = {outcome}")
+    path = tmp_path / "row_height.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("variants, expected", [
+    # a height the flop generator could not draw is not clean, though the tap is
+    ([("ug_tap", 8, False, 0), ("ug_dfrbp_1", 8, False, "AssertionError"),
+      ("ug_tap", 10, False, 0), ("ug_dfrbp_1", 10, False, 0)], (10, False)),
+    ([("ug_dfrbp_1", 10, False, 0), ("ug_tap", 10, False, 0),
+      ("ug_dfrbp_1", 8, False, "AssertionError"), ("ug_tap", 8, False, 0)], (10, False)),
+    # one cell unclean at a height holds the row up
+    ([("ug_tap", 9, False, 1), ("ug_dfrbp_1", 9, False, 0),
+      ("ug_tap", 11, False, 0), ("ug_dfrbp_1", 11, False, 0)], (11, False)),
+    ([("ug_dfrbp_1", 11, False, 0), ("ug_tap", 11, False, 0),
+      ("ug_dfrbp_1", 9, False, 0), ("ug_tap", 9, False, 1)], (11, False)),
+    # a cell missing at a height leaves that height unclean
+    ([("ug_dfrbp_1", 9, False, 0), ("ug_tap", 10, False, 0), ("ug_dfrbp_1", 10, False, 0)], (10, False)),
+])
+def test_lowest_clean_row_over_cells(tmp_path, variants, expected):
+    assert template.pick_row(cell_run(tmp_path, *variants)) == expected
+
+
+def test_no_clean_height_over_cells(tmp_path):
+    run = cell_run(tmp_path, ("ug_tap", 9, False, 0), ("ug_dfrbp_1", 9, False, 4),
+                   ("ug_tap", 8, False, 0), ("ug_dfrbp_1", 8, False, "AssertionError"))
+    with pytest.raises(template.DeriveError, match="row_height.toml: no height is free of DRC errors"):
+        template.pick_row(run)
+
+
+@pytest.mark.parametrize("text", [
+    '[[variant]]\ncell = "ug_tap"\ntracks = 10\ndigibnd = false\nerror = ""\n',
+    '[[variant]]\ncell = "ug_tap"\ntracks = 10\ndigibnd = false\nerror = "x"\ndrc_errors = 0\n',
+    '[[variant]]\ncell = 3\ntracks = 10\ndigibnd = false\ndrc_errors = 0\n',
+])
+def test_garbled_cell_variant_fails(tmp_path, text):
+    path = tmp_path / "row_height.toml"
+    path.write_text(text)
+    with pytest.raises(template.DeriveError, match="row_height.toml: variant 1"):
+        template.pick_row(path)

@@ -45,8 +45,8 @@ MP_SF2 n5 Q VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 MP_SF3 VDD RESET_B n5 VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 
 * outputs
-MN_Q Q slv VSS VSS sg13_hv_nmos w=1.31u l=0.45u ng=1
-MP_Q Q slv VDD VNW sg13_hv_pmos w=1.31u l=0.45u ng=1
-MN_QN Q_N Q VSS VSS sg13_hv_nmos w=1.63u l=0.45u ng=1
-MP_QN Q_N Q VDD VNW sg13_hv_pmos w=1.63u l=0.45u ng=1
+MN_Q Q slv VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_Q Q slv VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
+MN_QN Q_N Q VSS VSS sg13_hv_nmos w=1.21u l=0.45u ng=1
+MP_QN Q_N Q VDD VNW sg13_hv_pmos w=1.21u l=0.45u ng=1
 .ENDS ug_dfrbp_1

@@ -1,20 +1,19 @@
 import argparse
-import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-from canvas import Dff, Inv, make_canvas, make_library  # noqa: E402
+import klayout.db as kdb
+
+from ughvsync import template as templates
+from ughvsync.canvas import Dff, Inv, make_canvas, make_library
 
 RENAME = {"i": "D", "clk": "CLK", "nrst": "RESET_B", "q": "Q", "vdd": "VDD", "vss": "VSS"}
 
 
-def build(out_dir, tracks, rail_width, nwell_edge):
+def build(template, out_dir):
     from pdkmaster.io.klayout import export2db, merge
     from c4m.pdk.ihpsg13g2 import gds_layers
 
-    canvas = make_canvas(tracks, rail_width, nwell_edge)
+    canvas = make_canvas(template)
     lib, fab = make_library(canvas)
     fab.getcreate_cell(name="ug_dfrbp_1", cell_class=Dff, drive=1)
     fab.getcreate_cell(name="qn_inv", cell_class=Inv, drive=1)
@@ -23,17 +22,14 @@ def build(out_dir, tracks, rail_width, nwell_edge):
     merge(lib)
     layout = export2db(lib, gds_layers=gds_layers, merge=False, add_pin_label=True)
     add_qn(layout)
+    out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
-    for cell in [layout.cell("ug_dfrbp_1")]:
-        path = out_dir / f"{cell.name}.gds"
-        cell.write(str(path))
-        written.append(path)
-    return written
+    path = out_dir / "ug_dfrbp_1.gds"
+    layout.cell("ug_dfrbp_1").write(str(path))
+    return path
 
 
 def _pin_column(layout, cell, name):
-    import klayout.db as kdb
     pin = layout.find_layer(8, 2)
     for shape in cell.shapes(pin).each():
         if shape.is_text() and shape.text_string == name:
@@ -45,7 +41,6 @@ def _pin_column(layout, cell, name):
 
 
 def add_qn(layout):
-    import klayout.db as kdb
     flop = layout.cell("ug_dfrbp_1")
     inverter = layout.cell("qn_inv")
     metal1 = layout.find_layer(8, 0)
@@ -94,17 +89,11 @@ def add_qn(layout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="Generate the ug_dfrbp_1 layout.")
+    parser.add_argument("--template", default=str(templates.DEFAULT))
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--template", default=str(ROOT / "template" / "template.toml"))
     args = parser.parse_args(argv)
-    with open(args.template, "rb") as handle:
-        template = tomllib.load(handle)
-    tracks = template["row"]["tracks"]
-    rail = template["rail"]["width_in_cell_um"]
-    edge = template["wells"]["nwell_edge_um"]
-    for path in build(Path(args.out), tracks, rail, edge):
-        print(path)
+    print(build(templates.load(args.template), args.out))
 
 
 if __name__ == "__main__":

@@ -4,18 +4,21 @@ from c4m.flexcell import factory as _fab
 from c4m.flexcell.cell import StdCellT
 from c4m.pdk.ihpsg13g2 import tech, cktfab, layoutfab
 
+from . import template as templates
+
 prims = tech.primitives
 
 
-def make_canvas(tracks, rail_width, nwell_edge, site=0.48, m1_pitch=0.42):
+def make_canvas(template):
     activ = prims["Activ"]
+    rail = template["rail"]["width_in_cell_um"]
     return _fab.StdCellCanvas(
         tech=tech,
         nmos=prims["sg13g2_hv_nmos"], nmos_min_w=0.76,
         pmos=prims["sg13g2_hv_pmos"], pmos_min_w=0.76,
-        cell_height=round(tracks*m1_pitch, 3), cell_horplacement_grid=site,
-        m1_vssrail_width=rail_width, m1_vddrail_width=rail_width,
-        well_edge_height=nwell_edge,
+        cell_height=templates.height_um(template), cell_horplacement_grid=template["site"]["width_um"],
+        m1_vssrail_width=rail, m1_vddrail_width=rail,
+        well_edge_height=template["wells"]["nwell_edge_um"],
         inside=activ.oxide[0], inside_enclosure=activ.min_oxide_enclosure[0],
     )
 

@@ -1,0 +1,1 @@
+"""Layout generation for the ughvsync thick-oxide cell library."""
