@@ -9,11 +9,11 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv` from the pinned packages on first use, writes every cell's GDS to `build/gds/` and its LEF to `build/lef/` |
-| `make views` | copies the built LEF to `views/lef/`, where signoff's rebuilt check compares them |
-| `make row-height` | runs the kit DRC on the flop at 12 and 13 tracks, with and without DigiBnd (a few minutes) |
-| `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
+| `make` | creates `.venv` from `pyproject.toml` on first use (the pinned packages and the project's own package, editable), then writes the GDS of every cell of `[library]` to `build/gds/` and its LEF to `build/lef/` |
 | `make test` | pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
+| `make views` | copies the built LEF to `views/lef/`, where signoff's rebuilt check compares them |
+| `make row-height` | kit DRC of every cell at each height from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores) |
+| `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`,
@@ -23,20 +23,35 @@ which also lists every cell, view, study and block of the plan not built yet. CI
 Pinned packages: PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout 0.30.12,
 numpy 2.4.6 and pytest 8.4.2, all served at those versions.
 
+## Data flow
+
+The kit's rule values and tech LEF go into `template/derive.py`, which writes `template/template.toml`
+and the site LEF (`views/lef/ug_site.lef`). The row height in the template comes from the
+row-height run (`template/row_height.toml`, see `doc/row_height.rst`). Each cell's generator,
+`cells/<cell>/<cell>.py`, draws the cell from the template, and `python -m ughvsync.build` runs
+every generator of `[library]` and writes the LEF. Code shared by the generators (the tapless
+flexcell canvas, klayout.db drawing helpers, the kit's rule values, the LEF writer and the build
+loop) is the package `ughvsync` in `layout/ughvsync/`.
+
 ## Cells
 
 | cell | function | path | state |
 |---|---|---|---|
 | ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame) and a flexcell inverter for Q_N, joined with klayout.db | drc, abutment, lvs, pex, lef and original pass in signoff |
-| ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db (`layout/tap.py`), because flexcell ties the well to the row rail | drc, abutment, lvs, pex and lef pass in signoff |
+| ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db, because flexcell ties the well to the row rail and has no pillar | drc, abutment, lvs, pex and lef pass in signoff |
 
 Flexcell draws a well tie and a substrate tie under each rail of every cell. The library is
-tapless, so `layout/canvas.py` replaces flexcell's frame with one that keeps the implants and drops
-both ties. PMOS bodies are then on the NWell alone (port `VNW`), which `ug_tap` ties to permanent VDD.
+tapless, so the canvas replaces flexcell's frame with one that keeps the implants and drops
+both ties. PMOS bodies are then on the NWell alone (port `VNW`), which `ug_tap` ties to permanent
+VDD. Every edge of `ug_tap` follows from the template and the kit's rules (NW.e1, NW.d1, pSD.c1,
+pSD.b, M1.b, Cnt and V1 rules).
 
 ## Area
 
+The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um). The kit's
+`sg13g2_stdcell` cells are 1.2 V thin-oxide cells on a 3.78 um row and are given as context only.
+
 | cell | ughvsync | goal | nearest sg13g2_stdcell cell (context only) |
 |---|---|---|---|
-| ug_dfrbp_1 | 77.41 um2 (15.36 x 5.04 um, signoff lvs) | 88.48 um2 | sg13g2_dfrbp_1 |
-| ug_tap | 4.84 um2 (0.96 x 5.04 um, signoff lvs) | 5.53 um2 | none (the kit's cells are tapped) |
+| ug_dfrbp_1 | 64.51 um2 (15.36 x 4.20 um) | 66.0 um2 | sg13g2_dfrbp_1, 52.62 um2 (13.92 x 3.78 um) |
+| ug_tap | 4.03 um2 (0.96 x 4.20 um) | 4.42 um2 | none (the kit's cells are tapped) |
