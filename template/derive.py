@@ -335,7 +335,7 @@ def _derive_at(rules_path, lef_path, tracks, digibnd, body_pins, row_run_path):
     result = {
         "site": {"name": SITE_NAME, "width_um": um(m2_pitch), "height_um": um(height)},
         "row": {
-            "tracks": tracks, "metal1_pitch_um": um(m1_pitch),
+            "tracks": tracks, "metal1_pitch_um": um(m1_pitch), "grid_um": um(grid),
             "min_tracks": min_tracks, "digibnd": digibnd,
         },
         "rail": {"layer": "Metal1", "width_in_cell_um": um(rail)},
@@ -413,6 +413,7 @@ def render(result, work, rules_path, lef_path, row_run_path):
         "[row]",
         f"tracks = {row['tracks']}  # lowest height at which every cell is free of DRC errors in {shown(row_run_path)}",
         f"metal1_pitch_um = {v(row['metal1_pitch_um'])}  # Metal1 PITCH",
+        f"grid_um = {v(row['grid_um'])}  # MANUFACTURINGGRID",
         f"# 2 x rail + 2 x M1.b + NW.d1{dig} + NW.c1{dig} + 2 x hv minimum W {v(um(work['hv_width']))}"
         f" (sg13_hv_nmos/pmos model, no JSON rule) = {v(um(work['stack']))} um, over Metal1 PITCH, rounded up",
         f"min_tracks = {row['min_tracks']}",

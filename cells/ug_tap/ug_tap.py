@@ -5,18 +5,7 @@ from ughvsync import template as templates
 from ughvsync.draw import Canvas, nm
 from ughvsync.rules import Rules
 
-GRID = 5
-
-
-def snap_up(value):
-    return -(-value//GRID)*GRID
-
-
-def snap_down(value):
-    return value//GRID*GRID
-
-
-def column(low, high, size, space, enclosure):
+def column(low, high, size, space, enclosure, snap_down):
     """Cuts of one size in a column from low to high, centred, as many as fit."""
     room = high - low - 2*enclosure
     count = (room + space)//(size + space)
@@ -28,6 +17,14 @@ def column(low, high, size, space, enclosure):
 
 def geometry(template, rules):
     """Every edge of the tap in nm, from the template and the kit's rules."""
+    grid = nm(template["row"]["grid_um"])
+
+    def snap_up(value):
+        return -(-value//grid)*grid
+
+    def snap_down(value):
+        return value//grid*grid
+
     height = nm(templates.height_um(template))
     width = nm(template["tap"]["width_um"])
     rail = nm(template["rail"]["width_in_cell_um"])
@@ -50,7 +47,7 @@ def geometry(template, rules):
 
     # Via1 cuts across the pillar, one row, centred on the NWell tie
     cuts = template["pillar"]["cuts_per_via"]["Via1"]
-    across = column(centre - pillar//2, centre + pillar//2, via, via_space, via_end)[:cuts]
+    across = column(centre - pillar//2, centre + pillar//2, via, via_space, via_end, snap_down)[:cuts]
     middle = (nwell_tie[0] + nwell_tie[1])//2
     via_row = snap_down(middle - via//2)
 
@@ -61,8 +58,8 @@ def geometry(template, rules):
         "pillar": (centre - pillar//2, centre + pillar//2), "centre": centre, "x": x,
         "nwell_tie": nwell_tie, "substrate_tie": substrate_tie,
         "psd": (x[0] - nm(rules["pSD.c1"]), psd_bottom, x[1] + nm(rules["pSD.c1"]), substrate_tie[1] + nm(rules["pSD.c1"])),
-        "nwell_conts": column(*nwell_tie, cont, cont_space, cont_in_activ),
-        "substrate_conts": column(*substrate_tie, cont, cont_space, cont_in_activ),
+        "nwell_conts": column(*nwell_tie, cont, cont_space, cont_in_activ, snap_down),
+        "substrate_conts": column(*substrate_tie, cont, cont_space, cont_in_activ, snap_down),
         "cont": cont, "via": via, "vias": [(left, via_row) for left in across],
     }
 
