@@ -24,9 +24,9 @@ tracks height um DigiBnd ``ug_dfrbp_1``                                   ``ug_t
 8      3.36      no      not drawn: flexcell stops with an AssertionError  1 (Act.d)
                          in ``activecolumnscell._try_unplaced``
 8      3.36      yes     not drawn, as above                              1 (Act.d)
-9      3.78      no      86 (M1.b 36, Cnt.e 17, Gat.f 12, Gat.b1 9,       0
-                         M1.e 8, Gat.d 2, NW.c1 2)
-9      3.78      yes     84 (as plain, without NW.c1)                      0
+9      3.78      no      not drawn: no Via1 landing on a Metal2 track     0
+                         fits pin RESET_B
+9      3.78      yes     not drawn, as above                              0
 10     4.20      no      0                                                0
 10     4.20      yes     0                                                0
 11     4.62      no      0                                                0
@@ -36,6 +36,10 @@ tracks height um DigiBnd ``ug_dfrbp_1``                                   ``ug_t
 13     5.46      no      0                                                0
 13     5.46      yes     0                                                0
 ====== ========= ======= ================================================ =================
+
+Before the pin landings were added, the flop was drawn at 9 tracks and gave 86 violations plain
+(M1.b 36, Cnt.e 17, Gat.f 12, Gat.b1 9, M1.e 8, Gat.d 2, NW.c1 2) and 84 with DigiBnd, so the
+height is not clean either way.
 
 At 10 tracks flexcell sizes the flop's output devices to fit the row (W = 0.89 um for Q and
 1.21 um for Q_N, against 1.31 and 1.63 um at 12 tracks), and the hand CDL follows those widths.

@@ -16,6 +16,7 @@ HEIGHT = TEMPLATE["site"]["height_um"]
 RAIL = TEMPLATE["rail"]["width_in_cell_um"]
 NWELL_EDGE = TEMPLATE["wells"]["nwell_edge_um"]
 TRACK_OFFSET = TEMPLATE["pins"]["track_offset_um"]
+GRID = round(TEMPLATE["row"]["grid_um"]/0.001)
 DBU = 0.001
 
 _spec = importlib.util.spec_from_file_location("template_derive", ROOT / "template" / "derive.py")
@@ -77,7 +78,6 @@ def signal_pin_columns(layout, cell):
     return columns
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: flexcell places pin columns off the Metal2 tracks (signoff/pending plan:pins_on_tracks)")
 def test_signal_pins_on_metal2_tracks(tmp_path):
     layout, cell = read(build_cell("ug_dfrbp_1", TEMPLATE, tmp_path, ROOT))
     landing = TEMPLATE["pins"]["via1_landing_um"]
@@ -88,7 +88,7 @@ def test_signal_pins_on_metal2_tracks(tmp_path):
         tracks = [TRACK_OFFSET + index*SITE for index in range(int(right/SITE) + 1)]
         fits = False
         for x in tracks:
-            for y in range(pin.bbox().bottom, pin.bbox().top, 10):
+            for y in range(pin.bbox().bottom, pin.bbox().top, GRID):
                 land = kdb.Box(round((x - landing[0]/2)/DBU), y, round((x + landing[0]/2)/DBU), y + round(landing[1]/DBU))
                 if (kdb.Region(land) - pin).is_empty():
                     fits = True

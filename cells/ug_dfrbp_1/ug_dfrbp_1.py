@@ -5,11 +5,13 @@ import klayout.db as kdb
 
 from ughvsync import template as templates
 from ughvsync.canvas import Dff, Inv, make_canvas, make_library
+from ughvsync.draw import add_pin_landings
+from ughvsync.rules import Rules
 
 RENAME = {"i": "D", "clk": "CLK", "nrst": "RESET_B", "q": "Q", "vdd": "VDD", "vss": "VSS"}
 
 
-def build(template, out_dir):
+def build(template, out_dir, rules=None):
     from pdkmaster.io.klayout import export2db, merge
     from c4m.pdk.ihpsg13g2 import gds_layers
 
@@ -22,6 +24,7 @@ def build(template, out_dir):
     merge(lib)
     layout = export2db(lib, gds_layers=gds_layers, merge=False, add_pin_label=True)
     add_qn(layout)
+    add_pin_landings(layout, layout.cell("ug_dfrbp_1"), template, rules or Rules())
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / "ug_dfrbp_1.gds"

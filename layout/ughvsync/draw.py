@@ -1,5 +1,7 @@
 import klayout.db as kdb
 
+from .lef import POWER
+
 DBU = 0.001
 
 # kit GDS numbers (sg13g2.map)
@@ -53,3 +55,89 @@ def add_digibnd(gds, overhang):
     cell.shapes(nwell).clear()
     cell.shapes(nwell).insert(clipped)
     layout.write(str(gds))
+
+
+def _label_region(point):
+    return kdb.Region(kdb.Box(point, point).enlarged(1, 1))
+
+
+def _breaks_rules(metal, tab, space, width):
+    """Whether adding the tab leaves Metal1 narrower than width or closer than space near the tab."""
+    grown = (metal + kdb.Region(tab)).merged()
+    near = kdb.Region(tab.enlarged(space, space))
+    for errors in (grown.space_check(space), grown.width_check(width)):
+        if not (errors.polygons(1) & near).is_empty():
+            return True
+    return False
+
+
+def _stretch_over_strips(tab, own, width):
+    """The tab grown to an edge of its own net nearer than width above or below, so no thin strip is left."""
+    top, bottom = tab.top, tab.bottom
+    for edge in own.edges().each():
+        if edge.dy() != 0 or max(edge.x1, edge.x2) <= tab.left or min(edge.x1, edge.x2) >= tab.right:
+            continue
+        if tab.top < edge.y1 < tab.top + width:
+            top = max(top, edge.y1)
+        if tab.bottom - width < edge.y1 < tab.bottom:
+            bottom = min(bottom, edge.y1)
+    return kdb.Box(tab.left, bottom, tab.right, top)
+
+
+def _landing_tab(metal, pin_metal, point, tracks, template, rules):
+    width, height = (nm(value) for value in template["pins"]["via1_landing_um"])
+    space, min_width, grid = nm(rules["M1.b"]), nm(rules["M1.a"]), nm(template["row"]["grid_um"])
+    bounds = pin_metal.bbox()
+    own = metal.interacting(pin_metal)
+    others = metal - own
+
+    rows = sorted(range(bounds.bottom, bounds.top - height + 1, grid),
+                  key=lambda y: abs(y + height//2 - point.y))
+    columns = sorted(tracks, key=lambda x: abs(x - point.x))
+    landings = [kdb.Box(x - width//2, y, x + width//2, y + height) for x in columns for y in rows]
+
+    # a landing already inside the pin needs no tab
+    for landing in landings:
+        if (landing & bounds) == landing and (kdb.Region(landing) - pin_metal).is_empty():
+            return kdb.Box()
+
+    for landing in landings:
+        tab = kdb.Box(min(landing.left, point.x), landing.bottom, max(landing.right, point.x), landing.top)
+        if (kdb.Region(tab) & pin_metal).is_empty():
+            continue
+        tab = _stretch_over_strips(tab, own - pin_metal, min_width)
+        if not (kdb.Region(tab.enlarged(space, space)) & others).is_empty():
+            continue
+        if not _breaks_rules(metal, tab, space, min_width):
+            return tab
+    return None
+
+
+def add_pin_landings(layout, cell, template, rules, names=None):
+    """Give every signal pin a Via1 landing centred on a Metal2 track, adding a Metal1 tab where it misses one."""
+    pins = template["pins"]
+    pitch, offset = nm(pins["track_pitch_um"]), nm(pins["track_offset_um"])
+    width = nm(pins["via1_landing_um"][0])
+    metal1 = layout.find_layer(*LAYERS["Metal1"])
+    pin = layout.find_layer(*LAYERS["Metal1.pin"])
+    outline = cell.bbox_per_layer(metal1)
+
+    # half of M1.b stays free at each side, the abutted cell keeps the other half
+    margin = nm(rules["M1.b"])//2 + width//2
+    tracks = [x for x in range(outline.left + offset, outline.right, pitch)
+              if outline.left + margin <= x <= outline.right - margin]
+
+    labels = [(shape.text_string, shape.text_pos) for shape in cell.shapes(pin).each() if shape.is_text()]
+    for name, point in labels:
+        wanted = name not in POWER if names is None else name in names
+        if not wanted:
+            continue
+        metal = kdb.Region(cell.shapes(metal1)).merged()
+        pin_metal = kdb.Region(cell.shapes(pin)).merged().interacting(_label_region(point))
+        tab = _landing_tab(metal, pin_metal, point, tracks, template, rules)
+        if tab is None:
+            raise SystemExit(f"{cell.name}: no Via1 landing on a {pins['track_layer']} track fits pin {name} "
+                             f"without coming closer than M1.b to other Metal1")
+        if not tab.empty():
+            cell.shapes(metal1).insert(tab)
+            cell.shapes(pin).insert(tab)

@@ -15,6 +15,33 @@ def _rect(box):
     return f"RECT {box.left*DBU:.3f} {box.bottom*DBU:.3f} {box.right*DBU:.3f} {box.top*DBU:.3f} ;"
 
 
+def _pin_boxes(cell, pin, gds):
+    """Each label and the pin shapes it reaches, the touched ones too (a landing tab beside a pin column)."""
+    if pin is None:
+        return []
+    shapes = [shape for shape in cell.shapes(pin).each() if not shape.is_text()]
+    pieces = kdb.Region(cell.shapes(pin)).merged()
+    result = []
+    for shape in cell.shapes(pin).each():
+        if not shape.is_text():
+            continue
+        point = shape.text_pos
+        piece = pieces.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+        if piece.is_empty():
+            raise SystemExit(f"{gds}: label {shape.text_string} is on no pin shape")
+        boxes = []
+        for other in shapes:
+            if kdb.Region(other.polygon).interacting(piece).is_empty():
+                continue
+            if other.is_box():
+                boxes.append(other.box)
+            else:
+                boxes += [part.bbox() for part in kdb.Region(other.polygon).decompose_trapezoids_to_region().each()]
+        boxes.sort(key=lambda box: (box.left, box.bottom, box.right, box.top))
+        result.append((shape.text_string, boxes))
+    return result
+
+
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
@@ -58,14 +85,8 @@ def write_lef(gds, out, cdl, template):
         drawn, pin = layout.find_layer(*drawn), layout.find_layer(*pin)
         if drawn is None:
             continue
-        boxes = [] if pin is None else [shape.box for shape in cell.shapes(pin).each() if shape.is_box()]
-        for shape in ([] if pin is None else cell.shapes(pin).each()):
-            if shape.is_text():
-                point = shape.text_pos
-                hits = [box for box in boxes if box.contains(point)]
-                if not hits:
-                    raise SystemExit(f"{gds}: label {shape.text_string} is on no pin shape")
-                pins.setdefault(shape.text_string, []).extend((metal, box) for box in hits)
+        for name, boxes in _pin_boxes(cell, pin, gds):
+            pins.setdefault(name, []).extend((metal, box) for box in boxes)
         rest = kdb.Region(cell.shapes(drawn))
         if pin is not None:
             rest -= kdb.Region(cell.shapes(pin))
@@ -98,7 +119,7 @@ def write_lef(gds, out, cdl, template):
         lines.append("  OBS")
         for metal, region in obstructions.items():
             lines.append(f"    LAYER {metal} ;")
-            lines += [f"      {_rect(box)}" for box in region.merged().decompose_trapezoids_to_region().merged().each()]
+            lines += [f"      {_rect(box)}" for box in region.merged().decompose_trapezoids_to_region().each()]
         lines.append("  END")
     lines += [f"END {cell.name}", "END LIBRARY", ""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
