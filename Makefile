@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
-.PHONY: all gds views row-height template test signoff clean
+.PHONY: all gds views row-height template test signoff study-backpower clean
 
 all: gds
 
@@ -22,6 +22,11 @@ views: gds
 # kit DRC of every cell from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores)
 row-height: $(PYTHON)
 	PYTHON_EXE=$${PYTHON_EXE:-python3} $(PYTHON) template/row_height.py
+
+# sleep back-power of a held D input: pass-gate reference flop against ug_dfrbp_1, CDL and extracted
+study-backpower: gds
+	signoff extract signoff/ughvsync.toml ug_dfrbp_1
+	$(PYTHON) studies/sleep_backpower/run.py
 
 template: $(PYTHON)
 	$(PYTHON) template/derive.py

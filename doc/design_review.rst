@@ -21,9 +21,9 @@ R7    serious   area goal of ``ug_dfrbp_1`` set by dffnr_x1 plus inv_x1;       s
                                                                                  row-height``, ``doc/row_height.rst``
 R8    serious   headers extracted with RC; pillar cuts fixed in the template     open (header not built)
 R9    minor     ``make_tracks.tcl`` generated from the template                  open (block not built)
-P1    serious   a flop whose D drives a pass gate can hold a sleeping VDDV up    the flop's D drives only the gates of
-                through its feedback PMOS; D must drive gates only               an input inverter
-                                                                                 (``cells/ug_dfrbp_1/ug_dfrbp_1.cdl``);
-                                                                                 the sleep run is open
-                                                                                 (``plan:study_sleep_backpower``)
+P1    serious   a flop whose D drives a pass gate can hold a sleeping VDDV up    signoff bench ``sleep_backpower`` (VDDV and
+                through its feedback PMOS; D must drive gates only, and the      input current of the extracted flop in
+                library flop's D drives an input inverter                        sleep); ``make study-backpower`` shows
+                                                                                 the pass-gate reference at 2.40 V (tt);
+                                                                                 the region run waits for ``pgctl``
 ===== ========= ================================================================ =====================================
