@@ -41,3 +41,10 @@ signoff: gds
 
 clean:
 	rm -rf build
+
+# header sizing sweep, its re-derivation from separate operating points, then the report and figures (about 35 s on 2 workers)
+.PHONY: study-sizing
+study-sizing: $(PYTHON)
+	$(PYTHON) studies/header_sizing/study.py
+	$(PYTHON) studies/header_sizing/rederive.py
+	$(PYTHON) studies/header_sizing/report.py

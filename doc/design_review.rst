@@ -12,7 +12,9 @@ R1    blocker   headers instantiated as an explicit chain in ``pgctl``; pdngen  
 R2    blocker   ``VNW`` as a ``USE POWER`` LEF pin of every row cell             ``layout/ughvsync/lef.py``; signoff
                                                                                  lef of both cells; routed LVS open
 R3    serious   floorplan script drops via stacks onto tap and header pillars    open (block not built)
-R4    serious   L chosen at tt, shortest within 2 % of the peak                  open (issue 3)
+R4    serious   L chosen at tt, shortest within 2 % of the peak, read at the     ``make study-sizing`` (L 0.40 um, bounded
+                finger width the header uses; ss and ff reported                 by Gat.a4, W 1.21 um), ``rederive.py``,
+                                                                                 ``tests/test_header_sizing.py``
 R5    serious   tapcell distance derived from LU.a with the tap width            ``template/derive.py``,
                                                                                  ``tests/test_template.py``; block open
 R6    serious   reduced tables, bounded bisections, budget script                open (characteriser not built)

@@ -13,6 +13,8 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | `make test` | pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
 | `make views` | copies the built LEF to `views/lef/`, where signoff's rebuilt check compares them |
 | `make row-height` | kit DRC of every cell at each height from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores) |
+| `make study-sizing` | the header sizing study and its re-derivation (`studies/header_sizing/report.md`, about 40 s on 2 workers) |
+| `make study-backpower` | the sleep back-power study of a held D input (`studies/sleep_backpower/report.md`, about 20 s) |
 | `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last
