@@ -1,31 +1,35 @@
 Design review
 =============
 
-Findings of the plan's design review and of the second plan review, with the fix and what covers it.
-"Open" means nothing in the project covers the finding yet.
+Findings of the plan's design review and of the second plan review, with the fix and what covers
+it. "Open" means nothing in the project covers the finding yet.
 
-===== ========= ================================================================ =====================================
-id    severity  fix                                                              covered by
-===== ========= ================================================================ =====================================
-R1    blocker   headers instantiated as an explicit chain in ``pgctl``; pdngen   open (block not built)
-                builds rails and straps only
-R2    blocker   ``VNW`` as a ``USE POWER`` LEF pin of every row cell             ``layout/ughvsync/lef.py``; signoff
-                                                                                 lef of both cells; routed LVS open
-R3    serious   floorplan script drops via stacks onto tap and header pillars    open (block not built)
-R4    serious   L chosen at tt, shortest within 2 % of the peak, read at the     ``make study-sizing`` (L 0.40 um, bounded
-                finger width the header uses; ss and ff reported                 by Gat.a4, W 1.21 um), ``rederive.py``,
-                                                                                 ``tests/test_header_sizing.py``
-R5    serious   tapcell distance derived from LU.a with the tap width            ``template/derive.py``,
-                                                                                 ``tests/test_template.py``; block open
-R6    serious   reduced tables, bounded bisections, budget script                open (characteriser not built)
-R7    serious   area goal of ``ug_dfrbp_1`` set by dffnr_x1 plus inv_x1;       signoff goal ``ug_dfrbp_1.area_um2``
-                the row moved to the lowest clean height, 10 tracks              (64.51 of 66.0 um2); ``make
-                                                                                 row-height``, ``doc/row_height.rst``
-R8    serious   headers extracted with RC; pillar cuts fixed in the template     open (header not built)
-R9    minor     ``make_tracks.tcl`` generated from the template                  open (block not built)
-P1    serious   a flop whose D drives a pass gate can hold a sleeping VDDV up    signoff bench ``sleep_backpower`` (VDDV and
-                through its feedback PMOS; D must drive gates only, and the      input current of the extracted flop in
-                library flop's D drives an input inverter                        sleep); ``make study-backpower`` shows
-                                                                                 the pass-gate reference at 2.40 V (tt);
-                                                                                 the region run waits for ``pgctl``
-===== ========= ================================================================ =====================================
+===== ========= ======================================================== ================================================
+id    severity  fix                                                      covered by
+===== ========= ======================================================== ================================================
+R1    blocker   Headers are instantiated as an explicit chain in         Open: the block is not built.
+                ``pgctl``, and pdngen builds rails and straps only.
+R2    blocker   ``VNW`` is a ``USE POWER`` LEF pin of every row cell.    ``layout/ughvsync/lef.py`` and signoff's lef
+                                                                         check of all four cells. Routed LVS is open.
+R3    serious   A floorplan script drops via stacks onto tap and header  Open: the block is not built.
+                pillars.
+R4    serious   L is chosen at tt as the shortest L within 2 % of the    ``make study-sizing`` (L 0.40 um bounded by
+                peak, read at the finger width the header uses. ss and   Gat.a4, W 1.21 um), ``rederive.py`` and
+                ff are reported.                                         ``tests/test_header_sizing.py``.
+R5    serious   The tapcell distance is derived from LU.a with the tap   ``template/derive.py`` and
+                width.                                                   ``tests/test_template.py``. The block check is
+                                                                         open.
+R6    serious   Reduced tables, bounded bisections and a budget script.  Open: the characteriser is not built.
+R7    serious   The area goal of ``ug_dfrbp_1`` is set by dffnr_x1 plus  Signoff goal ``ug_dfrbp_1.area_um2`` (64.51 of
+                inv_x1, and the row moved to the lowest clean height, 10 66.0 um2), ``make row-height`` and
+                tracks.                                                  ``doc/row_height.rst``.
+R8    serious   Headers are extracted with RC, and the pillar cuts are   Open: the header is not built.
+                fixed in the template.
+R9    minor     ``make_tracks.tcl`` is generated from the template.      Open: the block is not built. Every cell pin has
+                                                                         a Via1 landing on a Metal2 track
+                                                                         (``tests/test_geometry.py``).
+P1    serious   A flop whose D drives a pass gate can hold a sleeping    Signoff bench ``sleep_backpower`` on the
+                VDDV up through its feedback PMOS. D must drive          extracted flop. ``make study-backpower`` shows
+                transistor gates only, and the library flop's D drives   the pass-gate reference at 2.40 V (tt). The
+                an input inverter.                                       region run waits for ``pgctl``.
+===== ========= ======================================================== ================================================

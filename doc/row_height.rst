@@ -18,24 +18,25 @@ The table below is the run of ``make row-height`` that produced the committed
 which a lone tapless cell cannot meet. Signoff's drc check places every row cell between taps,
 where they hold.
 
-====== ========= ======= ================================================ =================
-tracks height um DigiBnd ``ug_dfrbp_1``                                   ``ug_tap``
-====== ========= ======= ================================================ =================
-8      3.36      no      not drawn: flexcell stops with an AssertionError  1 (Act.d)
-                         in ``activecolumnscell._try_unplaced``
-8      3.36      yes     not drawn, as above                              1 (Act.d)
-9      3.78      no      not drawn: no Via1 landing on a Metal2 track     0
-                         fits pin RESET_B
-9      3.78      yes     not drawn, as above                              0
-10     4.20      no      0                                                0
-10     4.20      yes     0                                                0
-11     4.62      no      0                                                0
-11     4.62      yes     0                                                0
-12     5.04      no      0                                                0
-12     5.04      yes     0                                                0
-13     5.46      no      0                                                0
-13     5.46      yes     0                                                0
-====== ========= ======= ================================================ =================
+====== ========= ======= ======================================= ================= ==================================
+tracks height um DigiBnd ``ug_dfrbp_1``                          ``ug_tap``        ``ug_sync2rbp_1``, ``ug_rstsync_1``
+====== ========= ======= ======================================= ================= ==================================
+8      3.36      no      not drawn: flexcell stops with an        1 (Act.d)         not drawn, as ``ug_dfrbp_1``
+                         AssertionError in
+                         ``activecolumnscell._try_unplaced``
+8      3.36      yes     not drawn, as above                      1 (Act.d)         not drawn, as above
+9      3.78      no      not drawn: no Via1 landing on a Metal2   0                 not drawn: the RESET_B strap comes
+                         track fits pin RESET_B                                     closer than M2.b to other Metal2
+9      3.78      yes     not drawn, as above                      0                 not drawn, as above
+10     4.20      no      0                                        0                 0
+10     4.20      yes     0                                        0                 0
+11     4.62      no      0                                        0                 0
+11     4.62      yes     0                                        0                 0
+12     5.04      no      0                                        0                 0
+12     5.04      yes     0                                        0                 0
+13     5.46      no      0                                        0                 0
+13     5.46      yes     0                                        0                 0
+====== ========= ======= ======================================= ================= ==================================
 
 Before the pin landings were added, the flop was drawn at 9 tracks and gave 86 violations plain
 (M1.b 36, Cnt.e 17, Gat.f 12, Gat.b1 9, M1.e 8, Gat.d 2, NW.c1 2) and 84 with DigiBnd, so the

@@ -7,6 +7,7 @@ import pytest
 from ughvsync import template as templates
 from ughvsync.build import build_cell, library_cells
 from ughvsync.draw import LAYERS
+from ughvsync.lef import subckt_ports
 from ughvsync.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,11 +79,14 @@ def signal_pin_columns(layout, cell):
     return columns
 
 
-def test_signal_pins_on_metal2_tracks(tmp_path):
-    layout, cell = read(build_cell("ug_dfrbp_1", TEMPLATE, tmp_path, ROOT))
+def test_signal_pins_on_metal2_tracks(cell):
+    layout, cell = cell
     landing = TEMPLATE["pins"]["via1_landing_um"]
+    columns = signal_pin_columns(layout, cell)
+    ports = subckt_ports(ROOT / "cells" / cell.name / f"{cell.name}.cdl", cell.name)
+    assert sorted(columns) == sorted(name for name, direction in ports if direction != "INOUT")
     missing = []
-    for name, pin in signal_pin_columns(layout, cell).items():
+    for name, pin in columns.items():
         # a Via1 landing centred on some Metal2 track must fit inside the pin's metal
         right = pin.bbox().right*DBU
         tracks = [TRACK_OFFSET + index*SITE for index in range(int(right/SITE) + 1)]
@@ -132,7 +136,7 @@ def test_tap_ties_against_rules(tap):
 
     # substrate tie: NW.d1 from the well, pSD.c1 enclosure, its Metal1 on the VSS rail
     assert edge - substrate_tie.top*DBU >= rules["NW.d1"] - 1e-9
-    psd = region(layout, cell, "pSD").bbox()
+    psd = region(layout, cell, "pSD").interacting(kdb.Region(substrate_tie)).bbox()
     enclosure = round(rules["pSD.c1"]/DBU)
     assert (psd & substrate_tie.enlarged(enclosure, enclosure)) == substrate_tie.enlarged(enclosure, enclosure)
     assert metal1.interacting(kdb.Region(substrate_tie)).bbox().bottom == 0

@@ -71,3 +71,18 @@ def test_unlabelled_port_fails(tmp_path):
     gds, cdl = case_cell(tmp_path, CDL.replace("A VDD", "A B VDD").replace("A:I", "A:I B:I"))
     with pytest.raises(SystemExit, match="ports B have no labelled pin shape"):
         write_lef(gds, tmp_path / "ug_case.lef", cdl, TEMPLATE)
+
+
+def test_metal2_wiring_is_obstruction(tmp_path):
+    gds, cdl = case_cell(tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(10, 0)).insert(kdb.Box(300, 2800, 1700, 3000))
+    layout.write(str(gds))
+    write_lef(gds, tmp_path / "ug_case.lef", cdl, TEMPLATE)
+    text = (tmp_path / "ug_case.lef").read_text()
+    obstruction = text.split("  OBS", 1)[1]
+    assert "LAYER Metal2" in obstruction
+    assert rects(obstruction, "LAYER Metal2") == [(300, 2800, 1700, 3000)]
+    assert "Metal2" not in text.split("  OBS", 1)[0]

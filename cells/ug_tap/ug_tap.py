@@ -45,6 +45,10 @@ def geometry(template, rules):
     psd_bottom = snap_up(nm(rules["pSD.b"])//2)
     substrate_tie = (psd_bottom + nm(rules["pSD.c1"]), snap_down(edge - nm(rules["NW.d1"])))
 
+    # pSD band from pSD.d1 above the NWell tie to the VDD edge. The flexcell cells' pSD crosses that edge,
+    # and without the band two taps diagonally adjacent in flipped rows leave a pSD neck below pSD.a.
+    psd_band = (0, snap_up(nwell_tie[1] + nm(rules["pSD.d1"])), width, height)
+
     # Via1 cuts across the pillar, one row, centred on the NWell tie
     cuts = template["pillar"]["cuts_per_via"]["Via1"]
     across = column(centre - pillar//2, centre + pillar//2, via, via_space, via_end, snap_down)[:cuts]
@@ -58,6 +62,7 @@ def geometry(template, rules):
         "pillar": (centre - pillar//2, centre + pillar//2), "centre": centre, "x": x,
         "nwell_tie": nwell_tie, "substrate_tie": substrate_tie,
         "psd": (x[0] - nm(rules["pSD.c1"]), psd_bottom, x[1] + nm(rules["pSD.c1"]), substrate_tie[1] + nm(rules["pSD.c1"])),
+        "psd_band": psd_band,
         "nwell_conts": column(*nwell_tie, cont, cont_space, cont_in_activ, snap_down),
         "substrate_conts": column(*substrate_tie, cont, cont_space, cont_in_activ, snap_down),
         "cont": cont, "via": via, "vias": [(left, via_row) for left in across],
@@ -88,6 +93,7 @@ def build(template, out_dir, rules=None):
     well, oxide = shape["nwell_overhang"], shape["oxide_overhang"]
     draw("NWell", -well, shape["edge"], width + well, height + well)
     draw("ThickGateOx", -oxide, -oxide, width + oxide, height + oxide)
+    draw("pSD", *shape["psd_band"])
 
     # NWell tie up to the VNW pillar
     bottom, top = shape["nwell_tie"]

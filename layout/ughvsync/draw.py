@@ -141,3 +141,90 @@ def add_pin_landings(layout, cell, template, rules, names=None):
         if not tab.empty():
             cell.shapes(metal1).insert(tab)
             cell.shapes(pin).insert(tab)
+
+
+def _layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def _enclosed(metal, cut, side, end):
+    """Whether metal holds the cut with side all round and end at two opposite sides."""
+    return any((kdb.Region(cut.enlarged(dx, dy)) - metal).is_empty() for dx, dy in ((side, end), (end, side)))
+
+
+def via1_row(columns, rules, end):
+    """Via1 centres at one height in every vertical Metal1 column, as near the top or bottom as V1.c1 lets all of them."""
+    cut, side, endcap = nm(rules["V1.a"]), nm(rules["V1.c"]), nm(rules["V1.c1"])
+    reach = endcap + cut//2
+    if end == "top":
+        y = min(column.top for column in columns) - reach
+    elif end == "bottom":
+        y = max(column.bottom for column in columns) + reach
+    else:
+        raise ValueError(f"end {end!r} is neither top nor bottom")
+    for column in columns:
+        if column.width() < cut + 2*side or not column.bottom + reach <= y <= column.top - reach:
+            raise SystemExit(f"no Via1 row at {y} nm fits the Metal1 columns {', '.join(map(str, columns))}")
+    return [kdb.Point(column.center().x, y) for column in columns]
+
+
+def add_metal2_strap(layout, cell, points, rules, level=None):
+    """Via1 cuts centred at points (nm), joined by a Metal2 trunk at level and a vertical branch from every cut off it.
+
+    The trunk runs at the first cut's height unless level is given. A branch keeps its cut's x, so cuts
+    that need one should sit on a Metal2 track.
+    """
+    cut = nm(rules["V1.a"])
+    half = max(cut//2 + nm(rules["M2.c"]), nm(rules["M2.a"])//2)
+    reach = cut//2 + nm(rules["M2.c1"])
+    level = points[0].y if level is None else level
+    metal1 = kdb.Region(cell.shapes(_layer(layout, "Metal1"))).merged()
+    metal2 = kdb.Region(cell.shapes(_layer(layout, "Metal2"))).merged()
+    vias = kdb.Region(cell.shapes(_layer(layout, "Via1"))).merged()
+
+    # cuts, each held by Metal1
+    cuts = kdb.Region()
+    for point in points:
+        box = kdb.Box(point.x - cut//2, point.y - cut//2, point.x + cut//2, point.y + cut//2)
+        if not _enclosed(metal1, box, nm(rules["V1.c"]), nm(rules["V1.c1"])):
+            raise SystemExit(f"{cell.name}: Metal1 does not hold a Via1 cut at {point} with V1.c and V1.c1")
+        cuts.insert(box)
+
+    # trunk and branches
+    xs = [point.x for point in points]
+    wires = kdb.Region(kdb.Box(min(xs) - reach, level - half, max(xs) + reach, level + half))
+    for point in points:
+        if point.y != level:
+            wires.insert(kdb.Box(point.x - half, min(point.y - reach, level - half),
+                                 point.x + half, max(point.y + reach, level + half)))
+    wires.merge()
+
+    if not (metal2.sized(nm(rules["M2.b"]) - 1) & wires).is_empty():
+        raise SystemExit(f"{cell.name}: a Metal2 strap through {points[0]} comes closer than M2.b to other Metal2")
+    if not (vias.sized(nm(rules["V1.b"]) - 1) & cuts).is_empty():
+        raise SystemExit(f"{cell.name}: a Via1 cut of the strap through {points[0]} comes closer than V1.b to another")
+    cell.shapes(_layer(layout, "Via1")).insert(cuts)
+    cell.shapes(_layer(layout, "Metal2")).insert(wires)
+    return wires
+
+
+def add_rail_tie(layout, cell, column, rail, template, rules):
+    """Join a vertical Metal1 column to a rail with a wire of the column's width, shifted sideways as little as other Metal1 allows."""
+    metal1 = _layer(layout, "Metal1")
+    space, min_width, grid = nm(rules["M1.b"]), nm(rules["M1.a"]), nm(template["row"]["grid_um"])
+    metal = kdb.Region(cell.shapes(metal1)).merged()
+    others = metal - metal.interacting(kdb.Region(column)) - metal.interacting(kdb.Region(rail))
+    width = column.width()
+    if rail.bottom >= column.top:
+        bottom, top = column.top - width, rail.bottom
+    else:
+        bottom, top = rail.top, column.bottom + width
+
+    for shift in sorted(range(-width + grid, width, grid), key=abs):
+        wire = kdb.Box(column.left + shift, bottom, column.right + shift, top)
+        if not (kdb.Region(wire.enlarged(space, space)) & others).is_empty():
+            continue
+        if not _breaks_rules(metal, wire, space, min_width):
+            cell.shapes(metal1).insert(wire)
+            return wire
+    raise SystemExit(f"{cell.name}: no Metal1 wire from {column} to the rail keeps M1.b to other Metal1")

@@ -21,7 +21,15 @@ class Rules:
             raise SystemExit(f"{self.path}: cannot read the rule values ({error})") from None
 
     def __getitem__(self, name):
-        value = self.values.get(name.replace(".", "_"))
+        value = self.values.get(self._key(name))
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SystemExit(f"{self.path}: rule {name} missing or not a number")
         return value
+
+    def _key(self, name):
+        # the JSON holds Metal2 to Metal5 once, as Mn, and has no Mn.c1. The maximal deck checks
+        # that endcap at 0.05 um, the JSON's Vn.c1, so Vn.c1 stands in for it.
+        group, dot, rule = name.partition(".")
+        if dot and group in ("M2", "M3", "M4", "M5"):
+            group = "Vn" if rule == "c1" else "Mn"
+        return f"{group}{dot}{rule}".replace(".", "_")

@@ -41,12 +41,23 @@ loop) is the package `ughvsync` in `layout/ughvsync/`.
 |---|---|---|---|
 | ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame) and a flexcell inverter for Q_N, joined with klayout.db | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db, because flexcell ties the well to the row rail and has no pillar | drc, abutment, lvs, pex and lef pass in signoff |
+| ug_sync2rbp_1 | two D flip-flops in series, async active-low reset on both, Q | two flexcell `_DFFnR` stages joined with Metal2 straps | drc, abutment, lvs, pex, lef and original pass in signoff |
+| ug_rstsync_1 | reset synchroniser, Q low while RESET_B is low, high on the second rising CLK edge after release | as ug_sync2rbp_1, with stage 1's D tied to VDD in Metal1 | drc, abutment, lvs, pex, lef and original pass in signoff |
 
 Flexcell draws a well tie and a substrate tie under each rail of every cell. The library is
 tapless, so the canvas replaces flexcell's frame with one that keeps the implants and drops
 both ties. PMOS bodies are then on the NWell alone (port `VNW`), which `ug_tap` ties to permanent
 VDD. Every edge of `ug_tap` follows from the template and the kit's rules (NW.e1, NW.d1, pSD.c1,
-pSD.b, M1.b, Cnt and V1 rules).
+pSD.b, pSD.d1, M1.b, Cnt and V1 rules). The pSD of the flexcell cells runs past their VDD edge,
+so the tap carries a pSD band along that edge as well. Without it, two taps placed diagonally in
+neighbouring flipped rows leave a pSD neck narrower than pSD.a.
+
+The two-stage cells place two flexcell flops side by side. Other columns lie between the pins
+that the stages share, so CLK, RESET_B and the node `q1` from stage 1's Q to stage 2's D are
+joined by horizontal Metal2 straps through Via1 at the ends of the pin columns. The straps keep
+clear of the Via1 landings of the outer pins and appear in the LEF as OBS on Metal2. Stage 2's
+CLK, RESET_B and D and stage 1's Q are internal and have no pin. Which stage pins are joined,
+tied or brought out is plain data at the top of each generator.
 
 ## Area
 
@@ -57,3 +68,20 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 |---|---|---|---|
 | ug_dfrbp_1 | 64.51 um2 (15.36 x 4.20 um) | 66.0 um2 | sg13g2_dfrbp_1, 52.62 um2 (13.92 x 3.78 um) |
 | ug_tap | 4.03 um2 (0.96 x 4.20 um) | 4.42 um2 | none (the kit's cells are tapped) |
+| ug_sync2rbp_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
+| ug_rstsync_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
+
+## Benches
+
+Signoff runs each bench on the extracted netlists at both corners of the specification. The
+figures below are the worst over the corners, from `make test`.
+
+| row | bench | limit | result |
+|---|---|---|---|
+| rstsync_assert_no_clock | `benches/rstsync.sp` | at most 2.0 ns | 0.726 ns |
+| rstsync_release_edge | `benches/rstsync.sp` | exactly 2 edges | 2 edges, at both releases |
+| sleep_backpower_vddv | `benches/sleep_backpower.sp` | at most 300 mV | 0.597 mV |
+| sleep_backpower_input_current | `benches/sleep_backpower.sp` | at most 1000 pA | 1.76 pA |
+
+The fault `tests/faults/rstsync_one_stage.patch` feeds stage 2 of `ug_rstsync_1` from VDD in the
+CDL and the generator, and signoff's faults check finds that it fails `rstsync_release_edge`.
