@@ -1,9 +1,8 @@
-import argparse
 from pathlib import Path
 
 import klayout.db as kdb
 
-from ughvsync import template as templates
+from ughvsync.build import generator_main
 from ughvsync.canvas import Dff, Inv, make_canvas, make_library
 from ughvsync.draw import add_pin_landings
 from ughvsync.rules import Rules
@@ -91,13 +90,5 @@ def add_qn(layout):
     layout.delete_cell(inverter.cell_index())
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Generate the ug_dfrbp_1 layout.")
-    parser.add_argument("--template", default=str(templates.DEFAULT))
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args(argv)
-    print(build(templates.load(args.template), args.out))
-
-
 if __name__ == "__main__":
-    main()
+    generator_main(build, "ug_dfrbp_1")

@@ -1,9 +1,6 @@
-import argparse
-from pathlib import Path
-
-from ughvsync import template as templates
+from ughvsync.build import generator_main
 from ughvsync.rules import Rules
-from ughvsync.stages import flop_stages, join_stages
+from ughvsync.stages import build_stages
 
 # ports on the flexcell pins of stage 1 and stage 2
 OUTER = {(1, "clk"): "CLK", (1, "i"): "D", (1, "nrst"): "RESET_B", (2, "q"): "Q"}
@@ -20,22 +17,8 @@ TIES = {}
 
 
 def build(template, out_dir, rules=None):
-    layout, cell, pins = flop_stages("ug_sync2rbp_1", 2, template)
-    join_stages(layout, cell, pins, OUTER, LINKS, TIES, template, rules or Rules())
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / "ug_sync2rbp_1.gds"
-    cell.write(str(path))
-    return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Generate the ug_sync2rbp_1 layout.")
-    parser.add_argument("--template", default=str(templates.DEFAULT))
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args(argv)
-    print(build(templates.load(args.template), args.out))
+    return build_stages("ug_sync2rbp_1", OUTER, LINKS, TIES, template, out_dir, rules or Rules())
 
 
 if __name__ == "__main__":
-    main()
+    generator_main(build, "ug_sync2rbp_1")

@@ -1,7 +1,7 @@
-import argparse
 from pathlib import Path
 
 from ughvsync import template as templates
+from ughvsync.build import generator_main
 from ughvsync.draw import Canvas, nm
 from ughvsync.rules import Rules
 
@@ -118,13 +118,5 @@ def build(template, out_dir, rules=None):
     return canvas.write(Path(out_dir) / "ug_tap.gds")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Generate the ug_tap layout.")
-    parser.add_argument("--template", default=str(templates.DEFAULT))
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args(argv)
-    print(build(templates.load(args.template), args.out))
-
-
 if __name__ == "__main__":
-    main()
+    generator_main(build, "ug_tap")

@@ -29,6 +29,15 @@ def generator(cell, root="."):
     return module
 
 
+def generator_main(build, cell, argv=None):
+    """Command line of one cell's generator: python cells/<cell>/<cell>.py [--template] [--out]."""
+    parser = argparse.ArgumentParser(description=f"Generate the {cell} layout.")
+    parser.add_argument("--template", default=str(templates.DEFAULT))
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    print(build(templates.load(args.template), args.out))
+
+
 def build_cell(cell, template, gds_dir, root="."):
     return Path(generator(cell, root).build(template, gds_dir))
 

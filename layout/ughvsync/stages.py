@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as kdb
 
 from .canvas import Dff, make_canvas, make_library
@@ -75,3 +77,14 @@ def join_stages(layout, cell, pins, outer, links, ties, template, rules):
         add_rail_tie(layout, cell, pins[key][1], rail, template, rules)
 
     add_pin_landings(layout, cell, template, rules)
+
+
+def build_stages(name, outer, links, ties, template, out_dir, rules):
+    """Two flop stages joined as the cell's data says, written to out_dir/<name>.gds."""
+    layout, cell, pins = flop_stages(name, 2, template)
+    join_stages(layout, cell, pins, outer, links, ties, template, rules)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{name}.gds"
+    cell.write(str(path))
+    return path
