@@ -74,7 +74,8 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 ## Benches
 
 Signoff runs each bench on the extracted netlists at both corners of the specification. The
-figures below are the worst over the corners, from `make test`.
+figures below are the worst over the corners, from `make test`, and the sync2 rows from
+`signoff sim signoff/ughvsync.toml sleep_backpower_sync2`.
 
 | row | bench | limit | result |
 |---|---|---|---|
@@ -82,6 +83,8 @@ figures below are the worst over the corners, from `make test`.
 | rstsync_release_edge | `benches/rstsync.sp` | exactly 2 edges | 2 edges, at both releases |
 | sleep_backpower_vddv | `benches/sleep_backpower.sp` | at most 300 mV | 0.597 mV |
 | sleep_backpower_input_current | `benches/sleep_backpower.sp` | at most 1000 pA | 1.76 pA |
+| sleep_backpower_sync2_vddv | `benches/sleep_backpower_sync2.sp` | at most 300 mV | 0.683 mV |
+| sleep_backpower_sync2_input_current | `benches/sleep_backpower_sync2.sp` | at most 1000 pA | 3.34 pA |
 
 The fault `tests/faults/rstsync_one_stage.patch` feeds stage 2 of `ug_rstsync_1` from VDD in the
 CDL and the generator, and signoff's faults check finds that it fails `rstsync_release_edge`.
