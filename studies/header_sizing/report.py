@@ -9,6 +9,7 @@ import bench
 import choose
 import svg
 from geometry import BUFFER_SITES, FINGERS, HeaderRow
+import study
 from study import CHOICE_CELL, CHOICE_CORNER, GMIN_S
 
 HERE = Path(__file__).resolve().parent
@@ -64,13 +65,7 @@ def pick(rows, **match):
 
 
 def corner_choice(rows, row, corner):
-    column = f"{CHOICE_CELL}_ion_per_area_ua_um2"
-    efficiency, area = {}, {}
-    for item in rows:
-        if item["corner"] == corner:
-            efficiency.setdefault(item["w_um"], []).append((item["l_um"], item["ion_over_ioff"]))
-            area.setdefault(item["l_um"], []).append((item["w_um"], item[column]))
-    return choose.choose_header(efficiency, area, row.minimum_length(), row.maximum_width())
+    return study.choice(rows, row, corner)[:2]
 
 
 def bound_sentence(choice):
