@@ -10,7 +10,9 @@ id    severity  fix                                                      covered
 R1    blocker   Headers are instantiated as an explicit chain in         Open: the block is not built.
                 ``pgctl``, and pdngen builds rails and straps only.
 R2    blocker   ``VNW`` is a ``USE POWER`` LEF pin of every row cell.    ``layout/ughvsync/lef.py`` and signoff's lef
-                                                                         check of all four cells. Routed LVS is open.
+                                                                         check of ``ug_tap`` and the three flops.
+                                                                         ``ug_hdr_x4`` ties its NWell to its ``VDD``
+                                                                         pillar inside. Routed LVS is open.
 R3    serious   A floorplan script drops via stacks onto tap and header  Open: the block is not built.
                 pillars.
 R4    serious   L is chosen at tt as the shortest L within 2 % of the    ``make study-sizing`` (L 0.40 um bounded by
@@ -23,8 +25,12 @@ R6    serious   Reduced tables, bounded bisections and a budget script.  Open: t
 R7    serious   The area goal of ``ug_dfrbp_1`` is set by dffnr_x1 plus  Signoff goal ``ug_dfrbp_1.area_um2`` (64.51 of
                 inv_x1, and the row moved to the lowest clean height, 10 66.0 um2), ``make row-height`` and
                 tracks.                                                  ``doc/row_height.rst``.
-R8    serious   Headers are extracted with RC, and the pillar cuts are   Open: the header is not built.
-                fixed in the template.
+R8    serious   Headers are extracted with RC, and the pillar cuts are   ``parasitics = "rc"`` for ``ug_hdr_x4``; signoff
+                fixed in the template.                                   spec row ``hdr_ron`` at both corners; extracted
+                                                                         Ron against the hand calculation in
+                                                                         ``tests/test_hdr_benches.py`` (1497.2 against
+                                                                         1496.3 Ohm at ss). The block's header count is
+                                                                         open.
 R9    minor     ``make_tracks.tcl`` is generated from the template.      Open: the block is not built. Every cell pin has
                                                                          a Via1 landing on a Metal2 track
                                                                          (``tests/test_geometry.py``).

@@ -7,7 +7,7 @@ import pytest
 from ughvsync import template as templates
 from ughvsync.build import build_cell, library_cells
 from ughvsync.draw import LAYERS
-from ughvsync.lef import subckt_ports
+from ughvsync.lef import POWER, subckt_ports
 from ughvsync.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,7 +73,7 @@ def signal_pin_columns(layout, cell):
     index = layout.find_layer(*LAYERS["Metal1.pin"])
     columns = {}
     for shape in cell.shapes(index).each():
-        if shape.is_text() and shape.text_string not in ("VDD", "VSS"):
+        if shape.is_text() and shape.text_string not in POWER:
             point = kdb.Region(kdb.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
             columns[shape.text_string] = pins.interacting(point)
     return columns

@@ -42,6 +42,12 @@ def _pin_boxes(cell, pin, gds):
     return result
 
 
+def _is_rail(shapes, outline):
+    """Whether a pin has a Metal1 shape along the whole bottom or top edge of the cell."""
+    return any(layer == "Metal1" and box.left == outline.left and box.right == outline.right
+               and (box.bottom == outline.bottom or box.top == outline.top) for layer, box in shapes)
+
+
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
@@ -105,7 +111,7 @@ def write_lef(gds, out, cdl, template):
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         # the NWell has no metal in an ordinary cell, so its body pin has no port
         if name in pins:
-            if name in POWER and name != "VNW":
+            if name in POWER and _is_rail(pins[name], cell.bbox_per_layer(metal1)):
                 lines.append("    SHAPE ABUTMENT ;")
             lines.append("    PORT")
             for metal in METALS:

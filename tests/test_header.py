@@ -1,0 +1,113 @@
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from ughvsync import template as templates
+from ughvsync.draw import LAYERS
+from ughvsync.header import Header, build_header, load_choice
+from ughvsync.rules import Rules
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = templates.load(ROOT / "template" / "template.toml")
+CHOICE = ROOT / "studies" / "header_sizing" / "choice.toml"
+CDL = ROOT / "cells" / "ug_hdr_x4" / "ug_hdr_x4.cdl"
+DBU = 0.001
+
+
+@pytest.fixture(scope="module")
+def header(tmp_path_factory):
+    gds = build_header("ug_hdr_x4", 4, TEMPLATE, tmp_path_factory.mktemp("header"), Rules(), CHOICE)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    return {name: kdb.Region(cell.shapes(layout.find_layer(*number))).merged()
+            for name, number in LAYERS.items() if layout.find_layer(*number) is not None}
+
+
+def fingers(cdl):
+    sizes = []
+    for line in cdl.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("MP_H"):
+            assert words[1:5] == ["VDDV", "SLEEPOUT", "VDD", "VDD"], line
+            values = dict(re.findall(r"(\w+)=([\d.]+)u", line))
+            sizes.append((round(float(values["w"])*1000), round(float(values["l"])*1000)))
+    return sizes
+
+
+def test_cdl_fingers_follow_the_study():
+    length, width = load_choice(CHOICE)
+    assert fingers(CDL) == [(width, length)]*4
+
+
+def test_drawn_gates_follow_the_study(header):
+    length, width = load_choice(CHOICE)
+    gates = header["GatPoly"] & header["Activ"] & (header["pSD"] & header["NWell"])
+    sizes = sorted((box.height(), box.width()) for box in (gate.bbox() for gate in gates.each()))
+    buffer_gates = [size for size in sizes if size != (width, length)]
+    assert sizes.count((width, length)) == 4
+    assert len(buffer_gates) == 2
+
+
+def test_pillar_width_and_cuts(header):
+    pillar = header["Metal2"]
+    assert pillar.count() == 1
+    assert pillar.bbox().width()*DBU == pytest.approx(TEMPLATE["pillar"]["width_um"])
+    cuts = header["Via1"] & pillar
+    assert cuts.count() == TEMPLATE["pillar"]["cuts_per_via"]["Via1"]
+    assert (header["Via1"] - pillar).is_empty()
+
+
+def test_pillar_clear_of_the_row_edges(header):
+    # a tap pillar in the next row reaches its own edge, so the header stops M2.b short of it
+    space = round(Rules()["M2.b"]/DBU)
+    box = header["Metal2"].bbox()
+    height = round(templates.height_um(TEMPLATE)/DBU)
+    assert box.bottom >= space and box.top <= height - space
+
+
+def test_nwell_tie_inside_the_header(header):
+    ties = (header["Activ"] & header["NWell"]) - header["pSD"]
+    assert ties.count() == 1
+    assert not (header["Cont"] & ties).is_empty()
+
+
+def test_width_and_fingers_checked():
+    rules = Rules()
+    length, width = load_choice(CHOICE)
+    with pytest.raises(SystemExit, match="middle of the array"):
+        Header(6, TEMPLATE, rules, length, width)
+    with pytest.raises(SystemExit, match="Gat.b / 2"):
+        Header(4, TEMPLATE, rules, length, width + 5)
+    assert Header(4, TEMPLATE, rules, length, width).width == width
+
+
+def test_choice_missing_or_garbled(tmp_path):
+    with pytest.raises(SystemExit, match="no finger l_um"):
+        load_choice(tmp_path / "absent.toml")
+    (tmp_path / "choice.toml").write_text("l_um = 0.4\n")
+    with pytest.raises(SystemExit, match="no finger l_um"):
+        load_choice(tmp_path / "choice.toml")
+    (tmp_path / "choice.toml").write_text("l_um = = 0.4\n")
+    with pytest.raises(SystemExit, match="no finger l_um"):
+        load_choice(tmp_path / "choice.toml")
+
+
+def pin_section(text, name):
+    return text.split(f"  PIN {name}\n", 1)[1].split(f"  END {name}\n", 1)[0]
+
+
+def test_lef_pillar_and_rails(tmp_path):
+    from ughvsync.lef import write_lef
+
+    gds = build_header("ug_hdr_x4", 4, TEMPLATE, tmp_path, Rules(), CHOICE)
+    write_lef(gds, tmp_path / "ug_hdr_x4.lef", CDL, TEMPLATE)
+    text = (tmp_path / "ug_hdr_x4.lef").read_text()
+    vdd = pin_section(text, "VDD")
+    assert "USE POWER" in vdd and "LAYER Metal2" in vdd
+    assert "ABUTMENT" not in vdd and "Metal1" not in vdd
+    for rail in ("VDDV", "VSS"):
+        section = pin_section(text, rail)
+        assert "SHAPE ABUTMENT" in section and "LAYER Metal1" in section and "Metal2" not in section

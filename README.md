@@ -43,6 +43,7 @@ loop) is the package `ughvsync` in `layout/ughvsync/`.
 | ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db, because flexcell ties the well to the row rail and has no pillar | drc, abutment, lvs, pex and lef pass in signoff |
 | ug_sync2rbp_1 | two D flip-flops in series, async active-low reset on both, Q | two flexcell `_DFFnR` stages joined with Metal2 straps | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_rstsync_1 | reset synchroniser, Q low while RESET_B is low, high on the second rising CLK edge after release | as ug_sync2rbp_1, with stage 1's D tied to VDD in Metal1 | drc, abutment, lvs, pex, lef and original pass in signoff |
+| ug_hdr_x4 | PMOS sleep header, four fingers from the VDD pillar to the VDDV rail, off while SLEEP is high, SLEEP buffered to SLEEPOUT | klayout.db (`layout/ughvsync/header.py`), because flexcell joins every PMOS source to the top rail and has no pillar | drc, abutment, lvs, pex, lef and original pass in signoff |
 
 Flexcell draws a well tie and a substrate tie under each rail of every cell. The library is
 tapless, so the canvas replaces flexcell's frame with one that keeps the implants and drops
@@ -59,6 +60,18 @@ clear of the Via1 landings of the outer pins and appear in the LEF as OBS on Met
 CLK, RESET_B and D and stage 1's Q are internal and have no pin. Which stage pins are joined,
 tied or brought out is plain data at the top of each generator.
 
+The header `ug_hdr_x4` is drawn with klayout.db from the template, the kit's rules and the finger
+L and W of the header sizing study (`studies/header_sizing/choice.toml`). Its top rail is VDDV,
+which the four fingers drive through drain columns that run up into it. Their source columns end
+on a Metal1 source bus below the Activ, and the bus carries the template's Via1 cuts up to the
+VDD pillar on Metal2, which stands over the middle source column. The pillar stops M2.b short of
+the row edges, because a tap's pillar in the next row runs to its own edge. An NWell tie at the
+right end joins the bus, so the NWell is on the pillar's VDD inside the cell. The two buffer
+inverters sit at the left end. Their PMOS sources reach the bus on a Metal1 wire under the rail,
+and the second inverter drives SLEEPOUT and the poly bus that joins the four gates. The cell is
+14 sites wide, where the study's area model allowed 16, because the buffer shares the NWell half
+with the fingers and the pillar takes no width of its own.
+
 ## Area
 
 The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um). The kit's
@@ -70,12 +83,15 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 | ug_tap | 4.03 um2 (0.96 x 4.20 um) | 4.42 um2 | none (the kit's cells are tapped) |
 | ug_sync2rbp_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
 | ug_rstsync_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
+| ug_hdr_x4 | 28.22 um2 (6.72 x 4.20 um) | none stated | none (the kit has no header cell) |
 
 ## Benches
 
 Signoff runs each bench on the extracted netlists at both corners of the specification. The
-figures below are the worst over the corners, from `make test`, and the sync2 rows from
-`signoff sim signoff/ughvsync.toml sleep_backpower_sync2`.
+figures below are the worst over the corners, from `make test`, the sync2 rows from
+`signoff sim signoff/ughvsync.toml sleep_backpower_sync2`, and the header rows from
+`signoff sim signoff/ughvsync.toml hdr_dc` and `hdr_wake` (`cells/ug_hdr_x4/README.md` has both
+corners and the pre-layout values).
 
 | row | bench | limit | result |
 |---|---|---|---|
@@ -85,6 +101,13 @@ figures below are the worst over the corners, from `make test`, and the sync2 ro
 | sleep_backpower_input_current | `benches/sleep_backpower.sp` | at most 1000 pA | 1.76 pA |
 | sleep_backpower_sync2_vddv | `benches/sleep_backpower_sync2.sp` | at most 300 mV | 0.683 mV |
 | sleep_backpower_sync2_input_current | `benches/sleep_backpower_sync2.sp` | at most 1000 pA | 3.34 pA |
+| hdr_ron | `benches/hdr_dc.sp` | at most 1630 Ohm | 1497.2 Ohm |
+| hdr_ioff | `benches/hdr_dc.sp` | at most 0.15 nA | 0.101 nA |
+| hdr_wake | `benches/hdr_wake.sp` | at most 6.5 ns | 5.71 ns |
+| hdr_sleepout | `benches/hdr_wake.sp` | at most 0.75 ns | 0.593 ns |
 
 The fault `tests/faults/rstsync_one_stage.patch` feeds stage 2 of `ug_rstsync_1` from VDD in the
 CDL and the generator, and signoff's faults check finds that it fails `rstsync_release_edge`.
+The fault `tests/faults/vdd_on_shared_rail.patch` draws the header's middle source column, which
+carries the pillar's VDD, up into the VDDV rail in the generator alone, and signoff finds that it
+fails `lvs` of `ug_hdr_x4`.

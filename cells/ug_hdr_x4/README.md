@@ -1,0 +1,49 @@
+# ug_hdr_x4
+
+ug_hdr_x4 is a one-row PMOS sleep header. Four sg13_hv_pmos fingers (L 0.40 um, W 1.21 um, from
+the header sizing study) connect the permanent supply on the VDD pillar to the switched rail VDDV
+while SLEEP is low. SLEEP passes through two inverters powered from the pillar, and the second
+one drives the finger gates and SLEEPOUT, so a daisy chain of headers goes on switching while
+VDDV is off. The NWell is tied to the pillar inside the cell.
+
+| pin | layer | direction | function |
+|---|---|---|---|
+| SLEEP | Metal1 | input | high turns the header off |
+| SLEEPOUT | Metal1 | output | SLEEP buffered, for the next header of the chain |
+| VDD | Metal2 pillar | power | permanent 3.3 V, never on a rail |
+| VDDV | Metal1, top rail | power | switched 3.3 V, passed along the row |
+| VSS | Metal1, bottom rail | ground | ground |
+
+The cell is 6.72 x 4.20 um (14 sites, 28.22 um2). The layout is drawn with klayout.db by
+`layout/ughvsync/header.py`, and the README of the library describes its floorplan.
+
+## DC and wake-up
+
+Each figure comes from the testbenches `benches/hdr_dc.sp` and `benches/hdr_wake.sp`, run by
+`signoff sim signoff/ughvsync.toml BENCH` on the netlist that `signoff extract` writes with
+wire resistance (`parasitics = "rc"`), and by the same command with `--schematic` on the hand CDL.
+VDDV is loaded with 1 pF and 330 kOhm per header, and SLEEPOUT with 10 fF.
+
+| figure | condition | typ_3p30V_25C extracted | typ_3p30V_25C CDL | slow_3p00V_125C extracted | slow_3p00V_125C CDL | limit |
+|---|---|---|---|---|---|---|
+| Ron | VDD pillar to VDDV rail, 10 mV drop, SLEEP low | 901.0 Ohm | 890.1 Ohm | 1497.2 Ohm | 1486.3 Ohm | 1630 Ohm |
+| Ioff | SLEEP high, VDDV at 0 V | 0.00072 nA | 0.00127 nA | 0.101 nA | 0.102 nA | 0.15 nA |
+| wake-up | SLEEP at 50 % to VDDV at 90 % of VDD | 3.60 ns | 3.59 ns | 5.71 ns | 5.70 ns | 6.5 ns |
+| SLEEPOUT delay | SLEEP to SLEEPOUT at 50 %, the slower edge | 0.379 ns | 0.416 ns | 0.593 ns | 0.649 ns | 0.75 ns |
+
+Extraction adds 11 Ohm to Ron at the slow corner. The hand calculation is the study's finger Ron
+at ss, 3.0 V and 125 C (5945 Ohm) over four, plus the pillar's two Via1 cuts in parallel at the
+tech LEF's 20 Ohm each, which gives 1496.3 Ohm against 1497.2 Ohm extracted
+(`tests/test_hdr_benches.py`). The CDL carries no junction areas, so its Ioff and SLEEPOUT delay
+are higher than those of the extracted cell, whose drain columns are shared between fingers.
+
+## Views
+
+| view | file |
+|---|---|
+| hand CDL | `ug_hdr_x4.cdl` |
+| generator | `ug_hdr_x4.py` |
+| functional Verilog | `ug_hdr_x4.v` (SLEEPOUT follows SLEEP; the supply switch is not modelled) |
+| LEF | `views/lef/ug_hdr_x4.lef` |
+
+The header has no Liberty view yet.
