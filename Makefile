@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
-.PHONY: all gds views row-height template test signoff study-backpower clean
+.PHONY: all gds views row-height template test signoff study-backpower clean lib budget
 
 all: gds
 
@@ -16,8 +16,10 @@ gds: $(PYTHON)
 	$(PYTHON) -m ughvsync.build
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them
-views: gds
+views: gds lib
 	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/ || exit 1; done
+	mkdir -p views/lib && cp $(LIBS) views/lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell/$$cell.v cells/$$cell/ || exit 1; done
 
 # kit DRC of every cell from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores)
 row-height: $(PYTHON)
@@ -31,7 +33,25 @@ study-backpower: gds
 template: $(PYTHON)
 	$(PYTHON) template/derive.py
 
-test: gds
+# Liberty of every cell at both corners and the Verilog specify values, from the extracted netlists
+LIBS = build/lib/ughvsync_typ_3p30V_25C.lib build/lib/ughvsync_slow_3p00V_125C.lib
+CHAR_SOURCES = $(wildcard char/*.py cells/*/*.cdl cells/*/*.py cells/*/*.v.in layout/ughvsync/*.py) \
+	template/template.toml studies/header_sizing/choice.toml
+
+lib: $(LIBS)
+
+$(LIBS) &: $(CHAR_SOURCES) | $(PYTHON)
+	$(PYTHON) -m ughvsync.build
+	signoff extract signoff/ughvsync.toml
+	$(PYTHON) -m char.budget
+	$(PYTHON) -m char --out build/lib
+	$(PYTHON) -m char.verilog build/lib/ughvsync_typ_3p30V_25C.lib --out build/verilog
+
+budget: gds
+	signoff extract signoff/ughvsync.toml
+	$(PYTHON) -m char.budget
+
+test: gds lib
 	$(PYTHON) -m pytest -q tests
 	signoff lock
 	signoff run signoff/ughvsync.toml

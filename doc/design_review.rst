@@ -21,7 +21,10 @@ R4    serious   L is chosen at tt as the shortest L within 2 % of the    ``make 
 R5    serious   The tapcell distance is derived from LU.a with the tap   ``template/derive.py`` and
                 width.                                                   ``tests/test_template.py``. The block check is
                                                                          open.
-R6    serious   Reduced tables, bounded bisections and a budget script.  Open: the characteriser is not built.
+R6    serious   Reduced tables, bounded bisections and a budget script.  ``char/`` (5 x 5 and 3 x 3 tables, bisections of
+                                                                         6 steps seeded from the neighbouring point),
+                                                                         ``python -m char.budget`` in ``make lib``, and
+                                                                         signoff's liberty and arcs checks.
 R7    serious   The area goal of ``ug_dfrbp_1`` is set by dffnr_x1 plus  Signoff goal ``ug_dfrbp_1.area_um2`` (64.51 of
                 inv_x1, and the row moved to the lowest clean height, 10 66.0 um2), ``make row-height`` and
                 tracks.                                                  ``doc/row_height.rst``.

@@ -1,0 +1,88 @@
+import argparse
+import tempfile
+import time
+from pathlib import Path
+
+from . import constraints, delay, static
+from .cells import CELLS
+from .corners import CONSTRAINT_SLEWS, LOADS, SLEWS, load
+from .pool import workers
+
+# the whole of .ci/run on 8 cores, and what its other stages took on this machine (venv, build, extraction,
+# pytest and signoff run, from the stage times that .ci/run prints)
+BUDGET_MINUTES = 60
+OTHER_STAGES_MINUTES = 8
+KINDS = ("delay", "constraint", "static")
+
+
+def planned_runs(cells, corners):
+    """ngspice runs of a whole characterisation by kind. A constraint search that has to widen its window
+    costs at most two runs more a point, which the count leaves out."""
+    counts = dict.fromkeys(KINDS, 0)
+    for cell in cells:
+        if cell.kind == "tap":
+            continue
+        counts["delay"] += delay.planned_runs(cell)*len(corners)
+        counts["constraint"] += constraints.planned_runs(cell)*len(corners)
+        counts["static"] += static.planned_runs(cell)*len(corners)
+    return counts
+
+
+def seconds_per_run(corner, work):
+    """Time of one run of each kind, on one thread. The delay run is a two-stage clock run at 1 ns and 50 fF,
+    whose phases are longer than the table's mean; the others are a constraint reference run and a CLK edge run."""
+    for name in ("ug_sync2rbp_1", "ug_dfrbp_1"):
+        if not CELLS[name].netlist().is_file():
+            raise SystemExit(f"{CELLS[name].netlist()}: missing; run signoff extract first")
+    two_stage, flop = CELLS["ug_sync2rbp_1"], CELLS["ug_dfrbp_1"]
+    work = Path(work)
+
+    def timed(action):
+        started = time.monotonic()
+        action()
+        return time.monotonic() - started
+
+    middle = CONSTRAINT_SLEWS[len(CONSTRAINT_SLEWS)//2]
+    race = constraints.races(constraints.cell_of(two_stage))[0]
+    bench = constraints.RaceBench(constraints.cell_of(two_stage), corner, race, work / "constraint")
+    return {
+        "delay": timed(lambda: delay.point(two_stage, corner, "clock", "Q", SLEWS[3], LOADS[3], work / "delay", ".")),
+        "constraint": timed(lambda: bench.reference(middle, middle)),
+        "static": timed(lambda: static.edge_run(flop, corner, work / "static", "CLK", static.CAPACITANCE_SLEW, ".")),
+    }
+
+
+def estimate(runs, per_run, cores, other=OTHER_STAGES_MINUTES):
+    """Minutes of .ci/run with every kind of run spread over cores single-thread workers."""
+    if cores < 1 or set(runs) != set(per_run):
+        raise ValueError(f"{cores} cores, runs of {sorted(runs)} and times of {sorted(per_run)}")
+    seconds = 0.0
+    for kind, count in runs.items():
+        if count < 0 or per_run[kind] <= 0:
+            raise ValueError(f"{count} {kind} runs at {per_run[kind]} s each")
+        seconds += count*per_run[kind]
+    return seconds/cores/60 + other
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that a whole characterisation fits the CI budget.")
+    parser.add_argument("--cores", type=int, default=workers())
+    parser.add_argument("--budget", type=float, default=BUDGET_MINUTES)
+    args = parser.parse_args(argv)
+
+    corners = load()
+    runs = planned_runs(list(CELLS.values()), corners)
+    with tempfile.TemporaryDirectory(prefix="budget", dir="build") as work:
+        per_run = seconds_per_run(corners[-1], work)
+    total = estimate(runs, per_run, args.cores)
+    two_cores = estimate(runs, per_run, 2)
+    for kind in KINDS:
+        print(f"budget: {runs[kind]} {kind} runs at {per_run[kind]:.2f} s each (measured at {corners[-1].name})")
+    print(f"budget: {total:.1f} min of CI on {args.cores} cores, {two_cores:.1f} min on 2 cores, "
+          f"budget {args.budget:g} min")
+    if total > args.budget:
+        raise SystemExit(f"budget: {total:.1f} min on {args.cores} cores is over the {args.budget:g} min budget")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,223 @@
+from pathlib import Path
+
+from .cells import Wave, supply_lines
+from .corners import DELAY_THRESHOLD, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS, ramp
+from .spice import preset, report, simulate
+
+# a measured phase holds its own ramp and the full settling of the slowest output at its load, so that no
+# tail current of one edge is counted in the next (the header's SLEEPOUT at 0.12 pF, slow corner, needs 22 ns)
+SETTLE = 4.0
+SETTLE_PER_PF = 150.0
+# a preparing clock phase, with SETUP_RAMP edges, and the quiet time before a measured edge
+PREPARE_PHASE = 3.0
+GAP = 2.0
+SETUP_RAMP = 0.1
+MAX_STEP_PS = 20
+STEP_PS = 1
+OPTIONS = []
+
+
+PARTS = ("in", "out", "first", "last", "charge", "quiet", "before", "after")
+
+
+class Event:
+    """One measured output edge: the input crossing that starts it and the window of its energy."""
+
+    def __init__(self, name, input_pin, input_edge, input_count, output_edge, start, stop):
+        self.name, self.input_pin, self.input_edge, self.input_count = name, input_pin, input_edge, input_count
+        self.output_edge, self.start, self.stop = output_edge, start, stop
+
+    def lines(self, output, vdd):
+        half, low, high = DELAY_THRESHOLD*vdd, SLEW_LOW*vdd, SLEW_HIGH*vdd
+        edge, window = self.output_edge, f"from={self.start}n to={self.stop}n"
+        first, last = (low, high) if edge == "rise" else (high, low)
+        name = self.name
+        return [
+            f"meas tran {name}_in when v({self.input_pin.lower()})={half} {self.input_edge}={self.input_count}",
+            f"meas tran {name}_out when v({output})={half} {edge}=1 {window}",
+            f"meas tran {name}_first when v({output})={first} {edge}=1 {window}",
+            f"meas tran {name}_last when v({output})={last} {edge}=1 {window}",
+            f"meas tran {name}_charge integ i(vsupply) {window}",
+            f"meas tran {name}_quiet avg i(vsupply) from={self.start - 1}n to={self.start - 0.05}n",
+            f"meas tran {name}_before find v({output}) at={self.start}n",
+            f"meas tran {name}_after find v({output}) at={self.stop}n",
+        ]
+
+    def names(self):
+        return [f"{self.name}_{part}" for part in PARTS]
+
+    def result(self, values, vdd, load_pf):
+        """Delay and slew in ns and internal energy in pJ, less leakage and, for a rising output, the load's charge.
+
+        The load's part is VDD times the charge it took within the window, so an output still settling at the
+        window's end leaves the figure as it would be after full settling, where the load takes exactly CV2.
+        """
+        get = {part: values[f"{self.name}_{part}"] for part in PARTS}
+        delay = (get["out"] - get["in"])*1e9
+        slew = (get["last"] - get["first"])*1e9
+        window = (self.stop - self.start)*1e-9
+        energy = -vdd*(get["charge"] - get["quiet"]*window)*1e12
+        if self.output_edge == "rise":
+            energy -= load_pf*vdd*(get["after"] - get["before"])
+        return delay, slew, energy
+
+
+def flop_clock_stimulus(cell, slew, load, vdd):
+    """Inputs that take Q up on one rising CLK edge and down on a later one (up only for ug_rstsync_1).
+
+    Stage 1 of a two-stage cell is loaded by a short preparing clock pulse before the measured edge.
+    """
+    half = ramp(slew) + SETTLE + SETTLE_PER_PF*load
+    clock, reset = Wave(vdd, False), Wave(vdd, False)
+    reset.move(1.0, True, SETUP_RAMP)
+    data = Wave(vdd, True) if "D" in cell.inputs else None
+    time, edges, events = 4.0, 0, []
+    for level, count in ((True, cell.stages), (False, cell.stages if data else 0)):
+        if not count:
+            continue
+        if not level:
+            data.move(time, False, SETUP_RAMP)
+            time += GAP
+        for _ in range(count - 1):
+            clock.move(time, True, SETUP_RAMP)
+            clock.move(time + PREPARE_PHASE, False, SETUP_RAMP)
+            edges += 1
+            time += 2*PREPARE_PHASE
+        clock.move(time, True, slew)
+        edges += 1
+        events.append(Event("up" if level else "down", "CLK", "rise", edges, "rise" if level else "fall",
+                            time, time + half))
+        clock.move(time + half, False, slew)
+        time += half + ramp(slew) + GAP
+    sources = {"CLK": clock, "RESET_B": reset}
+    if data:
+        sources["D"] = data
+    return sources, events, time
+
+
+def flop_clear_stimulus(cell, slew, load, vdd):
+    """RESET_B asserted once with CLK low and once with CLK high, each time from Q high and settled."""
+    half = ramp(slew) + SETTLE + SETTLE_PER_PF*load
+    settle = SETTLE + SETTLE_PER_PF*load
+    clock, reset = Wave(vdd, False), Wave(vdd, False)
+    reset.move(1.0, True, SETUP_RAMP)
+    data = Wave(vdd, True) if "D" in cell.inputs else None
+    time, falls, events = 4.0, 0, []
+    for clock_high in (False, True):
+        for index in range(cell.stages):
+            clock.move(time, True, SETUP_RAMP)
+            if clock_high and index == cell.stages - 1:
+                break
+            clock.move(time + PREPARE_PHASE, False, SETUP_RAMP)
+            time += 2*PREPARE_PHASE
+        time += settle
+        reset.move(time, False, slew)
+        falls += 1
+        events.append(Event("high" if clock_high else "low", "RESET_B", "fall", falls, None, time, time + half))
+        reset.move(time + half, True, SETUP_RAMP)
+        time += half + GAP
+    sources = {"CLK": clock, "RESET_B": reset}
+    if data:
+        sources["D"] = data
+    return sources, events, time
+
+
+def buffer_stimulus(cell, slew, load, vdd):
+    half = ramp(slew) + SETTLE + SETTLE_PER_PF*load
+    wave = Wave(vdd, False)
+    wave.move(2.0, True, slew)
+    wave.move(2.0 + half, False, slew)
+    events = [Event("up", cell.inputs[0], "rise", 1, "rise", 2.0, 2.0 + half),
+              Event("down", cell.inputs[0], "fall", 1, "fall", 2.0 + half, 2.0 + 2*half)]
+    return {cell.inputs[0]: wave}, events, 2.0 + 2*half
+
+
+def deck(cell, sources, events, stop, output, load_pf, vdd):
+    body = supply_lines(cell)
+    for pin, wave in sources.items():
+        body.append(f"V{pin} {pin.lower()} 0 {wave.pwl()}")
+    body += [cell.instance(), f"CLOAD {output.lower()} 0 {load_pf}p", *OPTIONS, ".control",
+             f"tran {STEP_PS}p {stop + 0.1}n" + (f" 0 {MAX_STEP_PS}p" if MAX_STEP_PS else "")]
+    names = []
+    for event in events:
+        body += event.lines(output.lower(), vdd)
+        names += event.names()
+    body[body.index(".control") + 1:body.index(".control") + 1] = preset(names)
+    body += report(names) + [".endc"]
+    return body, names
+
+
+def point(cell, corner, kind, output, slew, load, folder, root):
+    """Every event of one run at one slew and load: {event: (delay, slew, energy)}."""
+    if kind == "clock":
+        sources, events, stop = flop_clock_stimulus(cell, slew, load, corner.vdd)
+    elif kind == "clear":
+        sources, events, stop = flop_clear_stimulus(cell, slew, load, corner.vdd)
+        # the output edge of a clear follows from the pin: Q falls, Q_N rises
+        for event in events:
+            event.output_edge = "rise" if output.endswith("_N") else "fall"
+    else:
+        sources, events, stop = buffer_stimulus(cell, slew, load, corner.vdd)
+    if kind == "clock" and output.endswith("_N"):
+        for event in events:
+            event.output_edge = "fall" if event.output_edge == "rise" else "rise"
+    body, names = deck(cell, sources, events, stop, output, load, corner.vdd)
+    values = simulate(folder, f"{cell.name} {kind} {output} at {slew} ns and {load} pF", cell.netlist(root),
+                      corner, body, names)
+    return {event.name: (*event.result(values, corner.vdd, load), event.output_edge) for event in events}
+
+
+def arcs(cell):
+    """(kind, related pin, output, timing type, timing sense) of every delay arc of the cell."""
+    if cell.kind == "buffer":
+        return [("buffer", cell.inputs[0], cell.outputs[0], "combinational", "positive_unate")]
+    if cell.kind != "flop":
+        return []
+    result = []
+    for output in cell.outputs:
+        inverted = output.endswith("_N")
+        sense = "positive_unate" if cell.name == "ug_rstsync_1" else "non_unate"
+        result.append(("clock", "CLK", output, "rising_edge", sense))
+        result.append(("clear", "RESET_B", output, "preset" if inverted else "clear",
+                       "negative_unate" if inverted else "positive_unate"))
+    return result
+
+
+def arc_jobs(cell, corner, workdir, root="."):
+    """One job per arc and table point; collect() folds their results into tables."""
+    jobs = []
+    for kind, related, output, timing, sense in arcs(cell):
+        for row, slew in enumerate(SLEWS):
+            for column, load in enumerate(LOADS):
+                folder = Path(workdir) / corner.name / cell.name / f"{kind}_{output}" / f"s{row}_l{column}"
+
+                def job(kind=kind, output=output, slew=slew, load=load, folder=folder, key=(related, output, timing, sense),
+                        row=row, column=column):
+                    return key, row, column, point(cell, corner, kind, output, slew, load, folder, root)
+                jobs.append(job)
+    return jobs
+
+
+def planned_runs(cell):
+    return len(arcs(cell))*len(SLEWS)*len(LOADS)
+
+
+def collect(results):
+    """Tables of every arc from the job results; a clear arc keeps the slower of its two clock states."""
+    tables = {}
+    for key, row, column, events in results:
+        arc = tables.setdefault(key, {})
+        worst = {}
+        for name, (delay, slew, energy, edge) in events.items():
+            if edge not in worst or delay > worst[edge][0]:
+                worst[edge] = (delay, slew, energy)
+        for edge, (delay, slew, energy) in worst.items():
+            for table, value in ((f"cell_{edge}", delay), (f"{edge}_transition", slew), (f"{edge}_power", energy)):
+                arc.setdefault(table, [[None]*len(LOADS) for _ in SLEWS])[row][column] = value
+    result = []
+    for (related, output, timing, sense), arc in tables.items():
+        for name, table in arc.items():
+            if any(value is None for line in table for value in line):
+                raise ValueError(f"{output} from {related}: table {name} has missing points")
+        result.append({"pin": output, "related": related, "type": timing, "sense": sense, **arc})
+    return result

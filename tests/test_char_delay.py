@@ -1,0 +1,78 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from char import delay
+from char.cells import CELLS, Cell
+from char.corners import LOADS, SLEWS, Corner, load
+from char.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def stub(tmp_path, text):
+    """A copy of ug_hdr_x4's description whose netlist is a stand-in written here."""
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "ug_hdr_x4.spice").write_text(text)
+    return CELLS["ug_hdr_x4"]
+
+
+def typical():
+    return next(corner for corner in load(ROOT / "signoff" / "ughvsync.limits.toml") if corner.process == "tt")
+
+
+def test_rise_energy_against_the_hand_calculation(tmp_path):
+    # the stand-in charges 20 fF inside and the load from the supply: internal rise energy 20 fF x VDD^2
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    cell = stub(tmp_path, (CASES / "ug_hdr_x4_switches.sp").read_text())
+    corner = typical()
+    events = delay.point(cell, corner, "buffer", "SLEEPOUT", 0.4, 0.05, tmp_path / "run", tmp_path)
+    rise_delay, rise_slew, rise_energy, edge = events["up"]
+    assert edge == "rise"
+    assert rise_energy == pytest.approx(20e-3*corner.vdd**2, rel=0.02)
+    fall_energy = events["down"][2]
+    assert abs(fall_energy) < 0.02*rise_energy
+    assert 0 < rise_delay < 1 and 0 < rise_slew < 1
+
+
+def test_missing_netlist_names_the_folder(tmp_path):
+    cell = CELLS["ug_hdr_x4"]
+    with pytest.raises(SimulationError, match=str(tmp_path / "run")):
+        delay.point(cell, typical(), "buffer", "SLEEPOUT", 0.4, 0.05, tmp_path / "run", tmp_path)
+
+
+def test_output_that_never_moves_fails(tmp_path):
+    cell = stub(tmp_path, (CASES / "ug_hdr_x4_stuck.sp").read_text())
+    with pytest.raises(SimulationError, match="never triggered"):
+        delay.point(cell, typical(), "buffer", "SLEEPOUT", 0.4, 0.05, tmp_path / "run", tmp_path)
+
+
+def point_result(delays):
+    return {name: (value, 0.1, 0.2, "fall") for name, value in delays.items()}
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_clear_keeps_the_slower_state_in_either_order(order):
+    delays = {"low": 0.5, "high": 0.7}
+    key = ("RESET_B", "Q", "clear", "positive_unate")
+    results = [(key, row, column, point_result({name: delays[name] for name in order}))
+               for row in range(len(SLEWS)) for column in range(len(LOADS))]
+    [arc] = delay.collect(results)
+    assert arc["cell_fall"][0][0] == 0.7 and "cell_rise" not in arc
+
+
+def test_missing_point_fails():
+    key = ("CLK", "Q", "rising_edge", "non_unate")
+    results = [(key, 0, 0, point_result({"up": 0.5}))]
+    with pytest.raises(ValueError, match="missing points"):
+        delay.collect(results)
+
+
+def test_arc_senses():
+    kinds = {(kind, output, timing, sense) for kind, _, output, timing, sense in delay.arcs(CELLS["ug_dfrbp_1"])}
+    assert ("clear", "Q", "clear", "positive_unate") in kinds
+    assert ("clear", "Q_N", "preset", "negative_unate") in kinds
+    assert ("clock", "Q", "rising_edge", "non_unate") in kinds
+    assert {arc[4] for arc in delay.arcs(CELLS["ug_rstsync_1"]) if arc[0] == "clock"} == {"positive_unate"}

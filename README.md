@@ -16,6 +16,7 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | `make study-sizing` | the header sizing study and its re-derivation (`studies/header_sizing/report.md`, about 40 s on 2 workers) |
 | `make study-backpower` | the sleep back-power study of a held D input (`studies/sleep_backpower/report.md`, about 20 s) |
 | `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
+| `make verilog LIBERTY=FILE` | writes `cells/<cell>/<cell>.v` for every cell of the typical Liberty FILE that has a functional model, with its `specify` block (see Verilog models) |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`,
@@ -33,7 +34,9 @@ row-height run (`template/row_height.toml`, see `doc/row_height.rst`). Each cell
 `cells/<cell>/<cell>.py`, draws the cell from the template, and `python -m ughvsync.build` runs
 every generator of `[library]` and writes the LEF. Code shared by the generators (the tapless
 flexcell canvas, klayout.db drawing helpers, the kit's rule values, the LEF writer and the build
-loop) is the package `ughvsync` in `layout/ughvsync/`.
+loop) is the package `ughvsync` in `layout/ughvsync/`. `signoff extract` writes the netlists of
+the drawn cells, which the characteriser `char/` simulates to write the Liberty files and the
+`specify` values of the Verilog models.
 
 ## Cells
 
@@ -71,6 +74,82 @@ inverters sit at the left end. Their PMOS sources reach the bus on a Metal1 wire
 and the second inverter drives SLEEPOUT and the poly bus that joins the four gates. The cell is
 14 sites wide, where the study's area model allowed 16, because the buffer shares the NWell half
 with the fingers and the pillar takes no width of its own.
+
+## Verilog models
+
+The functional model of each cell is kept in `cells/<cell>/<cell>.v.in`, a single module that
+ends in `endmodule` and holds neither a `timescale` nor a `specify` block.
+`python -m char.verilog LIBERTY` reads the typical Liberty with liberty-parser and writes
+`cells/<cell>/<cell>.v` for every cell of the Liberty that has such a model. The written file
+starts with a line that names the generator and the Liberty, then `timescale 1ns / 1ps` and the
+module, with a `specify` block placed before `endmodule`. It must not be edited by hand.
+`--cells` limits the run to the named cells and `--out` writes the cell folders under another
+folder. Every model is built before the first file is written, so a failing run changes nothing.
+
+| Liberty | specify |
+|---|---|
+| `combinational` arc | `(A => Y) = (rise, fall);` |
+| `rising_edge` or `falling_edge` arc | `(posedge CLK => (Q : D)) = (rise, fall);` |
+| `clear` or `preset` arc with one output edge | `(negedge RESET_B => (Q : 1'b0)) = fall;` |
+| `setup_*` and `hold_*` | `$setuphold(posedge CLK, D, setup, hold);` |
+| `recovery_*` and `removal_*` | `$recrem(posedge RESET_B, posedge CLK, recovery, removal);` |
+| `min_pulse_width`, `min_pulse_width_high` and `min_pulse_width_low` | `$width(posedge CLK, high);` and `$width(negedge CLK, low);` |
+
+Each value is the middle entry of its table, in ns: entry [2][2] of a 5x5 delay table and
+[1][1] of a 3x3 constraint table. For an even count of index points the lower of the two middle
+ones is taken. An arc with one table gets a single delay. A check with rise and fall tables
+takes the larger limit and covers both edges of the data pin, while one with a single table
+names that edge. The data source of a clocked path is the input or constant that the cell's
+`ff` stages lead back to (`D` for `ug_sync2rbp_1`, `1'b1` for `ug_rstsync_1`). The edge of a
+clear or preset path follows from the arc's `timing_sense` and its one output edge.
+
+The run fails with a message naming the cell, pin and arc on an arc with no delay or constraint
+table, a table whose values do not match its index, a conditional arc (`when` or `sdf_cond`), a
+negative delay, and any timing type not in the table above. A cell of the Liberty that has no
+functional model is listed and not written.
+
+The paths carry no polarity operators, because Yosys's `read_verilog` without `-specify`
+refuses `-:` and `+=>`. Note that Yosys with `-specify` refuses `$width`. Icarus Verilog applies
+the path delays only when run with `-gspecify`, and signoff's logic check runs without it.
+
+## Characterisation
+
+The package `char/` characterises every cell at both locked corners (`typ_3p30V_25C`: tt,
+3.3 V, 25 C and `slow_3p00V_125C`: ss, 3.0 V, 125 C) on the netlists that `signoff extract` writes
+to `build/extracted/`, which are the netlists that signoff's arcs check simulates again. `make lib`
+extracts the cells, runs the budget check, then `python -m char`, which writes
+`build/lib/ughvsync_<corner>.lib`, and `python -m char.verilog`, which writes the Verilog models
+with their `specify` values into `build/verilog/`. `make views` copies both to `views/lib/` and
+`cells/<cell>/`, where signoff's rebuilt check compares them with a new build.
+
+Every ngspice run has its own folder under `build/char/`, a copy of the kit's `.spiceinit` with
+one thread, and the kit's `cornerMOShv.lib` section of its corner. The runs are spread over a pool
+of `nproc` workers, and every search has a fixed count of steps. An input is a straight ramp whose
+20 to 80 % time is the table's slew. Delays are taken at 50 % of VDD and slews from 20 to 80 %,
+as the Liberty header states.
+
+| table | index | values |
+|---|---|---|
+| delay, slew and energy | input slew x output load | 0.05, 0.15, 0.4, 1.0, 2.5 ns x 0.002, 0.008, 0.02, 0.05, 0.12 pF |
+| setup, hold, recovery, removal | related pin slew x constrained pin slew | 0.05, 0.4, 2.5 ns each |
+| input pin energy | input slew | as delay |
+
+| figure | definition |
+|---|---|
+| delay and slew | one run per table point and arc, both output edges in one run; a clear or preset arc is taken with CLK low and with CLK high, and the slower one is kept |
+| internal energy | the supply energy in the edge's window, less the static power before it over the window, and for a rising output less VDD times the charge the load took in the window |
+| pin capacitance | charge over swing of a 0.4 ns ramp, rise and fall (`doc/char_static.rst`) |
+| leakage | static power from every supply, per state, 5 to 10 ms after the last edge (`doc/char_static.rst`) |
+| setup, hold, recovery, removal | the least offset between the two edges, 50 % to 50 %, at which the expected output edge still comes with under 1 % push-out of its delay and no glitch, against a run with the edges far apart; removal keeps Q low with its glitch grown by under 1 % of VDD; the two-stage cells are judged on stage 1's output `q1` (`char/constraints.py`) |
+| minimum pulse width | the shortest CLK high or low pulse, or RESET_B low pulse, after which the output edge it causes comes in the same way, with 0.05 ns edges |
+
+The budget script `python -m char.budget` multiplies the planned count of ngspice runs by the time
+of the longest run, measured on the machine, spreads them over `nproc` workers and adds the other
+stages of `.ci/run`. It fails when the total passes 60 minutes. On this machine (8 cores) it
+planned 3038 runs (450 delay, 2410 constraint and 178 static runs over both corners) and estimated
+24.0 minutes of CI on 8 cores and 72.1 minutes on 2 cores, and `python -m char` took 608 s on 8
+workers (`make lib`, this change). The 2-core estimate is over the plan's 60 minutes and stands
+in `signoff/pending`.
 
 ## Area
 

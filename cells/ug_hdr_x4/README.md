@@ -43,7 +43,12 @@ are higher than those of the extracted cell, whose drain columns are shared betw
 |---|---|
 | hand CDL | `ug_hdr_x4.cdl` |
 | generator | `ug_hdr_x4.py` |
-| functional Verilog | `ug_hdr_x4.v` (SLEEPOUT follows SLEEP; the supply switch is not modelled) |
+| functional Verilog | `ug_hdr_x4.v.in` (SLEEPOUT follows SLEEP; the supply switch is not modelled) |
+| Verilog with timing | `ug_hdr_x4.v`, written from `ug_hdr_x4.v.in` and the typical Liberty by `char/verilog.py` |
 | LEF | `views/lef/ug_hdr_x4.lef` |
+| Liberty | `views/lib/ughvsync_typ_3p30V_25C.lib` and `views/lib/ughvsync_slow_3p00V_125C.lib` |
 
-The header has no Liberty view yet.
+The Liberty describes the header as a coarse-grain switch cell (`switch_cell_type : coarse_grain`)
+with VDD as its primary power, VDDV as an internal power pin switched by SLEEP, and the buffered
+SLEEP to SLEEPOUT arc. The switch path from VDD to VDDV has no timing arc, so its figures are the
+ones above.
