@@ -104,6 +104,20 @@ def test_signal_pins_on_metal2_tracks(cell):
     assert not missing, f"pins with no Via1 landing on a Metal2 track: {missing}"
 
 
+def test_labels_inside_their_pins(cell):
+    # a label on a shape's edge may be read on the abutting cell's shape, so it must sit a grid step inside
+    layout, cell = cell
+    for layer in ("Metal1.pin", "Metal2.pin"):
+        index = layout.find_layer(*LAYERS[layer])
+        if index is None:
+            continue
+        pins = kdb.Region(cell.shapes(index)).merged()
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                around = kdb.Box(shape.text_pos, shape.text_pos).enlarged(GRID, GRID)
+                assert (kdb.Region(around) - pins).is_empty(), f"{shape.text_string} on {layer} at {shape.text_pos}"
+
+
 # tap geometry at the chosen row and at 13 tracks
 
 @pytest.fixture(scope="module", params=[TEMPLATE["row"]["tracks"], 13])
@@ -140,6 +154,17 @@ def test_tap_ties_against_rules(tap):
     enclosure = round(rules["pSD.c1"]/DBU)
     assert (psd & substrate_tie.enlarged(enclosure, enclosure)) == substrate_tie.enlarged(enclosure, enclosure)
     assert metal1.interacting(kdb.Region(substrate_tie)).bbox().bottom == 0
+
+
+def test_tap_psd_encloses_every_substrate_tie(tap):
+    _, layout, cell = tap
+    rules = Rules()
+    enclosure = round(rules["pSD.c1"]/DBU)
+    psd = region(layout, cell, "pSD")
+    substrate_ties = region(layout, cell, "Activ") - region(layout, cell, "NWell")
+    assert substrate_ties.count() >= 1
+    for tie in substrate_ties.each():
+        assert (kdb.Region(tie.bbox().enlarged(enclosure, enclosure)) - psd).is_empty()
 
 
 def test_tap_pillar(tap):

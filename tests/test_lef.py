@@ -86,3 +86,11 @@ def test_metal2_wiring_is_obstruction(tmp_path):
     assert "LAYER Metal2" in obstruction
     assert rects(obstruction, "LAYER Metal2") == [(300, 2800, 1700, 3000)]
     assert "Metal2" not in text.split("  OBS", 1)[0]
+
+
+def test_bare_subckt_line_is_passed_over(tmp_path):
+    from ughvsync.lef import subckt_ports
+
+    cdl = tmp_path / "ug_case.cdl"
+    cdl.write_text(".SUBCKT\n" + CDL)
+    assert [name for name, _ in subckt_ports(cdl, "ug_case")] == ["A", "VDD", "VNW", "VSS"]

@@ -392,3 +392,50 @@ def test_garbled_cell_variant_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(template.DeriveError, match="row_height.toml: variant 1"):
         template.pick_row(path)
+
+
+# tech LEF forms the kit's own file does not use
+
+def derived(tmp_path, rules, lef):
+    assert run_main(tmp_path, rules, lef, CASE) == 0
+    return (tmp_path / "template.toml").read_text()
+
+
+def test_via_without_default(kit, tmp_path):
+    # Via1 has no WIDTH in the kit, so its cut comes from the VIAs, which must be read without DEFAULT too
+    rules, lef = kit
+    expected = derived(tmp_path, rules, lef)
+    text, count = re.subn(r"(?mi)^(via\s+\S+)\s+DEFAULT\s*$", r"\1", lef.read_text())
+    assert count > 0
+    lef.write_text(text)
+    assert derived(tmp_path, rules, lef) == expected
+
+
+def test_two_statements_on_one_line(kit, tmp_path):
+    rules, lef = kit
+    expected = derived(tmp_path, rules, lef)
+    edit_layer(lef, "Metal1", "PITCH\t\t0.42 ;\n  OFFSET\t0.0 ;", "PITCH\t\t0.42 ; OFFSET\t0.0 ;")
+    assert derived(tmp_path, rules, lef) == expected
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lef: edit_layer(lef, "Metal1", "PITCH\t\t0.42 ;", "PITCH ;"), "LAYER Metal1 has no PITCH"),
+    (lambda lef: lef.write_text(lef.read_text().replace("MANUFACTURINGGRID 0.005 ;", "MANUFACTURINGGRID")),
+     "no MANUFACTURINGGRID"),
+    (lambda lef: lef.write_text(lef.read_text().replace("MANUFACTURINGGRID 0.005 ;", "MANUFACTURINGGRID ;")),
+     "MANUFACTURINGGRID value ';' is not a number"),
+], ids=["pitch", "grid", "grid-semicolon"])
+def test_keyword_without_value_is_refused(kit, tmp_path, capsys, edit, message):
+    rules, lef = kit
+    edit(lef)
+    assert run_main(tmp_path, rules, lef, CASE) == 1
+    error = capsys.readouterr().err
+    assert f"{lef}: {message}" in error
+
+
+def test_error_names_the_variant_and_exits_with_1(kit, tmp_path, capsys):
+    row = tmp_path / "row_height.toml"
+    row.write_text("[[variant]]\ntracks = 12\ndigibnd = false\ndrc_errors = 0\n"
+                   "[[variant]]\ntracks = 0\ndigibnd = false\ndrc_errors = 0\n")
+    assert run_main(tmp_path, *kit, row) == 1
+    assert f"{row}: variant 2: tracks must be a positive integer" in capsys.readouterr().err
