@@ -62,15 +62,32 @@ class Event:
         return delay, slew, energy
 
 
+def phase(slew, load):
+    """A measured phase in ns: the input ramp, then the settling of the output at its load."""
+    return ramp(slew) + SETTLE + SETTLE_PER_PF*load
+
+
+def released(cell, vdd):
+    """CLK low, RESET_B released at 1 ns, and D high where the cell has one."""
+    clock, reset = Wave(vdd, False), Wave(vdd, False)
+    reset.move(1.0, True, SETUP_RAMP)
+    return clock, reset, (Wave(vdd, True) if "D" in cell.inputs else None)
+
+
+def flop_sources(clock, reset, data):
+    sources = {"CLK": clock, "RESET_B": reset}
+    if data:
+        sources["D"] = data
+    return sources
+
+
 def flop_clock_stimulus(cell, slew, load, vdd):
     """Inputs that take Q up on one rising CLK edge and down on a later one (up only for ug_rstsync_1).
 
     Stage 1 of a two-stage cell is loaded by a short preparing clock pulse before the measured edge.
     """
-    half = ramp(slew) + SETTLE + SETTLE_PER_PF*load
-    clock, reset = Wave(vdd, False), Wave(vdd, False)
-    reset.move(1.0, True, SETUP_RAMP)
-    data = Wave(vdd, True) if "D" in cell.inputs else None
+    half = phase(slew, load)
+    clock, reset, data = released(cell, vdd)
     time, edges, events = 4.0, 0, []
     for level, count in ((True, cell.stages), (False, cell.stages if data else 0)):
         if not count:
@@ -89,19 +106,13 @@ def flop_clock_stimulus(cell, slew, load, vdd):
                             time, time + half))
         clock.move(time + half, False, slew)
         time += half + ramp(slew) + GAP
-    sources = {"CLK": clock, "RESET_B": reset}
-    if data:
-        sources["D"] = data
-    return sources, events, time
+    return flop_sources(clock, reset, data), events, time
 
 
 def flop_clear_stimulus(cell, slew, load, vdd):
     """RESET_B asserted once with CLK low and once with CLK high, each time from Q high and settled."""
-    half = ramp(slew) + SETTLE + SETTLE_PER_PF*load
-    settle = SETTLE + SETTLE_PER_PF*load
-    clock, reset = Wave(vdd, False), Wave(vdd, False)
-    reset.move(1.0, True, SETUP_RAMP)
-    data = Wave(vdd, True) if "D" in cell.inputs else None
+    half, settle = phase(slew, load), phase(0, load)
+    clock, reset, data = released(cell, vdd)
     time, falls, events = 4.0, 0, []
     for clock_high in (False, True):
         for index in range(cell.stages):
@@ -116,14 +127,11 @@ def flop_clear_stimulus(cell, slew, load, vdd):
         events.append(Event("high" if clock_high else "low", "RESET_B", "fall", falls, None, time, time + half))
         reset.move(time + half, True, SETUP_RAMP)
         time += half + GAP
-    sources = {"CLK": clock, "RESET_B": reset}
-    if data:
-        sources["D"] = data
-    return sources, events, time
+    return flop_sources(clock, reset, data), events, time
 
 
 def buffer_stimulus(cell, slew, load, vdd):
-    half = ramp(slew) + SETTLE + SETTLE_PER_PF*load
+    half = phase(slew, load)
     wave = Wave(vdd, False)
     wave.move(2.0, True, slew)
     wave.move(2.0 + half, False, slew)
