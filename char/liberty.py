@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 from .corners import CONSTRAINT_SLEWS, LOADS, SLEW_HIGH, SLEW_LOW, SLEWS
+from .static import cell_leakage
 
 LEF = Path("views") / "lef"
 
@@ -229,7 +230,7 @@ def cell_group(writer, cell, data, area):
         w.add("dont_use : true;")
     pg_pins(w, cell.kind)
     if data["leakage"]:
-        w.add(f"cell_leakage_power : {number(sum(r['power'] for r in data['leakage'])/len(data['leakage']))};")
+        w.add(f"cell_leakage_power : {number(cell_leakage(data['leakage']))};")
         for state in data["leakage"]:
             w.open("leakage_power ()")
             w.add(f'when : "{state["when"]}";')
