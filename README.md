@@ -10,13 +10,14 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` from `pyproject.toml` on first use (the pinned packages and the project's own package, editable), then writes the GDS of every cell of `[library]` to `build/gds/` and its LEF to `build/lef/` |
-| `make test` | pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
-| `make views` | copies the built LEF to `views/lef/`, where signoff's rebuilt check compares them |
+| `make test` | `make lib` where its sources changed, pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
+| `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 10 minutes on 8 cores) |
+| `make budget` | the CI budget check alone |
+| `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, where signoff's rebuilt check compares them |
 | `make row-height` | kit DRC of every cell at each height from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores) |
 | `make study-sizing` | the header sizing study and its re-derivation (`studies/header_sizing/report.md`, about 40 s on 2 workers) |
 | `make study-backpower` | the sleep back-power study of a held D input (`studies/sleep_backpower/report.md`, about 20 s) |
 | `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
-| `make verilog LIBERTY=FILE` | writes `cells/<cell>/<cell>.v` for every cell of the typical Liberty FILE that has a functional model, with its `specify` block (see Verilog models) |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in `signoff/pending`,
@@ -24,7 +25,8 @@ which also lists every cell, view, study and block of the plan not built yet. CI
 `make test`.
 
 Pinned packages: PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout 0.30.12,
-numpy 2.4.6 and pytest 8.4.2, all served at those versions.
+numpy 2.4.6, pytest 8.4.2 and liberty-parser 0.0.29 (which the tests read Liberty with), all served at
+those versions.
 
 ## Data flow
 
