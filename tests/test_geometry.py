@@ -171,7 +171,10 @@ def test_tap_pillar(tap):
     template, layout, cell = tap
     pillar = region(layout, cell, "Metal2").bbox()
     assert pillar.width()*DBU == pytest.approx(template["pillar"]["width_um"])
-    assert pillar.height()*DBU == pytest.approx(templates.height_um(template))
+    # M2.b / 2 short of each row edge, so pillars of taps stacked in a column keep M2.b apart
+    end = Rules()["M2.b"]/2
+    assert pillar.bottom*DBU == pytest.approx(end)
+    assert pillar.top*DBU == pytest.approx(templates.height_um(template) - end)
     nwell_tie, _ = ties(layout, cell)
     conts = region(layout, cell, "Cont") & kdb.Region(nwell_tie)
     vias = region(layout, cell, "Via1")

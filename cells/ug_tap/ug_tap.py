@@ -49,6 +49,9 @@ def geometry(template, rules):
     # and without the band two taps diagonally adjacent in flipped rows leave a pSD neck below pSD.a.
     psd_band = (0, snap_up(nwell_tie[1] + nm(rules["pSD.d1"])), width, height)
 
+    # pillar M2.b / 2 short of each row edge, so taps stacked in a column keep M2.b between their pillars
+    pillar_end = snap_up(nm(rules["M2.b"])//2)
+
     # Via1 cuts across the pillar, one row, centred on the NWell tie
     cuts = template["pillar"]["cuts_per_via"]["Via1"]
     across = column(centre - pillar//2, centre + pillar//2, via, via_space, via_end, snap_down)[:cuts]
@@ -59,7 +62,7 @@ def geometry(template, rules):
         "height": height, "width": width, "rail": rail, "edge": edge,
         "nwell_overhang": nm(template["wells"]["nwell_overhang_um"]),
         "oxide_overhang": nm(template["wells"]["thickgateox_overhang_um"]),
-        "pillar": (centre - pillar//2, centre + pillar//2), "centre": centre, "x": x,
+        "pillar": (centre - pillar//2, centre + pillar//2), "pillar_end": pillar_end, "centre": centre, "x": x,
         "nwell_tie": nwell_tie, "substrate_tie": substrate_tie,
         "psd": (x[0] - nm(rules["pSD.c1"]), psd_bottom, x[1] + nm(rules["pSD.c1"]), substrate_tie[1] + nm(rules["pSD.c1"])),
         "psd_band": psd_band,
@@ -104,7 +107,7 @@ def build(template, out_dir, rules=None):
     for x, y in shape["vias"]:
         draw("Via1", x, y, x + shape["via"], y + shape["via"])
     for layer in ("Metal2", "Metal2.pin"):
-        draw(layer, shape["pillar"][0], 0, shape["pillar"][1], height)
+        draw(layer, shape["pillar"][0], shape["pillar_end"], shape["pillar"][1], height - shape["pillar_end"])
     canvas.label("Metal2.pin", "VNW", shape["centre"]*um, height*um/2)
 
     # substrate tie down to the VSS rail
