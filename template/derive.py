@@ -18,6 +18,7 @@ DIGIBND_DECK = "sg13g2_maximal.drc"
 SITE_NAME = "ug_core"
 TAP_SITES = 2
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 BODY_PINS = ("VNW", "VPW")
 
 # the rule JSON has no thick-oxide width rule (Gat.a3 and Gat.a4 are lengths), so the
@@ -331,6 +332,15 @@ def _derive_at(rules_path, lef_path, tracks, digibnd, body_pins, row_run_path):
     if steps < 1:
         raise DeriveError(rules_path, "LU.a/LU.b leave no room for one site between taps")
 
+    # routing tracks: vertical layers on site centres, horizontal ones half a pitch off the row edges
+    tracks_table = {}
+    for layer in ROUTING_LAYERS:
+        pitch = lef_value(lef, lef_path, layer, "PITCH")
+        direction = [words for words in _statements(lef, lef_path, layer, "DIRECTION") if len(words) >= 2]
+        if not direction or direction[0][1].upper() not in ("HORIZONTAL", "VERTICAL"):
+            raise DeriveError(lef_path, f"LAYER {layer} has no DIRECTION HORIZONTAL or VERTICAL")
+        tracks_table[layer] = {"direction": direction[0][1].lower(), "pitch_um": um(pitch), "offset_um": um(pitch//2)}
+
     via1 = cuts["Via1"]
     result = {
         "site": {"name": SITE_NAME, "width_um": um(m2_pitch), "height_um": um(height)},
@@ -361,6 +371,7 @@ def _derive_at(rules_path, lef_path, tracks, digibnd, body_pins, row_run_path):
             "width_um": um(tap), "tie_offset_um": um(tap//2),
             "tapcell_distance_um": um(steps*m2_pitch),
         },
+        "tracks": tracks_table,
     }
     return result, {"hv_width": hv_width, "stack": stack, "cuts": cuts}
 
@@ -468,7 +479,13 @@ def render(result, work, rules_path, lef_path, row_run_path):
         f" floor((min({v(tap['lu_a_um'])}, {v(tap['lu_b_um'])}) - {v(tap['width_um'])}) / 2 / {v(site['width_um'])})"
         f" x {v(site['width_um'])}",
         f"tapcell_distance_um = {v(tap['tapcell_distance_um'])}",
+        "",
+        "[tracks]",
+        "# routing tracks of the block flow, offset PITCH / 2",
     ]
+    for layer, track in result["tracks"].items():
+        lines.append(f"{layer} = {{direction = {v(track['direction'])}, pitch_um = {v(track['pitch_um'])},"
+                     f" offset_um = {v(track['offset_um'])}}}  # {layer} PITCH and DIRECTION")
     return "\n".join(lines) + "\n"
 
 
