@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
-.PHONY: all gds views row-height template test signoff study-backpower clean lib budget
+.PHONY: all gds views row-height template test signoff study-backpower clean lib budget block
 
 all: gds
 
@@ -51,7 +51,27 @@ budget: gds
 	signoff extract signoff/ughvsync.toml
 	$(PYTHON) -m char.budget
 
-test: gds lib
+# the routed block pgctl from the cells as now drawn: floorplan, placement and power, the floorplan
+# checks, then pins and routing, and the GDS merged from the DEF and the cells' GDS
+BLOCK = build/block/pgctl
+TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK_ENV = BLOCK_DIR=$(BLOCK) BLOCK_SOURCE=block/pgctl TECH_LEF=$(TECH_LEF) SITE_LEF=views/lef/ug_site.lef \
+	CELL_LEFS="$(foreach cell,$(CELLS),build/lef/$(cell).lef)"
+OPENROAD = openroad -no_splash -threads 1 -exit
+
+block: gds
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	$(PYTHON) -m pgctl.tracks template/template.toml $(BLOCK)/make_tracks.tcl
+	$(BLOCK_ENV) $(OPENROAD) -log $(BLOCK)/3_pdn.log block/pgctl/floorplan.tcl > /dev/null
+	$(OPENROAD) -python block/pgctl/facts.py $(BLOCK)/3_pdn.odb $(BLOCK)/3_pdn.json > /dev/null
+	$(PYTHON) -m pgctl.floorplan --facts $(BLOCK)/3_pdn.json --netlist block/pgctl/pgctl.v \
+		--log $(BLOCK)/3_pdn.log --gds build/gds
+	$(BLOCK_ENV) $(OPENROAD) -log $(BLOCK)/6_route.log block/pgctl/route.tcl > /dev/null
+	$(PYTHON) -m pgctl.merge $(BLOCK)/6_final.def $(BLOCK)/6_final.gds --lef $(TECH_LEF) views/lef/ug_site.lef \
+		$(foreach cell,$(CELLS),build/lef/$(cell).lef) --gds $(foreach cell,$(CELLS),build/gds/$(cell).gds) \
+		--map $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
+
+test: gds lib block
 	$(PYTHON) -m pytest -q tests
 	signoff lock
 	signoff run signoff/ughvsync.toml

@@ -1,0 +1,125 @@
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from pgctl import merge, tracks
+from ughvsync import template as templates
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCK = ROOT / "build" / "block" / "pgctl"
+TEMPLATE = templates.load(ROOT / "template" / "template.toml")
+
+
+# make_tracks from the template
+
+def test_tracks_follow_the_template():
+    lines = tracks.make_tracks(TEMPLATE)
+    assert len(lines) == len(TEMPLATE["tracks"])
+    metal2 = next(line for line in lines if line.startswith("make_tracks Metal2 "))
+    assert "-x_offset 0.24 -x_pitch 0.48" in metal2
+    metal1 = next(line for line in lines if line.startswith("make_tracks Metal1 "))
+    assert "-y_offset 0.21 -y_pitch 0.42" in metal1
+
+
+def test_tracks_need_the_table():
+    with pytest.raises(SystemExit, match="no \\[tracks\\] table"):
+        tracks.make_tracks({"site": {}})
+
+
+@pytest.mark.parametrize("track, words", [
+    ({"pitch_um": 0.48}, "needs pitch_um and offset_um"),
+    ({"pitch_um": "wide", "offset_um": 0.24}, "needs pitch_um and offset_um"),
+    ({"pitch_um": 0.48, "offset_um": 0.48}, "pitch 0.48 and offset 0.48"),
+    ({"pitch_um": 0.0, "offset_um": 0.0}, "pitch 0.0"),
+])
+def test_tracks_refuse_a_garbled_layer(track, words):
+    with pytest.raises(SystemExit, match=words):
+        tracks.make_tracks({"tracks": {"Metal2": track}})
+
+
+def test_tracks_command_fails_on_a_garbled_template(tmp_path):
+    broken = tmp_path / "template.toml"
+    broken.write_text("[tracks\nMetal2 = 1\n")
+    done = subprocess.run([sys.executable, "-m", "pgctl.tracks", str(broken), str(tmp_path / "out.tcl")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr
+    assert not (tmp_path / "out.tcl").exists()
+
+
+# GDS merge
+
+def test_merge_fails_on_a_missing_input(tmp_path):
+    with pytest.raises(SystemExit, match="is missing"):
+        merge.merge(tmp_path / "none.def", [], [], tmp_path / "none.map", tmp_path / "out.gds")
+
+
+# every signal pin of the routed block has a Via1 landing on a Metal2 track (R9)
+
+def lef_pins(path):
+    """{pin: [(x0, y0, x1, y1) on Metal1]} of the signal pins, and the macro width."""
+    text = path.read_text()
+    width = float(re.search(r"SIZE (\S+) BY", text)[1])
+    pins = {}
+    for name, body in re.findall(r"PIN (\S+)\n(.*?)END \1", text, re.S):
+        if "USE SIGNAL" not in body:
+            continue
+        layer = None
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"] and layer == "Metal1":
+                pins.setdefault(name, []).append(tuple(float(word) for word in words[1:5]))
+    return pins, width
+
+
+def components(path):
+    text = path.read_text()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text)[1])
+    body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)[1]
+    found = re.findall(r"- (\S+) (\S+) \+ (?:PLACED|FIXED|FIRM) \( (-?\d+) (-?\d+) \) (\S+) ;", body)
+    assert found, f"{path}: no placed component"
+    return [(name, master, int(x)/units, int(y)/units, orient) for name, master, x, y, orient in found]
+
+
+def metal2_tracks(path):
+    match = re.search(r"^make_tracks Metal2 -x_offset (\S+) -x_pitch (\S+)", path.read_text(), re.M)
+    assert match, f"{path}: no Metal2 tracks"
+    return float(match[1]), float(match[2])
+
+
+def on_track(low, high, offset, pitch, half):
+    """Whether a landing of half-width half fits between low and high centred on a track."""
+    first = math.ceil((low + half - offset)/pitch - 1e-9)
+    return offset + first*pitch + half <= high + 1e-9
+
+
+def test_signal_pins_land_on_metal2_tracks():
+    definition, tracks_file = BLOCK / "6_final.def", BLOCK / "make_tracks.tcl"
+    assert definition.is_file() and tracks_file.is_file(), "make block has not run"
+    offset, pitch = metal2_tracks(tracks_file)
+    landing, _ = TEMPLATE["pins"]["via1_landing_um"]
+    checked = 0
+    for name, master, x, y, orient in components(definition):
+        pins, width = lef_pins(ROOT / "build" / "lef" / f"{master}.lef")
+        for pin, rects in pins.items():
+            mirrored = orient in ("FN", "S")
+            spans = [(x + width - right, x + width - left) if mirrored else (x + left, x + right)
+                     for left, _, right, _ in rects]
+            assert any(on_track(low, high, offset, pitch, landing/2) for low, high in spans), \
+                f"{name}/{pin} has no Via1 landing on a Metal2 track"
+            checked += 1
+    # the signal pins of the 19 instances of pgctl.v
+    assert checked == 59
+
+
+def test_on_track_just_past_the_landing():
+    assert on_track(0.615, 0.825, 0.24, 0.48, 0.105)
+    assert not on_track(0.620, 0.825, 0.24, 0.48, 0.105)
+    assert not on_track(0.615, 0.820, 0.24, 0.48, 0.105)
