@@ -1,0 +1,741 @@
+import re
+from fractions import Fraction
+from math import sqrt
+
+TAP = "ug_tap"
+HEADER = "ug_hdr_x4"
+REQUEST_SYNC = "u_reqsync"
+ACK_SYNC = "u_acksync"
+REGION = "SW"
+SWITCHED_PREFIX = "sw_"
+POWER_NETS = ("VDD", "VDDV", "VSS")
+RAIL_LAYER = "Metal1"
+PILLAR_LAYER = "Metal2"
+STRAP_LAYER = "Metal4"
+PLACED = ("PLACED", "FIRM", "LOCKED", "COVER")
+
+# SG13G2 Layout Rules, section 7.2: every P+Activ in NWell within LU.a of an NWell tie,
+# every N+Activ outside NWell within LU.b of a substrate tie
+LATCHUP = (
+    ("LU.a", "p_diffusion", "P+Activ", "nwell_tie", "NWell tie", 20),
+    ("LU.b", "n_diffusion", "N+Activ", "substrate_tie", "substrate tie", 20),
+)
+DIFFUSION_CLASSES = ("p_diffusion", "nwell_tie", "n_diffusion", "substrate_tie")
+
+PDN_CODES = ("PDN-0223", "PDN-0112", "PDN-0232", "PDN-0233")
+MESSAGE = re.compile(r"\[(INFO|WARNING|ERROR|CRITICAL) ([A-Z]+-\d+)\] .*")
+BANNER = ("OpenROAD ", "Features included (+) or not (-):", "This program is licensed under ",
+          "Components of this program may be licensed under ")
+
+# row and cell orientations as (x, y) -> (a*x, d*y); VSS sits at the bottom edge of the first two
+ORIENTS = {"R0": (1, 1), "MY": (-1, 1), "MX": (1, -1), "R180": (-1, -1)}
+VSS_BOTTOM = ("R0", "MY")
+VSS_TOP = ("MX", "R180")
+
+
+class InputError(Exception):
+    pass
+
+
+# facts layout
+BOX = "box"
+POINT = "point"
+OPTIONAL = "optional name"
+SCHEMA = {
+    "dbu": int,
+    "rows": [{"name": str, "site": str, "orient": str, "origin": POINT, "box": BOX}],
+    "regions": [{"name": str, "type": str, "boxes": [BOX]}],
+    "groups": [{"name": str, "type": str, "region": OPTIONAL, "instances": [str]}],
+    "masters": ("map", {"width": int, "height": int,
+                        "pins": ("map", {"direction": str, "use": str})}),
+    "instances": [{"name": str, "master": str, "origin": POINT, "orient": str, "status": str,
+                   "box": BOX, "pins": ("map", OPTIONAL)}],
+    "ports": [{"name": str, "direction": str, "net": OPTIONAL}],
+    "nets": ("map", {"use": str, "special": bool,
+                     "wires": [{"layer": str, "box": BOX, "shape": str}],
+                     "vias": [{"name": str, "shape": str, "bottom": str, "top": str,
+                               "boxes": [{"layer": str, "box": BOX}]}]}),
+    "pin_shapes": [{"instance": str, "pin": str, "layer": str, "box": BOX}],
+}
+
+
+def _integer(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def validate(value, spec, where="facts"):
+    if spec is int:
+        ok = _integer(value)
+    elif spec in (str, bool):
+        ok = isinstance(value, spec)
+    elif spec == OPTIONAL:
+        ok = value is None or isinstance(value, str)
+    elif spec == POINT:
+        ok = isinstance(value, list) and len(value) == 2 and all(map(_integer, value))
+    elif spec == BOX:
+        ok = (isinstance(value, list) and len(value) == 4 and all(map(_integer, value))
+              and value[0] <= value[2] and value[1] <= value[3])
+    elif isinstance(spec, list):
+        if not isinstance(value, list):
+            raise InputError(f"{where} is not a list")
+        for index, item in enumerate(value):
+            validate(item, spec[0], f"{where}[{index}]")
+        return
+    elif isinstance(spec, tuple):
+        if not isinstance(value, dict):
+            raise InputError(f"{where} is not a mapping")
+        for key, item in value.items():
+            validate(item, spec[1], f"{where}.{key}")
+        return
+    else:
+        if not isinstance(value, dict):
+            raise InputError(f"{where} is not a mapping")
+        for key, item in spec.items():
+            if key not in value:
+                raise InputError(f"{where} has no {key}")
+            validate(value[key], item, f"{where}.{key}")
+        return
+    if not ok:
+        raise InputError(f"{where} is not a valid {getattr(spec, '__name__', spec)}: {value!r}")
+
+
+# boxes
+def overlaps(first, second):
+    return (min(first[2], second[2]) > max(first[0], second[0])
+            and min(first[3], second[3]) > max(first[1], second[1]))
+
+
+def touches(first, second):
+    width = min(first[2], second[2]) - max(first[0], second[0])
+    height = min(first[3], second[3]) - max(first[1], second[1])
+    return width >= 0 and height >= 0 and (width > 0 or height > 0)
+
+
+def contains(outer, inner):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+def placed_box(origin, orient, width, height):
+    a, d = ORIENTS[orient]
+    xs = sorted((origin[0], origin[0] + a*width))
+    ys = sorted((origin[1], origin[1] + d*height))
+    return [xs[0], ys[0], xs[1], ys[1]]
+
+
+class Design:
+    def __init__(self, facts):
+        if not isinstance(facts, dict):
+            raise InputError("facts are not a JSON object")
+        validate(facts, SCHEMA)
+        if facts["dbu"] <= 0:
+            raise InputError(f"dbu is {facts['dbu']}")
+        self.dbu = facts["dbu"]
+        self.rows = facts["rows"]
+        self.masters = facts["masters"]
+        self.ports = facts["ports"]
+        self.nets = facts["nets"]
+        self.groups = facts["groups"]
+        self.pin_shapes = facts["pin_shapes"]
+
+        self.instances = {}
+        for inst in facts["instances"]:
+            name = inst["name"]
+            if name in self.instances:
+                raise InputError(f"instance {name} is listed twice")
+            if inst["master"] not in self.masters:
+                raise InputError(f"instance {name} has master {inst['master']}, which is not listed")
+            if inst["orient"] not in ORIENTS:
+                raise InputError(f"instance {name} has orientation {inst['orient']}, which no row cell may have")
+            master = self.masters[inst["master"]]
+            if placed_box(inst["origin"], inst["orient"], master["width"], master["height"]) != inst["box"]:
+                raise InputError(f"instance {name} box does not follow from its origin, orientation and master")
+            self.instances[name] = inst
+
+        regions = [region for region in facts["regions"] if region["name"] == REGION]
+        self.region = regions[0] if regions else None
+        self.other_regions = [region["name"] for region in facts["regions"] if region["name"] != REGION]
+
+        # pins of every net, with the master's direction
+        self.net_pins = {}
+        for inst in self.instances.values():
+            pins = self.masters[inst["master"]]["pins"]
+            for pin, net in inst["pins"].items():
+                if net is None:
+                    continue
+                direction = pins[pin]["direction"] if pin in pins else "UNKNOWN"
+                self.net_pins.setdefault(net, []).append((inst["name"], pin, direction))
+
+    def um(self, value):
+        return f"{float(value) / self.dbu:.3f}"
+
+    def span(self, box):
+        return f"x {self.um(box[0])} to {self.um(box[2])} um, y {self.um(box[1])} to {self.um(box[3])} um"
+
+    def location(self, inst):
+        """'in', 'out' or 'across' the region; None without a region."""
+        if self.region is None:
+            return None
+        boxes = self.region["boxes"]
+        if any(contains(box, inst["box"]) for box in boxes):
+            return "in"
+        if any(overlaps(box, inst["box"]) for box in boxes):
+            return "across"
+        return "out"
+
+    def row_of(self, inst):
+        for row in self.rows:
+            if contains(row["box"], inst["box"]):
+                return row
+        return None
+
+    def switched_by_name(self, inst):
+        return inst["name"].startswith(SWITCHED_PREFIX) or inst["master"] == HEADER
+
+    def of_master(self, master):
+        return [inst for inst in self.instances.values() if inst["master"] == master]
+
+
+# netlist
+DECLARATION = re.compile(r"(input|output|inout|wire)\s+(\w+(?:\s*,\s*\w+)*)")
+INSTANCE = re.compile(r"(\w+)\s+(\w+)\s*\((.*)\)", re.S)
+CONNECTION = re.compile(r"\s*\.(\w+)\s*\(\s*(\w*)\s*\)\s*")
+
+
+def parse_netlist(text):
+    """One structural Verilog module: {'module', 'ports', 'instances'}; anything else is refused."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    if len(re.findall(r"\bmodule\b", text)) != 1 or len(re.findall(r"\bendmodule\b", text)) != 1:
+        raise InputError("no single module ... endmodule in the netlist")
+    found = re.fullmatch(r"\s*module\s+(\w+)\s*\(([\w\s,]*)\)\s*;(.*)\bendmodule\s*", text, flags=re.S)
+    if found is None:
+        raise InputError("no single module ... endmodule in the netlist")
+    module, body = found.group(1), found.group(3)
+
+    ports = {}
+    instances = {}
+    for statement in body.split(";"):
+        statement = statement.strip()
+        if not statement:
+            continue
+        declared = DECLARATION.fullmatch(statement)
+        if declared:
+            if declared.group(1) != "wire":
+                for name in re.split(r"\s*,\s*", declared.group(2)):
+                    ports[name] = declared.group(1).upper()
+            continue
+        instance = INSTANCE.fullmatch(statement)
+        if instance is None:
+            raise InputError(f"unparsed netlist statement: {' '.join(statement.split())}")
+        master, name, connections = instance.groups()
+        pins = {}
+        for part in connections.split(","):
+            connection = CONNECTION.fullmatch(part)
+            if connection is None:
+                raise InputError(f"unparsed connection of {name}: {' '.join(part.split())}")
+            pin, net = connection.groups()
+            if pin in pins:
+                raise InputError(f"pin {pin} of {name} is connected twice")
+            pins[pin] = net or None
+        if name in instances:
+            raise InputError(f"instance {name} appears twice in the netlist")
+        instances[name] = {"name": name, "master": master, "pins": pins}
+    return {"module": module, "ports": ports, "instances": instances}
+
+
+# 1 and 2: header chain and its links
+def walk_chain(instances, where):
+    """Headers met from u_reqsync Q through SLEEP and SLEEPOUT; returns order, link nets, problems."""
+    missing = [name for name in (REQUEST_SYNC, ACK_SYNC) if name not in instances]
+    if missing:
+        return None, [], [f"chain: {where} has no instance {name}" for name in missing]
+    net = instances[REQUEST_SYNC]["pins"].get("Q")
+    end = instances[ACK_SYNC]["pins"].get("D")
+    if net is None:
+        return None, [], [f"chain: {where} leaves {REQUEST_SYNC} Q unconnected"]
+
+    headers = {name: inst for name, inst in instances.items() if inst["master"] == HEADER}
+    order, nets, problems = [], [net], []
+    while True:
+        takers = sorted(name for name, inst in headers.items() if inst["pins"].get("SLEEP") == net)
+        if not takers:
+            break
+        if len(takers) > 1:
+            problems.append(f"chain: in {where} net {net} drives SLEEP of {', '.join(takers)}")
+            break
+        header = takers[0]
+        if header in order:
+            problems.append(f"chain: in {where} the chain loops back to {header}")
+            break
+        order.append(header)
+        net = headers[header]["pins"].get("SLEEPOUT")
+        if net is None:
+            problems.append(f"chain: in {where} SLEEPOUT of {header} is unconnected")
+            break
+        nets.append(net)
+    if not problems and net != end:
+        problems.append(f"chain: in {where} the chain ends on net {net}, and {ACK_SYNC} D is on {end}")
+    for header in sorted(set(headers) - set(order)):
+        problems.append(f"chain: in {where} header {header} is not on the chain from {REQUEST_SYNC} Q")
+    return (None if problems else order), nets, problems
+
+
+def check_chain(design, netlist):
+    failures = []
+    built, _, problems = walk_chain(design.instances, "the database")
+    failures += problems
+    if netlist is None:
+        return failures + ["chain: no netlist to compare the header chain with"]
+    wanted, _, problems = walk_chain(netlist["instances"], "the netlist")
+    failures += problems
+    if wanted is not None and not wanted:
+        failures.append("chain: the netlist has no header")
+    if built is None or wanted is None:
+        return failures
+    if len(built) != len(wanted):
+        failures.append(f"chain: {len(built)} headers in the database ({', '.join(built)}), "
+                        f"{len(wanted)} in the netlist ({', '.join(wanted)})")
+    elif built != wanted:
+        place = next(index for index, (got, want) in enumerate(zip(built, wanted)) if got != want)
+        failures.append(f"chain: header {place + 1} of the chain is {built[place]} in the database and "
+                        f"{wanted[place]} in the netlist (database {', '.join(built)}; "
+                        f"netlist {', '.join(wanted)})")
+    return failures
+
+
+def terminals(design, net, output_port_is_load=True):
+    drivers, loads = [], []
+    for inst, pin, direction in sorted(design.net_pins.get(net, [])):
+        if direction != "INPUT":
+            drivers.append(f"{inst}/{pin}")
+        if direction != "OUTPUT":
+            loads.append(f"{inst}/{pin}")
+    for port in sorted(design.ports, key=lambda port: port["name"]):
+        if port["net"] != net:
+            continue
+        if port["direction"] != "OUTPUT":
+            drivers.append(f"port {port['name']}")
+        if port["direction"] != "INPUT" and (output_port_is_load or port["direction"] != "OUTPUT"):
+            loads.append(f"port {port['name']}")
+    return drivers, loads
+
+
+def check_links(design):
+    failures = []
+    _, nets, _ = walk_chain(design.instances, "the database")
+    checked = [(net, "chain link", True) for net in nets]
+
+    # the block output SLEEP_ACK is not counted as a load of the acknowledge net
+    if ACK_SYNC in design.instances:
+        ack = design.instances[ACK_SYNC]["pins"].get("Q")
+        if ack is None:
+            failures.append(f"link: {ACK_SYNC} Q is unconnected")
+        else:
+            checked.append((ack, "acknowledge net", False))
+
+    for net, kind, output_port_is_load in checked:
+        drivers, loads = terminals(design, net, output_port_is_load)
+        if len(drivers) != 1 or len(loads) != 1:
+            failures.append(f"link: {kind} {net} has {len(drivers)} drivers ({', '.join(drivers) or 'none'}) "
+                            f"and {len(loads)} loads ({', '.join(loads) or 'none'}), not one of each")
+    return failures
+
+
+# 3 and 4: region and membership
+def covered(intervals, low, high):
+    reach = low
+    for start, end in sorted(intervals):
+        if start > reach:
+            break
+        reach = max(reach, end)
+    return reach >= high
+
+
+def check_region(design):
+    failures = [f"region: unexpected region {name}" for name in design.other_regions]
+    if design.region is None:
+        return failures + [f"region: the database has no region {REGION}"]
+    if not design.region["boxes"]:
+        return failures + [f"region: region {REGION} has no box"]
+    if not design.rows:
+        return failures + ["region: the database has no rows"]
+
+    rails = [wire["box"] for wire in design.nets.get("VSS", {}).get("wires", [])
+             if wire["layer"] == RAIL_LAYER and wire["shape"] == "FOLLOWPIN"]
+    for box in design.region["boxes"]:
+        name = f"region {REGION} ({design.span(box)})"
+        bottom = [row for row in design.rows if row["box"][1] == box[1] and row["orient"] in VSS_BOTTOM]
+        top = [row for row in design.rows if row["box"][3] == box[3] and row["orient"] in VSS_TOP]
+        if not bottom:
+            failures.append(f"region: bottom edge of {name} is not the bottom edge of an R0 row")
+        if not top:
+            failures.append(f"region: top edge of {name} is not the top edge of an MX row")
+
+        crossed = [row["box"] for row in design.rows if row["box"][1] < box[3] and row["box"][3] > box[1]]
+        if not crossed:
+            failures.append(f"region: {name} covers no row")
+            continue
+        left = min(row[0] for row in crossed)
+        right = max(row[2] for row in crossed)
+        if (box[0], box[2]) != (left, right):
+            failures.append(f"region: {name} does not span the rows, which run from x {design.um(left)} "
+                            f"to {design.um(right)} um")
+
+        for edge, y in (("bottom", box[1]), ("top", box[3])):
+            pieces = [(rail[0], rail[2]) for rail in rails if rail[1] < y < rail[3]]
+            if not covered(pieces, box[0], box[2]):
+                failures.append(f"region: {edge} edge of {name} is not covered by a VSS rail")
+    return failures
+
+
+def check_membership(design):
+    failures = []
+    if design.region is None:
+        return failures
+    for inst in design.instances.values():
+        where = design.location(inst)
+        if design.switched_by_name(inst) and where != "in":
+            kind = "header" if inst["master"] == HEADER else "switched instance"
+            side = "outside" if where == "out" else "across the edge of"
+            failures.append(f"membership: {kind} {inst['name']} is {side} region {REGION}")
+        if not design.switched_by_name(inst) and where != "out":
+            side = "inside" if where == "in" else "across the edge of"
+            failures.append(f"membership: {inst['name']} is {side} region {REGION} but is neither "
+                            f"{SWITCHED_PREFIX}* nor a header")
+
+    groups = [group for group in design.groups if group["region"] == REGION]
+    if not groups:
+        return failures + [f"membership: no group is bound to region {REGION}"]
+    members = {name for group in groups for name in group["instances"]}
+    for inst in design.instances.values():
+        if design.switched_by_name(inst) and inst["name"] not in members:
+            failures.append(f"membership: {inst['name']} is not in the group of region {REGION}")
+        if not design.switched_by_name(inst) and inst["name"] in members:
+            failures.append(f"membership: {inst['name']} is in the group of region {REGION}")
+    return failures
+
+
+# 5 and 6: power pins
+def check_power_pins(design):
+    failures = []
+    for inst in design.instances.values():
+        name, pins = inst["name"], inst["pins"]
+        master_pins = design.masters[inst["master"]]["pins"]
+        where = design.location(inst)
+
+        if "VDDV" in master_pins:
+            if pins.get("VDDV") != "VDDV":
+                failures.append(f"rail pin: {name}/VDDV is on {pins.get('VDDV') or 'no net'}, not VDDV")
+            if where == "out":
+                failures.append(f"rail pin: {name} puts its VDDV rail pin on an always-on row")
+            if "VDD" in master_pins and pins.get("VDD") != "VDD":
+                failures.append(f"pillar pin: {name}/VDD is on {pins.get('VDD') or 'no net'}, not VDD")
+        elif "VDD" not in master_pins:
+            failures.append(f"rail pin: {name} ({inst['master']}) has no VDD pin")
+        elif where in ("in", "out"):
+            wanted = "VDDV" if where == "in" else "VDD"
+            kind = "switched-row" if where == "in" else "always-on"
+            if pins.get("VDD") != wanted:
+                failures.append(f"rail pin: {name}/VDD of the {kind} cell is on {pins.get('VDD') or 'no net'}, "
+                                f"not {wanted}")
+        elif where == "across":
+            failures.append(f"rail pin: {name} lies across the edge of region {REGION}")
+
+        if "VNW" in master_pins and pins.get("VNW") != "VDD":
+            failures.append(f"pillar pin: {name}/VNW is on {pins.get('VNW') or 'no net'}, not VDD")
+    return failures
+
+
+# 7 and 8: straps, vias, rails and pillars
+def conductors(net):
+    """Groups of connected shapes of the net above the rails: one (layer, box) list per group."""
+    nodes = [[(wire["layer"], wire["box"])] for wire in net["wires"] if wire["layer"] != RAIL_LAYER]
+    nodes += [[(box["layer"], box["box"]) for box in via["boxes"] if box["layer"] in (via["bottom"], via["top"])]
+              for via in net["vias"]]
+    parent = list(range(len(nodes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first in range(len(nodes)):
+        for second in range(first + 1, len(nodes)):
+            if any(layer == other and touches(box, other_box)
+                   for layer, box in nodes[first] for other, other_box in nodes[second]):
+                parent[root(first)] = root(second)
+    groups = {}
+    for index, node in enumerate(nodes):
+        groups.setdefault(root(index), []).extend(node)
+    return list(groups.values())
+
+
+def straps_of(net):
+    return [wire["box"] for wire in net["wires"] if wire["layer"] == STRAP_LAYER and wire["shape"] == "STRIPE"]
+
+
+def strapped(groups, layer, box, straps=None):
+    """Whether a group that holds a strap (one of straps, if given) has a shape on layer over box."""
+    for group in groups:
+        holds = [shape for kind, shape in group if kind == STRAP_LAYER]
+        if straps is not None:
+            holds = [shape for shape in holds if shape in straps]
+        if holds and any(kind == layer and overlaps(shape, box) for kind, shape in group):
+            return True
+    return False
+
+
+def check_rail_vias(design):
+    vdd = design.nets.get("VDD")
+    if vdd is None:
+        return []
+    failures = []
+    rails = [wire["box"] for wire in vdd["wires"] if wire["layer"] == RAIL_LAYER and wire["shape"] == "FOLLOWPIN"]
+    if not rails:
+        failures.append(f"rail via: net VDD has no {RAIL_LAYER} followpin")
+    if not straps_of(vdd):
+        failures.append(f"rail via: net VDD has no {STRAP_LAYER} strap")
+    groups = conductors(vdd)
+    for rail in rails:
+        if not strapped(groups, RAIL_LAYER, rail):
+            failures.append(f"rail via: VDD rail at {design.span(rail)} has no via from a VDD strap")
+    return failures
+
+
+def pillars(design):
+    wanted = [(inst, "VNW") for inst in design.of_master(TAP)] + [(inst, "VDD") for inst in design.of_master(HEADER)]
+    result = []
+    failures = []
+    for inst, pin in sorted(wanted, key=lambda item: item[0]["name"]):
+        shapes = [shape["box"] for shape in design.pin_shapes
+                  if shape["instance"] == inst["name"] and shape["pin"] == pin and shape["layer"] == PILLAR_LAYER]
+        if not shapes:
+            failures.append(f"pillar via: {inst['name']} has no {PILLAR_LAYER} {pin} pin shape")
+        result += [(inst["name"], pin, box) for box in shapes]
+    return result, failures
+
+
+def check_pillar_vias(design):
+    vdd = design.nets.get("VDD")
+    if vdd is None:
+        return []
+    shapes, failures = pillars(design)
+    if not shapes and not failures:
+        failures.append("pillar via: the database has no tap or header pillar")
+    straps = straps_of(vdd)
+    groups = conductors(vdd)
+    for name, pin, box in shapes:
+        over = [strap for strap in straps if overlaps(strap, box)]
+        if not over:
+            failures.append(f"pillar via: {name}/{pin} pillar at {design.span(box)} has no VDD "
+                            f"{STRAP_LAYER} strap over it")
+        elif not strapped(groups, PILLAR_LAYER, box, over):
+            failures.append(f"pillar via: {name}/{pin} pillar at {design.span(box)} has no via stack "
+                            f"from the VDD strap over it")
+    return failures
+
+
+# 9: taps of every row piece
+def row_pieces(design, row):
+    box = row["box"]
+    cuts = {box[0], box[2]}
+    if design.region is not None:
+        for region in design.region["boxes"]:
+            if region[1] < box[3] and region[3] > box[1]:
+                cuts |= {x for x in (region[0], region[2]) if box[0] < x < box[2]}
+    edges = sorted(cuts)
+    return [[left, box[1], right, box[3]] for left, right in zip(edges, edges[1:])]
+
+
+def check_placement(design):
+    failures = []
+    if not design.rows:
+        failures.append("row: the database has no rows")
+    for inst in design.instances.values():
+        if inst["status"] not in PLACED:
+            failures.append(f"row: {inst['name']} is {inst['status']}, not placed")
+        elif design.row_of(inst) is None:
+            failures.append(f"row: {inst['name']} at {design.span(inst['box'])} is not inside a row")
+    return failures
+
+
+def check_row_taps(design):
+    failures = []
+    taps = design.of_master(TAP)
+    for row in design.rows:
+        for piece in row_pieces(design, row):
+            if not any(contains(piece, tap["box"]) for tap in taps):
+                failures.append(f"tap: {row['name']} has no tap from x {design.um(piece[0])} "
+                                f"to {design.um(piece[2])} um")
+    return failures
+
+
+# 10: latch-up
+def validate_diffusion(master, data):
+    if not isinstance(data, dict) or not _integer(data.get("dbu")) or data["dbu"] <= 0:
+        raise InputError(f"diffusion of {master} has no dbu")
+    for kind in DIFFUSION_CLASSES:
+        polygons = data.get(kind)
+        if not isinstance(polygons, list):
+            raise InputError(f"diffusion of {master} has no {kind} list")
+        for polygon in polygons:
+            if not (isinstance(polygon, list) and len(polygon) >= 3 and
+                    all(isinstance(point, list) and len(point) == 2 and all(map(_integer, point))
+                        for point in polygon)):
+                raise InputError(f"diffusion of {master} has a malformed {kind} polygon")
+            if kind.endswith("_tie") and not convex(polygon):
+                raise InputError(f"diffusion of {master} has a {kind} polygon that is not convex")
+
+
+def cross(origin, first, second):
+    return ((first[0] - origin[0])*(second[1] - origin[1])
+            - (first[1] - origin[1])*(second[0] - origin[0]))
+
+
+def convex(polygon):
+    signs = {cross(polygon[index - 2], polygon[index - 1], polygon[index]) > 0
+             for index in range(len(polygon))
+             if cross(polygon[index - 2], polygon[index - 1], polygon[index]) != 0}
+    return len(signs) <= 1
+
+
+def segment_distance2(point, start, end):
+    dx, dy = end[0] - start[0], end[1] - start[1]
+    length2 = dx*dx + dy*dy
+    t = 0 if length2 == 0 else min(1, max(0, Fraction((point[0] - start[0])*dx + (point[1] - start[1])*dy) / length2))
+    x = start[0] + t*dx - point[0]
+    y = start[1] + t*dy - point[1]
+    return x*x + y*y
+
+
+def distance2(point, polygon):
+    """Squared distance from a point to a convex polygon, zero inside it."""
+    sides = [cross(polygon[index - 1], polygon[index], point) for index in range(len(polygon))]
+    if all(side >= 0 for side in sides) or all(side <= 0 for side in sides):
+        return 0
+    return min(segment_distance2(point, polygon[index - 1], polygon[index]) for index in range(len(polygon)))
+
+
+def place(polygon, inst, scale):
+    a, d = ORIENTS[inst["orient"]]
+    x0, y0 = inst["origin"]
+    return [(x0 + a*scale*x, y0 + d*scale*y) for x, y in polygon]
+
+
+def check_latchup(design, diffusion):
+    failures = []
+    usable = {}
+    for master in sorted({inst["master"] for inst in design.instances.values()}):
+        if master not in diffusion:
+            failures.append(f"latch-up: no diffusion shapes for master {master}")
+            continue
+        try:
+            validate_diffusion(master, diffusion[master])
+        except InputError as error:
+            failures.append(f"latch-up: {error}")
+            continue
+        usable[master] = diffusion[master]
+
+    for row in design.rows:
+        members = [inst for inst in design.instances.values()
+                   if inst["status"] in PLACED and design.row_of(inst) is row]
+        if any(inst["master"] not in usable for inst in members):
+            continue
+        for rule, kind, label, tie_kind, tie_label, limit_um in LATCHUP:
+            ties = []
+            shapes = []
+            for inst in members:
+                data = usable[inst["master"]]
+                scale = Fraction(design.dbu, data["dbu"])
+                ties += [place(polygon, inst, scale) for polygon in data[tie_kind]]
+                shapes += [(inst["name"], place(polygon, inst, scale)) for polygon in data[kind]]
+            if shapes and not ties:
+                failures.append(f"latch-up: {row['name']} has {label} and no {tie_label}")
+                continue
+
+            limit2 = (limit_um*design.dbu)**2
+            for name, shape in shapes:
+                # each shape must lie wholly within the limit of one tie, measured at its farthest vertex
+                nearest, point = min(max((distance2(vertex, tie), vertex) for vertex in shape) for tie in ties)
+                if nearest > limit2:
+                    failures.append(f"latch-up: {name} {label} at ({design.um(point[0])}, {design.um(point[1])}) um "
+                                    f"is {sqrt(nearest)/design.dbu:.3f} um from the nearest {tie_label} "
+                                    f"in {row['name']} ({rule} allows {limit_um} um)")
+    return failures
+
+
+# 11: PDN log
+def check_log(text):
+    if text is None:
+        return ["pdn log: no log"]
+    lines = text.splitlines()
+    if not any(line.strip() for line in lines):
+        return ["pdn log: the log is empty"]
+    failures = []
+    grids = 0
+    opening = True
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        if opening and line.startswith(BANNER):
+            continue
+        opening = False
+        message = MESSAGE.fullmatch(line.rstrip())
+        if message is None:
+            failures.append(f"pdn log: line {number} is not an OpenROAD message: {line.strip()[:120]}")
+            continue
+        level, code = message.groups()
+        if code == "PDN-0001":
+            grids += 1
+        if code in PDN_CODES or level in ("ERROR", "CRITICAL"):
+            failures.append(f"pdn log: line {number}: {line.strip()}")
+    if grids == 0:
+        failures.append("pdn log: no PDN-0001 grid insertion, so the log is not from a PDN step")
+    return failures
+
+
+def check_nets(design):
+    return [f"nets: the database has no net {name}" for name in POWER_NETS if name not in design.nets]
+
+
+def counts(design):
+    vdd = design.nets.get("VDD", {"wires": []})
+    return {
+        "instances": len(design.instances),
+        "headers": len(design.of_master(HEADER)),
+        "taps": len(design.of_master(TAP)),
+        "rails": sum(1 for wire in vdd["wires"] if wire["layer"] == RAIL_LAYER and wire["shape"] == "FOLLOWPIN"),
+        "pillars": len(pillars(design)[0]),
+        "rows": len(design.rows),
+    }
+
+
+def run(facts, netlist_text, log_text, diffusion):
+    """Every failure of the floorplan as one line each, and the design when the facts could be read."""
+    try:
+        design = Design(facts)
+    except InputError as error:
+        return [f"facts: {error}"] + check_log(log_text), None
+
+    failures = []
+    netlist = None
+    if netlist_text is not None:
+        try:
+            netlist = parse_netlist(netlist_text)
+        except InputError as error:
+            failures.append(f"netlist: {error}")
+
+    failures += check_nets(design)
+    failures += check_chain(design, netlist)
+    failures += check_links(design)
+    failures += check_region(design)
+    failures += check_membership(design)
+    failures += check_power_pins(design)
+    failures += check_rail_vias(design)
+    failures += check_pillar_vias(design)
+    failures += check_placement(design)
+    failures += check_row_taps(design)
+    failures += check_latchup(design, diffusion)
+    failures += check_log(log_text)
+    return failures, design

@@ -1,0 +1,800 @@
+import copy
+import json
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from pgctl import checks, floorplan
+from pgctl.diffusion import DiffusionError, cell_diffusion, load
+from ughvsync.draw import LAYERS
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "floorplan"
+FACTS_SCRIPT = ROOT / "block" / "pgctl" / "facts.py"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+TECH_LEF = PDK / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+MINI = json.loads((CASES / "mini_facts.json").read_text())
+DIFFUSION = json.loads((CASES / "mini_diffusion.json").read_text())
+NETLIST = (CASES / "mini.v").read_text()
+LOG = (CASES / "pdn_ok.txt").read_text()
+
+
+def facts():
+    return copy.deepcopy(MINI)
+
+
+def run(changed=None, netlist=NETLIST, log=LOG, diffusion=DIFFUSION):
+    failures, _ = checks.run(facts() if changed is None else changed, netlist, log, diffusion)
+    return failures
+
+
+def inst(data, name):
+    return next(item for item in data["instances"] if item["name"] == name)
+
+
+def vdd(data):
+    return data["nets"]["VDD"]
+
+
+def rename(data, old, new):
+    inst(data, old)["name"] = new
+    for shape in data["pin_shapes"]:
+        if shape["instance"] == old:
+            shape["instance"] = new
+    for group in data["groups"]:
+        group["instances"] = [new if name == old else name for name in group["instances"]]
+
+
+def shift(box, dx, dy):
+    return [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
+
+
+def move(data, name, x, row):
+    """Place an instance at x in row 0..3 (rows alternate R0 and MX), taking its pillar and stack along."""
+    item = inst(data, name)
+    width = data["masters"][item["master"]]["width"]
+    old = item["box"]
+    dx, dy = x - old[0], 4200*row - old[1]
+    item["orient"] = "R0" if row % 2 == 0 else "MX"
+    item["origin"] = [x, 4200*row + (0 if row % 2 == 0 else 4200)]
+    item["box"] = [x, 4200*row, x + width, 4200*row + 4200]
+    for shape in data["pin_shapes"]:
+        if shape["instance"] == name:
+            shape["box"] = shift(shape["box"], dx, dy)
+    for via in vdd(data)["vias"]:
+        routing = [box["box"] for box in via["boxes"] if box["layer"] in ("Metal2", "Metal3")]
+        if all(checks.contains(old, box) for box in routing) and via["name"].startswith("pillar"):
+            for box in via["boxes"]:
+                box["box"] = shift(box["box"], dx, dy)
+
+
+# the mini block as written by hand
+def test_mini_block_passes():
+    assert run() == []
+
+
+def test_counts_of_the_mini_block():
+    _, design = checks.run(facts(), NETLIST, LOG, DIFFUSION)
+    assert checks.counts(design) == {"instances": 14, "headers": 3, "taps": 6, "rails": 1, "pillars": 9,
+                                     "rows": 4}
+
+
+# 1: chain order and count
+def test_chain_with_two_links_swapped_fails():
+    data = facts()
+    inst(data, "u_hdr_1")["pins"].update(SLEEP="sleep", SLEEPOUT="sleep_0")
+    inst(data, "u_hdr_0")["pins"].update(SLEEP="sleep_0", SLEEPOUT="sleep_1")
+    assert run(data) == ["chain: header 1 of the chain is u_hdr_1 in the database and u_hdr_0 in the netlist "
+                         "(database u_hdr_1, u_hdr_0, u_hdr_2; netlist u_hdr_0, u_hdr_1, u_hdr_2)"]
+
+
+def test_chain_swapped_in_the_netlist_fails():
+    netlist = NETLIST.replace("u_hdr_0 (.SLEEP(sleep), .SLEEPOUT(sleep_0))", "u_hdr_0 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1))")
+    netlist = netlist.replace("u_hdr_1 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1))", "u_hdr_1 (.SLEEP(sleep), .SLEEPOUT(sleep_0))")
+    assert run(netlist=netlist) == ["chain: header 1 of the chain is u_hdr_0 in the database and u_hdr_1 in the "
+                                    "netlist (database u_hdr_0, u_hdr_1, u_hdr_2; netlist u_hdr_1, u_hdr_0, u_hdr_2)"]
+
+
+def test_header_count_other_than_the_netlist_fails():
+    netlist = NETLIST.replace(".SLEEPOUT(sleep_done)", ".SLEEPOUT(sleep_2)").replace(
+        "  ug_dfrbp_1 u_swrst_0", "  ug_hdr_x4 u_hdr_3 (.SLEEP(sleep_2), .SLEEPOUT(sleep_done));\n  ug_dfrbp_1 u_swrst_0")
+    assert run(netlist=netlist) == ["chain: 3 headers in the database (u_hdr_0, u_hdr_1, u_hdr_2), 4 in the netlist "
+                                    "(u_hdr_0, u_hdr_1, u_hdr_2, u_hdr_3)"]
+
+
+def test_header_off_the_chain_in_the_database_fails():
+    data = facts()
+    inst(data, "u_hdr_1")["pins"]["SLEEPOUT"] = "sleep_done"
+    inst(data, "u_hdr_2")["pins"].update(SLEEP="stray", SLEEPOUT="stray_out")
+    assert "chain: in the database header u_hdr_2 is not on the chain from u_reqsync Q" in run(data)
+
+
+def test_chain_that_misses_the_acknowledge_synchroniser_fails():
+    data = facts()
+    inst(data, "u_acksync")["pins"]["D"] = "SLEEP_REQ"
+    failures = run(data)
+    assert "chain: in the database the chain ends on net sleep_done, and u_acksync D is on SLEEP_REQ" in failures
+
+
+def test_chain_without_synchroniser_fails():
+    data = facts()
+    rename(data, "u_reqsync", "u_other")
+    assert "chain: the database has no instance u_reqsync" in run(data)
+
+
+# 2: one driver and one load on every link and on the acknowledge net
+@pytest.mark.parametrize("name, pin, net, message", [
+    ("sw_reg_0", "D", "sleep_0", "link: chain link sleep_0 has 1 drivers (u_hdr_0/SLEEPOUT) and 2 loads "
+                                 "(sw_reg_0/D, u_hdr_1/SLEEP), not one of each"),
+    ("u_swrst_0", "Q", "sleep_1", "link: chain link sleep_1 has 2 drivers (u_hdr_1/SLEEPOUT, u_swrst_0/Q) and "
+                                  "1 loads (u_hdr_2/SLEEP), not one of each"),
+    ("sw_reg_1", "D", "SLEEP_ACK", "link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and 2 loads "
+                                   "(sw_reg_1/D, u_swrst_0/D), not one of each"),
+])
+def test_link_with_a_second_terminal_fails(name, pin, net, message):
+    data = facts()
+    inst(data, name)["pins"][pin] = net
+    assert message in run(data)
+
+
+def test_link_driven_from_a_port_fails():
+    data = facts()
+    data["ports"].append({"name": "SLEEP_FORCE", "direction": "INPUT", "net": "sleep"})
+    assert ("link: chain link sleep has 2 drivers (u_reqsync/Q, port SLEEP_FORCE) and 1 loads (u_hdr_0/SLEEP), "
+            "not one of each") in run(data)
+
+
+def test_acknowledge_net_without_a_load_fails():
+    data = facts()
+    inst(data, "u_swrst_0")["pins"]["D"] = "RESET_B"
+    assert ("link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and 0 loads (none), not one of each"
+            in run(data))
+
+
+# 3: region edges on VSS rails, whole rows
+def test_region_one_row_low_fails():
+    data = facts()
+    data["regions"][0]["boxes"] = [[0, 4200, 45120, 12600]]
+    failures = run(data)
+    assert any(line.startswith("region: bottom edge of region SW") and "R0 row" in line for line in failures)
+    assert any(line.startswith("region: top edge of region SW") and "MX row" in line for line in failures)
+
+
+@pytest.mark.parametrize("box", [[0, 8401, 45120, 16800], [0, 8400, 45120, 16799]])
+def test_region_edge_one_nanometre_off_a_row_edge_fails(box):
+    data = facts()
+    data["regions"][0]["boxes"] = [box]
+    assert any(line.startswith("region: ") and "edge" in line for line in run(data))
+
+
+def test_region_narrower_than_the_rows_fails():
+    data = facts()
+    data["regions"][0]["boxes"] = [[0, 8400, 45000, 16800]]
+    assert ("region: region SW (x 0.000 to 45.000 um, y 8.400 to 16.800 um) does not span the rows, which run "
+            "from x 0.000 to 45.120 um") in run(data)
+
+
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_region_against_rows_of_unequal_length_in_both_orders(order):
+    data = facts()
+    data["rows"][3]["box"][2] = 46080
+    data["rows"][2:4] = [data["rows"][index] for index in order]
+    failures = run(data)
+    assert any("does not span the rows, which run from x 0.000 to 46.080 um" in line for line in failures)
+
+
+def test_region_on_flipped_rows_fails():
+    data = facts()
+    data["rows"][2]["orient"] = "MX"
+    data["rows"][3]["orient"] = "R0"
+    failures = run(data)
+    assert any("is not the bottom edge of an R0 row" in line for line in failures)
+    assert any("is not the top edge of an MX row" in line for line in failures)
+
+
+def test_region_edge_without_vss_rail_fails():
+    data = facts()
+    data["nets"]["VSS"]["wires"] = [wire for wire in data["nets"]["VSS"]["wires"] if wire["box"][1] != 16300]
+    assert ("region: top edge of region SW (x 0.000 to 45.120 um, y 8.400 to 16.800 um) is not covered by a VSS "
+            "rail") in run(data)
+
+
+@pytest.mark.parametrize("pieces, passes", [
+    ([[0, 16300, 20000, 17300], [20000, 16300, 45120, 17300]], True),
+    ([[20000, 16300, 45120, 17300], [0, 16300, 20000, 17300]], True),
+    ([[0, 16300, 19999, 17300], [20000, 16300, 45120, 17300]], False),
+    ([[20000, 16300, 45120, 17300], [0, 16300, 19999, 17300]], False),
+])
+def test_vss_rail_in_pieces_along_the_region_edge(pieces, passes):
+    data = facts()
+    wires = [wire for wire in data["nets"]["VSS"]["wires"] if wire["box"][1] != 16300]
+    data["nets"]["VSS"]["wires"] = wires + [{"layer": "Metal1", "box": box, "shape": "FOLLOWPIN"} for box in pieces]
+    assert (run(data) == []) == passes
+
+
+def test_database_without_the_region_fails():
+    data = facts()
+    data["regions"] = []
+    assert "region: the database has no region SW" in run(data)
+
+
+def test_database_with_a_second_region_fails():
+    data = facts()
+    data["regions"].append({"name": "OTHER", "type": "INCLUSIVE", "boxes": [[0, 0, 960, 4200]]})
+    assert run(data) == ["region: unexpected region OTHER"]
+
+
+# 4: membership
+def test_header_in_an_always_on_row_fails():
+    data = facts()
+    move(data, "u_hdr_1", 29760, 0)
+    vdd(data)["wires"].append({"layer": "Metal4", "box": [33340, 0, 34300, 16800], "shape": "STRIPE"})
+    assert run(data) == ["membership: header u_hdr_1 is outside region SW",
+                         "rail pin: u_hdr_1 puts its VDDV rail pin on an always-on row"]
+
+
+def test_header_in_another_switched_row_passes():
+    data = facts()
+    move(data, "u_hdr_1", 23040, 3)
+    assert inst(data, "u_hdr_1")["orient"] == "MX"
+    assert run(data) == []
+
+
+def test_switched_instance_outside_the_region_fails():
+    data = facts()
+    rename(data, "tap_r0_1", "sw_tap_r0_1")
+    failures = run(data)
+    assert "membership: switched instance sw_tap_r0_1 is outside region SW" in failures
+    assert "membership: sw_tap_r0_1 is not in the group of region SW" in failures
+
+
+def test_always_on_instance_inside_the_region_fails():
+    data = facts()
+    rename(data, "sw_tap_r2_0", "tap_r2_0")
+    failures = run(data)
+    assert "membership: tap_r2_0 is inside region SW but is neither sw_* nor a header" in failures
+    assert "membership: tap_r2_0 is in the group of region SW" in failures
+
+
+def test_switched_instance_left_out_of_the_group_fails():
+    data = facts()
+    data["groups"][0]["instances"].remove("sw_reg_1")
+    assert run(data) == ["membership: sw_reg_1 is not in the group of region SW"]
+
+
+def test_instance_across_the_region_edge_fails():
+    data = facts()
+    data["regions"][0]["boxes"] = [[0, 8400, 45120, 14700]]
+    assert "membership: switched instance sw_reg_1 is across the edge of region SW" in run(data)
+
+
+# 5 and 6: power pins
+@pytest.mark.parametrize("name, pin, net, message", [
+    ("sw_reg_0", "VDD", "VDD", "rail pin: sw_reg_0/VDD of the switched-row cell is on VDD, not VDDV"),
+    ("sw_tap_r3_0", "VDD", "VDD", "rail pin: sw_tap_r3_0/VDD of the switched-row cell is on VDD, not VDDV"),
+    ("tap_r0_0", "VDD", "VDDV", "rail pin: tap_r0_0/VDD of the always-on cell is on VDDV, not VDD"),
+    ("u_swrst_0", "VDD", None, "rail pin: u_swrst_0/VDD of the always-on cell is on no net, not VDD"),
+    ("u_hdr_2", "VDDV", "VDD", "rail pin: u_hdr_2/VDDV is on VDD, not VDDV"),
+    ("u_hdr_0", "VDD", "VDDV", "pillar pin: u_hdr_0/VDD is on VDDV, not VDD"),
+    ("tap_r1_0", "VNW", "VDDV", "pillar pin: tap_r1_0/VNW is on VDDV, not VDD"),
+    ("sw_tap_r2_0", "VNW", None, "pillar pin: sw_tap_r2_0/VNW is on no net, not VDD"),
+    ("sw_reg_1", "VNW", "VDDV", "pillar pin: sw_reg_1/VNW is on VDDV, not VDD"),
+])
+def test_power_pin_on_the_wrong_net_fails(name, pin, net, message):
+    data = facts()
+    inst(data, name)["pins"][pin] = net
+    assert run(data) == [message]
+
+
+# 7: VDD rails reached from a strap
+def test_rail_without_any_via_fails():
+    data = facts()
+    vdd(data)["vias"] = [via for via in vdd(data)["vias"] if via["bottom"] != "Metal1"]
+    assert run(data) == ["rail via: VDD rail at x 0.000 to 45.120 um, y 3.700 to 4.700 um has no via from a VDD strap"]
+
+
+def test_rail_with_broken_stacks_fails():
+    data = facts()
+    vias = vdd(data)["vias"]
+    vdd(data)["vias"] = [via for index, via in enumerate(vias) if index not in (2, 3)]
+    assert [line for line in run(data) if line.startswith("rail via: ")] == [
+        "rail via: VDD rail at x 0.000 to 45.120 um, y 3.700 to 4.700 um has no via from a VDD strap"]
+
+
+@pytest.mark.parametrize("cut, passes", [(20000, True), (30000, False)])
+def test_rail_pieces_each_need_a_via(cut, passes):
+    data = facts()
+    wires = [wire for wire in vdd(data)["wires"] if wire["layer"] != "Metal1"]
+    vdd(data)["wires"] = wires + [{"layer": "Metal1", "box": [0, 3700, cut, 4700], "shape": "FOLLOWPIN"},
+                                  {"layer": "Metal1", "box": [cut, 3700, 45120, 4700], "shape": "FOLLOWPIN"}]
+    failures = run(data)
+    assert (failures == []) == passes
+    if not passes:
+        assert failures == ["rail via: VDD rail at x 30.000 to 45.120 um, y 3.700 to 4.700 um has no via from a "
+                            "VDD strap"]
+
+
+def test_missing_vdd_rail_fails():
+    data = facts()
+    vdd(data)["wires"] = [wire for wire in vdd(data)["wires"] if wire["layer"] != "Metal1"]
+    assert "rail via: net VDD has no Metal1 followpin" in run(data)
+
+
+# 8: pillars under a VDD strap with a via stack
+def test_pillar_without_strap_fails():
+    data = facts()
+    vdd(data)["wires"] = [wire for wire in vdd(data)["wires"] if wire["box"][0] != 28800]
+    failures = run(data)
+    assert ("pillar via: tap_r0_1/VNW pillar at x 28.930 to 29.630 um, y 0.105 to 4.095 um has no VDD Metal4 strap "
+            "over it") in failures
+    assert ("pillar via: tap_r1_1/VNW pillar at x 28.930 to 29.630 um, y 4.305 to 8.295 um has no VDD Metal4 strap "
+            "over it") in failures
+
+
+def test_pillar_under_a_vss_strap_fails():
+    data = facts()
+    strap = next(wire for wire in vdd(data)["wires"] if wire["box"][0] == 28800)
+    vdd(data)["wires"].remove(strap)
+    data["nets"]["VSS"]["wires"].append(strap)
+    assert any(line.startswith("pillar via: tap_r0_1/VNW") for line in run(data))
+
+
+def test_pillar_without_via_stack_fails():
+    data = facts()
+    vdd(data)["vias"] = [via for via in vdd(data)["vias"]
+                         if not (via["name"] == "pillar23" and via["boxes"][0]["box"][0] == 26750)]
+    assert run(data) == ["pillar via: u_hdr_1/VDD pillar at x 26.750 to 27.450 um, y 8.610 to 12.390 um has no via "
+                         "stack from the VDD strap over it"]
+
+
+@pytest.mark.parametrize("right, passes", [(26750, False), (26751, True)])
+def test_strap_just_off_and_just_on_a_pillar(right, passes):
+    data = facts()
+    strap = next(wire for wire in vdd(data)["wires"] if wire["box"][0] == 26620)
+    strap["box"][2] = right
+    failures = run(data)
+    assert (failures == []) == passes
+    if not passes:
+        assert "pillar via: u_hdr_1/VDD pillar at x 26.750 to 27.450 um, y 8.610 to 12.390 um has no VDD Metal4 " \
+               "strap over it" in failures
+
+
+def test_pillar_without_pin_shape_fails():
+    data = facts()
+    data["pin_shapes"] = [shape for shape in data["pin_shapes"] if shape["instance"] != "tap_r0_0"]
+    assert run(data) == ["pillar via: tap_r0_0 has no Metal2 VNW pin shape"]
+
+
+# 9: taps in every row piece
+def test_row_without_tap_fails():
+    data = facts()
+    data["instances"] = [item for item in data["instances"] if item["name"] not in ("tap_r0_0", "tap_r0_1")]
+    data["pin_shapes"] = [shape for shape in data["pin_shapes"] if shape["instance"] not in ("tap_r0_0", "tap_r0_1")]
+    assert "tap: ROW_0 has no tap from x 0.000 to 45.120 um" in run(data)
+
+
+def test_row_pieces_cut_by_the_region_each_need_a_tap():
+    data = facts()
+    data["regions"][0]["boxes"] = [[0, 8400, 30000, 16800]]
+    failures = run(data)
+    assert "tap: ROW_2 has no tap from x 30.000 to 45.120 um" in failures
+    assert "tap: ROW_3 has no tap from x 30.000 to 45.120 um" in failures
+    assert not any(line.startswith("tap: ROW_2 has no tap from x 0.000") for line in failures)
+
+
+def test_unplaced_instance_fails():
+    data = facts()
+    inst(data, "sw_reg_1")["status"] = "NONE"
+    assert "row: sw_reg_1 is NONE, not placed" in run(data)
+
+
+# 10: latch-up
+TAP_MASTER = MINI["masters"]["ug_tap"]
+
+
+def lone_row(members, probe, width=1000):
+    data = {"dbu": 1000, "rows": [{"name": "ROW_0", "site": "ug_core", "orient": "R0", "origin": [0, 0],
+                                   "box": [0, 0, 60000, 4200]}],
+            "regions": [], "groups": [], "ports": [], "nets": {}, "pin_shapes": [],
+            "masters": {"ug_tap": TAP_MASTER, "probe": {"width": width, "height": 4200, "pins": {}}},
+            "instances": []}
+    for name, master, x, orient in members:
+        size = width if master == "probe" else 960
+        origin = {"R0": [x, 0], "MX": [x, 4200], "MY": [x + size, 0], "R180": [x + size, 4200]}[orient]
+        data["instances"].append({"name": name, "master": master, "origin": origin, "orient": orient,
+                                  "status": "FIRM", "box": [x, 0, x + size, 4200], "pins": {}})
+    diffusion = {"ug_tap": DIFFUSION["ug_tap"], "probe": probe}
+    return checks.check_latchup(checks.Design(data), diffusion)
+
+
+def rectangle(left, bottom, right, top):
+    return [[left, bottom], [right, bottom], [right, top], [left, top]]
+
+
+def probe_with(kind, *polygons):
+    data = {"dbu": 1000, "p_diffusion": [], "nwell_tie": [], "n_diffusion": [], "substrate_tie": []}
+    data[kind] = list(polygons)
+    return data
+
+
+# the tie's far edge is at x 0.630 um, and the shapes lie within the tie's height
+@pytest.mark.parametrize("kind, local, tie", [
+    ("n_diffusion", rectangle(0, 700, 100, 1400), "substrate tie"),
+    ("p_diffusion", rectangle(0, 2800, 100, 3400), "NWell tie"),
+])
+@pytest.mark.parametrize("x, passes", [(20525, True), (20535, False)])
+def test_latchup_limit(kind, local, tie, x, passes):
+    failures = lone_row([("tap", "ug_tap", 0, "R0"), ("cell", "probe", x, "R0")], probe_with(kind, local))
+    if passes:
+        assert failures == []
+    else:
+        label = "N+Activ" if kind == "n_diffusion" else "P+Activ"
+        rule = "LU.b" if kind == "n_diffusion" else "LU.a"
+        assert len(failures) == 1
+        assert failures[0].startswith(f"latch-up: cell {label} at (20.635, ")
+        assert failures[0].endswith(f"is 20.005 um from the nearest {tie} in ROW_0 ({rule} allows 20 um)")
+
+
+def test_latchup_distance_is_a_straight_line():
+    # 19.841 um across and 2.52 um up is 20.0004 um
+    failures = lone_row([("tap", "ug_tap", 0, "R0"), ("cell", "probe", 20371, "R0")],
+                        probe_with("n_diffusion", rectangle(0, 3900, 100, 4000)))
+    assert len(failures) == 1 and "is 20.000 um from the nearest substrate tie" in failures[0]
+
+
+@pytest.mark.parametrize("orient, passes", [("R0", False), ("MX", False), ("MY", True), ("R180", True)])
+def test_latchup_follows_the_orientation(orient, passes):
+    failures = lone_row([("tap", "ug_tap", 0, "R0"), ("cell", "probe", 19700, orient)],
+                        probe_with("n_diffusion", rectangle(900, 700, 1000, 1400)))
+    assert (failures == []) == passes
+
+
+@pytest.mark.parametrize("far", [False, True])
+def test_latchup_takes_the_nearest_tie_in_either_order(far):
+    probe = probe_with("n_diffusion", rectangle(0, 700, 100, 1400))
+    second = 50000 if far else 40000
+    for members in ([("near", "ug_tap", 0, "R0"), ("far", "ug_tap", second, "R0")],
+                    [("far", "ug_tap", second, "R0"), ("near", "ug_tap", 0, "R0")]):
+        failures = lone_row(members + [("cell", "probe", 25000, "R0")], probe)
+        assert (failures == []) == (not far)
+
+
+@pytest.mark.parametrize("points", [rectangle(0, 700, 5000, 1400), rectangle(0, 700, 5000, 1400)[::-1],
+                                    rectangle(0, 700, 5000, 1400)[2:] + rectangle(0, 700, 5000, 1400)[:2]])
+def test_latchup_takes_the_farthest_vertex_in_any_order(points):
+    # near end 15.37 um from the tie, far end 20.37 um
+    failures = lone_row([("tap", "ug_tap", 0, "R0"), ("cell", "probe", 16000, "R0")],
+                        probe_with("n_diffusion", points), width=5000)
+    assert len(failures) == 1 and "is 20.370 um" in failures[0]
+
+
+def test_latchup_ignores_ties_of_other_rows():
+    data = facts()
+    # sw_tap_r2_0 is the only substrate tie of ROW_2; the taps of ROW_1 must not stand in for it
+    data["instances"] = [item for item in data["instances"] if item["name"] != "sw_tap_r2_0"]
+    data["pin_shapes"] = [shape for shape in data["pin_shapes"] if shape["instance"] != "sw_tap_r2_0"]
+    data["groups"][0]["instances"].remove("sw_tap_r2_0")
+    failures = run(data)
+    assert "latch-up: ROW_2 has N+Activ and no substrate tie" in failures
+
+
+def test_latchup_without_diffusion_of_a_master_fails():
+    diffusion = {name: data for name, data in DIFFUSION.items() if name != "ug_dfrbp_1"}
+    assert run(diffusion=diffusion) == ["latch-up: no diffusion shapes for master ug_dfrbp_1"]
+
+
+@pytest.mark.parametrize("broken", [
+    {"dbu": 1000},
+    {"dbu": 0, "p_diffusion": [], "nwell_tie": [], "n_diffusion": [], "substrate_tie": []},
+    {"dbu": 1000, "p_diffusion": [[[0, 0], [1, 1]]], "nwell_tie": [], "n_diffusion": [], "substrate_tie": []},
+    {"dbu": 1000, "p_diffusion": [], "n_diffusion": [], "substrate_tie": [],
+     "nwell_tie": [[[0, 0], [100, 0], [100, 50], [50, 50], [50, 100], [0, 100]]]},
+])
+def test_latchup_with_garbled_diffusion_fails(broken):
+    diffusion = dict(DIFFUSION, ug_tap=broken)
+    failures = run(diffusion=diffusion)
+    assert len(failures) == 1 and failures[0].startswith("latch-up: diffusion of ug_tap ")
+
+
+# 11: PDN log
+@pytest.mark.parametrize("code", ["PDN-0223", "PDN-0112", "PDN-0232", "PDN-0233"])
+def test_log_with_a_listed_pdn_message_fails(code):
+    line = f"[WARNING {code}] The grid \"pillars - tap_r0_4\" (Instance) does not contain any shapes or vias."
+    assert run(log=LOG + line + "\n") == [f"pdn log: line 10: {line}"]
+
+
+def test_log_with_an_error_fails():
+    assert run(log=LOG + "[ERROR GRT-0001] anything\n") == ["pdn log: line 10: [ERROR GRT-0001] anything"]
+
+
+def test_log_with_the_openroad_banner_passes():
+    banner = ("OpenROAD 26Q2 \nFeatures included (+) or not (-): +GPU +GUI +Python\n"
+              "This program is licensed under the BSD-3 license. See the LICENSE file for details.\n"
+              "Components of this program may be licensed under more restrictive licenses which must be honored.\n")
+    assert run(log=banner + LOG) == []
+
+
+def test_log_with_a_stray_line_fails():
+    assert run(log=LOG + "pdn: a note from the script\n") == [
+        "pdn log: line 10 is not an OpenROAD message: pdn: a note from the script"]
+
+
+def test_garbled_log_fails():
+    failures = run(log=(CASES / "pdn_garbled.txt").read_text())
+    assert "pdn log: line 3 is not an OpenROAD message: [INFO PDN-00" in failures
+    assert "pdn log: line 4 is not an OpenROAD message: Segmentation fault (core dumped)" in failures
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "pdn log: no log"),
+    ("", "pdn log: the log is empty"),
+    ("\n  \n", "pdn log: the log is empty"),
+    ("[INFO IFP-0001] Added 4 rows of 94 site ug_core.\n",
+     "pdn log: no PDN-0001 grid insertion, so the log is not from a PDN step"),
+])
+def test_missing_or_empty_log_fails(log, message):
+    assert run(log=log) == [message]
+
+
+# inputs
+@pytest.mark.parametrize("name", ["VDD", "VDDV", "VSS"])
+def test_database_without_a_power_net_fails(name):
+    data = facts()
+    del data["nets"][name]
+    assert f"nets: the database has no net {name}" in run(data)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("instances"), "facts: facts has no instances"),
+    (lambda data: data["rows"][0].update(box=[0, 0, 45120]), "facts: facts.rows[0].box is not a valid box"),
+    (lambda data: data["instances"][0].update(status=3), "facts: facts.instances[0].status is not a valid str"),
+    (lambda data: data["instances"][0].update(origin=[5, 0]), "facts: instance tap_r0_0 box does not follow"),
+    (lambda data: data["instances"][0].update(orient="R90"), "facts: instance tap_r0_0 has orientation R90"),
+    (lambda data: data["instances"][0].update(master="nokit_tap"), "facts: instance tap_r0_0 has master nokit_tap"),
+    (lambda data: data["instances"].append(dict(data["instances"][0])), "facts: instance tap_r0_0 is listed twice"),
+])
+def test_garbled_facts_fail(change, message):
+    data = facts()
+    change(data)
+    failures = run(data)
+    assert failures and failures[0].startswith(message)
+
+
+def test_facts_that_are_not_an_object_fail():
+    assert run([]) == ["facts: facts are not a JSON object"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "netlist: no single module ... endmodule in the netlist"),
+    (NETLIST.replace("  wire sleep;\n", "  assign sleep = SLEEP_REQ;\n"), "netlist: unparsed netlist statement"),
+    (NETLIST.replace(".Q(sleep)", "sleep"), "netlist: unparsed connection of u_reqsync"),
+    (NETLIST + "module other (A);\nendmodule\n", "netlist: no single module"),
+])
+def test_garbled_netlist_fails(text, message):
+    failures = run(netlist=text)
+    assert failures[0].startswith(message)
+    assert "chain: no netlist to compare the header chain with" in failures
+
+
+# cell diffusion from GDS
+def draw_cell(path, name, classes):
+    """A cell whose Activ, NWell and pSD give exactly the classes, NWell over its upper half."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    layer = {key: layout.layer(*LAYERS[key]) for key in ("Activ", "NWell", "pSD", "GatPoly")}
+    cell.shapes(layer["NWell"]).insert(kdb.Box(-620, 2100, 30000, 4820))
+    for kind, polygons in classes.items():
+        if kind == "dbu":
+            continue
+        for polygon in polygons:
+            shape = kdb.Polygon([kdb.Point(x, y) for x, y in polygon])
+            cell.shapes(layer["Activ"]).insert(shape)
+            if kind in ("p_diffusion", "substrate_tie"):
+                cell.shapes(layer["pSD"]).insert(shape.sized(100))
+    cell.shapes(layer["GatPoly"]).insert(kdb.Box(0, 0, 10, 10))
+    layout.write(str(path))
+    return path
+
+
+def gds_folder(tmp_path, skip=()):
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    for name, classes in DIFFUSION.items():
+        if name not in skip:
+            draw_cell(folder / f"{name}.gds", name, classes)
+    return folder
+
+
+def boxes(polygons):
+    return sorted((min(x for x, _ in polygon), min(y for _, y in polygon), max(x for x, _ in polygon),
+                   max(y for _, y in polygon)) for polygon in polygons)
+
+
+@pytest.mark.parametrize("name", sorted(DIFFUSION))
+def test_diffusion_classes_from_gds(tmp_path, name):
+    found = cell_diffusion(draw_cell(tmp_path / f"{name}.gds", name, DIFFUSION[name]), name)
+    assert found["dbu"] == 1000
+    for kind in checks.DIFFUSION_CLASSES:
+        assert boxes(found[kind]) == boxes(DIFFUSION[name][kind]), kind
+
+
+def test_diffusion_ties_come_in_convex_pieces(tmp_path):
+    ell = [[0, 0], [1000, 0], [1000, 500], [500, 500], [500, 1000], [0, 1000]]
+    classes = {"p_diffusion": [], "nwell_tie": [], "n_diffusion": [], "substrate_tie": [ell]}
+    found = cell_diffusion(draw_cell(tmp_path / "ell.gds", "ell", classes), "ell")
+    assert len(found["substrate_tie"]) == 2
+    assert all(checks.convex(polygon) for polygon in found["substrate_tie"])
+
+
+def test_missing_gds_fails(tmp_path):
+    _, failures = load(gds_folder(tmp_path, skip=("ug_tap",)), ["ug_tap", "ug_hdr_x4"])
+    assert failures == [f"gds: ug_tap: no GDS {tmp_path / 'gds' / 'ug_tap.gds'}"]
+
+
+def test_garbled_gds_fails(tmp_path):
+    (tmp_path / "ug_tap.gds").write_text("not a stream file\n")
+    with pytest.raises(DiffusionError, match="cannot read"):
+        cell_diffusion(tmp_path / "ug_tap.gds", "ug_tap")
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    path = draw_cell(tmp_path / "ug_tap.gds", "other", DIFFUSION["ug_tap"])
+    with pytest.raises(DiffusionError, match="holds no cell ug_tap"):
+        cell_diffusion(path, "ug_tap")
+
+
+def test_gds_without_activ_fails(tmp_path):
+    path = draw_cell(tmp_path / "ug_tap.gds", "ug_tap", {})
+    with pytest.raises(DiffusionError, match="no Activ 1/0"):
+        cell_diffusion(path, "ug_tap")
+
+
+def test_layer_numbers_match_the_kit():
+    tree = ElementTree.parse(PDK / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp")
+    sources = {entry.findtext("name"): entry.findtext("source") for entry in tree.iter("properties")}
+    for name in ("Activ", "NWell", "pSD", "GatPoly", "Cont"):
+        assert sources[f"{name}.drawing"] == f"{LAYERS[name][0]}/{LAYERS[name][1]}"
+
+
+# command line
+def cli(tmp_path, capsys, facts_path=None, netlist=None, log=None, gds=None):
+    if facts_path is None:
+        facts_path = CASES / "mini_facts.json"
+    code = floorplan.main(["--facts", str(facts_path), "--netlist", str(netlist or CASES / "mini.v"),
+                           "--log", str(log or CASES / "pdn_ok.txt"), "--gds", str(gds or gds_folder(tmp_path))])
+    return code, capsys.readouterr().out.splitlines()
+
+
+def test_cli_passes_on_the_mini_block(tmp_path, capsys):
+    code, lines = cli(tmp_path, capsys)
+    assert code == 0
+    assert len(lines) == 1 and lines[0].startswith("floorplan: pass on ")
+    assert "instances 14 (headers 3, taps 6), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
+
+
+def test_cli_fails_on_a_missing_cell_gds(tmp_path, capsys):
+    code, lines = cli(tmp_path, capsys, gds=gds_folder(tmp_path, skip=("ug_hdr_x4",)))
+    assert code == 1
+    assert f"gds: ug_hdr_x4: no GDS {tmp_path / 'gds' / 'ug_hdr_x4.gds'}" in lines
+    assert "latch-up: no diffusion shapes for master ug_hdr_x4" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "facts: cannot read "),
+    ("", "facts: "),
+    ("{\"dbu\": 1000, \"rows\": [", "facts: "),
+    ("[]", "facts: facts are not a JSON object"),
+])
+def test_cli_fails_on_missing_or_garbled_facts(tmp_path, capsys, text, message):
+    path = tmp_path / "facts.json"
+    if text is not None:
+        path.write_text(text)
+    code, lines = cli(tmp_path, capsys, facts_path=path)
+    assert code == 1
+    assert lines and lines[0].startswith(message)
+
+
+@pytest.mark.parametrize("which", ["netlist", "log"])
+def test_cli_fails_on_a_missing_netlist_or_log(tmp_path, capsys, which):
+    missing = tmp_path / "missing.txt"
+    code, lines = cli(tmp_path, capsys, **{which: missing})
+    assert code == 1
+    assert any(str(missing) in line and "cannot read" in line for line in lines)
+
+
+def test_module_entry_point_exit_status(tmp_path):
+    gds = gds_folder(tmp_path)
+    command = [sys.executable, "-m", "pgctl.floorplan", "--facts", str(CASES / "mini_facts.json"),
+               "--netlist", str(CASES / "mini.v"), "--gds", str(gds)]
+    passed = subprocess.run(command + ["--log", str(CASES / "pdn_ok.txt")], capture_output=True, text=True)
+    failed = subprocess.run(command + ["--log", str(CASES / "pdn_garbled.txt")], capture_output=True, text=True)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert failed.returncode == 1 and "pdn log: line 3" in failed.stdout
+
+
+# through OpenROAD
+def build_mini(tmp_path, straps=None):
+    env = dict(os.environ, MINI_TECH_LEF=str(TECH_LEF), MINI_CASES=str(CASES), MINI_OUT=str(tmp_path),
+               MINI_LEFS=" ".join(str(ROOT / "views" / "lef" / f"{name}.lef")
+                                  for name in ("ug_site", "ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4")))
+    if straps is not None:
+        env["MINI_VDD_STRAPS"] = straps
+    log = tmp_path / "pdn.txt"
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-log", str(log), str(CASES / "mini.tcl")],
+                            env=env, capture_output=True, text=True)
+    return result, tmp_path / "mini.odb", log
+
+
+def read_facts(database, out):
+    return subprocess.run(["openroad", "-python", "-exit", str(FACTS_SCRIPT), str(database), str(out)],
+                          capture_output=True, text=True)
+
+
+def test_openroad_mini_block_passes(tmp_path, capsys):
+    built, database, log = build_mini(tmp_path)
+    assert built.returncode == 0, built.stdout + built.stderr
+    out = tmp_path / "facts.json"
+    result = read_facts(database, out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert out.read_text().startswith('{"generated_by": "block/pgctl/facts.py from ')
+
+    code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
+    assert code == 0, lines
+    assert "instances 14 (headers 3, taps 6), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
+
+
+def test_openroad_facts_match_the_hand_written_ones(tmp_path):
+    built, database, _ = build_mini(tmp_path)
+    assert built.returncode == 0, built.stdout + built.stderr
+    assert read_facts(database, tmp_path / "facts.json").returncode == 0
+    made = json.loads((tmp_path / "facts.json").read_text())
+
+    def by_name(items):
+        return {item["name"]: item for item in items}
+
+    assert by_name(made["instances"]) == by_name(MINI["instances"])
+    assert made["rows"] == MINI["rows"]
+    assert made["regions"] == MINI["regions"]
+    assert made["masters"] == MINI["masters"]
+    assert by_name(made["ports"]) == by_name(MINI["ports"])
+    assert [(group["name"], group["region"], sorted(group["instances"])) for group in made["groups"]] == \
+        [(group["name"], group["region"], sorted(group["instances"])) for group in MINI["groups"]]
+    pillars = sorted((shape["instance"], shape["pin"], shape["box"]) for shape in made["pin_shapes"]
+                     if shape["layer"] == "Metal2")
+    assert pillars == sorted((shape["instance"], shape["pin"], shape["box"]) for shape in MINI["pin_shapes"])
+
+
+def test_openroad_bare_pillar_fails_in_the_log(tmp_path, capsys):
+    # without the strap at 29.28 um the pillars of tap_r0_1 and tap_r1_1 get no grid, and pdngen stops
+    built, database, log = build_mini(tmp_path, straps="0.48 4.06 7.20 27.10")
+    assert built.returncode != 0
+    assert not database.exists()
+    text = log.read_text()
+    assert "PDN-0232" in text and "PDN-0233" in text
+
+    result = read_facts(database, tmp_path / "facts.json")
+    assert result.returncode != 0 and "no database" in result.stderr
+    assert not (tmp_path / "facts.json").exists()
+
+    failures = checks.check_log(text)
+    assert any("PDN-0232" in line and "tap_r0_1" in line for line in failures)
+    assert any("PDN-0233" in line for line in failures)
+
+
+@pytest.mark.parametrize("content", [None, b"", b"not an OpenDB database\n"])
+def test_facts_of_a_missing_or_garbled_database_fail(tmp_path, content):
+    database = tmp_path / "broken.odb"
+    if content is not None:
+        database.write_bytes(content)
+    out = tmp_path / "facts.json"
+    out.write_text("{}\n")
+    result = read_facts(database, out)
+    assert result.returncode != 0
+    assert result.stderr.strip()
+    assert not out.exists()
