@@ -1,0 +1,52 @@
+// pgctl with three headers in its chain, one fewer than the drop limit asks for at the case Ron
+module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT);
+  input CLK;
+  input RESET_B;
+  input SLEEP_REQ;
+  output SLEEP_ACK;
+  input DIN;
+  output DOUT;
+
+  wire rst_b;
+  wire sleep;
+  wire sleep_0;
+  wire sleep_1;
+  wire sleep_done;
+  wire swrst_0_q;
+  wire swrst_0_q_n;
+  wire sw_rst_b;
+  wire swrst_1_q_n;
+  wire sw_q_0;
+  wire sw_q_1;
+  wire sw_q_2;
+  wire sw_q_3;
+  wire sw_q_4;
+  wire sw_q_n_0;
+  wire sw_q_n_1;
+  wire sw_q_n_2;
+  wire sw_q_n_3;
+  wire sw_q_n_4;
+  wire sw_q_n_5;
+
+  // controller reset, request and acknowledge
+  ug_rstsync_1 u_rstsync (.CLK(CLK), .RESET_B(RESET_B), .Q(rst_b));
+  ug_sync2rbp_1 u_reqsync (.CLK(CLK), .D(SLEEP_REQ), .RESET_B(rst_b), .Q(sleep));
+  ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(sleep_done), .RESET_B(rst_b), .Q(SLEEP_ACK));
+
+  // header chain
+  ug_hdr_x4 u_hdr_0 (.SLEEP(sleep), .SLEEPOUT(sleep_0));
+  ug_hdr_x4 u_hdr_1 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1));
+  ug_hdr_x4 u_hdr_2 (.SLEEP(sleep_1), .SLEEPOUT(sleep_done));
+
+  // region reset, held while the region is off and released two edges after SLEEP_ACK falls
+  ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(SLEEP_ACK), .RESET_B(rst_b), .Q(swrst_0_q), .Q_N(swrst_0_q_n));
+  ug_dfrbp_1 u_swrst_1 (.CLK(CLK), .D(swrst_0_q_n), .RESET_B(rst_b), .Q(sw_rst_b), .Q_N(swrst_1_q_n));
+
+  // switched region
+  ug_dfrbp_1 sw_reg_0 (.CLK(CLK), .D(DIN), .RESET_B(sw_rst_b), .Q(sw_q_0), .Q_N(sw_q_n_0));
+  ug_dfrbp_1 sw_reg_1 (.CLK(CLK), .D(sw_q_0), .RESET_B(sw_rst_b), .Q(sw_q_1), .Q_N(sw_q_n_1));
+  ug_dfrbp_1 sw_reg_2 (.CLK(CLK), .D(sw_q_1), .RESET_B(sw_rst_b), .Q(sw_q_2), .Q_N(sw_q_n_2));
+  ug_dfrbp_1 sw_reg_3 (.CLK(CLK), .D(sw_q_2), .RESET_B(sw_rst_b), .Q(sw_q_3), .Q_N(sw_q_n_3));
+  ug_dfrbp_1 sw_reg_4 (.CLK(CLK), .D(sw_q_3), .RESET_B(sw_rst_b), .Q(sw_q_4), .Q_N(sw_q_n_4));
+  ug_dfrbp_1 sw_reg_5 (.CLK(CLK), .D(sw_q_4), .RESET_B(sw_rst_b), .Q(DOUT), .Q_N(sw_q_n_5));
+endmodule
