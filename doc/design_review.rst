@@ -1,26 +1,40 @@
 Design review
-=============
-
-Findings of the plan's design review and of the second plan review, with the fix and what covers
-it. "Open" means nothing in the project covers the finding yet.
-
 ===== ========= ======================================================== ================================================
 id    severity  fix                                                      covered by
 ===== ========= ======================================================== ================================================
-R1    blocker   Headers are instantiated as an explicit chain in         Open: the block is not built.
-                ``pgctl``, and pdngen builds rails and straps only.
+R1    blocker   Headers are instantiated as an explicit chain in         ``make block`` (``block/pgctl/pdn.tcl`` inserts
+                ``pgctl``, and pdngen builds rails and straps only.      no power switch). The chain, count and link
+                                                                         checks of ``python -m pgctl.floorplan`` and
+                                                                         their cases in
+                                                                         ``tests/test_floorplan_checks.py``; a PDN-0223
+                                                                         or PDN-0112 in the log fails the build.
+                                                                         Signoff's routed check passes the block with
+                                                                         four headers.
 R2    blocker   ``VNW`` is a ``USE POWER`` LEF pin of every row cell.    ``layout/ughvsync/lef.py`` and signoff's lef
-                                                                         check of ``ug_tap`` and the three flops.
-                                                                         ``ug_hdr_x4`` ties its NWell to its ``VDD``
-                                                                         pillar inside. Routed LVS is open.
-R3    serious   A floorplan script drops via stacks onto tap and header  Open: the block is not built.
-                pillars.
+                                                                         check of every cell. ``ug_hdr_x4`` ties its
+                                                                         NWell to its ``VDD`` pillar inside. Routed LVS
+                                                                         of ``pgctl``, with PMOS cells in always-on and
+                                                                         switched rows, passes in signoff's routed check,
+                                                                         and the fault ``vnw_on_vddv`` (VNW of the
+                                                                         region's flops on VDDV) is refused by the
+                                                                         floorplan checks of ``make block``.
+R3    serious   Macro grids of pdngen over the fixed taps and headers    ``python -m pgctl.floorplan`` fails the build on
+                drop Via2 and Via3 stacks from the VDD straps onto their a pillar under no VDD strap or without a via
+                pillars (``add_pdn_connect -layers {Metal2 Metal4}``).   stack, and on a PDN-0232 or PDN-0233 (cases in
+                                                                         ``tests/test_floorplan_checks.py``). The fault
+                                                                         ``tap_no_vdd_contact`` fails signoff's routed
+                                                                         check.
 R4    serious   L is chosen at tt as the shortest L within 2 % of the    ``make study-sizing`` (L 0.40 um bounded by
                 peak, read at the finger width the header uses. ss and   Gat.a4, W 1.21 um), ``rederive.py`` and
                 ff are reported.                                         ``tests/test_header_sizing.py``.
 R5    serious   The tapcell distance is derived from LU.a with the tap   ``template/derive.py`` and
-                width.                                                   ``tests/test_template.py``. The block check is
-                                                                         open.
+                width. Every row piece of the block holds a tap.         ``tests/test_template.py``. In the block,
+                                                                         ``python -m pgctl.floorplan`` checks a tap in
+                                                                         every row piece and every P+Activ and N+Activ
+                                                                         within LU.a and LU.b of a tie in its own row
+                                                                         (cases at 19.995 and 20.005 um), and the kit's
+                                                                         DRC of the routed block runs in signoff's routed
+                                                                         check.
 R6    serious   Reduced tables, bounded bisections and a budget script.  ``char/`` (5 x 5 and 3 x 3 tables, bisections of
                                                                          6 steps seeded from the neighbouring point),
                                                                          ``python -m char.budget`` in ``make lib``, and
@@ -29,16 +43,47 @@ R7    serious   The area goal of ``ug_dfrbp_1`` is set by dffnr_x1 plus  Signoff
                 inv_x1, and the row moved to the lowest clean height, 10 66.0 um2), ``make row-height`` and
                 tracks.                                                  ``doc/row_height.rst``.
 R8    serious   Headers are extracted with RC, and the pillar cuts are   ``parasitics = "rc"`` for ``ug_hdr_x4``; signoff
-                fixed in the template.                                   spec row ``hdr_ron`` at both corners; extracted
-                                                                         Ron against the hand calculation in
+                fixed in the template. The block's header count follows  spec row ``hdr_ron`` at both corners; extracted
+                from the extracted Ron.                                  Ron against the hand calculation in
                                                                          ``tests/test_hdr_benches.py`` (1497.2 against
-                                                                         1496.3 Ohm at ss). The block's header count is
-                                                                         open.
-R9    minor     ``make_tracks.tcl`` is generated from the template.      Open: the block is not built. Every cell pin has
-                                                                         a Via1 landing on a Metal2 track
-                                                                         (``tests/test_geometry.py``).
+                                                                         1496.3 Ohm at ss). ``python -m pgctl.headers``
+                                                                         and ``tests/test_pgctl_headers.py`` for the
+                                                                         count.
+R9    minor     ``make_tracks.tcl`` is generated from the template's     ``python -m pgctl.tracks`` in ``make block``.
+                ``[tracks]`` table.                                      ``tests/test_block_flow.py`` finds a Via1
+                                                                         landing on a Metal2 track for every signal pin
+                                                                         of the routed block, and
+                                                                         ``tests/test_geometry.py`` for every cell pin.
 P1    serious   A flop whose D drives a pass gate can hold a sleeping    Signoff bench ``sleep_backpower`` on the
                 VDDV up through its feedback PMOS. D must drive          extracted flop. ``make study-backpower`` shows
                 transistor gates only, and the library flop's D drives   the pass-gate reference at 2.40 V (tt). The
-                an input inverter.                                       region run waits for ``pgctl``.
+                an input inverter.                                       region run waits for the wake-up study of
+                                                                         ``pgctl`` (``signoff/pending``).
+B1    blocker   The tap's pillar stops M2.b / 2 short of each row edge,  ``tests/test_geometry.py`` (tap pillar ends).
+                as the header's does, and VDD straps also cross the      ``make block`` stacks taps in columns over all
+                always-on VDD rail away from the pillars.                four rows without PDN-0232, and ``python -m
+                                                                         pgctl.floorplan`` fails an always-on VDD rail
+                                                                         piece without a via from a VDD strap (case in
+                                                                         ``tests/test_floorplan_checks.py``).
+B2    serious   ``sw_rst_b`` comes from ``u_swrst_0`` and ``u_swrst_1``, ``tests/test_pgctl_sim.py``: the gate-level
+                so the region is reset while it is off and released two  testbench forces every ``sw_reg_*`` to X while
+                edges after SLEEP_ACK falls.                             SLEEP_ACK is high and requires DOUT 0 after
+                                                                         wake-up, and a copy of the netlist with
+                                                                         ``u_swrst_1``'s D tied high fails it.
+B3    serious   Two chains, the x4 trickle chain reaching the x16 main   Open: ``ug_hdr_x16`` is not built, so ``pgctl``
+                chain through a ``ug_sync2rbp_1``.                       has one x4 chain (``signoff/pending``).
+B4    serious   The header count meets the static 10 mV drop at average  The static part: ``python -m pgctl.headers``
+                current and a stated dynamic droop limit.                (four headers at 40 MHz, 8.47 mV). The droop
+                                                                         transient is open and waits for the wake-up
+                                                                         study (``signoff/pending``).
+B5    minor     The checks name headers and switched-row taps; the       ``block/pgctl/floorplan.tcl``.
+                headers' global-connection rule comes first; no header   ``tests/test_floorplan_checks.py``: a header in
+                name starts with ``sw_``.                                a switched row passes and one in an always-on
+                                                                         row fails.
+B6    serious   A SLEEP_REQ pulse that one rising edge samples switches  Open. Check 6 of ``block/pgctl/tb_pgctl.v``
+                every header off for one clock period, and ``sw_rst_b``  records the behaviour (``signoff/pending``).
+                falls only three edges after the headers are on again,
+                so the region is clocked for about three edges on state
+                that the short sleep may have corrupted. No fix is
+                chosen yet.
 ===== ========= ======================================================== ================================================

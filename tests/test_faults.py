@@ -20,7 +20,7 @@ def tie_contacts(gds):
 
 
 def test_tap_no_vdd_contact_patch_removes_the_tie(tmp_path):
-    # stands in until the routed block exists: signoff's lvs of a lone tap does not judge its ties
+    # the patch must remove every tie contact, because signoff judges the tap's ties only in the routed block
     template = templates.load(ROOT / "template" / "template.toml")
     shutil.copytree(ROOT / "cells" / "ug_tap", tmp_path / "cells" / "ug_tap")
     shutil.copytree(ROOT / "tests" / "faults", tmp_path / "tests" / "faults")

@@ -10,7 +10,8 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | command | what it does |
 |---|---|
 | `make` | creates `.venv` from `pyproject.toml` on first use (the pinned packages and the project's own package, editable), then writes the GDS of every cell of `[library]` to `build/gds/` and its LEF to `build/lef/` |
-| `make test` | `make lib` where its sources changed, pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
+| `make test` | `make lib` where its sources changed, `make block`, pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
+| `make block` | places, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, and merges `6_final.gds` from the DEF and the cells' GDS (about 10 s) |
 | `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 10 minutes on 8 cores) |
 | `make budget` | the CI budget check alone |
 | `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, where signoff's rebuilt check compares them |
@@ -153,6 +154,73 @@ planned 3038 runs (450 delay, 2410 constraint and 178 static runs over both corn
 workers (`make lib`, this change). The 2-core estimate is over the plan's 60 minutes and stands
 in `signoff/pending`.
 
+## The block pgctl
+
+`pgctl` is a power-gate controller built from the library's cells. `make block` places and routes it,
+and signoff's `routed` check runs the kit's DRC and LVS on its GDS. Its netlist `block/pgctl/pgctl.v` is written by hand.
+`u_rstsync` releases the controller reset `rst_b`, `u_reqsync` takes SLEEP_REQ to `sleep`, and `sleep`
+runs down one daisy chain of headers `u_hdr_0` to `u_hdr_3`. The last SLEEPOUT is taken by `u_acksync`
+to SLEEP_ACK. The switched region holds six flops `sw_reg_0` to `sw_reg_5` from DIN to DOUT. Their reset
+`sw_rst_b` comes from `u_swrst_0` and `u_swrst_1`, so the region is held in reset while it is off and
+released two clock edges after SLEEP_ACK falls.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| CLK | input | always-on | controller and region clock |
+| RESET_B | input | always-on | asynchronous reset, active low |
+| SLEEP_REQ | input | asynchronous | high asks for the region to be switched off |
+| SLEEP_ACK | output | always-on | high once every header is off, low once every header is on |
+| DIN, DOUT | input, output | switched | ends of the region's register chain, DOUT not isolated |
+
+The header count is the least that keeps the static drop across the headers within 10 mV at
+`slow_3p00V_125C`, and never below two. The region is stated to run at 40 MHz with an activity of 0.1
+on D, Q and Q_N. From the slow Liberty energies and leakage of `ug_dfrbp_1` that gives 22.64 uA, and
+the extracted header's Ron of 1497 Ohm gives 11.3 mV with three headers and 8.47 mV with four, so the
+block has four. At 50 MHz the same region would need five (10.59 mV with four). `python -m pgctl.headers`
+computes these figures, writes them to `block/pgctl/headers.md` and fails when the netlist's count
+differs. The dynamic droop over a clock cycle is not measured yet, and stands in `signoff/pending`.
+
+The floorplan has four rows of 128 sites (61.44 x 16.80 um core, 66.24 x 25.20 um die). Every row
+is filled edge to edge with cells and taps, because the library has no fill cell yet, and every
+instance is placed by `block/pgctl/placement.tcl`. The switched region `SW` is rows 2 and 3, created
+with `create_voltage_domain` after `initialize_floorplan`, so its outer rails are VSS and its shared
+rail is VDDV.
+
+| row | orientation | supply rail | cells from the left, in sites |
+|---|---|---|---|
+| 3 | MX | VDDV (bottom) | u_hdr_3 0, sw_tap 14, sw_reg_5 16, sw_reg_4 48, sw_tap 80, sw_reg_3 82, u_hdr_2 114 |
+| 2 | R0 | VDDV (top) | u_hdr_0 0, sw_tap 14, sw_reg_0 16, sw_reg_1 48, sw_tap 80, sw_reg_2 82, u_hdr_1 114 |
+| 1 | MX | VDD (bottom) | tap 0, u_acksync 2, tap 60, u_swrst_0 62, u_swrst_1 94, tap 126 |
+| 0 | R0 | VDD (top) | tap 0, u_rstsync 2, tap 60, u_reqsync 62, tap 120, 122, 124, 126 |
+
+Taps and header pillars stand in columns. pdngen draws the Metal1 rails of both domains and vertical
+Metal4 straps: VDD over every tap and header pillar column and across the always-on VDD rail away from
+the pillars, VSS elsewhere. Macro grids over the taps and headers drop Via2 and Via3 stacks onto their
+Metal2 pillars. The core grid's straps get vias only to its own rails, so the flow copies the VSS via
+stacks of the region's bottom rail onto its top rail. Global connections take the headers' rule
+first, then `sw_*` VDD to VDDV, every VNW to VDD, every other VDD to VDD and VSS to VSS.
+`make_tracks` is written from the template's `[tracks]` table by `python -m pgctl.tracks`. Pins are
+placed on Metal2 and Metal3, and TritonRoute routes Metal2 to Metal5 with no clock tree, because the
+clock has twelve sinks and the library has no clock buffer.
+
+`python -m pgctl.floorplan` checks the database after the power grid, before routing, and fails the
+build naming the instance or net. `block/pgctl/facts.py`, run by `openroad -python`, first writes what
+the checks need from the database as JSON. The build fails on a header count or chain order other than
+the netlist's, a chain link or acknowledge without exactly one driver and one load, a region edge that
+is not a VSS rail, an `sw_` instance or header outside the region or any other instance in it, a rail
+VDD pin on the wrong supply, a pillar or VNW pin not on VDD, an always-on VDD rail piece without a via
+from a VDD strap, a pillar under no VDD strap, a row piece without a tap, a P+Activ or N+Activ farther
+than LU.a or LU.b from a tie in its own row (from the cells' GDS), and a PDN-0223, PDN-0112, PDN-0232 or
+PDN-0233 in the PDN log.
+
+`tests/test_pgctl_sim.py` runs the gate-level testbench `block/pgctl/tb_pgctl.v` with the cells'
+Verilog models in Icarus Verilog, with and without `-gspecify`. It covers reset with the clock stopped,
+a sleep request and a wake request with their acknowledge latency of three rising edges from the edge
+that samples SLEEP_REQ, short requests, and a wake-up with every `sw_reg_*` forced to X while SLEEP_ACK
+is high, after which DOUT must stay 0. A request that one edge samples switches every header off for
+one period, and the region reset falls only three edges after the headers are on again. That is an
+open finding (B6 in `doc/design_review.rst`) and stands in `signoff/pending`.
+
 ## Area
 
 The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um). The kit's
@@ -192,3 +260,8 @@ CDL and the generator, and signoff's faults check finds that it fails `rstsync_r
 The fault `tests/faults/vdd_on_shared_rail.patch` draws the header's middle source column, which
 carries the pillar's VDD, up into the VDDV rail in the generator alone, and signoff finds that it
 fails `lvs` of `ug_hdr_x4`.
+The fault `tests/faults/tap_no_vdd_contact.patch` removes every contact of the tap's NWell tie, and
+`make block` routes the block again with it. Signoff's routed check then finds the always-on rows'
+PMOS bodies on a floating NWell. The fault `tests/faults/vnw_on_vddv.patch` puts the VNW pin of every
+switched flop on VDDV in the block's global connections, and the floorplan checks of `make block`
+refuse it.
