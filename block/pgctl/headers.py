@@ -9,10 +9,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from char import corners, spice
+from char import corners, spice, verilog
 
 CORNER = "slow_3p00V_125C"
 FLOP = "ug_dfrbp_1"
@@ -81,18 +80,10 @@ def text(value):
 
 
 def read_liberty(path):
-    path = Path(path)
     try:
-        source = path.read_text()
-    except OSError as error:
-        raise HeaderError(f"{path}: cannot be read ({error.strerror})") from None
-    try:
-        library = parse_liberty(source)
-    except Exception as error:
-        raise HeaderError(f"{path}: liberty-parser refused it ({error})") from None
-    if library.group_name != "library":
-        raise HeaderError(f"{path}: the top group is {library.group_name}, not library")
-    return library
+        return verilog.read(path)
+    except verilog.VerilogError as error:
+        raise HeaderError(str(error)) from None
 
 
 def attribute(group, key, where):
