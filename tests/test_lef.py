@@ -94,3 +94,23 @@ def test_bare_subckt_line_is_passed_over(tmp_path):
     cdl = tmp_path / "ug_case.cdl"
     cdl.write_text(".SUBCKT\n" + CDL)
     assert [name for name, _ in subckt_ports(cdl, "ug_case")] == ["A", "VDD", "VNW", "VSS"]
+
+
+@pytest.mark.parametrize("ports, activ, expected", [
+    ("A VDD VNW VSS", False, "CORE"),
+    ("VDD VNW VSS", True, "CORE WELLTAP"),
+    ("VDD VNW VSS", False, "CORE SPACER"),
+])
+def test_class_follows_pins_and_diffusion(tmp_path, ports, activ, expected):
+    gds, _ = case_cell(tmp_path)
+    cdl = tmp_path / "ug_case.cdl"
+    info = " ".join(f"{port}:{'I' if port == 'A' else 'B'}" for port in ports.split())
+    cdl.write_text(f".SUBCKT ug_case {ports}\n*.PININFO {info}\n.ENDS ug_case\n")
+    if activ:
+        layout = kdb.Layout()
+        layout.read(str(gds))
+        layout.top_cell().shapes(layout.layer(1, 0)).insert(kdb.Box(300, 1500, 600, 1800))
+        layout.write(str(gds))
+    out = tmp_path / "ug_case.lef"
+    write_lef(gds, out, cdl, TEMPLATE)
+    assert f"  CLASS {expected} ;" in out.read_text().splitlines()

@@ -1,10 +1,14 @@
+from pathlib import Path
+
 from pdkmaster.technology import geometry as _geo
 from pdkmaster.design import library as _lbry
-from c4m.flexcell import factory as _fab
+from c4m.flexcell import activecolumnscell as _acc, factory as _fab
 from c4m.flexcell.cell import StdCellT
 from c4m.pdk.ihpsg13g2 import tech, cktfab, layoutfab
 
 from . import template as templates
+from .draw import LAYERS, add_pin_landings
+from .rules import Rules
 
 prims = tech.primitives
 
@@ -58,7 +62,57 @@ class Inv(Tapless, _fab._Inv):
     pass
 
 
+class Buf(Tapless, _fab._Buf):
+    pass
+
+
+class Constant(Tapless, _fab._ZeroOneDecap):
+    pass
+
+
+class Fill(Tapless, _acc.ActiveColumnsCellFrame):
+    # flexcell's own fill draws tap implants under both rails, so the fill is the bare tapless frame
+    def __init__(self, *, name, fab, width=1):
+        super().__init__(name=name, fab=fab)
+        self.set_width(width=width*fab.canvas._cell_horplacement_grid)
+
+
 def make_library(canvas, name="ughvsync"):
     lib = _lbry.RoutingGaugeLibrary(name=name, tech=tech, routinggauge=canvas.routinggauge)
     fab = _fab.StdCellFactory(lib=lib, cktfab=cktfab, layoutfab=layoutfab, canvas=canvas)
     return lib, fab
+
+
+RAILS = {"vdd": "VDD", "vss": "VSS"}
+
+
+def write_cell(name, cell_class, pins, template, out_dir, rules=None, **params):
+    """One flexcell cell on the tapless canvas, its pin labels renamed by pins and landed on Metal2 tracks."""
+    from pdkmaster.io.klayout import export2db, merge
+    from c4m.pdk.ihpsg13g2 import gds_layers
+
+    canvas = make_canvas(template)
+    lib, fab = make_library(canvas)
+    fab.getcreate_cell(name=name, cell_class=cell_class, **params)
+    for cell in lib.cells:
+        cell.layout
+    merge(lib)
+    layout = export2db(lib, gds_layers=gds_layers, merge=False, add_pin_label=True)
+    cell = layout.cell(name)
+
+    names = {**RAILS, **pins}
+    pin = layout.find_layer(*LAYERS["Metal1.pin"])
+    for shape in list(cell.shapes(pin).each()):
+        if shape.is_text():
+            if shape.text_string not in names:
+                raise SystemExit(f"{name}: flexcell pin {shape.text_string} has no port name")
+            text = shape.text
+            text.string = names[text.string]
+            shape.text = text
+    add_pin_landings(layout, cell, template, rules or Rules())
+
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{name}.gds"
+    cell.write(str(path))
+    return path

@@ -1,0 +1,5 @@
+* ug_fill_1: one-site fill with the rails, NWell, pSD and ThickGateOx and no devices
+
+.SUBCKT ug_fill_1 VDD VNW VSS
+*.PININFO VDD:B VNW:B VSS:B
+.ENDS ug_fill_1
