@@ -3,7 +3,7 @@ import time
 from pathlib import Path
 
 from . import constraints, delay, liberty, static
-from .cells import CELLS
+from .cells import CELLS, PASSIVE
 from .corners import load
 from .pool import run_all, workers
 
@@ -16,8 +16,10 @@ def jobs(cell, corner, work):
     for part, maker in (("arcs", delay.arc_jobs), ("constraints", constraints.constraint_jobs),
                         ("pulses", constraints.pulse_jobs), ("capacitance", static.capacitance_jobs),
                         ("leakage", static.leakage_jobs), ("pin_energy", static.pin_energy_jobs)):
-        # a buffer's input edge always moves its output, so its energy is the output arc's alone
-        if cell.kind == "tap" or (cell.kind == "buffer" and part in ("constraints", "pulses", "pin_energy")):
+        # a buffer's input edge always moves its output, so its energy is the output arc's alone; a tie has
+        # nothing but its leakage
+        if (cell.kind in PASSIVE or (cell.kind in ("buffer", "logic") and part in ("constraints", "pulses", "pin_energy"))
+                or (cell.kind == "tie" and part != "leakage")):
             continue
         tagged += [(cell.name, corner.name, part, job) for job in maker(cell, corner, work)]
     return tagged
@@ -65,7 +67,7 @@ def main(argv=None):
     cells = [CELLS[name] for name in args.cells]
     corners = load()
     for cell in cells:
-        if cell.kind != "tap" and not cell.netlist().is_file():
+        if cell.kind not in PASSIVE and not cell.netlist().is_file():
             raise SystemExit(f"{cell.netlist()}: missing; run signoff extract first")
 
     started = time.monotonic()

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import constraints, delay, static
-from .cells import CELLS
+from .cells import CELLS, PASSIVE
 from .corners import CONSTRAINT_SLEWS, LOADS, SLEWS, load
 from .pool import workers
 
@@ -20,7 +20,7 @@ def planned_runs(cells, corners):
     costs at most two runs more a point, which the count leaves out."""
     counts = dict.fromkeys(KINDS, 0)
     for cell in cells:
-        if cell.kind == "tap":
+        if cell.kind in PASSIVE:
             continue
         counts["delay"] += delay.planned_runs(cell)*len(corners)
         counts["constraint"] += constraints.planned_runs(cell)*len(corners)

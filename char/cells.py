@@ -18,6 +18,9 @@ class Cell:
     # internal net that holds stage 1's output, for the constraint runs of two-stage cells
     first_stage: str = ""
     supplies: dict = field(default_factory=dict)
+    # a combinational cell whose output is the complement of its input, and the level a tie drives
+    inverting: bool = False
+    level: bool = False
 
     def netlist(self, root="."):
         return Path(root) / EXTRACTED / f"{self.name}.spice"
@@ -29,6 +32,8 @@ class Cell:
 
 
 FLOP_SUPPLIES = {"VDD": "vdd", "VNW": "vdd", "VSS": "0"}
+# cells with no device and no pin but the rails and the well
+PASSIVE = ("tap", "fill")
 
 CELLS = {
     "ug_tap": Cell("ug_tap", ("VDD", "VNW", "VSS"), kind="tap"),
@@ -40,6 +45,16 @@ CELLS = {
                          ("CLK", "RESET_B"), ("Q",), stages=2, first_stage="q1", supplies=FLOP_SUPPLIES),
     "ug_hdr_x4": Cell("ug_hdr_x4", ("SLEEP", "SLEEPOUT", "VDD", "VDDV", "VSS"), ("SLEEP",), ("SLEEPOUT",),
                       kind="buffer", supplies={"VDD": "vdd", "VSS": "0"}),
+    "ug_inv_1": Cell("ug_inv_1", ("A", "Y", "VDD", "VNW", "VSS"), ("A",), ("Y",), kind="logic", inverting=True,
+                     supplies=FLOP_SUPPLIES),
+    "ug_buf_2": Cell("ug_buf_2", ("A", "X", "VDD", "VNW", "VSS"), ("A",), ("X",), kind="logic",
+                     supplies=FLOP_SUPPLIES),
+    "ug_tiehi": Cell("ug_tiehi", ("L_HI", "VDD", "VNW", "VSS"), (), ("L_HI",), kind="tie", level=True,
+                     supplies=FLOP_SUPPLIES),
+    "ug_tielo": Cell("ug_tielo", ("L_LO", "VDD", "VNW", "VSS"), (), ("L_LO",), kind="tie", level=False,
+                     supplies=FLOP_SUPPLIES),
+    "ug_fill_1": Cell("ug_fill_1", ("VDD", "VNW", "VSS"), kind="fill"),
+    "ug_fill_4": Cell("ug_fill_4", ("VDD", "VNW", "VSS"), kind="fill"),
 }
 
 

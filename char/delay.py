@@ -13,6 +13,8 @@ PREPARE_PHASE = 3.0
 GAP = 2.0
 SETUP_RAMP = 0.1
 MAX_STEP_PS = 20
+# a gate's output edge at the smallest loads takes about 35 ps, which the 20 ps step reads up to 17 % slow
+GATE_MAX_STEP_PS = 5
 STEP_PS = 1
 OPTIONS = []
 
@@ -140,12 +142,13 @@ def buffer_stimulus(cell, slew, load, vdd):
     return {cell.inputs[0]: wave}, events, 2.0 + 2*half
 
 
-def deck(cell, sources, events, stop, output, load_pf, vdd):
+def deck(cell, sources, events, stop, output, load_pf, vdd, max_step_ps=None):
+    max_step_ps = MAX_STEP_PS if max_step_ps is None else max_step_ps
     body = supply_lines(cell)
     for pin, wave in sources.items():
         body.append(f"V{pin} {pin.lower()} 0 {wave.pwl()}")
     body += [cell.instance(), f"CLOAD {output.lower()} 0 {load_pf}p", *OPTIONS, ".control",
-             f"tran {STEP_PS}p {stop + 0.1}n" + (f" 0 {MAX_STEP_PS}p" if MAX_STEP_PS else "")]
+             f"tran {STEP_PS}p {stop + 0.1}n" + (f" 0 {max_step_ps}p" if max_step_ps else "")]
     names = []
     for event in events:
         body += event.lines(output.lower(), vdd)
@@ -166,10 +169,11 @@ def point(cell, corner, kind, output, slew, load, folder, root):
             event.output_edge = "rise" if output.endswith("_N") else "fall"
     else:
         sources, events, stop = buffer_stimulus(cell, slew, load, corner.vdd)
-    if kind == "clock" and output.endswith("_N"):
+    if (kind == "clock" and output.endswith("_N")) or (kind == "buffer" and cell.inverting):
         for event in events:
             event.output_edge = "fall" if event.output_edge == "rise" else "rise"
-    body, names = deck(cell, sources, events, stop, output, load, corner.vdd)
+    body, names = deck(cell, sources, events, stop, output, load, corner.vdd,
+                       GATE_MAX_STEP_PS if kind == "buffer" else None)
     values = simulate(folder, f"{cell.name} {kind} {output} at {slew} ns and {load} pF", cell.netlist(root),
                       corner, body, names)
     return {event.name: (*event.result(values, corner.vdd, load), event.output_edge) for event in events}
@@ -177,8 +181,9 @@ def point(cell, corner, kind, output, slew, load, folder, root):
 
 def arcs(cell):
     """(kind, related pin, output, timing type, timing sense) of every delay arc of the cell."""
-    if cell.kind == "buffer":
-        return [("buffer", cell.inputs[0], cell.outputs[0], "combinational", "positive_unate")]
+    if cell.kind in ("buffer", "logic"):
+        sense = "negative_unate" if cell.inverting else "positive_unate"
+        return [("buffer", cell.inputs[0], cell.outputs[0], "combinational", sense)]
     if cell.kind != "flop":
         return []
     result = []

@@ -17,10 +17,17 @@ FUNCTIONS = {
     "ug_sync2rbp_1": {"Q": "IQ2"},
     "ug_rstsync_1": {"Q": "IQ2"},
     "ug_hdr_x4": {"SLEEPOUT": "SLEEP"},
+    "ug_inv_1": {"Y": "!A"},
+    "ug_buf_2": {"X": "A"},
+    "ug_tiehi": {"L_HI": "1"},
+    "ug_tielo": {"L_LO": "0"},
 }
 PG_PINS = {
     "flop": [("VDD", "primary_power"), ("VNW", "nwell"), ("VSS", "primary_ground")],
     "tap": [("VDD", "primary_power"), ("VNW", "nwell"), ("VSS", "primary_ground")],
+    "fill": [("VDD", "primary_power"), ("VNW", "nwell"), ("VSS", "primary_ground")],
+    "logic": [("VDD", "primary_power"), ("VNW", "nwell"), ("VSS", "primary_ground")],
+    "tie": [("VDD", "primary_power"), ("VNW", "nwell"), ("VSS", "primary_ground")],
     "buffer": [("VDD", "primary_power"), ("VDDV", "internal_power"), ("VSS", "primary_ground")],
 }
 
@@ -220,9 +227,10 @@ def cell_group(writer, cell, data, area):
     w = writer
     w.open(f"cell ({cell.name})")
     w.add(f"area : {number(area)};")
-    if cell.kind == "tap":
+    if cell.kind in ("tap", "fill"):
         w.add("dont_touch : true;")
         w.add("dont_use : true;")
+    if cell.kind == "tap":
         w.add("is_tap_cell : true;")
     if cell.kind == "buffer":
         w.add("switch_cell_type : coarse_grain;")
@@ -231,7 +239,8 @@ def cell_group(writer, cell, data, area):
     pg_pins(w, cell.kind)
     if data["leakage"]:
         w.add(f"cell_leakage_power : {number(cell_leakage(data['leakage']))};")
-        for state in data["leakage"]:
+        # a cell with one state, such as a tie, gives its leakage as cell_leakage_power alone
+        for state in (state for state in data["leakage"] if state["when"]):
             w.open("leakage_power ()")
             w.add(f'when : "{state["when"]}";')
             w.add(f"value : {number(state['power'])};")

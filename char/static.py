@@ -28,6 +28,10 @@ LEAKAGE_QUIET_MS = 5.0
 LEAKAGE_WINDOW_MS = 5.0
 LEAKAGE_TIME_STEP_US = 10.0
 
+# leakage below this (nW) is lost in the simulator's noise and can come out negative, as a tie's does at
+# 25 C; it is written as this floor, more than two decades under the inverter's leakage at typ_3p30V_25C
+LEAKAGE_FLOOR_NW = 1e-6
+
 # largest distance of an output or stage node from the rail its state gives (share of VDD)
 LEVEL_MARGIN = 0.1
 
@@ -69,8 +73,10 @@ def when(cell, state):
 
 def expected_nodes(cell, levels, loads):
     """Nodes whose level follows from the state, as ngspice names them, and the level each must have."""
-    if cell.kind == "buffer":
-        return {output.lower(): levels[cell.inputs[0]] for output in cell.outputs}
+    if cell.kind in ("buffer", "logic"):
+        return {output.lower(): levels[cell.inputs[0]] != cell.inverting for output in cell.outputs}
+    if cell.kind == "tie":
+        return {output.lower(): cell.level for output in cell.outputs}
     stages = stage_values(cell, loads)
     nodes = {output.lower(): stages[-1] if output == "Q" else not stages[-1] for output in cell.outputs}
     if cell.first_stage:
@@ -240,6 +246,8 @@ def pin_energy_jobs(cell, corner, workdir, root="."):
 # leakage runs
 
 def leakage_states(cell):
+    if cell.kind == "tie":
+        return [State({})]
     if not cell.inputs:
         return []
     low = {pin: False for pin in cell.inputs}
@@ -281,7 +289,14 @@ def leakage_run(cell, corner, folder, state, root):
     body = deck_body(cell, waves, tran, lines, names)
     folder, values = run(folder, f"leakage of {cell.name} in {condition}", cell, corner, root, body, names)
     check_levels(folder, corner, nodes, values, "end")
-    return {"when": condition, "power": values["static"]/(LEAKAGE_WINDOW_MS*1e-3)*1e9}
+    return {"when": condition, "power": leakage_figure(values["static"]/(LEAKAGE_WINDOW_MS*1e-3)*1e9, folder)}
+
+
+def leakage_figure(power_nw, folder):
+    """The measured static power, or the floor where it is lost in the noise; a clearly negative one fails."""
+    if power_nw < -LEAKAGE_FLOOR_NW:
+        raise SimulationError(f"{folder}: static power of {power_nw:.4g} nW flows into the supplies")
+    return max(power_nw, LEAKAGE_FLOOR_NW)
 
 
 def leakage_jobs(cell, corner, workdir, root="."):

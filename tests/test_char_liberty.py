@@ -82,9 +82,14 @@ def test_pins_leakage_and_pulse_widths(library):
         for pin in cell.get_groups("pin"):
             if str(pin["direction"]) == "input":
                 assert 0.0005 < float(pin["capacitance"]) < 0.05
-        if description.kind == "tap":
+        if description.kind in ("tap", "fill"):
+            assert not cell.get_groups("leakage_power")
             continue
         states = cell.get_groups("leakage_power")
+        if description.kind == "tie":
+            # one state, given as cell_leakage_power alone
+            assert not states and float(cell["cell_leakage_power"]) > 0
+            continue
         assert len(states) >= 2 and all(float(state["value"]) > 0 for state in states)
         if description.kind == "flop":
             clock = next(pin for pin in cell.get_groups("pin") if name(pin.args[0]) == "CLK")

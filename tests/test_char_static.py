@@ -202,7 +202,8 @@ def test_leakage_states():
     conditions = {name: [static.when(CELLS[name], state) for state in static.leakage_states(CELLS[name])]
                   for name in CELLS}
     assert {name: len(rows) for name, rows in conditions.items()} == \
-        {"ug_tap": 0, "ug_dfrbp_1": 9, "ug_sync2rbp_1": 17, "ug_rstsync_1": 7, "ug_hdr_x4": 2}
+        {"ug_tap": 0, "ug_dfrbp_1": 9, "ug_sync2rbp_1": 17, "ug_rstsync_1": 7, "ug_hdr_x4": 2,
+             "ug_inv_1": 2, "ug_buf_2": 2, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0}
     assert all(len(set(rows)) == len(rows) for rows in conditions.values())
     assert conditions["ug_dfrbp_1"][0] == "!CLK & !D & !RESET_B & !IQ"
     assert "CLK & !D & RESET_B & IQ2 & IQ1" in conditions["ug_sync2rbp_1"]
@@ -214,7 +215,8 @@ def test_leakage_states():
 
 def test_planned_runs():
     assert {name: static.planned_runs(cell) for name, cell in CELLS.items()} == \
-        {"ug_tap": 0, "ug_dfrbp_1": 27, "ug_sync2rbp_1": 35, "ug_rstsync_1": 19, "ug_hdr_x4": 8}
+        {"ug_tap": 0, "ug_dfrbp_1": 27, "ug_sync2rbp_1": 35, "ug_rstsync_1": 19, "ug_hdr_x4": 8,
+             "ug_inv_1": 8, "ug_buf_2": 8, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0}
     for cell in CELLS.values():
         makers = (static.capacitance_jobs, static.leakage_jobs, static.pin_energy_jobs)
         jobs = [make(cell, TYP, "runs") for make in makers]
@@ -233,3 +235,15 @@ def test_cell_leakage_is_the_mean(powers):
 def test_cell_leakage_of_bad_rows_fails(rows):
     with pytest.raises(ValueError):
         static.cell_leakage(rows)
+
+
+def test_leakage_in_the_noise_reads_as_the_floor():
+    assert static.leakage_figure(-0.5*static.LEAKAGE_FLOOR_NW, "run") == static.LEAKAGE_FLOOR_NW
+    assert static.leakage_figure(0.5*static.LEAKAGE_FLOOR_NW, "run") == static.LEAKAGE_FLOOR_NW
+    assert static.leakage_figure(0.25, "run") == 0.25
+
+
+def test_leakage_clearly_into_the_supplies_fails():
+    with pytest.raises(SimulationError, match="flows into the supplies"):
+        static.leakage_figure(-1.01*static.LEAKAGE_FLOOR_NW, "run")
+
