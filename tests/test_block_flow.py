@@ -79,12 +79,20 @@ def lef_pins(path):
     return pins, width
 
 
+COMPONENT = re.compile(r"- (\S+) (\S+) (?:\+ SOURCE \S+ )?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+) ;")
+
+
 def components(path):
+    """Every component of the DEF; a line that is not a placed component fails."""
     text = path.read_text()
     units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text)[1])
-    body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)[1]
-    found = re.findall(r"- (\S+) (\S+) \+ (?:PLACED|FIXED|FIRM) \( (-?\d+) (-?\d+) \) (\S+) ;", body)
-    assert found, f"{path}: no placed component"
+    count, body = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", text, re.M | re.S).groups()
+    found = []
+    for line in body.splitlines():
+        match = COMPONENT.fullmatch(line.strip())
+        assert match, f"{path}: component line not understood: {line.strip()!r}"
+        found.append(match.groups())
+    assert found and len(found) == int(count), f"{path}: {len(found)} components read, COMPONENTS {count}"
     return [(name, master, int(x)/units, int(y)/units, orient) for name, master, x, y, orient in found]
 
 
@@ -115,8 +123,23 @@ def test_signal_pins_land_on_metal2_tracks():
             assert any(on_track(low, high, offset, pitch, landing/2) for low, high in spans), \
                 f"{name}/{pin} has no Via1 landing on a Metal2 track"
             checked += 1
-    # the signal pins of the 19 instances of pgctl.v
-    assert checked == 59
+    # the signal pins of the 25 instances of pgctl.v; taps and fills have none
+    assert checked == 75
+
+
+def test_components_read_fills_and_refuse_a_garbled_line(tmp_path):
+    good = ("UNITS DISTANCE MICRONS 1000 ;\nCOMPONENTS 2 ;\n"
+            "    - u_awake ug_inv_1 + PLACED ( 40320 8400 ) FS ;\n"
+            "    - FILLER_0_0 ug_fill_4 + SOURCE DIST + PLACED ( 2400 4200 ) N ;\nEND COMPONENTS\n")
+    path = tmp_path / "block.txt"
+    path.write_text(good)
+    assert components(path) == [("u_awake", "ug_inv_1", 40.32, 8.4, "FS"), ("FILLER_0_0", "ug_fill_4", 2.4, 4.2, "N")]
+    path.write_text(good.replace("+ PLACED ( 40320", "+ UNPLACED ( 40320"))
+    with pytest.raises(AssertionError, match="component line not understood"):
+        components(path)
+    path.write_text(good.replace("COMPONENTS 2 ;", "COMPONENTS 3 ;"))
+    with pytest.raises(AssertionError, match="2 components read, COMPONENTS 3"):
+        components(path)
 
 
 def test_on_track_just_past_the_landing():

@@ -80,8 +80,8 @@ def test_mini_block_passes():
 
 def test_counts_of_the_mini_block():
     _, design = checks.run(facts(), NETLIST, LOG, DIFFUSION)
-    assert checks.counts(design) == {"instances": 14, "headers": 3, "taps": 6, "rails": 1, "pillars": 9,
-                                     "rows": 4}
+    assert checks.counts(design) == {"instances": 15, "headers": 3, "taps": 6, "fills": 0, "rails": 1,
+                                     "pillars": 9, "rows": 4}
 
 
 # 1: chain order and count
@@ -133,8 +133,12 @@ def test_chain_without_synchroniser_fails():
                                  "(sw_reg_0/D, u_hdr_1/SLEEP), not one of each"),
     ("u_swrst_0", "Q", "sleep_1", "link: chain link sleep_1 has 2 drivers (u_hdr_1/SLEEPOUT, u_swrst_0/Q) and "
                                   "1 loads (u_hdr_2/SLEEP), not one of each"),
-    ("sw_reg_1", "D", "SLEEP_ACK", "link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and 2 loads "
-                                   "(sw_reg_1/D, u_swrst_0/D), not one of each"),
+    ("sw_reg_1", "D", "SLEEP_ACK", "link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and loads "
+                                   "sw_reg_1/D, u_awake/A, u_swrst_0/D, not one driver and the loads u_awake/A "
+                                   "and u_swrst_0/D"),
+    ("sw_reg_0", "Q_N", "SLEEP_ACK", "link: acknowledge net SLEEP_ACK has 2 drivers (sw_reg_0/Q_N, u_acksync/Q) "
+                                     "and loads u_awake/A, u_swrst_0/D, not one driver and the loads u_awake/A and "
+                                     "u_swrst_0/D"),
 ])
 def test_link_with_a_second_terminal_fails(name, pin, net, message):
     data = facts()
@@ -149,11 +153,12 @@ def test_link_driven_from_a_port_fails():
             "not one of each") in run(data)
 
 
-def test_acknowledge_net_without_a_load_fails():
+@pytest.mark.parametrize("name, pin, left", [("u_swrst_0", "D", "u_awake/A"), ("u_awake", "A", "u_swrst_0/D")])
+def test_acknowledge_net_without_one_of_its_loads_fails(name, pin, left):
     data = facts()
-    inst(data, "u_swrst_0")["pins"]["D"] = "RESET_B"
-    assert ("link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and 0 loads (none), not one of each"
-            in run(data))
+    inst(data, name)["pins"][pin] = "RESET_B"
+    assert (f"link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and loads {left}, not one driver and "
+            f"the loads u_awake/A and u_swrst_0/D") in run(data)
 
 
 # 3: region edges on VSS rails, whole rows
@@ -257,7 +262,7 @@ def test_always_on_instance_inside_the_region_fails():
     data = facts()
     rename(data, "sw_tap_r2_0", "tap_r2_0")
     failures = run(data)
-    assert "membership: tap_r2_0 is inside region SW but is neither sw_* nor a header" in failures
+    assert "membership: tap_r2_0 is inside region SW but is neither sw_*, a header nor a fill" in failures
     assert "membership: tap_r2_0 is in the group of region SW" in failures
 
 
@@ -271,6 +276,74 @@ def test_instance_across_the_region_edge_fails():
     data = facts()
     data["regions"][0]["boxes"] = [[0, 8400, 45120, 14700]]
     assert "membership: switched instance sw_reg_1 is across the edge of region SW" in run(data)
+
+
+# fills, judged by the row they stand in
+FILL = {"type": "CORE_SPACER", "width": 480, "height": 4200, "pins": {
+    "VDD": {"direction": "INOUT", "use": "POWER"}, "VNW": {"direction": "INOUT", "use": "POWER"},
+    "VSS": {"direction": "INOUT", "use": "GROUND"}}}
+NO_DIFFUSION = {"dbu": 1000, "p_diffusion": [], "nwell_tie": [], "n_diffusion": [], "substrate_tie": []}
+FILL_DIFFUSION = dict(DIFFUSION, ug_fill_1=NO_DIFFUSION)
+
+
+def with_fill(row, net, kind="CORE_SPACER"):
+    """The mini block with one ug_fill_1 at x 40 um in row 0, 2 or 3, its VDD pin on net."""
+    data = facts()
+    data["masters"]["ug_fill_1"] = dict(FILL, type=kind)
+    orient = "R0" if row % 2 == 0 else "MX"
+    data["instances"].append({"name": "fill_0", "master": "ug_fill_1", "orient": orient, "status": "PLACED",
+                              "origin": [40000, 4200*row + (0 if orient == "R0" else 4200)],
+                              "box": [40000, 4200*row, 40480, 4200*row + 4200],
+                              "pins": {"VDD": net, "VNW": "VDD", "VSS": "VSS"}})
+    return data
+
+
+@pytest.mark.parametrize("row, net, message", [
+    (2, "VDDV", None),
+    (3, "VDDV", None),
+    (2, "VDD", "rail pin: fill_0/VDD of the switched-row cell is on VDD, not VDDV"),
+    (3, "VDD", "rail pin: fill_0/VDD of the switched-row cell is on VDD, not VDDV"),
+    (0, "VDD", None),
+    (0, "VDDV", "rail pin: fill_0/VDD of the always-on cell is on VDDV, not VDD"),
+    (0, None, "rail pin: fill_0/VDD of the always-on cell is on no net, not VDD"),
+])
+def test_fill_takes_the_supply_of_its_row(row, net, message):
+    failures = run(with_fill(row, net), diffusion=FILL_DIFFUSION)
+    assert failures == ([] if message is None else [message])
+
+
+def test_fill_vnw_off_vdd_fails():
+    data = with_fill(2, "VDDV")
+    inst(data, "fill_0")["pins"]["VNW"] = "VDDV"
+    assert run(data, diffusion=FILL_DIFFUSION) == ["pillar pin: fill_0/VNW is on VDDV, not VDD"]
+
+
+def test_row_cell_of_another_class_in_the_region_fails():
+    # a fill is known by its LEF class, CORE SPACER, not by its name
+    failures = run(with_fill(2, "VDDV", kind="CORE"), diffusion=FILL_DIFFUSION)
+    assert failures == ["membership: fill_0 is inside region SW but is neither sw_*, a header nor a fill"]
+
+
+def test_fill_across_the_region_edge_fails():
+    data = with_fill(3, "VDDV")
+    data["regions"][0]["boxes"] = [[0, 8400, 45120, 14700]]
+    failures = run(data, diffusion=FILL_DIFFUSION)
+    assert "membership: fill fill_0 is across the edge of region SW" in failures
+    assert "rail pin: fill_0 lies across the edge of region SW" in failures
+
+
+@pytest.mark.parametrize("row, net, message", [
+    (2, "VDDV", None),
+    (0, "VDD", "membership: fill fill_0 is in the group of region SW but not inside it"),
+])
+def test_fill_in_the_group_of_the_region(row, net, message):
+    data = with_fill(row, net)
+    data["groups"][0]["instances"].append("fill_0")
+    assert run(data, diffusion=FILL_DIFFUSION) == ([] if message is None else [message])
+
+
+def test_fill_without_diffusion_shapes_fails():
+    assert run(with_fill(2, "VDDV")) == ["latch-up: no diffusion shapes for master ug_fill_1"]
 
 
 # 5 and 6: power pins
@@ -401,7 +474,7 @@ def lone_row(members, probe, width=1000):
     data = {"dbu": 1000, "rows": [{"name": "ROW_0", "site": "ug_core", "orient": "R0", "origin": [0, 0],
                                    "box": [0, 0, 60000, 4200]}],
             "regions": [], "groups": [], "ports": [], "nets": {}, "pin_shapes": [],
-            "masters": {"ug_tap": TAP_MASTER, "probe": {"width": width, "height": 4200, "pins": {}}},
+            "masters": {"ug_tap": TAP_MASTER, "probe": {"type": "CORE", "width": width, "height": 4200, "pins": {}}},
             "instances": []}
     for name, master, x, orient in members:
         size = width if master == "probe" else 960
@@ -556,6 +629,7 @@ def test_database_without_a_power_net_fails(name):
     (lambda data: data["instances"][0].update(origin=[5, 0]), "facts: instance tap_r0_0 box does not follow"),
     (lambda data: data["instances"][0].update(orient="R90"), "facts: instance tap_r0_0 has orientation R90"),
     (lambda data: data["instances"][0].update(master="nokit_tap"), "facts: instance tap_r0_0 has master nokit_tap"),
+    (lambda data: data["masters"]["ug_tap"].pop("type"), "facts: facts.masters.ug_tap has no type"),
     (lambda data: data["instances"].append(dict(data["instances"][0])), "facts: instance tap_r0_0 is listed twice"),
 ])
 def test_garbled_facts_fail(change, message):
@@ -655,6 +729,19 @@ def test_gds_without_activ_fails(tmp_path):
         cell_diffusion(path, "ug_tap")
 
 
+@pytest.mark.parametrize("kind, passes", [("CORE_SPACER", True), ("CORE", False), (None, False)])
+def test_only_a_fill_may_have_no_activ(tmp_path, kind, passes):
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    draw_cell(folder / "ug_fill_1.gds", "ug_fill_1", {})
+    found, failures = load(folder, {"ug_fill_1": {} if kind is None else {"type": kind}})
+    if passes:
+        assert failures == []
+        assert found["ug_fill_1"] == dict(NO_DIFFUSION)
+    else:
+        assert failures == [f"gds: ug_fill_1: no Activ 1/0 in {folder / 'ug_fill_1.gds'}"]
+
+
 def test_layer_numbers_match_the_kit():
     tree = ElementTree.parse(PDK / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp")
     sources = {entry.findtext("name"): entry.findtext("source") for entry in tree.iter("properties")}
@@ -675,7 +762,7 @@ def test_cli_passes_on_the_mini_block(tmp_path, capsys):
     code, lines = cli(tmp_path, capsys)
     assert code == 0
     assert len(lines) == 1 and lines[0].startswith("floorplan: pass on ")
-    assert "instances 14 (headers 3, taps 6), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
+    assert "instances 15 (headers 3, taps 6, fills 0), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
 
 
 def test_cli_fails_on_a_missing_cell_gds(tmp_path, capsys):
@@ -719,12 +806,16 @@ def test_module_entry_point_exit_status(tmp_path):
 
 
 # through OpenROAD
-def build_mini(tmp_path, straps=None):
+def build_mini(tmp_path, straps=None, fills=None, lefs=ROOT / "views" / "lef"):
+    names = ("ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_inv_1", "ug_fill_1", "ug_fill_4")
     env = dict(os.environ, MINI_TECH_LEF=str(TECH_LEF), MINI_CASES=str(CASES), MINI_OUT=str(tmp_path),
-               MINI_LEFS=" ".join(str(ROOT / "views" / "lef" / f"{name}.lef")
-                                  for name in ("ug_site", "ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4")))
+               MINI_LEFS=" ".join([str(ROOT / "views" / "lef" / "ug_site.lef")] +
+                                  [str(lefs / f"{name}.lef") for name in names]))
+    env.pop("MINI_FILLS", None)
     if straps is not None:
         env["MINI_VDD_STRAPS"] = straps
+    if fills is not None:
+        env["MINI_FILLS"] = fills
     log = tmp_path / "pdn.txt"
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-log", str(log), str(CASES / "mini.tcl")],
                             env=env, capture_output=True, text=True)
@@ -746,7 +837,7 @@ def test_openroad_mini_block_passes(tmp_path, capsys):
 
     code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
     assert code == 0, lines
-    assert "instances 14 (headers 3, taps 6), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
+    assert "instances 15 (headers 3, taps 6, fills 0), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
 
 
 def test_openroad_facts_match_the_hand_written_ones(tmp_path):
@@ -768,6 +859,39 @@ def test_openroad_facts_match_the_hand_written_ones(tmp_path):
     pillars = sorted((shape["instance"], shape["pin"], shape["box"]) for shape in made["pin_shapes"]
                      if shape["layer"] == "Metal2")
     assert pillars == sorted((shape["instance"], shape["pin"], shape["box"]) for shape in MINI["pin_shapes"])
+
+
+def openroad_fills(tmp_path, fills):
+    # the LEF class tells a fill, so these take the LEFs that make block reads
+    built, database, log = build_mini(tmp_path, fills=fills, lefs=ROOT / "build" / "lef")
+    assert built.returncode == 0, built.stdout + built.stderr
+    out = tmp_path / "facts.json"
+    result = read_facts(database, out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    made = json.loads(out.read_text())
+    placed = [item for item in made["instances"] if made["masters"][item["master"]]["type"] == "CORE_SPACER"]
+    return out, log, placed
+
+
+def test_openroad_fills_take_the_supply_of_their_row(tmp_path, capsys):
+    out, log, placed = openroad_fills(tmp_path, "row")
+    supplies = {(item["box"][1] >= 8400, item["pins"]["VDD"]) for item in placed}
+    assert supplies == {(True, "VDDV"), (False, "VDD")}
+    assert {item["master"] for item in placed} == {"ug_fill_1", "ug_fill_4"}
+
+    code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
+    assert code == 0, lines
+    assert f"instances {15 + len(placed)} (headers 3, taps 6, fills {len(placed)})" in lines[0]
+
+
+def test_openroad_fills_left_on_vdd_fail(tmp_path, capsys):
+    out, log, placed = openroad_fills(tmp_path, "vdd")
+    switched = sorted(item["name"] for item in placed if item["box"][1] >= 8400)
+    assert switched
+
+    code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
+    assert code == 1
+    assert lines == [f"rail pin: {name}/VDD of the switched-row cell is on VDD, not VDDV" for name in switched]
 
 
 def test_openroad_bare_pillar_fails_in_the_log(tmp_path, capsys):

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "block" / "pgctl"
 BENCH = BLOCK / "tb_pgctl.v"
 NETLIST = BLOCK / "pgctl.v"
-CELLS = ("ug_rstsync_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_dfrbp_1")
-CHECKS = 29
+CELLS = ("ug_rstsync_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_dfrbp_1", "ug_inv_1", "ug_buf_2", "ug_tiehi", "ug_tielo")
+CHECKS = 34
 PERIOD = 20.0
 
 CHECK_LINE = re.compile(r"(PASS|FAIL) (\d\.\d|watchdog) \S.*")
@@ -41,6 +42,9 @@ def simulate(tmp_path, netlist=None, specify=False, header=None):
     if header is not None:
         models[CELLS.index("ug_hdr_x4")] = tmp_path / "ug_hdr_x4.v"
         models[CELLS.index("ug_hdr_x4")].write_text(header)
+    missing = [str(path.relative_to(ROOT)) for path in models if not path.is_file()]
+    if missing:
+        pytest.fail(f"no Verilog model {', '.join(missing)}; make views copies them from make lib")
 
     flags = ["-g2012"] + (["-gspecify"] if specify else [])
     command = ["iverilog", *flags, "-s", "tb_pgctl", "-o", "tb_pgctl.vvp", str(BENCH), str(source), *map(str, models)]
@@ -148,6 +152,35 @@ def test_three_edge_region_release_fails(tmp_path):
     assert {"2.3", "5.3", "7.5"} <= set(failed), failed
 
 
+def test_buffer_for_the_awake_inverter_fails_check_8(tmp_path):
+    netlist = planted(NETLIST.read_text(), "ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));",
+                      "ug_buf_2 u_awake (.A(SLEEP_ACK), .X(AWAKE));")
+    assert failures(simulate(tmp_path, netlist)) == ["8.1"]
+
+
+@pytest.mark.parametrize("old, new", [
+    # READY one edge early: its flop is reset by RESET_B, which is released before the clock starts
+    ("u_ready (.CLK(CLK), .D(ready_d), .RESET_B(rst_b)", "u_ready (.CLK(CLK), .D(ready_d), .RESET_B(RESET_B)"),
+    # READY one edge late: a second flop after the tie
+    ("u_ready (.CLK(CLK), .D(ready_d),", "u_early (.CLK(CLK), .D(ready_d), .RESET_B(rst_b), .Q(ready_early), .Q_N());\n"
+                                         "  ug_dfrbp_1 u_ready (.CLK(CLK), .D(ready_early),"),
+], ids=["early", "late"])
+def test_ready_one_edge_off_fails_check_2_4(tmp_path, old, new):
+    failed = failures(simulate(tmp_path, planted(NETLIST.read_text(), old, new)))
+    assert "2.4" in failed, failed
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    netlist = planted(NETLIST.read_text(), "ug_tiehi u_tiehi (.L_HI(ready_d));", "ug_tielo u_tiehi (.L_LO(ready_d));")
+    failed = failures(simulate(tmp_path, netlist))
+    assert {"2.4", "2.5", "8.2"} <= set(failed), failed
+
+
+def test_revision_bit_tied_high_fails(tmp_path):
+    netlist = planted(NETLIST.read_text(), "ug_tielo u_tielo (.L_LO(rev_d));", "ug_tiehi u_tielo (.L_HI(rev_d));")
+    assert failures(simulate(tmp_path, netlist)) == ["2.5", "8.2"]
+
+
 def header_chain_case(per_header):
     return planted(model("ug_hdr_x4").read_text(),
                    HEADER_DELAY.search(model("ug_hdr_x4").read_text())[0],
@@ -172,6 +205,12 @@ def test_header_chain_just_past_the_period_fails(tmp_path):
 
 
 # the runner and the reader
+
+def test_missing_cell_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="no Verilog model cells/ug_rstsync_1/ug_rstsync_1.v"):
+        simulate(tmp_path)
+
 
 def test_missing_iverilog_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))

@@ -4,8 +4,10 @@ from math import sqrt
 
 TAP = "ug_tap"
 HEADER = "ug_hdr_x4"
+FILL = "CORE_SPACER"
 REQUEST_SYNC = "u_reqsync"
 ACK_SYNC = "u_acksync"
+ACK_LOADS = ("u_awake/A", "u_swrst_0/D")
 REGION = "SW"
 SWITCHED_PREFIX = "sw_"
 POWER_NETS = ("VDD", "VDDV", "VSS")
@@ -46,7 +48,7 @@ SCHEMA = {
     "rows": [{"name": str, "site": str, "orient": str, "origin": POINT, "box": BOX}],
     "regions": [{"name": str, "type": str, "boxes": [BOX]}],
     "groups": [{"name": str, "type": str, "region": OPTIONAL, "instances": [str]}],
-    "masters": ("map", {"width": int, "height": int,
+    "masters": ("map", {"type": str, "width": int, "height": int,
                         "pins": ("map", {"direction": str, "use": str})}),
     "instances": [{"name": str, "master": str, "origin": POINT, "orient": str, "status": str,
                    "box": BOX, "pins": ("map", OPTIONAL)}],
@@ -191,6 +193,9 @@ class Design:
     def switched_by_name(self, inst):
         return inst["name"].startswith(SWITCHED_PREFIX) or inst["master"] == HEADER
 
+    def is_fill(self, inst):
+        return self.masters[inst["master"]]["type"] == FILL
+
     def of_master(self, master):
         return [inst for inst in self.instances.values() if inst["master"] == master]
 
@@ -323,21 +328,23 @@ def terminals(design, net, output_port_is_load=True):
 def check_links(design):
     failures = []
     _, nets, _ = walk_chain(design.instances, "the database")
-    checked = [(net, "chain link", True) for net in nets]
+    for net in nets:
+        drivers, loads = terminals(design, net)
+        if len(drivers) != 1 or len(loads) != 1:
+            failures.append(f"link: chain link {net} has {len(drivers)} drivers ({', '.join(drivers) or 'none'}) "
+                            f"and {len(loads)} loads ({', '.join(loads) or 'none'}), not one of each")
 
     # the block output SLEEP_ACK is not counted as a load of the acknowledge net
-    if ACK_SYNC in design.instances:
-        ack = design.instances[ACK_SYNC]["pins"].get("Q")
-        if ack is None:
-            failures.append(f"link: {ACK_SYNC} Q is unconnected")
-        else:
-            checked.append((ack, "acknowledge net", False))
-
-    for net, kind, output_port_is_load in checked:
-        drivers, loads = terminals(design, net, output_port_is_load)
-        if len(drivers) != 1 or len(loads) != 1:
-            failures.append(f"link: {kind} {net} has {len(drivers)} drivers ({', '.join(drivers) or 'none'}) "
-                            f"and {len(loads)} loads ({', '.join(loads) or 'none'}), not one of each")
+    if ACK_SYNC not in design.instances:
+        return failures
+    ack = design.instances[ACK_SYNC]["pins"].get("Q")
+    if ack is None:
+        return failures + [f"link: {ACK_SYNC} Q is unconnected"]
+    drivers, loads = terminals(design, ack, output_port_is_load=False)
+    if len(drivers) != 1 or sorted(loads) != sorted(ACK_LOADS):
+        failures.append(f"link: acknowledge net {ack} has {len(drivers)} drivers ({', '.join(drivers) or 'none'}) "
+                        f"and loads {', '.join(loads) or 'none'}, not one driver and the loads "
+                        f"{' and '.join(ACK_LOADS)}")
     return failures
 
 
@@ -394,23 +401,31 @@ def check_membership(design):
         return failures
     for inst in design.instances.values():
         where = design.location(inst)
-        if design.switched_by_name(inst) and where != "in":
+        if design.is_fill(inst):
+            # a fill belongs to whichever row it stands in
+            if where == "across":
+                failures.append(f"membership: fill {inst['name']} is across the edge of region {REGION}")
+        elif design.switched_by_name(inst) and where != "in":
             kind = "header" if inst["master"] == HEADER else "switched instance"
             side = "outside" if where == "out" else "across the edge of"
             failures.append(f"membership: {kind} {inst['name']} is {side} region {REGION}")
-        if not design.switched_by_name(inst) and where != "out":
+        elif not design.switched_by_name(inst) and where != "out":
             side = "inside" if where == "in" else "across the edge of"
             failures.append(f"membership: {inst['name']} is {side} region {REGION} but is neither "
-                            f"{SWITCHED_PREFIX}* nor a header")
+                            f"{SWITCHED_PREFIX}*, a header nor a fill")
 
     groups = [group for group in design.groups if group["region"] == REGION]
     if not groups:
         return failures + [f"membership: no group is bound to region {REGION}"]
     members = {name for group in groups for name in group["instances"]}
     for inst in design.instances.values():
-        if design.switched_by_name(inst) and inst["name"] not in members:
+        if design.is_fill(inst):
+            if inst["name"] in members and design.location(inst) != "in":
+                failures.append(f"membership: fill {inst['name']} is in the group of region {REGION} "
+                                f"but not inside it")
+        elif design.switched_by_name(inst) and inst["name"] not in members:
             failures.append(f"membership: {inst['name']} is not in the group of region {REGION}")
-        if not design.switched_by_name(inst) and inst["name"] in members:
+        elif not design.switched_by_name(inst) and inst["name"] in members:
             failures.append(f"membership: {inst['name']} is in the group of region {REGION}")
     return failures
 
@@ -705,6 +720,7 @@ def counts(design):
         "instances": len(design.instances),
         "headers": len(design.of_master(HEADER)),
         "taps": len(design.of_master(TAP)),
+        "fills": sum(1 for inst in design.instances.values() if design.is_fill(inst)),
         "rails": sum(1 for wire in vdd["wires"] if wire["layer"] == RAIL_LAYER and wire["shape"] == "FOLLOWPIN"),
         "pillars": len(pillars(design)[0]),
         "rows": len(design.rows),

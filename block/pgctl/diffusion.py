@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from ughvsync.draw import LAYERS
 
-from .checks import DIFFUSION_CLASSES
+from .checks import DIFFUSION_CLASSES, FILL
 
 
 class DiffusionError(Exception):
@@ -18,8 +18,8 @@ def polygons(region, convex=False):
     return [[[point.x, point.y] for point in polygon.each_point_hull()] for polygon in region.each()]
 
 
-def cell_diffusion(gds, name):
-    """Diffusion classes of one cell in its own coordinates; ties come as convex pieces."""
+def cell_diffusion(gds, name, fill=False):
+    """Diffusion classes of one cell in its own coordinates; ties come as convex pieces, and a fill may have none."""
     gds = Path(gds)
     if not gds.is_file():
         raise DiffusionError(f"{name}: no GDS {gds}")
@@ -41,7 +41,7 @@ def cell_diffusion(gds, name):
         return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
 
     active, nwell, implant = region("Activ"), region("NWell"), region("pSD")
-    if active.is_empty():
+    if active.is_empty() and not fill:
         raise DiffusionError(f"{name}: no Activ {LAYERS['Activ'][0]}/{LAYERS['Activ'][1]} in {gds}")
     inside = active & nwell
     outside = active - nwell
@@ -62,8 +62,10 @@ def load(gds_dir, masters):
     result = {}
     failures = []
     for master in sorted(masters):
+        entry = masters[master] if isinstance(masters, dict) else None
+        fill = isinstance(entry, dict) and entry.get("type") == FILL
         try:
-            result[master] = cell_diffusion(Path(gds_dir) / f"{master}.gds", master)
+            result[master] = cell_diffusion(Path(gds_dir) / f"{master}.gds", master, fill)
         except DiffusionError as error:
             failures.append(f"gds: {error}")
     return result, failures

@@ -45,6 +45,7 @@ def masters(block):
         if master.getName() in result:
             continue
         result[master.getName()] = {
+            "type": master.getType(),
             "width": master.getWidth(),
             "height": master.getHeight(),
             "pins": {mterm.getName(): {"direction": mterm.getIoType(), "use": mterm.getSigType()}

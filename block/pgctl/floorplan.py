@@ -54,7 +54,7 @@ def main(argv=None):
     count = checks.counts(design)
     print(f"floorplan: pass on header chain, links, region, membership, power pins, rail and pillar vias, "
           f"row taps, latch-up and PDN log; instances {count['instances']} (headers {count['headers']}, "
-          f"taps {count['taps']}), rows {count['rows']}, VDD rail pieces {count['rails']}, "
+          f"taps {count['taps']}, fills {count['fills']}), rows {count['rows']}, VDD rail pieces {count['rails']}, "
           f"pillars {count['pillars']}")
     return 0
 

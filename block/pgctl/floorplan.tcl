@@ -9,7 +9,7 @@ foreach lef $::env(CELL_LEFS) {
 read_verilog $::env(BLOCK_SOURCE)/pgctl.v
 link_design pgctl
 
-# four rows of 128 sites; the core corner sits on whole sites and rows
+# four rows; the core corner sits on whole sites and rows
 set site_width 0.48
 set row_height 4.20
 set core_x 2.40
@@ -27,18 +27,22 @@ set high [lindex $switched_rows end]
 create_voltage_domain SW -area [list $core_x [expr {$core_y + $low * $row_height}] \
     [expr {$core_x + $core_width}] [expr {$core_y + ($high + 1) * $row_height}]]
 
-# instances
+# taps and headers, fixed by the table
 set block [ord::get_db_block]
 set db [ord::get_db]
+set fixed {}
 foreach row $block_rows {
     set index [lindex $row 0]
     set orient [lindex $row 1]
-    set site 0
+    set next 0
     foreach entry [lrange $row 2 end] {
-        lassign $entry name master_name
+        lassign $entry name master_name site
         set master [$db findMaster $master_name]
         if {$master eq "NULL"} {
             error "placement: no LEF macro $master_name for $name"
+        }
+        if {$master_name ni {ug_tap ug_hdr_x4}} {
+            error "placement: $name is a $master_name; the table fixes taps and headers only"
         }
         set inst [$block findInst $name]
         if {$inst eq "NULL"} {
@@ -50,18 +54,20 @@ foreach row $block_rows {
         if {[$inst getMaster] ne $master} {
             error "placement: $name is a [[$inst getMaster] getName], not a $master_name"
         }
+        set width [expr {round([ord::dbu_to_microns [$master getWidth]] / $site_width)}]
+        if {$site < $next || $site + $width > $block_sites} {
+            error "placement: $name at site $site overlaps its neighbour or the row end in row $index"
+        }
         set x [expr {$core_x + $site * $site_width}]
         set y [expr {$core_y + $index * $row_height}]
         place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
-        set site [expr {$site + round([ord::dbu_to_microns [$master getWidth]] / $site_width)}]
-    }
-    if {$site != $block_sites} {
-        error "placement: row $index holds $site sites, not $block_sites"
+        lappend fixed $name
+        set next [expr {$site + $width}]
     }
 }
 foreach inst [$block getInsts] {
-    if {![$inst isPlaced]} {
-        error "placement: [$inst getName] is not placed"
+    if {[$inst getName] ni $fixed && [$inst isPlaced]} {
+        error "placement: [$inst getName] is placed before the placer runs"
     }
 }
 
@@ -76,6 +82,33 @@ foreach inst [$block getInsts] {
     }
 }
 
+# placement of every other cell, then the pins, then placement again towards the pins. The automatic
+# grid of 8 by 2 bins leaves the top-level overflow at 0.29 whatever the density once the region is
+# in, and gpl then diverges, so the grid is set to 4 by 4 bins, one row high.
+# The placer's tables are not OpenROAD messages, so they go to 2_place.log to keep them out of the
+# PDN step's log, which the floorplan checks read line by line.
+utl::redirectFileBegin $::env(BLOCK_DIR)/2_place.log
+set failed [catch {
+    global_placement -skip_io -density 0.70 -bin_grid_count 4
+    place_pins -hor_layers Metal3 -ver_layers Metal2
+    global_placement -density 0.70 -bin_grid_count 4
+    detailed_placement
+    check_placement -verbose
+
+    # fills
+    filler_placement $fill_masters
+    check_placement -verbose
+} message options]
+utl::redirectFileEnd
+if {$failed} {
+    return -options $options "placement: $message (see 2_place.log)"
+}
+foreach inst [$block getInsts] {
+    if {![$inst isPlaced]} {
+        error "placement: [$inst getName] is not placed"
+    }
+}
+
 # global connections, most specific first, because the first matching rule wins
 add_global_connection -net VDD -inst_pattern {u_hdr_.*} -pin_pattern {^VDD$} -power
 add_global_connection -net VDDV -inst_pattern {u_hdr_.*} -pin_pattern {^VDDV$} -power
@@ -84,6 +117,32 @@ add_global_connection -net VDD -pin_pattern {^VNW$} -power
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
+
+# A fill takes the supply of the row it stands in, which only its position tells. The rules above put
+# every fill on VDD, so the fills inside the region are moved to VDDV.
+set region_box [lindex [[$block findRegion SW] getBoundaries] 0]
+set vddv [$block findNet VDDV]
+set fills 0
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getType] ne "CORE_SPACER"} {
+        continue
+    }
+    set box [$inst getBBox]
+    set inside [expr {[$box xMin] >= [$region_box xMin] && [$box xMax] <= [$region_box xMax]
+                      && [$box yMin] >= [$region_box yMin] && [$box yMax] <= [$region_box yMax]}]
+    set outside [expr {[$box xMax] <= [$region_box xMin] || [$box xMin] >= [$region_box xMax]
+                       || [$box yMax] <= [$region_box yMin] || [$box yMin] >= [$region_box yMax]}]
+    if {!$inside && !$outside} {
+        error "placement: fill [$inst getName] lies across the edge of region SW"
+    }
+    if {$inside} {
+        [$inst findITerm VDD] connect $vddv
+    }
+    incr fills
+}
+if {$fills == 0} {
+    error "placement: filler_placement placed no fill"
+}
 
 source $::env(BLOCK_SOURCE)/pdn.tcl
 write_db $::env(BLOCK_DIR)/3_pdn.odb

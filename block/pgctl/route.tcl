@@ -1,7 +1,5 @@
-# pins, global and detailed routing of pgctl; writes 6_final.odb and 6_final.def in $::env(BLOCK_DIR)
+# global and detailed routing of pgctl; writes 6_final.odb and 6_final.def in $::env(BLOCK_DIR)
 read_db $::env(BLOCK_DIR)/3_pdn.odb
-
-place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # Metal1 carries the rails and the cells' pins only
 set_routing_layers -signal Metal2-Metal5

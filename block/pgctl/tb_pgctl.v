@@ -18,8 +18,12 @@ module tb_pgctl;
   reg DIN = 1'b0;
   wire SLEEP_ACK;
   wire DOUT;
+  wire AWAKE;
+  wire READY;
+  wire REV0;
 
-  pgctl dut (.CLK(CLK), .RESET_B(RESET_B), .SLEEP_REQ(SLEEP_REQ), .SLEEP_ACK(SLEEP_ACK), .DIN(DIN), .DOUT(DOUT));
+  pgctl dut (.CLK(CLK), .RESET_B(RESET_B), .SLEEP_REQ(SLEEP_REQ), .SLEEP_ACK(SLEEP_ACK), .DIN(DIN), .DOUT(DOUT),
+             .AWAKE(AWAKE), .READY(READY), .REV0(REV0));
 
   // internal nets
   wire rst_b = dut.rst_b;
@@ -120,11 +124,32 @@ module tb_pgctl;
     if (dout_watch && DOUT !== 1'b0)
       dout_faults = dout_faults + 1;
 
-  // results
+  // status outputs: the edge that raises READY, then READY and REV0 at every falling edge from there on
+  integer ready_rise = -1;
+  integer status_faults = 0;
+  integer status_samples = 0;
+
+  always @(READY)
+    if (READY === 1'b1 && ready_rise < 0)
+      ready_rise = edges;
+
+  always @(negedge CLK)
+    if (ready_rise >= 0) begin
+      status_samples = status_samples + 1;
+      if (READY !== 1'b1 || REV0 !== 1'b0)
+        status_faults = status_faults + 1;
+    end
+
+  // results, with AWAKE against SLEEP_ACK at every check point
   integer passed = 0;
   integer failed = 0;
+  integer awake_points = 0;
+  integer awake_faults = 0;
 
   task automatic check(input string name, input bit ok, input string detail);
+    awake_points = awake_points + 1;
+    if (!(SLEEP_ACK === 1'b0 && AWAKE === 1'b1) && !(SLEEP_ACK === 1'b1 && AWAKE === 1'b0))
+      awake_faults = awake_faults + 1;
     if (ok) begin
       passed = passed + 1;
       $display("PASS %s %s", name, detail);
@@ -185,6 +210,7 @@ module tb_pgctl;
     check("1.4", sw_rst_b === 1'b0, $sformatf("sw_rst_b low without a clock (%b)", sw_rst_b));
     check("1.5", DOUT === 1'b0, $sformatf("DOUT 0 without a clock (%b)", DOUT));
     check("1.6", headers === 4'b0000, $sformatf("every header on during reset (SLEEP %b)", headers));
+    check("1.7", READY === 1'b0, $sformatf("READY low without a clock (%b)", READY));
 
     // 2: release, then start the clock
     #10 RESET_B = 1'b1;
@@ -197,6 +223,10 @@ module tb_pgctl;
 
     // u_swrst_0 leaves reset with Q_N already high, so u_swrst_1 releases the region one edge after rst_b
     check("2.3", swrst_rise == 3, $sformatf("rising edge that releases sw_rst_b: %s, expected 3", distance(swrst_rise, 0)));
+    check("2.4", rst_rise >= 0 && ready_rise == rst_rise + 1,
+          $sformatf("rising edge that raises READY: %s, expected the first after rst_b rises (%s)",
+                    distance(ready_rise, 0), distance(rst_rise < 0 ? -1 : rst_rise + 1, 0)));
+    check("2.5", ready_rise >= 0 && REV0 === 1'b0, $sformatf("REV0 0 after the edge that raises READY (%b)", REV0));
 
     // 3: shift through the region
     shift_pattern("3.1");
@@ -309,6 +339,13 @@ module tb_pgctl;
                     distance(swrst_rise, ack_fall), RELEASE_EDGES));
     check("7.6", ack_fall >= 0 && dout_faults == 0,
           $sformatf("DOUT at X or 1 %0d times from the SLEEP_ACK fall to 8 edges after sw_rst_b rises", dout_faults));
+
+    // 8: status outputs over the whole run
+    check("8.1", awake_faults == 0,
+          $sformatf("AWAKE not the complement of SLEEP_ACK at %0d of %0d check points", awake_faults, awake_points));
+    check("8.2", status_samples > 0 && status_faults == 0,
+          $sformatf("READY not 1 or REV0 not 0 at %0d of %0d falling edges after READY rises",
+                    status_faults, status_samples));
 
     report;
   end

@@ -21,7 +21,7 @@ create_voltage_domain SW -area [list 0 [expr {2 * $row_height}] $core_width [exp
 
 # row, orientation and cells from the left core edge
 set rows {
-    {0 R0 {tap_r0_0 ug_tap} {u_reqsync ug_sync2rbp_1} {tap_r0_1 ug_tap}}
+    {0 R0 {tap_r0_0 ug_tap} {u_reqsync ug_sync2rbp_1} {tap_r0_1 ug_tap} {u_awake ug_inv_1}}
     {1 MX {tap_r1_0 ug_tap} {u_acksync ug_sync2rbp_1} {tap_r1_1 ug_tap} {u_swrst_0 ug_dfrbp_1}}
     {2 R0 {u_hdr_0 ug_hdr_x4} {sw_tap_r2_0 ug_tap} {sw_reg_0 ug_dfrbp_1} {u_hdr_1 ug_hdr_x4}}
     {3 MX {u_hdr_2 ug_hdr_x4} {sw_tap_r3_0 ug_tap} {sw_reg_1 ug_dfrbp_1}}
@@ -56,6 +56,22 @@ add_global_connection -net VDD -pin_pattern {^VNW$} -power
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
+
+# MINI_FILLS=row closes the rows with fills and puts those of the region on VDDV, as floorplan.tcl
+# does; MINI_FILLS=vdd leaves every fill on VDD
+if {[info exists env(MINI_FILLS)]} {
+    filler_placement {ug_fill_4 ug_fill_1}
+    global_connect
+    set region_box [lindex [[$block findRegion SW] getBoundaries] 0]
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getType] ne "CORE_SPACER"} {
+            continue
+        }
+        if {$env(MINI_FILLS) eq "row" && [[$inst getBBox] yMin] >= [$region_box yMin]} {
+            [$inst findITerm VDD] connect [$block findNet VDDV]
+        }
+    }
+}
 
 # strap centres in um; MINI_VDD_STRAPS replaces the VDD list to leave a pillar bare
 set vdd_straps {0.48 4.06 7.20 27.10 29.28}

@@ -1,11 +1,12 @@
 // three-header cut of pgctl for the floorplan check tests
-module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT);
+module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   input CLK;
   input RESET_B;
   input SLEEP_REQ;
   output SLEEP_ACK;
   input DIN;
   output DOUT;
+  output AWAKE;
 
   wire sleep;
   wire sleep_0;
@@ -19,6 +20,7 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT);
 
   ug_sync2rbp_1 u_reqsync (.CLK(CLK), .D(SLEEP_REQ), .RESET_B(RESET_B), .Q(sleep));
   ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(sleep_done), .RESET_B(RESET_B), .Q(SLEEP_ACK));
+  ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
 
   ug_hdr_x4 u_hdr_0 (.SLEEP(sleep), .SLEEPOUT(sleep_0));
   ug_hdr_x4 u_hdr_1 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1));
