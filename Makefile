@@ -13,7 +13,7 @@ all: gds
 	touch $@
 
 gds: $(PYTHON)
-	$(PYTHON) -m ughvsync.build
+	$(PYTHON) -m ughvsync.build $(CELLS)
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them
 views: gds lib
@@ -51,8 +51,8 @@ budget: gds
 	signoff extract signoff/ughvsync.toml
 	$(PYTHON) -m char.budget
 
-# the routed block pgctl from the cells as now drawn: floorplan, placement and power, the floorplan
-# checks, then pins and routing, and the GDS merged from the DEF and the cells' GDS
+# the routed block pgctl from the cells as now drawn: floorplan, placement, pins, fills and power, the
+# floorplan checks, then routing, and the GDS merged from the DEF and the cells' GDS
 BLOCK = build/block/pgctl
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_ENV = BLOCK_DIR=$(BLOCK) BLOCK_SOURCE=block/pgctl TECH_LEF=$(TECH_LEF) SITE_LEF=views/lef/ug_site.lef \

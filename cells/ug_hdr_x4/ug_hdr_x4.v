@@ -10,6 +10,6 @@ module ug_hdr_x4 (SLEEP, SLEEPOUT);
 
   // ns, the middle entry of each table
   specify
-    (SLEEP => SLEEPOUT) = (0.5321, 0.37361);
+    (SLEEP => SLEEPOUT) = (0.53183, 0.37341);
   endspecify
 endmodule

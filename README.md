@@ -11,7 +11,7 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 |---|---|
 | `make` | creates `.venv` from `pyproject.toml` on first use (the pinned packages and the project's own package, editable), then writes the GDS of every cell of `[library]` to `build/gds/` and its LEF to `build/lef/` |
 | `make test` | `make lib` where its sources changed, `make block`, pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
-| `make block` | places, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, and merges `6_final.gds` from the DEF and the cells' GDS (about 10 s) |
+| `make block` | places, fills, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, and merges `6_final.gds` from the DEF and the cells' GDS (about 10 s) |
 | `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 10 minutes on 8 cores) |
 | `make budget` | the CI budget check alone |
 | `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, where signoff's rebuilt check compares them |
@@ -50,6 +50,11 @@ the drawn cells, which the characteriser `char/` simulates to write the Liberty 
 | ug_sync2rbp_1 | two D flip-flops in series, async active-low reset on both, Q | two flexcell `_DFFnR` stages joined with Metal2 straps | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_rstsync_1 | reset synchroniser, Q low while RESET_B is low, high on the second rising CLK edge after release | as ug_sync2rbp_1, with stage 1's D tied to VDD in Metal1 | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_hdr_x4 | PMOS sleep header, four fingers from the VDD pillar to the VDDV rail, off while SLEEP is high, SLEEP buffered to SLEEPOUT | klayout.db (`layout/ughvsync/header.py`), because flexcell joins every PMOS source to the top rail and has no pillar | drc, abutment, lvs, pex, lef and original pass in signoff |
+| ug_inv_1 | inverter, Y = !A | flexcell `_Inv`, one finger of 1.21 um | every check passes in signoff |
+| ug_buf_2 | buffer, X = A, output stage of two fingers of 1.13 um (1.87 times the inverter's width) | flexcell `_Buf`, first stage at the least width, 7 sites where two full inverters would take 8 | every check passes in signoff |
+| ug_tiehi | constant 1 on L_HI through a PMOS from VDD, its gate held at VSS by an NMOS | flexcell `_ZeroOneDecap` with only the one pin brought out | every check passes in signoff |
+| ug_tielo | constant 0 on L_LO through an NMOS to VSS, its gate held at VDD by a PMOS | flexcell `_ZeroOneDecap` with only the zero pin brought out | every check passes in signoff |
+| ug_fill_1, ug_fill_4 | fill of 1 and 4 sites: rails, NWell, pSD and ThickGateOx | the tapless flexcell frame alone, because flexcell's own fill draws tap implants under the rails | every check passes in signoff; original does not compare cells with no device |
 
 Flexcell draws a well tie and a substrate tie under each rail of every cell. The library is
 tapless, so the canvas replaces flexcell's frame with one that keeps the implants and drops
@@ -162,7 +167,10 @@ and signoff's `routed` check runs the kit's DRC and LVS on its GDS. Its netlist 
 runs down one daisy chain of headers `u_hdr_0` to `u_hdr_3`. The last SLEEPOUT is taken by `u_acksync`
 to SLEEP_ACK. The switched region holds six flops `sw_reg_0` to `sw_reg_5` from DIN to DOUT. Their reset
 `sw_rst_b` comes from `u_swrst_0` and `u_swrst_1`, so the region is held in reset while it is off and
-released two clock edges after SLEEP_ACK falls.
+released two clock edges after SLEEP_ACK falls. `u_clkbuf` buffers CLK into the region's clock `sw_clk`.
+It stands in the always-on rows, so the region's current is that of the six flops alone. `u_awake`
+inverts SLEEP_ACK to AWAKE. `u_ready` takes its D from `u_tiehi` and `u_rev` from `u_tielo`, and both
+are reset by `rst_b`, so READY rises on the first rising edge after `rst_b` is released and REV0 reads 0.
 
 | port | direction | domain | function |
 |---|---|---|---|
@@ -171,6 +179,9 @@ released two clock edges after SLEEP_ACK falls.
 | SLEEP_REQ | input | asynchronous | high asks for the region to be switched off |
 | SLEEP_ACK | output | always-on | high once every header is off, low once every header is on |
 | DIN, DOUT | input, output | switched | ends of the region's register chain, DOUT not isolated |
+| AWAKE | output | always-on | complement of SLEEP_ACK |
+| READY | output | always-on | low in reset, high from the first rising edge after the controller reset is released |
+| REV0 | output | always-on | revision bit, reads 0 |
 
 The header count is the least that keeps the static drop across the headers within 10 mV at
 `slow_3p00V_125C`, and never below two. The region is stated to run at 40 MHz with an activity of 0.1
@@ -180,44 +191,67 @@ block has four. At 50 MHz the same region would need five (10.59 mV with four). 
 computes these figures, writes them to `block/pgctl/headers.md` and fails when the netlist's count
 differs. The dynamic droop over a clock cycle is not measured yet, and stands in `signoff/pending`.
 
-The floorplan has four rows of 128 sites (61.44 x 16.80 um core, 66.24 x 25.20 um die). Every row
-is filled edge to edge with cells and taps, because the library has no fill cell yet, and every
-instance is placed by `block/pgctl/placement.tcl`. The switched region `SW` is rows 2 and 3, created
-with `create_voltage_domain` after `initialize_floorplan`, so its outer rails are VSS and its shared
-rail is VDDV.
+The floorplan has four rows of 270 sites (129.60 x 16.80 um core, 134.40 x 25.20 um die).
+`block/pgctl/placement.tcl` fixes the taps and headers. Taps stand in five columns 60 sites apart in
+every row, and the headers at both ends of rows 2 and 3. The latch-up check wants each Activ shape
+wholly within 20 um of one tie, and 60 sites is the widest pitch at which every cell passes wherever
+it is placed (19.815 um at worst). The 58 sites between two taps take one synchroniser or one flop.
+Every other cell is placed by `global_placement` and `detailed_placement` inside the group of its
+voltage domain, with the pins placed between two global placements, and `filler_placement` then
+closes the rows with `ug_fill_4` and `ug_fill_1`. The placer's report goes to `2_place.log`. The
+switched region `SW` is rows 2 and 3, created with `create_voltage_domain` after `initialize_floorplan`,
+so its outer rails are VSS and its shared rail is VDDV. The always-on cells fill 61 % of the free sites
+of rows 0 and 1, and the region's flops 41 % of those of rows 2 and 3.
 
-| row | orientation | supply rail | cells from the left, in sites |
-|---|---|---|---|
-| 3 | MX | VDDV (bottom) | u_hdr_3 0, sw_tap 14, sw_reg_5 16, sw_reg_4 48, sw_tap 80, sw_reg_3 82, u_hdr_2 114 |
-| 2 | R0 | VDDV (top) | u_hdr_0 0, sw_tap 14, sw_reg_0 16, sw_reg_1 48, sw_tap 80, sw_reg_2 82, u_hdr_1 114 |
-| 1 | MX | VDD (bottom) | tap 0, u_acksync 2, tap 60, u_swrst_0 62, u_swrst_1 94, tap 126 |
-| 0 | R0 | VDD (top) | tap 0, u_rstsync 2, tap 60, u_reqsync 62, tap 120, 122, 124, 126 |
+| row | orientation | supply rail | fixed cells, by site from the left | placed cells |
+|---|---|---|---|---|
+| 3 | MX | VDDV (bottom) | u_hdr_3 0, sw_tap 14, 74, 134, 194, 254, u_hdr_2 256 | `sw_reg_*`, fills |
+| 2 | R0 | VDDV (top) | u_hdr_0 0, sw_tap 14, 74, 134, 194, 254, u_hdr_1 256 | `sw_reg_*`, fills |
+| 1 | MX | VDD (bottom) | tap 14, 74, 134, 194, 254 | always-on cells, fills |
+| 0 | R0 | VDD (top) | tap 14, 74, 134, 194, 254 | always-on cells, fills |
 
-Taps and header pillars stand in columns. pdngen draws the Metal1 rails of both domains and vertical
-Metal4 straps: VDD over every tap and header pillar column and across the always-on VDD rail away from
-the pillars, VSS elsewhere. Macro grids over the taps and headers drop Via2 and Via3 stacks onto their
-Metal2 pillars. The core grid's straps get vias only to its own rails, so the flow copies the VSS via
-stacks of the region's bottom rail onto its top rail. Global connections take the headers' rule
-first, then `sw_*` VDD to VDDV, every VNW to VDD, every other VDD to VDD and VSS to VSS.
+pdngen draws the Metal1 rails of both domains and vertical Metal4 straps: VDD over every tap and header
+pillar column, VSS elsewhere. The header columns cross the always-on VDD rail where no pillar is. Macro
+grids over the taps and headers drop Via2 and Via3 stacks onto their Metal2 pillars. The core grid's
+straps get vias only to its own rails, so the flow copies the VSS via stacks of the region's bottom
+rail onto its top rail. Global connections take the headers' rule first, then `sw_*` VDD to VDDV,
+every VNW to VDD, every other VDD to VDD and VSS to VSS. A fill's supply follows from its position
+alone, so the flow then moves the VDD pin of every fill inside the region to VDDV.
+
+| strap | centre, um from the left core edge (0.96 um wide) |
+|---|---|
+| VDD over header pillars | 4.06, 126.94 |
+| VDD over tap columns | 7.20, 36.00, 64.80, 93.60, 122.40 |
+| VSS | 16.80, 26.40, 45.60, 55.20, 74.40, 84.00, 103.20, 112.80 |
+
 `make_tracks` is written from the template's `[tracks]` table by `python -m pgctl.tracks`. Pins are
-placed on Metal2 and Metal3, and TritonRoute routes Metal2 to Metal5 with no clock tree, because the
-clock has twelve sinks and the library has no clock buffer.
+placed on Metal2 and Metal3, and TritonRoute routes Metal2 to Metal5. No clock tree is built: CLK has
+eight sinks, and `sw_clk` six.
+
+The region reset is launched by `u_swrst_1` on CLK and must be released after the buffered `sw_clk`
+edge at the region flops plus their removal time. OpenSTA on the netlist with the slow Liberty and no
+wire parasitics (`sta -no_splash -exit block/pgctl/sta.tcl`, 40 MHz clock, 0.4 ns input slews) gives a
+removal slack of 0.61 ns at `sw_reg_0` (1.22 ns from CLK to `sw_rst_b` against 0.39 ns through
+`u_clkbuf` and 0.22 ns of removal time). The routed block's timing with its parasitics is not checked.
 
 `python -m pgctl.floorplan` checks the database after the power grid, before routing, and fails the
 build naming the instance or net. `block/pgctl/facts.py`, run by `openroad -python`, first writes what
 the checks need from the database as JSON. The build fails on a header count or chain order other than
-the netlist's, a chain link or acknowledge without exactly one driver and one load, a region edge that
-is not a VSS rail, an `sw_` instance or header outside the region or any other instance in it, a rail
-VDD pin on the wrong supply, a pillar or VNW pin not on VDD, an always-on VDD rail piece without a via
-from a VDD strap, a pillar under no VDD strap, a row piece without a tap, a P+Activ or N+Activ farther
+the netlist's, a chain link without exactly one driver and one load, an acknowledge net with other
+than one driver and the loads `u_swrst_0` D and `u_awake` A, a region edge that is not a VSS rail, an
+`sw_` instance or header outside the region or any other instance in it except a fill, a fill across
+the region's edge, a rail VDD pin on the wrong supply, a pillar or VNW pin not on VDD, an always-on
+VDD rail piece without a via from a VDD strap, a pillar under no VDD strap, a row piece without a tap, a P+Activ or N+Activ farther
 than LU.a or LU.b from a tie in its own row (from the cells' GDS), and a PDN-0223, PDN-0112, PDN-0232 or
-PDN-0233 in the PDN log.
+PDN-0233 in the PDN log. A fill is a master of LEF class CORE SPACER, and only a fill may have no Activ.
 
 `tests/test_pgctl_sim.py` runs the gate-level testbench `block/pgctl/tb_pgctl.v` with the cells'
 Verilog models in Icarus Verilog, with and without `-gspecify`. It covers reset with the clock stopped,
 a sleep request and a wake request with their acknowledge latency of three rising edges from the edge
 that samples SLEEP_REQ, short requests, and a wake-up with every `sw_reg_*` forced to X while SLEEP_ACK
-is high, after which DOUT must stay 0. A request that one edge samples switches every header off for
+is high, after which DOUT must stay 0. AWAKE must be the complement of SLEEP_ACK at every check point,
+READY must rise on the first rising edge after `rst_b` rises, and READY and REV0 must read 1 and 0 at
+every falling edge from then on. A request that one edge samples switches every header off for
 one period, and the region reset falls only three edges after the headers are on again. That is an
 open finding (B6 in `doc/design_review.rst`) and stands in `signoff/pending`.
 
@@ -233,6 +267,12 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 | ug_sync2rbp_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
 | ug_rstsync_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
 | ug_hdr_x4 | 28.22 um2 (6.72 x 4.20 um) | none stated | none (the kit has no header cell) |
+| ug_inv_1 | 6.05 um2 (1.44 x 4.20 um) | 8.85 um2 | sg13g2_inv_1, 5.44 um2 (1.44 x 3.78 um) |
+| ug_buf_2 | 14.11 um2 (3.36 x 4.20 um) | 17.70 um2 | sg13g2_buf_2, 9.07 um2 (2.40 x 3.78 um) |
+| ug_tiehi | 6.05 um2 (1.44 x 4.20 um) | 8.85 um2 | sg13g2_tiehi, 7.26 um2 (1.92 x 3.78 um) |
+| ug_tielo | 6.05 um2 (1.44 x 4.20 um) | 8.85 um2 | sg13g2_tielo, 7.26 um2 (1.92 x 3.78 um) |
+| ug_fill_1 | 2.02 um2 (0.48 x 4.20 um) | 4.42 um2 | sg13g2_fill_1, 1.81 um2 (0.48 x 3.78 um) |
+| ug_fill_4 | 8.06 um2 (1.92 x 4.20 um) | 17.70 um2 | sg13g2_fill_4, 7.26 um2 (1.92 x 3.78 um) |
 
 ## Benches
 
