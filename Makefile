@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
-.PHONY: all gds views row-height template test signoff study-backpower clean lib budget block
+.PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau
 
 all: gds
 
@@ -88,3 +88,8 @@ study-sizing: $(PYTHON)
 	$(PYTHON) studies/header_sizing/study.py
 	$(PYTHON) studies/header_sizing/rederive.py
 	$(PYTHON) studies/header_sizing/report.py
+
+# resolution time constant of ug_sync2rbp_1 beside the kit's sg13g2_dfrbp_1 (about 11 min on 8 workers)
+study-tau: gds
+	signoff extract signoff/ughvsync.toml ug_sync2rbp_1
+	$(PYTHON) -m sync_tau.run

@@ -17,6 +17,7 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, where signoff's rebuilt check compares them |
 | `make row-height` | kit DRC of every cell at each height from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores) |
 | `make study-sizing` | the header sizing study and its re-derivation (`studies/header_sizing/report.md`, about 40 s on 2 workers) |
+| `make study-tau` | the resolution time constant of `ug_sync2rbp_1` beside the kit's `sg13g2_dfrbp_1` (`studies/sync_tau/report.md`, about 11 min on 8 workers) |
 | `make study-backpower` | the sleep back-power study of a held D input (`studies/sleep_backpower/report.md`, about 20 s) |
 | `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
 
@@ -254,6 +255,29 @@ READY must rise on the first rising edge after `rst_b` rises, and READY and REV0
 every falling edge from then on. A request that one edge samples switches every header off for
 one period, and the region reset falls only three edges after the headers are on again. That is an
 open finding (B6 in `doc/design_review.rst`) and stands in `signoff/pending`.
+
+## Synchroniser resolution time
+
+`studies/sync_tau` measures the resolution time constant tau of stage 1 of `ug_sync2rbp_1` on its
+extracted netlist. D moves at an offset dt from the rising CLK edge, with the characteriser's 0.4 ns
+ramps. A bisection of 43 steps finds the balance offset dt0 for each D edge, and a sweep of |dt - dt0|
+from 1e-12 to 1e-20 s on both sides gives the time from CLK to the last 50 % crossing of `q1`. The line
+t = t_c0 - tau ln|dt - dt0| is fitted to the points more than twice the nominal delay that resolve
+before CLK falls. A second method takes tau from the small-signal loop of the latch at its balance point.
+`make study-tau` (1166 ngspice runs) gives:
+
+| flop | corner | tau (ps) | T0 (s) | log10 MTBF (s), 10 MHz clock, 1 MHz data, 100 ns | second method (ps) |
+|---|---|---|---|---|---|
+| ug_sync2rbp_1 | typ_3p30V_25C | 72.1 | 1.69e-9 | 598 | 78.0 |
+| ug_sync2rbp_1 | slow_3p00V_125C | 109.9 | 3.76e-9 | 391 | 119.8 |
+| sg13g2_dfrbp_1 | typ, 1.2 V, 25 C | 64.0 | 1.02e-9 | 675 | 70.4 |
+| sg13g2_dfrbp_1 | slow, 1.08 V, 125 C | 116.1 | 6.07e-10 | 370 | 127.7 |
+
+`ug_sync2rbp_1` misses the stretch row `sync2_tau` (at most 60 ps), which stands in `signoff/pending`.
+Because `q1` balances at 58 % of the supply, its 50 % crossing reads tau 5 to 8 % lower than the latch
+node itself (76.3 ps at the typical corner). The signoff bench `sync2_tau` (`python -m sync_tau.bench`,
+108 runs a corner) prints both, as `tau_ps` and `tau_latch_ps`, and the stretch row judges `tau_ps`.
+`studies/sync_tau/report.md` has the fits, the tolerance check and the ff corner.
 
 ## Area
 
