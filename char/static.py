@@ -1,3 +1,4 @@
+import argparse
 import itertools
 import json
 import math
@@ -323,12 +324,12 @@ def planned_runs(cell):
     return len(cell.inputs) + len(leakage_states(cell)) + len(cell.inputs)*len(SLEWS)
 
 
-def characterise(workdir, root="."):
-    """Every static figure of every cell with inputs at both corners, in one pool."""
+def characterise(workdir, root=".", cells=None):
+    """Every static figure of the cells (default every cell) at both corners, in one pool."""
     kinds = (("capacitance", capacitance_jobs), ("leakage", leakage_jobs), ("energy", pin_energy_jobs))
     labels, jobs = [], []
     for corner in load(Path(root) / "signoff" / "ughvsync.limits.toml"):
-        for cell in CELLS.values():
+        for cell in cells or CELLS.values():
             for kind, make in kinds:
                 for job in make(cell, corner, workdir, root):
                     labels.append((corner.name, cell.name, kind))
@@ -343,8 +344,17 @@ def characterise(workdir, root="."):
 
 
 def main(argv):
-    output = Path(argv[0]) if argv else Path("build") / "char" / "static.json"
-    figures = characterise(output.parent / "static_runs")
+    parser = argparse.ArgumentParser(prog="python -m char.static",
+                                     description="Static figures of the cells at both corners, as JSON.")
+    parser.add_argument("output", nargs="?", default=str(Path("build") / "char" / "static.json"))
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), help="default: every cell")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        raise SystemExit(f"no cell description for {' '.join(unknown)}")
+
+    output = Path(args.output)
+    figures = characterise(output.parent / "static_runs", cells=[CELLS[name] for name in args.cells])
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps({"generator": "char/static.py (python -m char.static)",
                                   "units": {"capacitance": "pF", "leakage": "nW", "energy": "pJ"},

@@ -4,7 +4,7 @@ Static characterisation
 ``char/static.py`` gives the input pin capacitance, the leakage power of each state and the
 internal energy of input edges for every cell with inputs. It runs ngspice on the extracted
 netlists in ``build/extracted`` at both locked corners, one run a folder and one thread a run. Its
-job functions return lists of jobs for ``char.pool.run_all``, and ``python -m char.static`` runs all
+job functions return lists of jobs for ``char.pool.run_all``, and ``python -m char.static [FILE] [--cells CELL ...]`` runs all
 of them and writes ``build/char/static.json``.
 
 Every run starts with every input low, so RESET_B holds the flops in reset. Preparing edges are

@@ -221,3 +221,13 @@ def test_planned_runs_of_the_library():
         pulses = 3 if count else 0
         assert constraints.planned_runs(name) == count*constraints.table_runs() + pulses*(3 + constraints.PULSE_STEPS)
         assert len(constraints.constraint_jobs(name, TYP, "unused")) == count
+
+
+@pytest.mark.parametrize("left, above", [(1.0, 3.0), (3.0, 1.0)])
+def test_predict_spreads_the_window_over_both_neighbours(left, above):
+    # the corner point 0 and unequal neighbours give the guess 4 and a spread of 1 + 3 = 4
+    values = [[0.0, left, None], [above, None, None], [None, None, None]]
+    guess, width = constraints.predict(values, 1, 1)
+    assert guess == pytest.approx(left + above)
+    assert width == pytest.approx(0.25*(abs(guess - left) + abs(guess - above)))
+    assert width == pytest.approx(1.0)

@@ -76,3 +76,59 @@ def test_arc_senses():
     assert ("clear", "Q_N", "preset", "negative_unate") in kinds
     assert ("clock", "Q", "rising_edge", "non_unate") in kinds
     assert {arc[4] for arc in delay.arcs(CELLS["ug_rstsync_1"]) if arc[0] == "clock"} == {"positive_unate"}
+
+
+# flop stimuli, built without simulating
+
+def library_flops():
+    import tomllib
+    with open(ROOT / "signoff" / "ughvsync.toml", "rb") as handle:
+        names = tomllib.load(handle)["library"]["cells"]
+    return [CELLS[name] for name in names if CELLS[name].kind == "flop"]
+
+
+def ramps(wave):
+    """(start, end) of every ramp of a wave, from its points."""
+    points = wave.points
+    return [(points[index][0], points[index + 1][0]) for index in range(1, len(points) - 1, 2)]
+
+
+def test_every_stage_count_is_covered():
+    assert sorted({cell.stages for cell in library_flops()}) == [1, 2]
+
+
+@pytest.mark.parametrize("cell", library_flops(), ids=lambda cell: cell.name)
+@pytest.mark.parametrize("kind", ["clock", "clear"])
+def test_flop_stimuli_keep_their_phases(cell, kind):
+    build = delay.flop_clock_stimulus if kind == "clock" else delay.flop_clear_stimulus
+    for slew in SLEWS:
+        for load_pf in LOADS:
+            sources, events, stop = build(cell, slew, load_pf, 3.3)
+            assert set(sources) == {"CLK", "RESET_B"} | ({"D"} if "D" in cell.inputs else set())
+            assert events
+
+            # every wave moves forward in time, by whole ramps
+            for pin, wave in sources.items():
+                times = [time for time, _ in wave.points]
+                assert times == sorted(times) and len(set(times)) == len(times), f"{pin} at {slew} ns"
+                assert wave.points[-1][0] <= stop
+
+            # RESET_B starts low and is released before the first measured edge
+            reset = sources["RESET_B"].points
+            assert reset[0][1] == 0.0
+            release = next(time for time, value in reset if value == 3.3)
+            assert release < events[0].start
+
+            # events in time order, each ramp inside its own phase and no other input moving there
+            for before, after in zip(events, events[1:]):
+                assert before.stop <= after.start
+            for event in events:
+                assert event.start < event.stop <= stop
+                own = [(start, end) for start, end in ramps(sources[event.input_pin]) if start == event.start]
+                assert len(own) == 1, f"{event.name}: no ramp of {event.input_pin} at {event.start} ns"
+                assert own[0][1] <= event.stop
+                for pin, wave in sources.items():
+                    for start, end in ramps(wave):
+                        if (pin, start) != (event.input_pin, event.start):
+                            assert end <= event.start or start >= event.stop, \
+                                f"{pin} moves at {start} ns inside {event.name} ({event.start} to {event.stop} ns)"

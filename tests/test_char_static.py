@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -247,3 +248,25 @@ def test_leakage_clearly_into_the_supplies_fails():
     with pytest.raises(SimulationError, match="flows into the supplies"):
         static.leakage_figure(-1.01*static.LEAKAGE_FLOOR_NW, "run")
 
+
+def test_command_line_on_two_small_cells(tmp_path):
+    out = tmp_path / "static.json"
+    done = subprocess.run([sys.executable, "-m", "char.static", str(out), "--cells", "ug_tiehi", "ug_inv_1"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    figures = json.loads(out.read_text())
+    assert figures["units"] == {"capacitance": "pF", "leakage": "nW", "energy": "pJ"}
+    assert set(figures["corners"]) == {"typ_3p30V_25C", "slow_3p00V_125C"}
+    for corner in figures["corners"].values():
+        assert set(corner) == {"ug_tiehi", "ug_inv_1"}
+        assert len(corner["ug_tiehi"]["leakage"]) == 1 and "capacitance" not in corner["ug_tiehi"]
+        [capacitance] = corner["ug_inv_1"]["capacitance"]
+        assert capacitance["pin"] == "A" and 0.001 < capacitance["rise"] < 0.02
+        assert len(corner["ug_inv_1"]["leakage"]) == 2 and len(corner["ug_inv_1"]["energy"]) == 1
+
+
+def test_command_line_refuses_an_unknown_cell(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "char.static", str(tmp_path / "static.json"), "--cells", "nokit_inv"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "no cell description for nokit_inv" in done.stderr
+    assert not (tmp_path / "static.json").exists()

@@ -1,3 +1,5 @@
+import copy
+import math
 import re
 from pathlib import Path
 
@@ -111,3 +113,26 @@ def test_lef_pillar_and_rails(tmp_path):
     for rail in ("VDDV", "VSS"):
         section = pin_section(text, rail)
         assert "SHAPE ABUTMENT" in section and "LAYER Metal1" in section and "Metal2" not in section
+
+
+def sleep_pad(gds):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    pins = cell.shapes(layout.find_layer(*LAYERS["Metal1.pin"]))
+    [label] = [shape.text_pos for shape in pins.each() if shape.is_text() and shape.text_string == "SLEEP"]
+    [pad] = [shape.box for shape in pins.each() if shape.is_box() and shape.box.contains(label)]
+    return pad
+
+
+@pytest.mark.parametrize("height", [0.29, 0.45])
+def test_sleep_pad_holds_its_landing_and_meets_m1d(tmp_path, height):
+    # at 0.29 um the pad grows to M1.d; at 0.45 um the landing alone is larger than M1.d needs
+    template = copy.deepcopy(TEMPLATE)
+    template["pins"]["via1_landing_um"] = [0.21, height]
+    rules = Rules()
+    pad = sleep_pad(build_header("ug_hdr_x4", 4, template, tmp_path, rules, CHOICE))
+    assert pad.width() == 210
+    needed = max(round(height*1000), math.ceil(rules["M1.d"]/0.21*1000/5)*5)
+    assert pad.height() == needed
+    assert pad.area()*DBU*DBU >= rules["M1.d"] - 1e-9
