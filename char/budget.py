@@ -1,6 +1,7 @@
 import argparse
 import tempfile
 import time
+import tomllib
 from pathlib import Path
 
 from . import constraints, delay, static
@@ -13,6 +14,9 @@ from .pool import workers
 BUDGET_MINUTES = 60
 OTHER_STAGES_MINUTES = 8
 KINDS = ("delay", "constraint", "static")
+# stage times of whole .ci/run runs on a clean clone, pinned to a number of cores
+RECORDS = Path("char") / "ci_runs.toml"
+STAGES = ("venv", "lib", "test")
 
 
 def planned_runs(cells, corners):
@@ -64,24 +68,67 @@ def estimate(runs, per_run, cores, other=OTHER_STAGES_MINUTES):
     return seconds/cores/60 + other
 
 
+def read_records(path=RECORDS):
+    """The measured runs, newest last: {cores: record} keeps the newest of each core count."""
+    try:
+        with Path(path).open("rb") as handle:
+            runs = tomllib.load(handle)["run"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SystemExit(f"{path}: no measured runs ({error})") from None
+    records = {}
+    for index, run in enumerate(runs):
+        where = f"{path}: run {index + 1}"
+        try:
+            cores = int(run["cores"])
+            seconds = {stage: float(run["seconds"][stage]) for stage in STAGES}
+            planned = {kind: int(run["planned"][kind]) for kind in KINDS}
+            commit = str(run["commit"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise SystemExit(f"{where}: needs cores, commit, seconds of {', '.join(STAGES)} and planned "
+                             f"runs of {', '.join(KINDS)} ({error})") from None
+        if cores < 1 or min(seconds.values()) < 0 or min(planned.values()) < 0 or not sum(planned.values()):
+            raise SystemExit(f"{where}: {cores} cores, seconds {seconds}, planned {planned}")
+        records[cores] = {"commit": commit, "seconds": seconds, "planned": planned}
+    if not records:
+        raise SystemExit(f"{path}: no measured runs")
+    return records
+
+
+def scaled(record, runs, per_run):
+    """Minutes of .ci/run as a measured run took, its lib stage scaled by the planned work now against then."""
+    now = sum(runs[kind]*per_run[kind] for kind in KINDS)
+    then = sum(record["planned"][kind]*per_run[kind] for kind in KINDS)
+    seconds = record["seconds"]
+    return (seconds["venv"] + seconds["test"] + seconds["lib"]*now/then)/60
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that a whole characterisation fits the CI budget.")
     parser.add_argument("--cores", type=int, default=workers())
     parser.add_argument("--budget", type=float, default=BUDGET_MINUTES)
+    parser.add_argument("--records", default=str(RECORDS))
     args = parser.parse_args(argv)
 
+    records = read_records(args.records)
     corners = load()
     runs = planned_runs(list(CELLS.values()), corners)
     with tempfile.TemporaryDirectory(prefix="budget", dir="build") as work:
         per_run = seconds_per_run(corners[-1], work)
-    total = estimate(runs, per_run, args.cores)
-    two_cores = estimate(runs, per_run, 2)
     for kind in KINDS:
         print(f"budget: {runs[kind]} {kind} runs at {per_run[kind]:.2f} s each (measured at {corners[-1].name})")
-    print(f"budget: {total:.1f} min of CI on {args.cores} cores, {two_cores:.1f} min on 2 cores, "
-          f"budget {args.budget:g} min")
+    total = estimate(runs, per_run, args.cores)
+    print(f"budget: {total:.1f} min of CI on {args.cores} cores from the run times, budget {args.budget:g} min")
+
+    over = []
     if total > args.budget:
-        raise SystemExit(f"budget: {total:.1f} min on {args.cores} cores is over the {args.budget:g} min budget")
+        over.append(f"{total:.1f} min on {args.cores} cores")
+    for cores, record in sorted(records.items()):
+        minutes = scaled(record, runs, per_run)
+        print(f"budget: {minutes:.1f} min of CI on {cores} cores, from the measured run at {record['commit']}")
+        if minutes > args.budget:
+            over.append(f"{minutes:.1f} min on {cores} cores")
+    if over:
+        raise SystemExit(f"budget: {' and '.join(over)} over the {args.budget:g} min budget")
 
 
 if __name__ == "__main__":

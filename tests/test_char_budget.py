@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from char import budget
@@ -21,9 +23,25 @@ def test_estimate_refuses_nonsense(runs, per_run, cores):
         budget.estimate(runs, per_run, cores)
 
 
-def run_main(monkeypatch, tmp_path, delay_runs, argv):
+RECORD = """
+[[run]]
+cores = 2
+commit = "{commit}"
+seconds = {{venv = 60, lib = {lib}, test = 120}}
+planned = {{delay = 100, constraint = 0, static = 0}}
+"""
+
+
+def records(tmp_path, *runs):
+    path = tmp_path / "ci_runs.toml"
+    path.write_text("".join(RECORD.format(commit=commit, lib=lib) for commit, lib in runs))
+    return path
+
+
+def run_main(monkeypatch, tmp_path, delay_runs, argv, lib=600):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "build").mkdir()
+    argv = [*argv, "--records", str(records(tmp_path, ("abc1234", lib)))]
     monkeypatch.setattr(budget, "planned_runs",
                         lambda cells, corners: {"delay": delay_runs, "constraint": 0, "static": 0})
     monkeypatch.setattr(budget, "seconds_per_run",
@@ -41,3 +59,52 @@ def test_just_under_the_budget_passes(monkeypatch, tmp_path, capsys):
 def test_just_past_the_budget_fails(monkeypatch, tmp_path):
     with pytest.raises(SystemExit, match="over the 60 min budget"):
         run_main(monkeypatch, tmp_path, 417, ["--cores", "8"])
+
+
+# the measured two-core run, scaled by the planned work
+
+def test_scaled_run_follows_the_planned_work():
+    record = {"commit": "abc1234", "seconds": {"venv": 60, "lib": 600, "test": 120},
+              "planned": {"delay": 100, "constraint": 100, "static": 0}}
+    per_run = {"delay": 3.0, "constraint": 1.0, "static": 1.0}
+    # twice the delay runs: (200*3 + 100)/(100*3 + 100) of the lib stage
+    assert budget.scaled(record, {"delay": 200, "constraint": 100, "static": 0}, per_run) == \
+        pytest.approx((60 + 120 + 600*700/400)/60)
+
+
+def test_two_cores_just_under_the_budget_passes(monkeypatch, tmp_path, capsys):
+    # the planned work equals the measured run's, so its 60 + 3420 + 120 s are 60.0 min
+    run_main(monkeypatch, tmp_path, 100, ["--cores", "8"], lib=3420)
+    assert "60.0 min of CI on 2 cores, from the measured run at abc1234" in capsys.readouterr().out
+
+
+def test_two_cores_just_past_the_budget_fails(monkeypatch, tmp_path):
+    with pytest.raises(SystemExit, match="60.1 min on 2 cores over the 60 min budget"):
+        run_main(monkeypatch, tmp_path, 100, ["--cores", "8"], lib=3426)
+
+
+def test_newest_run_of_a_core_count_counts(tmp_path):
+    assert budget.read_records(records(tmp_path, ("old1234", 100), ("new5678", 900)))[2]["commit"] == "new5678"
+    assert budget.read_records(records(tmp_path, ("new5678", 900), ("old1234", 100)))[2]["commit"] == "old1234"
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no measured runs"),
+    ("[[run]\ncores = 2\n", "no measured runs"),
+    ("[[run]]\ncores = 2\ncommit = \"x\"\nseconds = {venv = 1, lib = 1}\nplanned = {delay = 1, constraint = 0, static = 0}\n",
+     "needs cores, commit"),
+    ("[[run]]\ncores = 0\ncommit = \"x\"\nseconds = {venv = 1, lib = 1, test = 1}\nplanned = {delay = 1, constraint = 0, static = 0}\n",
+     "0 cores"),
+    ("[[run]]\ncores = 2\ncommit = \"x\"\nseconds = {venv = 1, lib = 1, test = 1}\nplanned = {delay = 0, constraint = 0, static = 0}\n",
+     "planned"),
+])
+def test_records_refuse_a_missing_or_garbled_file(tmp_path, text, words):
+    path = tmp_path / "ci_runs.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SystemExit, match=words):
+        budget.read_records(path)
+
+
+def test_committed_records_read():
+    assert 2 in budget.read_records(Path(__file__).resolve().parents[1] / budget.RECORDS)
