@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 
 def workers():
-    return os.cpu_count() or 1
+    """The cores this process may run on, as nproc counts them under taskset."""
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def run_all(jobs, count=None):

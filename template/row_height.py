@@ -115,7 +115,7 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", help="default: every cell of [library]")
     parser.add_argument("--work", default="build/row_height")
     parser.add_argument("--out", default=str(ROOT / "template" / "row_height.toml"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
     args = parser.parse_args(argv)
 
     kit = (derive.kit_path(args.rules), derive.kit_path(args.lef))

@@ -108,3 +108,12 @@ def test_records_refuse_a_missing_or_garbled_file(tmp_path, text, words):
 
 def test_committed_records_read():
     assert 2 in budget.read_records(Path(__file__).resolve().parents[1] / budget.RECORDS)
+
+
+def test_workers_follow_taskset():
+    import subprocess
+    import sys
+    done = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", "from char.pool import workers; print(workers())"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "1"

@@ -16,7 +16,7 @@ from ughvsync.draw import LAYERS
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "floorplan"
 FACTS_SCRIPT = ROOT / "block" / "pgctl" / "facts.py"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2"
 TECH_LEF = PDK / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 MINI = json.loads((CASES / "mini_facts.json").read_text())
 DIFFUSION = json.loads((CASES / "mini_diffusion.json").read_text())
