@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from char.corners import Corner
-from char.pool import run_all
+from char.pool import run_all, workers
 from char.search import SearchError
 from char.spice import SimulationError
 
@@ -12,7 +12,8 @@ from . import tau
 
 # the captured side only, one offset a decade, for both D edges
 OFFSETS = tuple(10.0**-power for power in range(13, 21))
-WORKERS = 4
+# signoff runs both corners at once, so each takes half the cores
+WORKERS = max(1, workers()//2)
 
 
 def setting(name):
