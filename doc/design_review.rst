@@ -1,4 +1,10 @@
 Design review
+=============
+
+Findings of the plan's design review, of the second plan review, of the block plan's review (B1 to
+B5) and of the block's gate-level testbench (B6), with the fix and what covers it. "Open" means
+nothing in the project covers the finding yet.
+
 ===== ========= ======================================================== ================================================
 id    severity  fix                                                      covered by
 ===== ========= ======================================================== ================================================
@@ -37,8 +43,11 @@ R5    serious   The tapcell distance is derived from LU.a with the tap   ``templ
                                                                          check.
 R6    serious   Reduced tables, bounded bisections and a budget script.  ``char/`` (5 x 5 and 3 x 3 tables, bisections of
                                                                          6 steps seeded from the neighbouring point),
-                                                                         ``python -m char.budget`` in ``make lib``, and
-                                                                         signoff's liberty and arcs checks.
+                                                                         ``python -m char.budget`` in ``make lib``
+                                                                         scaling the measured two-core run in
+                                                                         ``char/ci_runs.toml``, signoff's liberty and
+                                                                         arcs checks, and ``.ci/run`` on two cores under
+                                                                         ``taskset -c 6,7`` (1895 s at db0d669).
 R7    serious   The area goal of ``ug_dfrbp_1`` is set by dffnr_x1 plus  Signoff goal ``ug_dfrbp_1.area_um2`` (64.51 of
                 inv_x1, and the row moved to the lowest clean height, 10 66.0 um2), ``make row-height`` and
                 tracks.                                                  ``doc/row_height.rst``.

@@ -152,13 +152,16 @@ as the Liberty header states.
 | setup, hold, recovery, removal | the least offset between the two edges, 50 % to 50 %, at which the expected output edge still comes with under 1 % push-out of its delay and no glitch, against a run with the edges far apart; removal keeps Q low with its glitch grown by under 1 % of VDD; the two-stage cells are judged on stage 1's output `q1` (`char/constraints.py`) |
 | minimum pulse width | the shortest CLK high or low pulse, or RESET_B low pulse, after which the output edge it causes comes in the same way, with 0.05 ns edges |
 
-The budget script `python -m char.budget` multiplies the planned count of ngspice runs by the time
-of the longest run, measured on the machine, spreads them over `nproc` workers and adds the other
-stages of `.ci/run`. It fails when the total passes 60 minutes. On this machine (8 cores) it
-planned 3038 runs (450 delay, 2410 constraint and 178 static runs over both corners) and estimated
-24.0 minutes of CI on 8 cores and 72.1 minutes on 2 cores, and `python -m char` took 608 s on 8
-workers (`make lib`, this change). The 2-core estimate is over the plan's 60 minutes and stands
-in `signoff/pending`.
+The budget script `python -m char.budget` counts the planned ngspice runs by kind and times one run of
+each kind on the machine, and from these it estimates `.ci/run` on `nproc` cores, with 8 minutes for
+its other stages. Those run times follow the load on the machine, so for one plan of runs the two-core
+estimate moved between 32.6 and 72.1 minutes. The two-core figure therefore comes from a measured run.
+`char/ci_runs.toml` holds the stage times of whole `.ci/run` runs on a clean clone with an empty HOME,
+pinned with `taskset`, and the runs that their characterisation planned. The script scales the lib
+stage of the newest run of each core count by the planned work now against then. It fails when either
+figure passes 60 minutes. On two cores (`taskset -c 6,7`, a clean clone of db0d669) `.ci/run` took
+1895 s: venv 34 s, lib 1303 s (3174 runs on 2 workers in 1290 s) and test 558 s, with
+SIGNOFF PASS at its end.
 
 ## The block pgctl
 
