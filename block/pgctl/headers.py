@@ -1,9 +1,7 @@
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -310,8 +308,6 @@ def header_ron(netlist, corner, bench, folder):
         raise HeaderError(f"{netlist}: no .subckt {HEADER}")
     if not lines:
         raise HeaderError(f"{bench}: empty")
-    if shutil.which("ngspice") is None:
-        raise HeaderError("ngspice is not on PATH")
 
     # the kit's devices are subcircuits, so a CDL's M cards must become X instances
     folder.mkdir(parents=True, exist_ok=True)
@@ -320,15 +316,12 @@ def header_ron(netlist, corner, bench, folder):
 
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     try:
-        deck = spice.write_deck(folder, lines[0], copy, corner, body)
+        ron = spice.simulate(folder, lines[0], copy, corner, body, ["ron_ohm"])["ron_ohm"]
     except spice.SimulationError as error:
         raise HeaderError(str(error)) from None
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    (folder / "ngspice.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise HeaderError(f"{folder}: ngspice exited with {result.returncode}")
-    return ron_from_output(result.stdout, folder)
+    if ron <= 0:
+        raise HeaderError(f"{folder}: ron_ohm is {ron}, not positive")
+    return ron
 
 
 def slow_corner(limits):
