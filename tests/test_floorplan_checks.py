@@ -28,8 +28,12 @@ def facts():
     return copy.deepcopy(MINI)
 
 
+# the kit's LU.a and LU.b, as the template gives them
+LIMITS = {"LU.a": 20.0, "LU.b": 20.0}
+
+
 def run(changed=None, netlist=NETLIST, log=LOG, diffusion=DIFFUSION):
-    failures, _ = checks.run(facts() if changed is None else changed, netlist, log, diffusion)
+    failures, _ = checks.run(facts() if changed is None else changed, netlist, log, diffusion, LIMITS)
     return failures
 
 
@@ -79,7 +83,7 @@ def test_mini_block_passes():
 
 
 def test_counts_of_the_mini_block():
-    _, design = checks.run(facts(), NETLIST, LOG, DIFFUSION)
+    _, design = checks.run(facts(), NETLIST, LOG, DIFFUSION, LIMITS)
     assert checks.counts(design) == {"instances": 15, "headers": 3, "taps": 6, "fills": 0, "rails": 1,
                                      "pillars": 9, "rows": 4}
 
@@ -482,7 +486,7 @@ def lone_row(members, probe, width=1000):
         data["instances"].append({"name": name, "master": master, "origin": origin, "orient": orient,
                                   "status": "FIRM", "box": [x, 0, x + size, 4200], "pins": {}})
     diffusion = {"ug_tap": DIFFUSION["ug_tap"], "probe": probe}
-    return checks.check_latchup(checks.Design(data), diffusion)
+    return checks.check_latchup(checks.Design(data), diffusion, LIMITS)
 
 
 def rectangle(left, bottom, right, top):
@@ -750,11 +754,12 @@ def test_layer_numbers_match_the_kit():
 
 
 # command line
-def cli(tmp_path, capsys, facts_path=None, netlist=None, log=None, gds=None):
+def cli(tmp_path, capsys, facts_path=None, netlist=None, log=None, gds=None, template=None):
     if facts_path is None:
         facts_path = CASES / "mini_facts.json"
     code = floorplan.main(["--facts", str(facts_path), "--netlist", str(netlist or CASES / "mini.v"),
-                           "--log", str(log or CASES / "pdn_ok.txt"), "--gds", str(gds or gds_folder(tmp_path))])
+                           "--log", str(log or CASES / "pdn_ok.txt"), "--gds", str(gds or gds_folder(tmp_path)),
+                           "--template", str(template or ROOT / "template" / "template.toml")])
     return code, capsys.readouterr().out.splitlines()
 
 
@@ -922,3 +927,26 @@ def test_facts_of_a_missing_or_garbled_database_fail(tmp_path, content):
     assert result.returncode != 0
     assert result.stderr.strip()
     assert not out.exists()
+
+
+def test_limits_come_from_the_template():
+    failures = []
+    assert floorplan.latchup_limits(ROOT / "template" / "template.toml", failures) == LIMITS
+    assert not failures
+
+
+def test_a_tighter_template_limit_is_used(tmp_path):
+    # the mini case's worst LU.b distance passes at the kit's 20 um and fails at 5 um
+    assert not [line for line in run() if line.startswith("latch-up")]
+    failures, _ = checks.run(facts(), NETLIST, LOG, DIFFUSION, {"LU.a": 20.0, "LU.b": 5.0})
+    assert any(line.startswith("latch-up") and "LU.b allows 5 um" in line for line in failures)
+
+
+@pytest.mark.parametrize("text", [None, "[tap]\nlu_a_um = 20.0\n", "[tap\n"])
+def test_cli_fails_on_a_missing_or_garbled_template(tmp_path, capsys, text):
+    template = tmp_path / "template.toml"
+    if text is not None:
+        template.write_text(text)
+    code, lines = cli(tmp_path, capsys, template=template)
+    assert code == 1
+    assert any(line.startswith("template: no [tap] lu_a_um and lu_b_um") for line in lines)

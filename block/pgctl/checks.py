@@ -16,11 +16,11 @@ PILLAR_LAYER = "Metal2"
 STRAP_LAYER = "Metal4"
 PLACED = ("PLACED", "FIRM", "LOCKED", "COVER")
 
-# SG13G2 Layout Rules, section 7.2: every P+Activ in NWell within LU.a of an NWell tie,
-# every N+Activ outside NWell within LU.b of a substrate tie
+# SG13G2 Layout Rules, section 7.2: every P+Activ in NWell within LU.a of an NWell tie, every N+Activ
+# outside NWell within LU.b of a substrate tie; the limits come from the template, which reads the kit
 LATCHUP = (
-    ("LU.a", "p_diffusion", "P+Activ", "nwell_tie", "NWell tie", 20),
-    ("LU.b", "n_diffusion", "N+Activ", "substrate_tie", "substrate tie", 20),
+    ("LU.a", "p_diffusion", "P+Activ", "nwell_tie", "NWell tie"),
+    ("LU.b", "n_diffusion", "N+Activ", "substrate_tie", "substrate tie"),
 )
 DIFFUSION_CLASSES = ("p_diffusion", "nwell_tie", "n_diffusion", "substrate_tie")
 
@@ -638,7 +638,7 @@ def place(polygon, inst, scale):
     return [(x0 + a*scale*x, y0 + d*scale*y) for x, y in polygon]
 
 
-def check_latchup(design, diffusion):
+def check_latchup(design, diffusion, limits):
     failures = []
     usable = {}
     for master in sorted({inst["master"] for inst in design.instances.values()}):
@@ -657,7 +657,8 @@ def check_latchup(design, diffusion):
                    if inst["status"] in PLACED and design.row_of(inst) is row]
         if any(inst["master"] not in usable for inst in members):
             continue
-        for rule, kind, label, tie_kind, tie_label, limit_um in LATCHUP:
+        for rule, kind, label, tie_kind, tie_label in LATCHUP:
+            limit_um = limits[rule]
             ties = []
             shapes = []
             for inst in members:
@@ -676,7 +677,7 @@ def check_latchup(design, diffusion):
                 if nearest > limit2:
                     failures.append(f"latch-up: {name} {label} at ({design.um(point[0])}, {design.um(point[1])}) um "
                                     f"is {sqrt(nearest)/design.dbu:.3f} um from the nearest {tie_label} "
-                                    f"in {row['name']} ({rule} allows {limit_um} um)")
+                                    f"in {row['name']} ({rule} allows {limit_um:g} um)")
     return failures
 
 
@@ -727,7 +728,7 @@ def counts(design):
     }
 
 
-def run(facts, netlist_text, log_text, diffusion):
+def run(facts, netlist_text, log_text, diffusion, limits):
     """Every failure of the floorplan as one line each, and the design when the facts could be read."""
     try:
         design = Design(facts)
@@ -752,6 +753,6 @@ def run(facts, netlist_text, log_text, diffusion):
     failures += check_pillar_vias(design)
     failures += check_placement(design)
     failures += check_row_taps(design)
-    failures += check_latchup(design, diffusion)
+    failures += check_latchup(design, diffusion, limits)
     failures += check_log(log_text)
     return failures, design
