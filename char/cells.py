@@ -45,6 +45,8 @@ CELLS = {
                          ("CLK", "RESET_B"), ("Q",), stages=2, first_stage="q1", supplies=FLOP_SUPPLIES),
     "ug_hdr_x4": Cell("ug_hdr_x4", ("SLEEP", "SLEEPOUT", "VDD", "VDDV", "VSS"), ("SLEEP",), ("SLEEPOUT",),
                       kind="buffer", supplies={"VDD": "vdd", "VSS": "0"}),
+    "ug_hdr_x16": Cell("ug_hdr_x16", ("SLEEP", "SLEEPOUT", "VDD", "VDDV", "VSS"), ("SLEEP",), ("SLEEPOUT",),
+                       kind="buffer", supplies={"VDD": "vdd", "VSS": "0"}),
     "ug_inv_1": Cell("ug_inv_1", ("A", "Y", "VDD", "VNW", "VSS"), ("A",), ("Y",), kind="logic", inverting=True,
                      supplies=FLOP_SUPPLIES),
     "ug_buf_2": Cell("ug_buf_2", ("A", "X", "VDD", "VNW", "VSS"), ("A",), ("X",), kind="logic",

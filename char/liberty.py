@@ -17,6 +17,7 @@ FUNCTIONS = {
     "ug_sync2rbp_1": {"Q": "IQ2"},
     "ug_rstsync_1": {"Q": "IQ2"},
     "ug_hdr_x4": {"SLEEPOUT": "SLEEP"},
+    "ug_hdr_x16": {"SLEEPOUT": "SLEEP"},
     "ug_inv_1": {"Y": "!A"},
     "ug_buf_2": {"X": "A"},
     "ug_tiehi": {"L_HI": "1"},

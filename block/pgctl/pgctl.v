@@ -1,4 +1,4 @@
-// power-gate controller: cells only, the header chain instantiated as one daisy chain
+// power-gate controller: cells only, the trickle and main header chains instantiated as daisy chains
 module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0);
   input CLK;
   input RESET_B;
@@ -12,10 +12,11 @@ module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0)
 
   wire rst_b;
   wire sleep;
-  wire sleep_0;
-  wire sleep_1;
-  wire sleep_2;
-  wire sleep_done;
+  wire trickle_off;
+  wire sync_hi;
+  wire main_sleep;
+  wire main_0;
+  wire main_off;
   wire swrst_0_q;
   wire swrst_0_q_n;
   wire sw_rst_b;
@@ -37,11 +38,9 @@ module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0)
   wire sw_q_n_4;
   wire sw_q_n_5;
 
-  // controller reset, request and acknowledge
+  // controller reset and request
   ug_rstsync_1 u_rstsync (.CLK(CLK), .RESET_B(RESET_B), .Q(rst_b));
   ug_sync2rbp_1 u_reqsync (.CLK(CLK), .D(SLEEP_REQ), .RESET_B(rst_b), .Q(sleep));
-  ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(sleep_done), .RESET_B(rst_b), .Q(SLEEP_ACK));
-  ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
 
   // status: READY rises on the first edge after rst_b is released, REV0 is a revision bit that reads 0
   ug_tiehi u_tiehi (.L_HI(ready_d));
@@ -49,11 +48,17 @@ module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0)
   ug_tielo u_tielo (.L_LO(rev_d));
   ug_dfrbp_1 u_rev (.CLK(CLK), .D(rev_d), .RESET_B(rst_b), .Q(REV0), .Q_N(rev_q_n));
 
-  // header chain
-  ug_hdr_x4 u_hdr_0 (.SLEEP(sleep), .SLEEPOUT(sleep_0));
-  ug_hdr_x4 u_hdr_1 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1));
-  ug_hdr_x4 u_hdr_2 (.SLEEP(sleep_1), .SLEEPOUT(sleep_2));
-  ug_hdr_x4 u_hdr_3 (.SLEEP(sleep_2), .SLEEPOUT(sleep_done));
+  // trickle chain, then the main chain two edges later. The two synchronisers of the chains are never
+  // reset, because a reset while the region sleeps would turn both chains on at once into a discharged VDDV.
+  ug_hdr_x4 u_hdr_t0 (.SLEEP(sleep), .SLEEPOUT(trickle_off));
+  ug_tiehi u_tiehi_sync (.L_HI(sync_hi));
+  ug_sync2rbp_1 u_mainsync (.CLK(CLK), .D(trickle_off), .RESET_B(sync_hi), .Q(main_sleep));
+  ug_hdr_x16 u_hdr_m0 (.SLEEP(main_sleep), .SLEEPOUT(main_0));
+  ug_hdr_x16 u_hdr_m1 (.SLEEP(main_0), .SLEEPOUT(main_off));
+
+  // acknowledge
+  ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(main_off), .RESET_B(sync_hi), .Q(SLEEP_ACK));
+  ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
 
   // region reset, held while the region is off and released two edges after SLEEP_ACK falls
   ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(SLEEP_ACK), .RESET_B(rst_b), .Q(swrst_0_q), .Q_N(swrst_0_q_n));

@@ -144,8 +144,9 @@ class Header:
         self.tie_activ = (self.tie_activ[0], self.tie_activ[0] + contact + 2*r["Cnt.c"])
         self.tie_column = self.tie_activ[0] + r["Cnt.c"]
 
-        self.cell_width = math.ceil((self.tie_activ[1] + r["Act.b"]//2)/self.site)*self.site
-        self.sites = self.cell_width//self.site
+        # every cell of the library is a whole even number of sites
+        self.sites = 2*math.ceil((self.tie_activ[1] + r["Act.b"]//2)/(2*self.site))
+        self.cell_width = self.sites*self.site
 
     def pillar(self):
         half = self.pillar_width//2
