@@ -41,7 +41,7 @@ foreach row $block_rows {
         if {$master eq "NULL"} {
             error "placement: no LEF macro $master_name for $name"
         }
-        if {$master_name ni {ug_tap ug_hdr_x4}} {
+        if {$master_name ni {ug_tap ug_hdr_x4 ug_hdr_x16}} {
             error "placement: $name is a $master_name; the table fixes taps and headers only"
         }
         set inst [$block findInst $name]

@@ -24,7 +24,7 @@ add_pdn_stripe -grid switched -layer Metal1 -followpins -width 1.0
 # via stacks from the VDD straps onto the tap and header pillars
 set pillars {}
 foreach inst [[ord::get_db_block] getInsts] {
-    if {[[$inst getMaster] getName] in {ug_tap ug_hdr_x4}} {
+    if {[[$inst getMaster] getName] in {ug_tap ug_hdr_x4 ug_hdr_x16}} {
         lappend pillars [$inst getName]
     }
 }
