@@ -7,19 +7,23 @@ from pathlib import Path
 
 import pytest
 
+from char import spice
 from pgctl import headers
 from pgctl.headers import HeaderError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LIBERTY = CASES / "headers_slow.lib"
-FOUR = CASES / "headers_pgctl_four.v"
-THREE = CASES / "headers_pgctl_three.v"
+TWO_CHAINS = CASES / "headers_pgctl_two_chains.v"
+TWO_TRICKLE = CASES / "headers_pgctl_two_trickle.v"
+ONE_MAIN = CASES / "headers_pgctl_one_main.v"
+NO_MAIN = CASES / "headers_pgctl_no_main.v"
 NO_RON = CASES / "headers_run_no_ron.txt"
 LIMITS = ROOT / "signoff" / "ughvsync.limits.toml"
 SWEEP = ROOT / "studies" / "header_sizing" / "sweep.csv"
+BENCH = ROOT / "benches" / "hdr_dc.sp"
 REAL = {"--liberty": "views/lib/ughvsync_slow_3p00V_125C.lib", "--header": "build/extracted/ug_hdr_x4.spice",
-        "--netlist": "block/pgctl/pgctl.v"}
+        "--main-header": "build/extracted/ug_hdr_x16.spice", "--netlist": "block/pgctl/pgctl.v"}
 ROW = re.compile(r"(?m)^\| (.+?) \| (.+?) \|$")
 
 # hand calculation from the case Liberty (pJ, pF, V)
@@ -40,11 +44,32 @@ def variant(tmp_path, source, edit, suffix):
     return path
 
 
+def case_arguments(tmp_path, changes=None):
+    """Command line on the case Liberty and netlist and the real header netlists, with changes by option."""
+    options = {"--liberty": LIBERTY, "--header": ROOT / REAL["--header"],
+               "--main-header": ROOT / REAL["--main-header"], "--netlist": TWO_CHAINS, "--limits": LIMITS,
+               "--out": tmp_path / "headers.md", "--work": tmp_path / "run"}
+    options.update(changes or {})
+    return [str(item) for pair in options.items() for item in pair]
+
+
 def run_main(tmp_path, netlist, liberty=LIBERTY):
-    out = tmp_path / "headers.md"
-    code = headers.main(["--liberty", str(liberty), "--header", str(ROOT / REAL["--header"]),
-                         "--netlist", str(netlist), "--out", str(out), "--limits", str(LIMITS)])
-    return code, out
+    code = headers.main(case_arguments(tmp_path, {"--netlist": netlist, "--liberty": liberty}))
+    return code, tmp_path / "headers.md"
+
+
+def meeting_current(ron_trickle, ron_main, main):
+    """The current whose drop with one ug_hdr_x4 and main ug_hdr_x16 is exactly the limit."""
+    return headers.DROP_LIMIT_V*(1/ron_trickle + main/ron_main)
+
+
+def study_ron(corner):
+    with open(SWEEP) as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if row["corner"] == corner and float(row["l_um"]) == pytest.approx(0.40)
+                and float(row["w_um"]) == pytest.approx(1.21)]
+    assert len(rows) == 1, f"{SWEEP}: {len(rows)} rows for {corner}, L 0.40 um, W 1.21 um"
+    return float(rows[0]["ron_ohm"])
 
 
 def figures(report):
@@ -98,23 +123,45 @@ def test_lookup_just_past_the_table(slew, load):
 
 # header count
 
-@pytest.mark.parametrize("drop_mv, expected", [(10.001, 5), (9.999, 4)])
-def test_count_just_past_the_limit(drop_mv, expected):
-    current = 100e-6
-    ron = 4*drop_mv*1e-3/current
-    assert headers.header_count(current, ron) == expected
+def test_trickle_count_is_one():
+    assert headers.TRICKLE_HEADERS == 1
 
 
-@pytest.mark.parametrize("total_mv, expected", [(5.0, 2), (0.0, 2), (25.0, 3), (19.999, 2), (20.001, 3)])
-def test_count_never_below_two(total_mv, expected):
-    assert headers.header_count(total_mv*1e-3, 1.0) == expected
+@pytest.mark.parametrize("main, share, expected", [(2, 0.9999, 2), (2, 1.0001, 3), (5, 0.9999, 5), (5, 1.0001, 6)])
+def test_count_just_inside_and_just_past_the_limit(main, share, expected):
+    current = share*meeting_current(1500.0, 380.0, main)
+    count = headers.main_count(current, 1500.0, 380.0)
+    assert count == expected
+    assert headers.drop(current, 1500.0, 380.0, 1, count) <= headers.DROP_LIMIT_V
+    assert headers.drop(current, 1500.0, 380.0, 1, count - 1) > headers.DROP_LIMIT_V or count == 2
 
 
-@pytest.mark.parametrize("current, ron", [(1e-5, 0.0), (1e-5, -100.0), (1e-5, math.nan), (-1e-5, 100.0),
-                                          (math.inf, 100.0)])
-def test_count_refuses_bad_figures(current, ron):
+@pytest.mark.parametrize("current", [0.0, 1e-9, 5e-6])
+def test_count_never_below_two(current):
+    assert headers.main_count(current, 1500.0, 380.0) == 2
+
+
+@pytest.mark.parametrize("ron_trickle, ron_main, expected", [(25.0, 70.0, 5), (70.0, 25.0, 3), (20.0, 110.0, 6),
+                                                             (110.0, 20.0, 2)])
+def test_unequal_rons_in_both_orders(ron_trickle, ron_main, expected):
+    # 1 mA within 10 mV asks for 100 mS, of which the trickle header gives 1/ron_trickle
+    count = headers.main_count(1e-3, ron_trickle, ron_main)
+    assert count == expected
+    assert count == max(2, math.ceil(ron_main*(0.1 - 1/ron_trickle)))
+
+
+def test_drop_is_the_current_over_both_chains():
+    assert headers.drop(1e-3, 100.0, 40.0, 1, 2) == pytest.approx(1e-3/(1/100 + 2/40), rel=1e-12)
+    assert headers.drop(1e-3, 100.0, 40.0, 0, 0) == math.inf
+
+
+@pytest.mark.parametrize("current, ron_trickle, ron_main", [
+    (1e-5, 0.0, 380.0), (1e-5, -100.0, 380.0), (1e-5, math.nan, 380.0), (1e-5, 1500.0, 0.0),
+    (1e-5, 1500.0, -100.0), (1e-5, 1500.0, math.inf), (-1e-5, 1500.0, 380.0), (math.inf, 1500.0, 380.0),
+    (math.nan, 1500.0, 380.0)])
+def test_count_refuses_bad_figures(current, ron_trickle, ron_main):
     with pytest.raises(HeaderError):
-        headers.header_count(current, ron)
+        headers.main_count(current, ron_trickle, ron_main)
 
 
 # liberty faults
@@ -154,53 +201,97 @@ def test_liberty_without_a_figure_fails(tmp_path, edit, message):
 
 # header run faults
 
-def test_output_without_ron_fails():
-    with pytest.raises(HeaderError, match="no value for ron_ohm"):
-        headers.ron_from_output(NO_RON.read_text(), "case")
+def test_output_without_ron_x16_fails():
+    assert "ron_x4_ohm = 1497.15" in NO_RON.read_text()
+    with pytest.raises(HeaderError, match="no value for ron_x16_ohm"):
+        headers.rons_from_output(NO_RON.read_text(), "case")
 
 
-@pytest.mark.parametrize("line, message", [("ron_ohm = ", "no value"), ("ron_ohm = failed", "no value"),
-                                           ("ron_ohm = -12.5", "not positive"), ("ron_ohm = 1e3x", "unparsable"),
-                                           ("ron_ohm = 1497.15\nron_ohm = 1497.15", "printed twice")])
-def test_output_with_a_bad_ron_fails(line, message):
+def test_output_without_ron_x4_fails():
+    output = NO_RON.read_text().replace("ron_x4_ohm = 1497.15\n", "") + "ron_x16_ohm = 378.41\n"
+    with pytest.raises(HeaderError, match="no value for ron_x4_ohm"):
+        headers.rons_from_output(output, "case")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("ron_x16_ohm = ", "no value"), ("ron_x16_ohm = failed", "no value"), ("ron_x16_ohm = -12.5", "not positive"),
+    ("ron_x16_ohm = 0", "ron_x16_ohm is 0.0, not positive"), ("ron_x16_ohm = 1e3x", "unparsable"),
+    ("ron_x16_ohm = 378.41\nron_x16_ohm = 378.41", "printed twice"), ("ron_x16_ohm = nan", "value for ron_x16_ohm")])
+def test_output_with_a_bad_ron_x16_fails(line, message):
     with pytest.raises(HeaderError, match=message):
-        headers.ron_from_output(NO_RON.read_text() + line + "\n", "case")
+        headers.rons_from_output(NO_RON.read_text() + line + "\n", "case")
 
 
-def test_output_with_ron_is_read():
-    assert headers.ron_from_output(NO_RON.read_text() + "ron_ohm = 1497.15\n", "case") == 1497.15
+@pytest.mark.parametrize("figure, message", [("-1497.15", "ron_x4_ohm is -1497.15, not positive"),
+                                             ("0", "ron_x4_ohm is 0.0, not positive")])
+def test_output_with_a_bad_ron_x4_fails(figure, message):
+    output = NO_RON.read_text().replace("ron_x4_ohm = 1497.15", f"ron_x4_ohm = {figure}")
+    with pytest.raises(HeaderError, match=message):
+        headers.rons_from_output(output + "ron_x16_ohm = 378.41\n", "case")
 
 
-def test_header_without_its_subcircuit_fails(tmp_path):
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text("* no header here\n.subckt ug_tap VDD VNW VSS\n.ends\n")
+def test_output_with_both_rons_is_read():
+    assert headers.rons_from_output(NO_RON.read_text() + "ron_x16_ohm = 378.41\n", "case") == (1497.15, 378.41)
+
+
+def test_header_netlists_without_their_subcircuits_fail(tmp_path):
+    trickle, main = ROOT / REAL["--header"], ROOT / REAL["--main-header"]
+    tap = tmp_path / "cell.spice"
+    tap.write_text("* no header here\n.subckt ug_tap VDD VNW VSS\n.ends\n")
+    both = tmp_path / "both.spice"
+    both.write_text(trickle.read_text() + main.read_text())
     corner = headers.slow_corner(LIMITS)
-    with pytest.raises(HeaderError, match=r"no \.subckt ug_hdr_x4"):
-        headers.header_ron(netlist, corner, ROOT / "benches" / "hdr_dc.sp", tmp_path / "run")
-    with pytest.raises(HeaderError, match="cannot be read"):
-        headers.header_ron(tmp_path / "none.spice", corner, ROOT / "benches" / "hdr_dc.sp", tmp_path / "run")
+    for netlists, message in [((tap, main), r"cell.spice: no \.subckt ug_hdr_x4"),
+                              ((trickle, tap), r"cell.spice: no \.subckt ug_hdr_x16"),
+                              ((trickle, trickle), r"no \.subckt ug_hdr_x16"),
+                              ((both, main), r"2 \.subckt ug_hdr_x16, expected one"),
+                              ((tmp_path / "none.spice", main), "none.spice: cannot be read"),
+                              ((trickle, tmp_path / "none.spice"), "none.spice: cannot be read")]:
+        with pytest.raises(HeaderError, match=message):
+            headers.header_rons(*netlists, corner, BENCH, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+
+def test_one_run_takes_both_cdl_headers_as_x_instances(tmp_path, monkeypatch):
+    runs = []
+
+    def run(folder, title, netlist, corner, body, names):
+        runs.append(Path(netlist).read_text())
+        return {"ron_x4_ohm": 1500.0, "ron_x16_ohm": 380.0}
+
+    monkeypatch.setattr(headers.spice, "simulate", run)
+    cdl = [ROOT / "cells" / cell / f"{cell}.cdl" for cell in ("ug_hdr_x4", "ug_hdr_x16")]
+    assert headers.header_rons(*cdl, headers.slow_corner(LIMITS), BENCH, tmp_path / "run") == (1500.0, 380.0)
+    assert len(runs) == 1
+    assert re.findall(r"(?im)^\.subckt (\S+)", runs[0]) == ["ug_hdr_x4", "ug_hdr_x16"]
+    assert not re.search(r"(?m)^M", runs[0])
+    assert len(re.findall(r"(?m)^XMP_H\d+ ", runs[0])) == 4 + 16
 
 
 # netlist
 
-def test_census_of_the_case_netlists():
-    assert headers.census(headers.read_netlist(FOUR), FOUR) == (4, 6)
-    assert headers.census(headers.read_netlist(THREE), THREE) == (3, 6)
+@pytest.mark.parametrize("netlist, expected", [(TWO_CHAINS, (1, 2, 6)), (TWO_TRICKLE, (2, 2, 6)),
+                                               (ONE_MAIN, (1, 1, 6)), (NO_MAIN, (1, 0, 6))])
+def test_census_of_the_case_netlists(netlist, expected):
+    assert headers.census(headers.read_netlist(netlist), netlist) == expected
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("endmodule", ""), "0 complete modules"),
     (lambda text: text + "module extra (A);\n  input A;\nendmodule\n", "2 complete modules"),
-    (lambda text: text.replace(".SLEEP(sleep), .SLEEPOUT(sleep_0)", "sleep, sleep_0"), "connections of u_hdr_0"),
+    (lambda text: text.replace(".SLEEP(sleep), .SLEEPOUT(trickle_off)", "sleep, trickle_off"),
+     "connections of u_hdr_t0"),
     (lambda text: text.replace(".Q(rst_b));", ".Q(rst_b))"), "not understood"),
     (lambda text: text.replace("endmodule", "  assign DOUT = DIN;\nendmodule"), "statement 'assign"),
-    (lambda text: text.replace("u_hdr_0", "sw_hdr_0"), "sw_hdr_0, which are neither"),
+    (lambda text: text.replace("u_hdr_m0 ", "sw_hdr_m0 "), "sw_hdr_m0, which are neither"),
     (lambda text: text.replace(" sw_reg_", " reg_"), "no ug_dfrbp_1 in the switched region"),
-    (lambda text: text.replace("u_hdr_1", "u_hdr_0"), "used twice: u_hdr_0"),
+    (lambda text: text.replace("u_hdr_m1", "u_hdr_m0"), "used twice: u_hdr_m0"),
     (lambda text: "garbage\n" + text, "text outside the module"),
 ])
 def test_netlist_that_cannot_be_read_fails(tmp_path, edit, message):
-    path = variant(tmp_path, FOUR, edit, ".v")
+    path = variant(tmp_path, TWO_CHAINS, edit, ".v")
+    assert path.read_text() != TWO_CHAINS.read_text()
     with pytest.raises(HeaderError, match=message):
         headers.census(headers.read_netlist(path), path)
 
@@ -213,39 +304,101 @@ def test_missing_netlist_fails(tmp_path):
 # command line
 
 @pytest.fixture
-def case_ron(monkeypatch):
-    # 1600 ohm at the case current gives 36.2 mV over one header, so four are needed
-    monkeypatch.setattr(headers, "header_ron", lambda *arguments: 1600.0)
-    assert headers.header_count(CURRENT, 1600.0) == 4
+def case_rons(monkeypatch):
+    # 1600 and 400 ohm give 6.8 mV at the case current with one ug_hdr_x16 beside the ug_hdr_x4
+    monkeypatch.setattr(headers, "header_rons", lambda *arguments: (1600.0, 400.0))
+    assert headers.main_count(CURRENT, 1600.0, 400.0) == 2
 
 
-def test_main_passes_when_the_netlist_has_the_count(tmp_path, case_ron, capsys):
-    code, out = run_main(tmp_path, FOUR)
+@pytest.fixture
+def case_rons_three(monkeypatch):
+    # 4000 and 1100 ohm give 10.95 mV with two ug_hdr_x16 and 7.6 mV with three
+    monkeypatch.setattr(headers, "header_rons", lambda *arguments: (4000.0, 1100.0))
+    assert headers.main_count(CURRENT, 4000.0, 1100.0) == 3
+
+
+def test_main_passes_when_the_netlist_has_both_counts(tmp_path, case_rons, capsys):
+    code, out = run_main(tmp_path, TWO_CHAINS)
     assert code == 0, capsys.readouterr().err
     report = out.read_text()
-    assert report.splitlines()[0].startswith(f"<!-- generated by pgctl.headers from {LIBERTY}")
+    assert report.splitlines()[0] == (f"<!-- generated by pgctl.headers from {LIBERTY}, {ROOT / REAL['--header']}, "
+                                      f"{ROOT / REAL['--main-header']}, {headers.BENCH}, {TWO_CHAINS}, {LIMITS} -->")
     rows = figures(report)
-    assert rows["header count N"] == "4"
-    assert value(rows["drop at 3 headers"]) == pytest.approx(CURRENT*1600/3*1e3, rel=1e-3)
-    assert value(rows["drop at 4 headers"]) == pytest.approx(CURRENT*1600/4*1e3, rel=1e-3)
+    assert rows["trickle count Nt"] == "1"
+    assert rows["main count Nm"] == "2"
+    assert rows["ug_hdr_x4 in the netlist"] == "1"
+    assert rows["ug_hdr_x16 in the netlist"] == "2"
+    assert value(rows["trickle header Ron (ug_hdr_x4)"]) == 1600
+    assert value(rows["main header Ron (ug_hdr_x16)"]) == 400
+    assert value(rows["parallel resistance at 1 ug_hdr_x4 and 2 ug_hdr_x16"]) == pytest.approx(1/(1/1600 + 2/400),
+                                                                                              rel=1e-3)
+    assert value(rows["drop at 1 ug_hdr_x4 and 1 ug_hdr_x16"]) == pytest.approx(CURRENT/(1/1600 + 1/400)*1e3, rel=1e-3)
+    assert value(rows["drop at 1 ug_hdr_x4 and 2 ug_hdr_x16"]) == pytest.approx(CURRENT/(1/1600 + 2/400)*1e3, rel=1e-3)
+    assert "1 ug_hdr_x4 and 2 ug_hdr_x16" in capsys.readouterr().out
 
 
-def test_main_fails_when_the_netlist_count_differs(tmp_path, case_ron, capsys):
-    code, _ = run_main(tmp_path, THREE)
+def test_main_fails_with_one_trickle_header_too_many(tmp_path, case_rons, capsys):
+    code, out = run_main(tmp_path, TWO_TRICKLE)
     assert code == 1
-    assert "has 3 ug_hdr_x4, but the drop limit asks for 4" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1
+    assert "has 2 ug_hdr_x4, but the trickle chain takes 1" in err
+    assert "ug_hdr_x16" not in err
+    assert figures(out.read_text())["ug_hdr_x4 in the netlist"] == "2"
+
+
+@pytest.mark.parametrize("netlist, rons, found, wanted", [
+    (ONE_MAIN, "case_rons", 1, 2), (TWO_CHAINS, "case_rons_three", 2, 3), (NO_MAIN, "case_rons", 0, 2)])
+def test_main_fails_with_too_few_main_headers(tmp_path, capsys, request, netlist, rons, found, wanted):
+    request.getfixturevalue(rons)
+    code, _ = run_main(tmp_path, netlist)
+    assert code == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1
+    assert f"has {found} ug_hdr_x16, but the drop limit asks for {wanted}" in err
+    assert "ug_hdr_x4," not in err
+
+
+def test_main_names_both_faults_on_one_line(tmp_path, case_rons, capsys):
+    netlist = variant(tmp_path, TWO_TRICKLE, lambda text: text.replace(
+        "  ug_hdr_x16 u_hdr_m1 (.SLEEP(main_0), .SLEEPOUT(main_off));\n", ""), ".v")
+    code, _ = run_main(tmp_path, netlist)
+    assert code == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1
+    assert "has 2 ug_hdr_x4, but the trickle chain takes 1 and 1 ug_hdr_x16, but the drop limit asks for 2" in err
 
 
 @pytest.mark.parametrize("liberty, netlist, message", [
-    ("none.lib", FOUR, "cannot be read"), (CASES / "headers_garbled.lib", FOUR, "liberty-parser refused it"),
-    (LIBERTY, "none.v", "cannot be read")])
-def test_main_fails_on_a_bad_input(tmp_path, case_ron, capsys, liberty, netlist, message):
+    ("none.lib", TWO_CHAINS, "cannot be read"),
+    (CASES / "headers_garbled.lib", TWO_CHAINS, "liberty-parser refused it"), (LIBERTY, "none.v", "cannot be read")])
+def test_main_fails_on_a_bad_input(tmp_path, case_rons, capsys, liberty, netlist, message):
     liberty = tmp_path / liberty if isinstance(liberty, str) else liberty
     netlist = tmp_path / netlist if isinstance(netlist, str) else netlist
     code, out = run_main(tmp_path, netlist, liberty)
     assert code == 1
-    assert message in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and message in err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("option", ["--header", "--main-header"])
+def test_main_fails_on_a_missing_header_netlist(tmp_path, capsys, option):
+    assert headers.main(case_arguments(tmp_path, {option: tmp_path / "none.spice"})) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "none.spice: cannot be read" in err
+    assert not (tmp_path / "headers.md").exists()
+
+
+def test_main_fails_on_a_run_without_ron_x16(tmp_path, monkeypatch, capsys):
+    def run(folder, title, netlist, corner, body, names):
+        return spice.parse(folder, NO_RON.read_text(), names)
+
+    monkeypatch.setattr(headers.spice, "simulate", run)
+    assert headers.main(case_arguments(tmp_path)) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "no value for ron_x16_ohm" in err
+    assert not (tmp_path / "headers.md").exists()
 
 
 # the real files, one ngspice run
@@ -257,29 +410,34 @@ def real(tmp_path_factory):
     result = subprocess.run([sys.executable, "-m", "pgctl.headers", *arguments, "--out", str(folder / "headers.md"),
                              "--work", str(folder / "run")], cwd=ROOT, capture_output=True, text=True)
     assert (folder / "headers.md").is_file(), result.stderr
+    assert len(list((folder / "run").glob("*.log"))) == 1
     return result, (folder / "headers.md").read_text()
 
 
 def test_real_figures_hang_together(real):
     _, report = real
     assert report.splitlines()[0] == ("<!-- generated by pgctl.headers from views/lib/ughvsync_slow_3p00V_125C.lib, "
-                                      "build/extracted/ug_hdr_x4.spice, benches/hdr_dc.sp, block/pgctl/pgctl.v -->")
+                                      "build/extracted/ug_hdr_x4.spice, build/extracted/ug_hdr_x16.spice, "
+                                      "benches/hdr_dc.sp, block/pgctl/pgctl.v, signoff/ughvsync.limits.toml -->")
     rows = figures(report)
-    count = int(rows["header count N"])
-    current, ron = value(rows["region current"])*1e-6, value(rows["header Ron"])
-    assert value(rows[f"drop at {count} headers"]) <= 10
-    assert count == 2 or value(rows[f"drop at {count - 1} headers"]) > 10
-    assert value(rows[f"drop at {count} headers"]) == pytest.approx(current*ron/count*1e3, rel=2e-3)
+    trickle, main = int(rows["trickle count Nt"]), int(rows["main count Nm"])
+    assert trickle == 1 and main >= 2
+    current = value(rows["region current"])*1e-6
+    ron_trickle, ron_main = value(rows["trickle header Ron (ug_hdr_x4)"]), value(rows["main header Ron (ug_hdr_x16)"])
+    assert value(rows[f"drop at {trickle} ug_hdr_x4 and {main} ug_hdr_x16"]) <= 10
+    assert main == 2 or value(rows[f"drop at {trickle} ug_hdr_x4 and {main - 1} ug_hdr_x16"]) > 10
+    parallel = 1/(trickle/ron_trickle + main/ron_main)
+    assert value(rows[f"parallel resistance at {trickle} ug_hdr_x4 and {main} ug_hdr_x16"]) == pytest.approx(parallel,
+                                                                                                           rel=2e-3)
+    assert value(rows[f"drop at {trickle} ug_hdr_x4 and {main} ug_hdr_x16"]) == pytest.approx(current*parallel*1e3,
+                                                                                            rel=2e-3)
 
-    # four study fingers at ss in parallel; the pillar and rails add a few ohm
-    with open(SWEEP) as handle:
-        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
-                if row["corner"] == "ss" and float(row["l_um"]) == pytest.approx(0.40)
-                and float(row["w_um"]) == pytest.approx(1.21)]
-    assert len(rows) == 1
-    assert ron == pytest.approx(float(rows[0]["ron_ohm"])/4, rel=0.10)
+    # study fingers at ss in parallel; the pillar and rails add a few ohm
+    finger = study_ron("ss")
+    assert ron_trickle == pytest.approx(finger/4, rel=0.10)
+    assert ron_main == pytest.approx(finger/16, rel=0.10)
 
 
-def test_pgctl_has_the_header_count_it_needs(real):
+def test_pgctl_has_the_header_counts_it_needs(real):
     result, _ = real
     assert result.returncode == 0, result.stderr

@@ -13,7 +13,9 @@ from char import corners, spice, verilog
 
 CORNER = "slow_3p00V_125C"
 FLOP = "ug_dfrbp_1"
-HEADER = "ug_hdr_x4"
+TRICKLE = "ug_hdr_x4"
+MAIN = "ug_hdr_x16"
+RON = {TRICKLE: "ron_x4_ohm", MAIN: "ron_x16_ohm"}
 TAP = "ug_tap"
 REGION = "sw_"
 BENCH = Path("benches") / "hdr_dc.sp"
@@ -26,7 +28,11 @@ Q_WIRE_PF = 0.005
 Q_N_WIRE_PF = 0.002
 
 DROP_LIMIT_V = 0.010
-LEAST_HEADERS = 2
+LEAST_MAIN_HEADERS = 2
+
+# held at one until the wake-up study sets it. One ug_hdr_x4 draws about 1.3 mA of in-rush at tt into a
+# discharged VDDV, so two would pass the 2 mA limit.
+TRICKLE_HEADERS = 1
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
 NAME = r"[A-Za-z_][A-Za-z0-9_$]*"
@@ -66,9 +72,19 @@ class Result:
     flop: Flop
     flops: int
     current_a: float
-    ron_ohm: float
-    count: int
-    netlist_headers: int
+    ron_trickle_ohm: float
+    ron_main_ohm: float
+    trickle: int
+    main: int
+    netlist_trickle: int
+    netlist_main: int
+
+    def drop(self, main):
+        return drop(self.current_a, self.ron_trickle_ohm, self.ron_main_ohm, self.trickle, main)
+
+    @property
+    def parallel_ohm(self):
+        return 1/conductance(self.ron_trickle_ohm, self.ron_main_ohm, self.trickle, self.main)
 
 
 # liberty
@@ -271,8 +287,9 @@ def read_netlist(path):
 
 
 def census(instances, path):
-    """Headers in the netlist and flops in the switched region."""
-    headers = [name for cell, name in instances if cell == HEADER]
+    """Headers of the trickle and main chains, and flops in the switched region."""
+    trickle = sum(1 for cell, _ in instances if cell == TRICKLE)
+    main = sum(1 for cell, _ in instances if cell == MAIN)
     region = [(cell, name) for cell, name in instances if name.startswith(REGION)]
     strays = [name for cell, name in region if cell not in (FLOP, TAP)]
     if strays:
@@ -281,47 +298,58 @@ def census(instances, path):
     flops = sum(1 for cell, _ in region if cell == FLOP)
     if not flops:
         raise HeaderError(f"{path}: no {FLOP} in the switched region ({REGION}*)")
-    return len(headers), flops
+    return trickle, main, flops
 
 
 # header resistance
 
-def ron_from_output(output, where):
+def positive_rons(values, where):
+    for name in RON.values():
+        if values[name] <= 0:
+            raise HeaderError(f"{where}: {name} is {values[name]}, not positive")
+    return values[RON[TRICKLE]], values[RON[MAIN]]
+
+
+def rons_from_output(output, where):
     try:
-        ron = spice.parse(where, output, ["ron_ohm"])["ron_ohm"]
+        values = spice.parse(where, output, list(RON.values()))
     except spice.SimulationError as error:
         raise HeaderError(str(error)) from None
-    if ron <= 0:
-        raise HeaderError(f"{where}: ron_ohm is {ron}, not positive")
-    return ron
+    return positive_rons(values, where)
 
 
-def header_ron(netlist, corner, bench, folder):
-    """Ron of one header from the bench deck, one ngspice run in folder."""
-    netlist, bench, folder = Path(netlist), Path(bench), Path(folder)
+def header_rons(trickle_netlist, main_netlist, corner, bench, folder):
+    """Ron of both headers from the bench deck, one ngspice run in folder."""
+    netlists = {TRICKLE: Path(trickle_netlist), MAIN: Path(main_netlist)}
+    bench, folder = Path(bench), Path(folder)
     try:
-        cell = netlist.read_text()
+        cells = {cell: path.read_text() for cell, path in netlists.items()}
         lines = bench.read_text().splitlines()
     except OSError as error:
         raise HeaderError(f"{error.filename}: cannot be read ({error.strerror})") from None
-    if not re.search(rf"(?im)^\s*\.subckt\s+{HEADER}\s", cell):
-        raise HeaderError(f"{netlist}: no .subckt {HEADER}")
+    for cell, path in netlists.items():
+        if not re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", cells[cell]):
+            raise HeaderError(f"{path}: no .subckt {cell}")
+    joined = "\n".join(cells[cell] for cell in netlists)
+    for cell in netlists:
+        found = len(re.findall(rf"(?im)^\s*\.subckt\s+{cell}\s", joined))
+        if found != 1:
+            raise HeaderError(f"{netlists[TRICKLE]} and {netlists[MAIN]}: {found} .subckt {cell}, expected one")
     if not lines:
         raise HeaderError(f"{bench}: empty")
 
-    # the kit's devices are subcircuits, so a CDL's M cards must become X instances
+    # the runner includes one netlist, so both headers go into one file. The kit's devices are subcircuits,
+    # so a CDL's M cards must become X instances.
     folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / f"{HEADER}.spice"
-    copy.write_text(re.sub(r"(?im)^M", "XM", cell))
+    copy = folder / "headers.spice"
+    copy.write_text(re.sub(r"(?im)^M", "XM", joined))
 
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     try:
-        ron = spice.simulate(folder, lines[0], copy, corner, body, ["ron_ohm"])["ron_ohm"]
+        values = spice.simulate(folder, lines[0], copy, corner, body, list(RON.values()))
     except spice.SimulationError as error:
         raise HeaderError(str(error)) from None
-    if ron <= 0:
-        raise HeaderError(f"{folder}: ron_ohm is {ron}, not positive")
-    return ron
+    return positive_rons(values, folder)
 
 
 def slow_corner(limits):
@@ -333,24 +361,34 @@ def slow_corner(limits):
 
 # count
 
-def drop(current, ron, count):
-    return current*ron/count
+def conductance(ron_trickle, ron_main, trickle, main):
+    return trickle/ron_trickle + main/ron_main
 
 
-def header_count(current, ron, limit=DROP_LIMIT_V, least=LEAST_HEADERS):
-    """The least count of parallel headers whose drop stays within limit, and never below least."""
+def drop(current, ron_trickle, ron_main, trickle, main):
+    """Static drop with both chains on."""
+    total = conductance(ron_trickle, ron_main, trickle, main)
+    return current/total if total > 0 else math.inf
+
+
+def main_count(current, ron_trickle, ron_main, trickle=TRICKLE_HEADERS, limit=DROP_LIMIT_V,
+               least=LEAST_MAIN_HEADERS):
+    """The least count of main headers whose drop beside the trickle chain stays within limit, never below least."""
     if not (math.isfinite(current) and current >= 0):
         raise HeaderError(f"current {current} A is not a finite, non-negative number")
-    if not (math.isfinite(ron) and ron > 0):
-        raise HeaderError(f"Ron {ron} ohm is not a finite, positive number")
-    count = max(least, math.ceil(current*ron/limit) - 1)
-    while drop(current, ron, count) > limit:
+    for cell, ron in ((TRICKLE, ron_trickle), (MAIN, ron_main)):
+        if not (math.isfinite(ron) and ron > 0):
+            raise HeaderError(f"{cell} Ron {ron} ohm is not a finite, positive number")
+
+    # one below the closed form, so rounding can only leave the loop a step to take
+    count = max(least, math.ceil(ron_main*(current/limit - trickle/ron_trickle)) - 1)
+    while drop(current, ron_trickle, ron_main, trickle, count) > limit:
         count += 1
     return count
 
 
-def evaluate(liberty, header, netlist, bench=BENCH, limits=corners.LIMITS, work=None):
-    netlist_headers, flops = census(read_netlist(netlist), netlist)
+def evaluate(liberty, header, main_header, netlist, bench=BENCH, limits=corners.LIMITS, work=None):
+    netlist_trickle, netlist_main, flops = census(read_netlist(netlist), netlist)
     flop = read_flop(liberty)
     corner = slow_corner(limits)
     if not math.isclose(corner.vdd, flop.vdd):
@@ -359,10 +397,11 @@ def evaluate(liberty, header, netlist, bench=BENCH, limits=corners.LIMITS, work=
 
     # the scratch folder is kept when the run fails, so its deck and output can be read
     folder = Path(work) if work else Path(tempfile.mkdtemp(prefix="pgctl_headers_"))
-    ron = header_ron(header, corner, bench, folder)
+    ron_trickle, ron_main = header_rons(header, main_header, corner, bench, folder)
     if not work:
         shutil.rmtree(folder)
-    return Result(flop, flops, current, ron, header_count(current, ron), netlist_headers)
+    return Result(flop, flops, current, ron_trickle, ron_main, TRICKLE_HEADERS,
+                  main_count(current, ron_trickle, ron_main), netlist_trickle, netlist_main)
 
 
 # report
@@ -372,7 +411,7 @@ def figure(value):
 
 
 def write_report(result, out, sources):
-    flop, count = result.flop, result.count
+    flop, trickle, main = result.flop, result.trickle, result.main
     rows = [
         ("region clock", f"{figure(CLOCK_HZ/1e6)} MHz"),
         ("activity of D, Q and Q_N", f"{figure(ACTIVITY)} toggles per cycle"),
@@ -389,21 +428,30 @@ def write_report(result, out, sources):
         (f"region flops ({FLOP})", str(result.flops)),
         ("supply", f"{figure(flop.vdd)} V"),
         ("region current", f"{figure(result.current_a*1e6)} uA"),
-        ("header Ron", f"{figure(result.ron_ohm)} ohm"),
-        (f"drop at {count - 1} headers", f"{figure(drop(result.current_a, result.ron_ohm, count - 1)*1e3)} mV"),
-        (f"drop at {count} headers", f"{figure(drop(result.current_a, result.ron_ohm, count)*1e3)} mV"),
-        ("header count N", str(count)),
-        (f"{HEADER} in the netlist", str(result.netlist_headers)),
+        (f"trickle header Ron ({TRICKLE})", f"{figure(result.ron_trickle_ohm)} ohm"),
+        (f"main header Ron ({MAIN})", f"{figure(result.ron_main_ohm)} ohm"),
+        ("trickle count Nt", str(trickle)),
+        ("main count Nm", str(main)),
+        (f"parallel resistance at {trickle} {TRICKLE} and {main} {MAIN}", f"{figure(result.parallel_ohm)} ohm"),
+        *[(f"drop at {trickle} {TRICKLE} and {count} {MAIN}", f"{figure(result.drop(count)*1e3)} mV")
+          for count in (main - 1, main) if count >= 0],
+        (f"{TRICKLE} in the netlist", str(result.netlist_trickle)),
+        (f"{MAIN} in the netlist", str(result.netlist_main)),
     ]
     lines = [
         f"<!-- generated by pgctl.headers from {', '.join(str(source) for source in sources)} -->",
         "# Header count of pgctl",
         "",
-        f"The switched region is supplied through N {HEADER} headers in parallel. N is the least count, "
-        f"and never below {LEAST_HEADERS}, that keeps the static drop across the headers within "
-        f"{figure(DROP_LIMIT_V*1e3)} mV at {CORNER} with the region's average current. The current follows "
-        f"from the Liberty energies and leakage of the region's flops at the activity below, and Ron from the "
-        f"header bench on the extracted header, so the pillar and rails are included.",
+        f"The switched region is supplied through two chains of headers in parallel. The trickle chain holds "
+        f"Nt {TRICKLE} and turns on first, and the main chain of Nm {MAIN} follows two clock edges later. "
+        f"Nm is the least count, and never below {LEAST_MAIN_HEADERS}, that keeps the static drop across both "
+        f"chains within {figure(DROP_LIMIT_V*1e3)} mV at {CORNER} with the region's average current. The "
+        f"current follows from the Liberty energies and leakage of the region's flops at the activity below. "
+        f"Both Ron figures come from one run of the header testbench on the extracted headers, so the pillar "
+        f"and rails are included.",
+        "",
+        f"Nt is held at {TRICKLE_HEADERS} until the wake-up study sets it. One {TRICKLE} draws about 1.3 mA of "
+        f"in-rush at tt into a discharged VDDV, so two would pass the 2 mA limit.",
         "",
         "| figure | value |",
         "|---|---|",
@@ -414,9 +462,11 @@ def write_report(result, out, sources):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pgctl.headers",
-                                     description=f"Count of {HEADER} headers that pgctl needs at {CORNER}.")
+                                     description=f"Counts of {TRICKLE} and {MAIN} headers that pgctl needs at "
+                                                 f"{CORNER}.")
     parser.add_argument("--liberty", required=True)
-    parser.add_argument("--header", required=True, help="extracted netlist of the header")
+    parser.add_argument("--header", required=True, help=f"extracted netlist of {TRICKLE}")
+    parser.add_argument("--main-header", required=True, help=f"extracted netlist of {MAIN}")
     parser.add_argument("--netlist", required=True, help="Verilog netlist of pgctl")
     parser.add_argument("--out", required=True)
     parser.add_argument("--bench", default=str(BENCH))
@@ -425,19 +475,24 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        result = evaluate(options.liberty, options.header, options.netlist, options.bench, options.limits,
-                          options.work)
+        result = evaluate(options.liberty, options.header, options.main_header, options.netlist, options.bench,
+                          options.limits, options.work)
     except HeaderError as error:
         print(f"pgctl.headers: {error}", file=sys.stderr)
         return 1
-    write_report(result, options.out, [options.liberty, options.header, options.bench, options.netlist])
+    write_report(result, options.out, [options.liberty, options.header, options.main_header, options.bench,
+                                       options.netlist, options.limits])
 
-    if result.netlist_headers != result.count:
-        print(f"pgctl.headers: {options.netlist} has {result.netlist_headers} {HEADER}, but the drop limit "
-              f"asks for {result.count}", file=sys.stderr)
+    faults = []
+    if result.netlist_trickle != result.trickle:
+        faults.append(f"{result.netlist_trickle} {TRICKLE}, but the trickle chain takes {result.trickle}")
+    if result.netlist_main != result.main:
+        faults.append(f"{result.netlist_main} {MAIN}, but the drop limit asks for {result.main}")
+    if faults:
+        print(f"pgctl.headers: {options.netlist} has {' and '.join(faults)}", file=sys.stderr)
         return 1
-    print(f"pgctl.headers: {result.count} headers, {figure(result.current_a*1e6)} uA through "
-          f"{figure(result.ron_ohm)} ohm each")
+    print(f"pgctl.headers: {result.trickle} {TRICKLE} and {result.main} {MAIN}, {figure(result.current_a*1e6)} uA "
+          f"with a drop of {figure(result.drop(result.main)*1e3)} mV")
     return 0
 
 
