@@ -51,6 +51,7 @@ the drawn cells, which the characteriser `char/` simulates to write the Liberty 
 | ug_sync2rbp_1 | two D flip-flops in series, async active-low reset on both, Q | two flexcell `_DFFnR` stages joined with Metal2 straps | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_rstsync_1 | reset synchroniser, Q low while RESET_B is low, high on the second rising CLK edge after release | as ug_sync2rbp_1, with stage 1's D tied to VDD in Metal1 | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_hdr_x4 | PMOS sleep header, four fingers from the VDD pillar to the VDDV rail, off while SLEEP is high, SLEEP buffered to SLEEPOUT | klayout.db (`layout/ughvsync/header.py`), because flexcell joins every PMOS source to the top rail and has no pillar | drc, abutment, lvs, pex, lef and original pass in signoff |
+| ug_hdr_x16 | PMOS sleep header as ug_hdr_x4 with sixteen fingers, one pillar and one SLEEP buffer | klayout.db, the x4's generator, for the same reason | every check passes in signoff |
 | ug_inv_1 | inverter, Y = !A | flexcell `_Inv`, one finger of 1.21 um | every check passes in signoff |
 | ug_buf_2 | buffer, X = A, output stage of two fingers of 1.13 um (1.87 times the inverter's width) | flexcell `_Buf`, first stage at the least width, 7 sites where two full inverters would take 8 | every check passes in signoff |
 | ug_tiehi | constant 1 on L_HI through a PMOS from VDD, its gate held at VSS by an NMOS | flexcell `_ZeroOneDecap` with only the one pin brought out | every check passes in signoff |
@@ -82,7 +83,10 @@ right end joins the bus, so the NWell is on the pillar's VDD inside the cell. Th
 inverters sit at the left end. Their PMOS sources reach the bus on a Metal1 wire under the rail,
 and the second inverter drives SLEEPOUT and the poly bus that joins the four gates. The cell is
 14 sites wide, where the study's area model allowed 16, because the buffer shares the NWell half
-with the fingers and the pillar takes no width of its own.
+with the fingers and the pillar takes no width of its own. `ug_hdr_x16` comes from the same
+generator with sixteen fingers. Its array needs 33 sites, and the generator rounds every header up
+to an even count, so it is 34 sites wide (the study's model allowed 35). `cells/ug_hdr_x16/README.md`
+compares its Ron and Ion per unit area with the x4's.
 
 ## Verilog models
 
@@ -294,6 +298,7 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 | ug_sync2rbp_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
 | ug_rstsync_1 | 116.93 um2 (27.84 x 4.20 um) | 123.87 um2 | none (two sg13g2_dfrbpq_1 take 97.98 um2) |
 | ug_hdr_x4 | 28.22 um2 (6.72 x 4.20 um) | none stated | none (the kit has no header cell) |
+| ug_hdr_x16 | 68.54 um2 (16.32 x 4.20 um) | none stated | none (the kit has no header cell) |
 | ug_inv_1 | 6.05 um2 (1.44 x 4.20 um) | 8.85 um2 | sg13g2_inv_1, 5.44 um2 (1.44 x 3.78 um) |
 | ug_buf_2 | 14.11 um2 (3.36 x 4.20 um) | 17.70 um2 | sg13g2_buf_2, 9.07 um2 (2.40 x 3.78 um) |
 | ug_tiehi | 6.05 um2 (1.44 x 4.20 um) | 8.85 um2 | sg13g2_tiehi, 7.26 um2 (1.92 x 3.78 um) |
@@ -306,8 +311,11 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 Signoff runs each bench on the extracted netlists at both corners of the specification. The
 figures below are the worst over the corners, from `make test`, the sync2 rows from
 `signoff sim signoff/ughvsync.toml sleep_backpower_sync2`, and the header rows from
-`signoff sim signoff/ughvsync.toml hdr_dc` and `hdr_wake` (`cells/ug_hdr_x4/README.md` has both
-corners and the pre-layout values).
+`signoff sim signoff/ughvsync.toml hdr_dc` and `hdr_wake` (`cells/ug_hdr_x4/README.md` and
+`cells/ug_hdr_x16/README.md` have both corners and the pre-layout values). The wake-up rows take
+SLEEP falling to VDDV at 99 % of VDD, as Appendix A.4 of the *Low Power Methodology Manual* defines
+the charging time. The x4's wake-up limit was 6.5 ns at 90 %, and the slow RC tail of the last 9 %
+moved it to 11.0 ns.
 
 | row | bench | limit | result |
 |---|---|---|---|
@@ -319,8 +327,12 @@ corners and the pre-layout values).
 | sleep_backpower_sync2_input_current | `benches/sleep_backpower_sync2.sp` | at most 1000 pA | 3.34 pA |
 | hdr_ron | `benches/hdr_dc.sp` | at most 1630 Ohm | 1497.2 Ohm |
 | hdr_ioff | `benches/hdr_dc.sp` | at most 0.15 nA | 0.101 nA |
-| hdr_wake | `benches/hdr_wake.sp` | at most 6.5 ns | 5.71 ns |
+| hdr_wake | `benches/hdr_wake.sp` | at most 11.0 ns | 10.07 ns |
 | hdr_sleepout | `benches/hdr_wake.sp` | at most 0.75 ns | 0.593 ns |
+| hdr16_ron | `benches/hdr_dc.sp` | at most 415.6 Ohm | 378.4 Ohm |
+| hdr16_ioff | `benches/hdr_dc.sp` | at most 0.6 nA | 0.404 nA |
+| hdr16_wake | `benches/hdr_wake.sp` | at most 11.9 ns | 10.33 ns |
+| hdr16_sleepout | `benches/hdr_wake.sp` | at most 1.63 ns | 1.169 ns |
 
 The fault `tests/faults/rstsync_one_stage.patch` feeds stage 2 of `ug_rstsync_1` from VDD in the
 CDL and the generator, and signoff's faults check finds that it fails `rstsync_release_edge`.
