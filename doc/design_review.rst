@@ -2,8 +2,8 @@ Design review
 =============
 
 Findings of the plan's design review, of the second plan review, of the block plan's review (B1 to
-B5) and of the block's gate-level testbench (B6), with the fix and what covers it. "Open" means
-nothing in the project covers the finding yet.
+B5), of the block's gate-level testbench (B6) and of the review of the two header chains (C1 to C4),
+with the fix and what covers it. "Open" means nothing in the project covers the finding yet.
 
 ===== ========= ======================================================== ================================================
 id    severity  fix                                                      covered by
@@ -15,7 +15,7 @@ R1    blocker   Headers are instantiated as an explicit chain in         ``make 
                                                                          ``tests/test_floorplan_checks.py``; a PDN-0223
                                                                          or PDN-0112 in the log fails the build.
                                                                          Signoff's routed check passes the block with
-                                                                         four headers.
+                                                                         one ``ug_hdr_x4`` and two ``ug_hdr_x16``.
 R2    blocker   ``VNW`` is a ``USE POWER`` LEF pin of every row cell.    ``layout/ughvsync/lef.py`` and signoff's lef
                                                                          check of every cell. ``ug_hdr_x4`` ties its
                                                                          NWell to its ``VDD`` pillar inside. Routed LVS
@@ -51,13 +51,16 @@ R6    serious   Reduced tables, bounded bisections and a budget script.  ``char/
 R7    serious   The area goal of ``ug_dfrbp_1`` is set by dffnr_x1 plus  Signoff goal ``ug_dfrbp_1.area_um2`` (64.51 of
                 inv_x1, and the row moved to the lowest clean height, 10 66.0 um2), ``make row-height`` and
                 tracks.                                                  ``doc/row_height.rst``.
-R8    serious   Headers are extracted with RC, and the pillar cuts are   ``parasitics = "rc"`` for ``ug_hdr_x4``; signoff
-                fixed in the template. The block's header count follows  spec row ``hdr_ron`` at both corners; extracted
-                from the extracted Ron.                                  Ron against the hand calculation in
-                                                                         ``tests/test_hdr_benches.py`` (1497.2 against
-                                                                         1496.3 Ohm at ss). ``python -m pgctl.headers``
-                                                                         and ``tests/test_pgctl_headers.py`` for the
-                                                                         count.
+R8    serious   Headers are extracted with RC, and the pillar cuts are   ``parasitics = "rc"`` for both headers; signoff
+                fixed in the template. The block's header count follows  spec rows ``hdr_ron`` and ``hdr16_ron`` at both
+                from the extracted Ron.                                  corners; extracted Ron against the hand
+                                                                         calculation in ``tests/test_hdr_benches.py``
+                                                                         (1497.2 against 1496.3 Ohm at ss for the x4),
+                                                                         and the x16 within 5 % of a quarter of the
+                                                                         x4 plus its pillar and bus (378.4 against
+                                                                         382.4 Ohm). ``python -m pgctl.headers`` and
+                                                                         ``tests/test_pgctl_headers.py`` for the
+                                                                         counts.
 R9    minor     ``make_tracks.tcl`` is generated from the template's     ``python -m pgctl.tracks`` in ``make block``.
                 ``[tracks]`` table.                                      ``tests/test_block_flow.py`` finds a Via1
                                                                          landing on a Metal2 track for every signal pin
@@ -79,12 +82,24 @@ B2    serious   ``sw_rst_b`` comes from ``u_swrst_0`` and ``u_swrst_1``, ``tests
                 edges after SLEEP_ACK falls.                             SLEEP_ACK is high and requires DOUT 0 after
                                                                          wake-up, and a copy of the netlist with
                                                                          ``u_swrst_1``'s D tied high fails it.
-B3    serious   Two chains, the x4 trickle chain reaching the x16 main   Open: ``ug_hdr_x16`` is not built, so ``pgctl``
-                chain through a ``ug_sync2rbp_1``.                       has one x4 chain (``signoff/pending``).
+B3    serious   Two chains, the x4 trickle chain reaching the x16 main   ``block/pgctl/pgctl.v`` (``u_hdr_t0``,
+                chain through a ``ug_sync2rbp_1``.                       ``u_mainsync``, ``u_hdr_m0``, ``u_hdr_m1``).
+                                                                         The chain checks of ``python -m
+                                                                         pgctl.floorplan`` with their cases (chains
+                                                                         swapped, ``u_mainsync`` bypassed, an x4 in the
+                                                                         main chain) in
+                                                                         ``tests/test_floorplan_checks.py``; the
+                                                                         gate-level testbench checks that the main
+                                                                         chain's first SLEEP falls exactly two edges
+                                                                         after the trickle chain's last SLEEPOUT, and a
+                                                                         netlist with ``u_mainsync`` bypassed fails it
+                                                                         (``tests/test_pgctl_sim.py``). Signoff's routed
+                                                                         check passes both masters. The in-rush figures
+                                                                         wait for the wake-up study.
 B4    serious   The header count meets the static 10 mV drop at average  The static part: ``python -m pgctl.headers``
-                current and a stated dynamic droop limit.                (four headers at 40 MHz, 8.47 mV). The droop
-                                                                         transient is open and waits for the wake-up
-                                                                         study (``signoff/pending``).
+                current and a stated dynamic droop limit.                (one x4 and two x16 at 40 MHz, 3.80 mV). The
+                                                                         droop transient is open and waits for the
+                                                                         wake-up study (``signoff/pending``).
 B5    minor     The checks name headers and switched-row taps; the       ``block/pgctl/floorplan.tcl``.
                 headers' global-connection rule comes first; no header   ``tests/test_floorplan_checks.py``: a header in
                 name starts with ``sw_``.                                a switched row passes and one in an always-on
@@ -95,4 +110,22 @@ B6    serious   A SLEEP_REQ pulse that one rising edge samples switches  Open. C
                 so the region is clocked for about three edges on state
                 that the short sleep may have corrupted. No fix is
                 chosen yet.
+C1    serious   ``u_mainsync`` and ``u_acksync`` are never reset (their  ``block/pgctl/pgctl.v`` (``u_tiehi_sync``). The
+                RESET_B comes from ``u_tiehi_sync``), so a controller    gate-level testbench asserts RESET_B while the
+                reset while the region sleeps turns the trickle chain    region sleeps, with CLK running and stopped,
+                on at once and the main chain two edges after CLK runs.  and copies of the netlist with either
+                                                                         synchroniser reset by ``rst_b`` fail it
+                                                                         (``tests/test_pgctl_sim.py``). The in-rush of
+                                                                         that case (``wakeup.reset_inrush_ma``) waits
+                                                                         for the wake-up study.
+C2    serious   The testbench forces the region to X while every header  ``tests/test_pgctl_sim.py``: the X-forcing
+                of both chains is off, not while SLEEP_ACK is high, and  monitor follows the header gates; requests of
+                a request that breaks the four-phase handshake is        one edge pass, and the three-edge request that
+                stated behaviour.                                        clocks the region on lost state is a listed
+                                                                         miss that records B6.
+C3    blocker   A sleeping region's VDDV floats near VDD, so it is       Open: waits for the wake-up study
+                judged by the current from VDD and from its held inputs  (``region_sleep.vdd_na`` and
+                and VDDV is reported.                                    ``region_sleep.input_pa``, ``signoff/pending``).
+C4    serious   The status flops with their ties and the clock buffer    Signoff's routed check, which wants every
+                stay, and ``u_tiehi_sync`` is a second real tie.         library cell in the block, in every CI run.
 ===== ========= ======================================================== ================================================

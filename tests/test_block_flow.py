@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from pgctl import merge, tracks
+from pgctl import checks, merge, tracks
 from ughvsync import template as templates
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -123,8 +123,9 @@ def test_signal_pins_land_on_metal2_tracks():
             assert any(on_track(low, high, offset, pitch, landing/2) for low, high in spans), \
                 f"{name}/{pin} has no Via1 landing on a Metal2 track"
             checked += 1
-    # the signal pins of the 25 instances of pgctl.v; taps and fills have none
-    assert checked == 75
+    # every connection of pgctl.v is a signal pin; taps and fills have none
+    netlist = checks.parse_netlist((ROOT / "block" / "pgctl" / "pgctl.v").read_text())
+    assert checked == sum(len(inst["pins"]) for inst in netlist["instances"].values()) == 78
 
 
 def test_components_read_fills_and_refuse_a_garbled_line(tmp_path):

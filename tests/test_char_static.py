@@ -204,12 +204,12 @@ def test_leakage_states():
                   for name in CELLS}
     assert {name: len(rows) for name, rows in conditions.items()} == \
         {"ug_tap": 0, "ug_dfrbp_1": 9, "ug_sync2rbp_1": 17, "ug_rstsync_1": 7, "ug_hdr_x4": 2,
-             "ug_inv_1": 2, "ug_buf_2": 2, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0}
+             "ug_inv_1": 2, "ug_buf_2": 2, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0, "ug_hdr_x16": 2}
     assert all(len(set(rows)) == len(rows) for rows in conditions.values())
     assert conditions["ug_dfrbp_1"][0] == "!CLK & !D & !RESET_B & !IQ"
     assert "CLK & !D & RESET_B & IQ2 & IQ1" in conditions["ug_sync2rbp_1"]
     assert "!CLK & D & RESET_B & IQ2 & !IQ1" in conditions["ug_sync2rbp_1"]
-    assert conditions["ug_hdr_x4"] == ["!SLEEP", "SLEEP"]
+    assert conditions["ug_hdr_x4"] == conditions["ug_hdr_x16"] == ["!SLEEP", "SLEEP"]
     # stage 1 of ug_rstsync_1 loads ones only, so stage 2 is never high under a low stage 1
     assert not [row for row in conditions["ug_rstsync_1"] if row.endswith("& IQ2 & !IQ1")]
 
@@ -217,7 +217,7 @@ def test_leakage_states():
 def test_planned_runs():
     assert {name: static.planned_runs(cell) for name, cell in CELLS.items()} == \
         {"ug_tap": 0, "ug_dfrbp_1": 27, "ug_sync2rbp_1": 35, "ug_rstsync_1": 19, "ug_hdr_x4": 8,
-             "ug_inv_1": 8, "ug_buf_2": 8, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0}
+             "ug_inv_1": 8, "ug_buf_2": 8, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0, "ug_hdr_x16": 8}
     for cell in CELLS.values():
         makers = (static.capacitance_jobs, static.leakage_jobs, static.pin_energy_jobs)
         jobs = [make(cell, TYP, "runs") for make in makers]

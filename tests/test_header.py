@@ -16,16 +16,24 @@ TEMPLATE = templates.load(ROOT / "template" / "template.toml")
 CHOICE = ROOT / "studies" / "header_sizing" / "choice.toml"
 CDL = ROOT / "cells" / "ug_hdr_x4" / "ug_hdr_x4.cdl"
 DBU = 0.001
+HEADERS = {4: "ug_hdr_x4", 16: "ug_hdr_x16"}
 
 
-@pytest.fixture(scope="module")
-def header(tmp_path_factory):
-    gds = build_header("ug_hdr_x4", 4, TEMPLATE, tmp_path_factory.mktemp("header"), Rules(), CHOICE)
+@pytest.fixture(scope="module", params=sorted(HEADERS), ids=lambda count: HEADERS[count])
+def drawn(request, tmp_path_factory):
+    count = request.param
+    gds = build_header(HEADERS[count], count, TEMPLATE, tmp_path_factory.mktemp("header"), Rules(), CHOICE)
     layout = kdb.Layout()
     layout.read(str(gds))
     cell = layout.top_cell()
-    return {name: kdb.Region(cell.shapes(layout.find_layer(*number))).merged()
-            for name, number in LAYERS.items() if layout.find_layer(*number) is not None}
+    layers = {name: kdb.Region(cell.shapes(layout.find_layer(*number))).merged()
+              for name, number in LAYERS.items() if layout.find_layer(*number) is not None}
+    return count, layers, cell.bbox()
+
+
+@pytest.fixture
+def header(drawn):
+    return drawn[1]
 
 
 def fingers(cdl):
@@ -39,18 +47,42 @@ def fingers(cdl):
     return sizes
 
 
-def test_cdl_fingers_follow_the_study():
+@pytest.mark.parametrize("count", sorted(HEADERS))
+def test_cdl_fingers_follow_the_study(count):
     length, width = load_choice(CHOICE)
-    assert fingers(CDL) == [(width, length)]*4
+    cdl = ROOT / "cells" / HEADERS[count] / f"{HEADERS[count]}.cdl"
+    assert fingers(cdl) == [(width, length)]*count
 
 
-def test_drawn_gates_follow_the_study(header):
+def test_drawn_gates_follow_the_study(drawn):
+    count, header, _ = drawn
     length, width = load_choice(CHOICE)
     gates = header["GatPoly"] & header["Activ"] & (header["pSD"] & header["NWell"])
     sizes = sorted((box.height(), box.width()) for box in (gate.bbox() for gate in gates.each()))
     buffer_gates = [size for size in sizes if size != (width, length)]
-    assert sizes.count((width, length)) == 4
+    assert sizes.count((width, length)) == count
     assert len(buffer_gates) == 2
+
+
+def test_width_is_an_even_count_of_sites(drawn):
+    count, header, _ = drawn
+    site = round(TEMPLATE["site"]["width_um"]/DBU)
+    width = header["Metal1.pin"].bbox().width()
+    assert width % (2*site) == 0
+    # the x4 needs 14 sites as drawn, and the x16's array 33, which rounds up to 34
+    assert width//site == {4: 14, 16: 34}[count]
+
+
+def test_pillar_over_the_middle_source_column(drawn):
+    count, header, _ = drawn
+    pillar = header["Metal2"].bbox()
+    sources = header["Via1"].bbox()
+    assert sources.center().x == pillar.center().x
+    # half the finger columns stand on either side of the pillar
+    gates = header["GatPoly"] & header["Activ"] & header["NWell"] & header["pSD"]
+    fingers = [gate.bbox() for gate in gates.each() if gate.bbox().height() > 1000]
+    assert len(fingers) == count
+    assert sum(1 for gate in fingers if gate.center().x < pillar.center().x) == count//2
 
 
 def test_pillar_width_and_cuts(header):
