@@ -10,3 +10,6 @@ set_input_transition 0.4 [all_inputs]
 
 report_checks -path_delay min -to [get_pins sw_reg_*/RESET_B] -group_path_count 1
 report_checks -path_delay max -to [get_pins sw_reg_*/RESET_B] -group_path_count 1
+
+# the header chains between the synchronisers
+report_checks -path_delay max -to [get_pins {u_mainsync/D u_acksync/D}] -format end

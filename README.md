@@ -171,9 +171,14 @@ SIGNOFF PASS at its end.
 
 `pgctl` is a power-gate controller built from the library's cells. `make block` places and routes it,
 and signoff's `routed` check runs the kit's DRC and LVS on its GDS. Its netlist `block/pgctl/pgctl.v` is written by hand.
-`u_rstsync` releases the controller reset `rst_b`, `u_reqsync` takes SLEEP_REQ to `sleep`, and `sleep`
-runs down one daisy chain of headers `u_hdr_0` to `u_hdr_3`. The last SLEEPOUT is taken by `u_acksync`
-to SLEEP_ACK. The switched region holds six flops `sw_reg_0` to `sw_reg_5` from DIN to DOUT. Their reset
+`u_rstsync` releases the controller reset `rst_b`, and `u_reqsync` takes SLEEP_REQ to `sleep`. The
+region is supplied through two chains of headers. `sleep` drives the trickle chain, one `ug_hdr_x4`
+(`u_hdr_t0`), which charges VDDV first when the region wakes. Its SLEEPOUT `trickle_off` reaches the
+main chain two clock edges later through `u_mainsync`, whose Q `main_sleep` drives two `ug_hdr_x16`
+(`u_hdr_m0`, `u_hdr_m1`). The main chain's last SLEEPOUT `main_off` is taken by `u_acksync` to
+SLEEP_ACK. `u_mainsync` and `u_acksync` are never reset (their RESET_B is held high by
+`u_tiehi_sync`), because their inputs are already synchronous to CLK and a reset of them while the
+region sleeps would turn both chains on at once into a discharged VDDV. The switched region holds six flops `sw_reg_0` to `sw_reg_5` from DIN to DOUT. Their reset
 `sw_rst_b` comes from `u_swrst_0` and `u_swrst_1`, so the region is held in reset while it is off and
 released two clock edges after SLEEP_ACK falls. `u_clkbuf` buffers CLK into the region's clock `sw_clk`.
 It stands in the always-on rows, so the region's current is that of the six flops alone. `u_awake`
@@ -185,36 +190,50 @@ are reset by `rst_b`, so READY rises on the first rising edge after `rst_b` is r
 | CLK | input | always-on | controller and region clock |
 | RESET_B | input | always-on | asynchronous reset, active low |
 | SLEEP_REQ | input | asynchronous | high asks for the region to be switched off |
-| SLEEP_ACK | output | always-on | high once every header is off, low once every header is on |
+| SLEEP_ACK | output | always-on | high once every header of both chains is off, low once every header is on; defined from the fourth rising CLK edge after power-up |
 | DIN, DOUT | input, output | switched | ends of the region's register chain, DOUT not isolated |
 | AWAKE | output | always-on | complement of SLEEP_ACK |
 | READY | output | always-on | low in reset, high from the first rising edge after the controller reset is released |
 | REV0 | output | always-on | revision bit, reads 0 |
 
-The header count is the least that keeps the static drop across the headers within 10 mV at
-`slow_3p00V_125C`, and never below two. The region is stated to run at 40 MHz with an activity of 0.1
-on D, Q and Q_N. From the slow Liberty energies and leakage of `ug_dfrbp_1` that gives 22.64 uA, and
-the extracted header's Ron of 1497 Ohm gives 11.3 mV with three headers and 8.47 mV with four, so the
-block has four. At 50 MHz the same region would need five (10.59 mV with four). `python -m pgctl.headers`
-computes these figures, writes them to `block/pgctl/headers.md` and fails when the netlist's count
-differs. The dynamic droop over a clock cycle is not measured yet, and stands in `signoff/pending`.
+SLEEP_REQ and SLEEP_ACK form a four-phase handshake, in which the requester holds SLEEP_REQ until
+SLEEP_ACK equals it. When the edge S samples a rising SLEEP_REQ, `sleep` rises on S+1 and turns the
+trickle chain off, `main_sleep` rises on S+3 and turns the main chain off, and SLEEP_ACK rises on S+5.
+The region reset `sw_rst_b` falls two edges later. Wake-up runs the same way, and `sw_rst_b` rises two
+edges after SLEEP_ACK falls. A controller reset while the region sleeps turns the trickle chain on at
+once, because it clears `u_reqsync`, and the main chain two edges after CLK runs. SLEEP_ACK then falls
+only once the main chain is on. The two unreset synchronisers start in an unknown state at power-up,
+so the main chain is on from the second rising CLK edge and SLEEP_ACK low from the fourth.
+
+The trickle chain holds one `ug_hdr_x4` until the wake-up study sets its count, because one draws
+about 1.3 mA of in-rush at tt into a discharged VDDV and two would pass the 2 mA limit. The main count
+is the least, and never below two, that keeps the static drop across both chains within 10 mV at
+`slow_3p00V_125C`. The region is stated to run at 40 MHz with an activity of 0.1 on D, Q and Q_N.
+From the slow Liberty energies and leakage of `ug_dfrbp_1` that gives 22.64 uA. The extracted
+headers' Ron of 1497 Ohm (`ug_hdr_x4`) and 378.4 Ohm (`ug_hdr_x16`) from one run of
+`benches/hdr_dc.sp` give 6.84 mV with one main header and 3.80 mV with two, so the floor of two
+holds. `python -m pgctl.headers` computes these figures, writes them to `block/pgctl/headers.md` and
+fails when either of the netlist's counts differs. The dynamic droop over a clock cycle is not
+measured yet, and stands in `signoff/pending`.
 
 The floorplan has four rows of 270 sites (129.60 x 16.80 um core, 134.40 x 25.20 um die).
 `block/pgctl/placement.tcl` fixes the taps and headers. Taps stand in five columns 60 sites apart in
-every row, and the headers at both ends of rows 2 and 3. The latch-up check wants each Activ shape
+every row. The trickle header sits at the left end of row 2, and the two main headers stand one above
+the other in the middle of the last gap of rows 2 and 3, so one VDD strap serves both of their pillars
+and the other six gaps of the region take the six region flops. The latch-up check wants each Activ shape
 wholly within 20 um of one tie, and 60 sites is the widest pitch at which every cell passes wherever
 it is placed (19.815 um at worst). The 58 sites between two taps take one synchroniser or one flop.
 Every other cell is placed by `global_placement` and `detailed_placement` inside the group of its
 voltage domain, with the pins placed between two global placements, and `filler_placement` then
 closes the rows with `ug_fill_4` and `ug_fill_1`. The placer's report goes to `2_place.log`. The
 switched region `SW` is rows 2 and 3, created with `create_voltage_domain` after `initialize_floorplan`,
-so its outer rails are VSS and its shared rail is VDDV. The always-on cells fill 61 % of the free sites
-of rows 0 and 1, and the region's flops 41 % of those of rows 2 and 3.
+so its outer rails are VSS and its shared rail is VDDV. The always-on cells fill 73 % of the free sites
+of rows 0 and 1, and the region's flops 44 % of those of rows 2 and 3.
 
 | row | orientation | supply rail | fixed cells, by site from the left | placed cells |
 |---|---|---|---|---|
-| 3 | MX | VDDV (bottom) | u_hdr_3 0, sw_tap 14, 74, 134, 194, 254, u_hdr_2 256 | `sw_reg_*`, fills |
-| 2 | R0 | VDDV (top) | u_hdr_0 0, sw_tap 14, 74, 134, 194, 254, u_hdr_1 256 | `sw_reg_*`, fills |
+| 3 | MX | VDDV (bottom) | sw_tap 14, 74, 134, 194, u_hdr_m1 208, sw_tap 254 | `sw_reg_*`, fills |
+| 2 | R0 | VDDV (top) | u_hdr_t0 0, sw_tap 14, 74, 134, 194, u_hdr_m0 208, sw_tap 254 | `sw_reg_*`, fills |
 | 1 | MX | VDD (bottom) | tap 14, 74, 134, 194, 254 | always-on cells, fills |
 | 0 | R0 | VDD (top) | tap 14, 74, 134, 194, 254 | always-on cells, fills |
 
@@ -228,7 +247,7 @@ alone, so the flow then moves the VDD pin of every fill inside the region to VDD
 
 | strap | centre, um from the left core edge (0.96 um wide) |
 |---|---|
-| VDD over header pillars | 4.06, 126.94 |
+| VDD over header pillars | 4.06 (trickle), 108.58 (main) |
 | VDD over tap columns | 7.20, 36.00, 64.80, 93.60, 122.40 |
 | VSS | 16.80, 26.40, 45.60, 55.20, 74.40, 84.00, 103.20, 112.80 |
 
@@ -240,7 +259,9 @@ The region reset is launched by `u_swrst_1` on CLK and must be released after th
 edge at the region flops plus their removal time. OpenSTA on the netlist with the slow Liberty and no
 wire parasitics (`sta -no_splash -exit block/pgctl/sta.tcl`, 40 MHz clock, 0.4 ns input slews) gives a
 removal slack of 0.61 ns at `sw_reg_0` (1.22 ns from CLK to `sw_rst_b` against 0.39 ns through
-`u_clkbuf` and 0.22 ns of removal time). The routed block's timing with its parasitics is not checked.
+`u_clkbuf` and 0.22 ns of removal time). The main chain from `u_mainsync` Q through both x16 to
+`u_acksync` D takes 2.65 ns, a setup slack of 21.98 ns, and the trickle chain 1.14 ns. The routed
+block's timing with its parasitics is not checked.
 
 `python -m pgctl.floorplan` checks the database after the power grid, before routing, and fails the
 build naming the instance or net. `block/pgctl/facts.py`, run by `openroad -python`, first writes what
