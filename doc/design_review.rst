@@ -79,9 +79,10 @@ B1    blocker   The tap's pillar stops M2.b / 2 short of each row edge,  ``tests
                                                                          ``tests/test_floorplan_checks.py``).
 B2    serious   ``sw_rst_b`` comes from ``u_swrst_0`` and ``u_swrst_1``, ``tests/test_pgctl_sim.py``: the gate-level
                 so the region is reset while it is off and released two  testbench forces every ``sw_reg_*`` to X while
-                edges after SLEEP_ACK falls.                             SLEEP_ACK is high and requires DOUT 0 after
-                                                                         wake-up, and a copy of the netlist with
-                                                                         ``u_swrst_1``'s D tied high fails it.
+                edges after SLEEP_ACK falls.                             every header of both chains is off and
+                                                                         requires DOUT 0 after wake-up, and a copy of
+                                                                         the netlist with ``u_swrst_1``'s D tied high
+                                                                         fails it.
 B3    serious   Two chains, the x4 trickle chain reaching the x16 main   ``block/pgctl/pgctl.v`` (``u_hdr_t0``,
                 chain through a ``ug_sync2rbp_1``.                       ``u_mainsync``, ``u_hdr_m0``, ``u_hdr_m1``).
                                                                          The chain checks of ``python -m
@@ -90,9 +91,10 @@ B3    serious   Two chains, the x4 trickle chain reaching the x16 main   ``block
                                                                          main chain) in
                                                                          ``tests/test_floorplan_checks.py``; the
                                                                          gate-level testbench checks that the main
-                                                                         chain's first SLEEP falls exactly two edges
-                                                                         after the trickle chain's last SLEEPOUT, and a
-                                                                         netlist with ``u_mainsync`` bypassed fails it
+                                                                         chain's first SLEEP moves exactly two edges
+                                                                         after the trickle chain's last SLEEPOUT
+                                                                         (checks 4.3 and 5.2), and a netlist with
+                                                                         ``u_mainsync`` bypassed fails them
                                                                          (``tests/test_pgctl_sim.py``). Signoff's routed
                                                                          check passes both masters. The in-rush figures
                                                                          wait for the wake-up study.
@@ -104,20 +106,23 @@ B5    minor     The checks name headers and switched-row taps; the       ``block
                 headers' global-connection rule comes first; no header   ``tests/test_floorplan_checks.py``: a header in
                 name starts with ``sw_``.                                a switched row passes and one in an always-on
                                                                          row fails.
-B6    serious   A SLEEP_REQ pulse that one rising edge samples switches  Open. Check 6 of ``block/pgctl/tb_pgctl.v``
-                every header off for one clock period, and ``sw_rst_b``  records the behaviour (``signoff/pending``).
-                falls only three edges after the headers are on again,
-                so the region is clocked for about three edges on state
-                that the short sleep may have corrupted. No fix is
-                chosen yet.
+B6    serious   A SLEEP_REQ pulse that breaks the handshake can switch   Open. Case 10 of ``block/pgctl/tb_pgctl.v``
+                every header off while ``sw_rst_b`` is high. With the    (plusarg ``+b6``) states the wanted behaviour,
+                two chains, a request that three edges sample leaves     and its two checks fail. The pytest case that
+                both chains off for one period from S+3 while            expects them to pass is a listed miss (xfail,
+                ``sw_rst_b`` falls only at S+7, so the region is         strict) in ``tests/test_pgctl_sim.py``
+                clocked on state that the cut destroyed. The fix, a      (``signoff/pending``).
+                region clear and an output clamp, comes with
+                ``ug_nor2_1`` and ``ug_nand2_1``.
 C1    serious   ``u_mainsync`` and ``u_acksync`` are never reset (their  ``block/pgctl/pgctl.v`` (``u_tiehi_sync``). The
                 RESET_B comes from ``u_tiehi_sync``), so a controller    gate-level testbench asserts RESET_B while the
-                reset while the region sleeps turns the trickle chain    region sleeps, with CLK running and stopped,
-                on at once and the main chain two edges after CLK runs.  and copies of the netlist with either
-                                                                         synchroniser reset by ``rst_b`` fail it
-                                                                         (``tests/test_pgctl_sim.py``). The in-rush of
-                                                                         that case (``wakeup.reset_inrush_ma``) waits
-                                                                         for the wake-up study.
+                reset while the region sleeps turns the trickle chain    region sleeps, with CLK running and stopped
+                on at once and the main chain two edges after CLK runs.  (cases 8 and 9), and copies of the netlist
+                                                                         with either synchroniser reset by ``rst_b``
+                                                                         fail them (``tests/test_pgctl_sim.py``). The
+                                                                         in-rush of that case
+                                                                         (``wakeup.reset_inrush_ma``) waits for the
+                                                                         wake-up study.
 C2    serious   The testbench forces the region to X while every header  ``tests/test_pgctl_sim.py``: the X-forcing
                 of both chains is off, not while SLEEP_ACK is high, and  monitor follows the header gates; requests of
                 a request that breaks the four-phase handshake is        one edge pass, and the three-edge request that

@@ -1,6 +1,7 @@
 import copy
 import json
 import os
+import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -18,6 +19,11 @@ CASES = ROOT / "tests" / "cases" / "floorplan"
 FACTS_SCRIPT = ROOT / "block" / "pgctl" / "facts.py"
 PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2"
 TECH_LEF = PDK / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+BLOCK_NETLIST = ROOT / "block" / "pgctl" / "pgctl.v"
+
+# the rows, region, group, masters, instances, ports and Metal2 pin shapes of mini_facts.json are what
+# facts.py writes for the database that mini.tcl builds (test_openroad_facts_match_the_hand_written_ones
+# compares them); its nets hold a reduced set of the grid's straps and via stacks
 MINI = json.loads((CASES / "mini_facts.json").read_text())
 DIFFUSION = json.loads((CASES / "mini_diffusion.json").read_text())
 NETLIST = (CASES / "mini.v").read_text()
@@ -58,6 +64,12 @@ def shift(box, dx, dy):
     return [box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy]
 
 
+def stacks(data, box):
+    """The pillar via stacks whose Metal2 and Metal3 lie inside box."""
+    return [via for via in vdd(data)["vias"] if via["name"].startswith("pillar")
+            and all(checks.contains(box, part["box"]) for part in via["boxes"] if part["layer"] in ("Metal2", "Metal3"))]
+
+
 def move(data, name, x, row):
     """Place an instance at x in row 0..3 (rows alternate R0 and MX), taking its pillar and stack along."""
     item = inst(data, name)
@@ -70,73 +82,281 @@ def move(data, name, x, row):
     for shape in data["pin_shapes"]:
         if shape["instance"] == name:
             shape["box"] = shift(shape["box"], dx, dy)
-    for via in vdd(data)["vias"]:
-        routing = [box["box"] for box in via["boxes"] if box["layer"] in ("Metal2", "Metal3")]
-        if all(checks.contains(old, box) for box in routing) and via["name"].startswith("pillar"):
-            for box in via["boxes"]:
-                box["box"] = shift(box["box"], dx, dy)
+    for via in stacks(data, old):
+        for box in via["boxes"]:
+            box["box"] = shift(box["box"], dx, dy)
 
 
-# the mini block as written by hand
+def drop(data, name):
+    """Take an instance out of the facts with its pillar shapes and stack."""
+    item = inst(data, name)
+    doomed = stacks(data, item["box"])
+    data["instances"].remove(item)
+    data["pin_shapes"] = [shape for shape in data["pin_shapes"] if shape["instance"] != name]
+    for group in data["groups"]:
+        group["instances"] = [other for other in group["instances"] if other != name]
+    vdd(data)["vias"] = [via for via in vdd(data)["vias"] if via not in doomed]
+
+
+def rewire(netlist, name, sleep, sleepout):
+    """The netlist with header name between the nets sleep and sleepout."""
+    found = re.search(rf"{name} \(\.SLEEP\(\w+\), \.SLEEPOUT\(\w+\)\)", netlist)
+    return netlist.replace(found.group(0), f"{name} (.SLEEP({sleep}), .SLEEPOUT({sleepout}))")
+
+
+def add_header(netlist, master, name, sleep, sleepout):
+    return netlist.replace("endmodule", f"  {master} {name} (.SLEEP({sleep}), .SLEEPOUT({sleepout}));\nendmodule")
+
+
+# the mini block as it stands
 def test_mini_block_passes():
     assert run() == []
 
 
 def test_counts_of_the_mini_block():
     _, design = checks.run(facts(), NETLIST, LOG, DIFFUSION, LIMITS)
-    assert checks.counts(design) == {"instances": 15, "headers": 3, "taps": 6, "fills": 0, "rails": 1,
-                                     "pillars": 9, "rows": 4}
+    assert checks.counts(design) == {"instances": 19, "headers": 4, "chains": {"trickle": 2, "main": 2}, "taps": 7,
+                                     "fills": 0, "rails": 1, "pillars": 11, "rows": 4}
 
 
-# 1: chain order and count
-def test_chain_with_two_links_swapped_fails():
+def test_block_netlist_has_both_chains():
+    netlist = checks.parse_netlist(BLOCK_NETLIST.read_text())
+    orders, nets, problems = checks.walk_chains(netlist["instances"], "the netlist")
+    assert problems == []
+    assert orders == {"trickle": ["u_hdr_t0"], "main": ["u_hdr_m0", "u_hdr_m1"]}
+    assert nets == {"trickle": ["sleep", "trickle_off"], "main": ["main_sleep", "main_0", "main_off"]}
+
+
+# 1: order and count of each chain
+SWAPPED_TRICKLE = [("u_hdr_t1", "sleep", "trickle_0"), ("u_hdr_t0", "trickle_0", "trickle_off")]
+SWAPPED_MAIN = [("u_hdr_m1", "main_sleep", "main_0"), ("u_hdr_m0", "main_0", "main_off")]
+
+
+@pytest.mark.parametrize("links, message", [
+    (SWAPPED_TRICKLE, "chain: header 1 of the trickle chain is u_hdr_t1 in the database and u_hdr_t0 in the netlist "
+                      "(database u_hdr_t1, u_hdr_t0; netlist u_hdr_t0, u_hdr_t1)"),
+    (SWAPPED_MAIN, "chain: header 1 of the main chain is u_hdr_m1 in the database and u_hdr_m0 in the netlist "
+                   "(database u_hdr_m1, u_hdr_m0; netlist u_hdr_m0, u_hdr_m1)"),
+])
+def test_chain_with_two_headers_swapped_in_the_database_fails(links, message):
     data = facts()
-    inst(data, "u_hdr_1")["pins"].update(SLEEP="sleep", SLEEPOUT="sleep_0")
-    inst(data, "u_hdr_0")["pins"].update(SLEEP="sleep_0", SLEEPOUT="sleep_1")
-    assert run(data) == ["chain: header 1 of the chain is u_hdr_1 in the database and u_hdr_0 in the netlist "
-                         "(database u_hdr_1, u_hdr_0, u_hdr_2; netlist u_hdr_0, u_hdr_1, u_hdr_2)"]
+    for name, sleep, sleepout in links:
+        inst(data, name)["pins"].update(SLEEP=sleep, SLEEPOUT=sleepout)
+    assert run(data) == [message]
 
 
-def test_chain_swapped_in_the_netlist_fails():
-    netlist = NETLIST.replace("u_hdr_0 (.SLEEP(sleep), .SLEEPOUT(sleep_0))", "u_hdr_0 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1))")
-    netlist = netlist.replace("u_hdr_1 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1))", "u_hdr_1 (.SLEEP(sleep), .SLEEPOUT(sleep_0))")
-    assert run(netlist=netlist) == ["chain: header 1 of the chain is u_hdr_0 in the database and u_hdr_1 in the "
-                                    "netlist (database u_hdr_0, u_hdr_1, u_hdr_2; netlist u_hdr_1, u_hdr_0, u_hdr_2)"]
+@pytest.mark.parametrize("links, message", [
+    (SWAPPED_TRICKLE, "chain: header 1 of the trickle chain is u_hdr_t0 in the database and u_hdr_t1 in the netlist "
+                      "(database u_hdr_t0, u_hdr_t1; netlist u_hdr_t1, u_hdr_t0)"),
+    (SWAPPED_MAIN, "chain: header 1 of the main chain is u_hdr_m0 in the database and u_hdr_m1 in the netlist "
+                   "(database u_hdr_m0, u_hdr_m1; netlist u_hdr_m1, u_hdr_m0)"),
+])
+def test_chain_with_two_headers_swapped_in_the_netlist_fails(links, message):
+    netlist = NETLIST
+    for name, sleep, sleepout in links:
+        netlist = rewire(netlist, name, sleep, sleepout)
+    assert run(netlist=netlist) == [message]
 
 
-def test_header_count_other_than_the_netlist_fails():
-    netlist = NETLIST.replace(".SLEEPOUT(sleep_done)", ".SLEEPOUT(sleep_2)").replace(
-        "  ug_dfrbp_1 u_swrst_0", "  ug_hdr_x4 u_hdr_3 (.SLEEP(sleep_2), .SLEEPOUT(sleep_done));\n  ug_dfrbp_1 u_swrst_0")
-    assert run(netlist=netlist) == ["chain: 3 headers in the database (u_hdr_0, u_hdr_1, u_hdr_2), 4 in the netlist "
-                                    "(u_hdr_0, u_hdr_1, u_hdr_2, u_hdr_3)"]
-
-
-def test_header_off_the_chain_in_the_database_fails():
+def test_first_differing_header_is_named_from_either_side():
     data = facts()
-    inst(data, "u_hdr_1")["pins"]["SLEEPOUT"] = "sleep_done"
-    inst(data, "u_hdr_2")["pins"].update(SLEEP="stray", SLEEPOUT="stray_out")
-    assert "chain: in the database header u_hdr_2 is not on the chain from u_reqsync Q" in run(data)
+    rename(data, "u_hdr_m0", "u_hdr_m9")
+    assert run(data, netlist=NETLIST.replace("u_hdr_t1", "u_hdr_t9")) == [
+        "chain: header 2 of the trickle chain is u_hdr_t1 in the database and u_hdr_t9 in the netlist "
+        "(database u_hdr_t0, u_hdr_t1; netlist u_hdr_t0, u_hdr_t9)",
+        "chain: header 1 of the main chain is u_hdr_m9 in the database and u_hdr_m0 in the netlist "
+        "(database u_hdr_m9, u_hdr_m1; netlist u_hdr_m0, u_hdr_m1)"]
 
 
-def test_chain_that_misses_the_acknowledge_synchroniser_fails():
+@pytest.mark.parametrize("last, master, name, message", [
+    ("u_hdr_t1", "ug_hdr_x4", "u_hdr_t2", "chain: 2 trickle headers in the database (u_hdr_t0, u_hdr_t1), 3 in the "
+                                          "netlist (u_hdr_t0, u_hdr_t1, u_hdr_t2)"),
+    ("u_hdr_m1", "ug_hdr_x16", "u_hdr_m2", "chain: 2 main headers in the database (u_hdr_m0, u_hdr_m1), 3 in the "
+                                           "netlist (u_hdr_m0, u_hdr_m1, u_hdr_m2)"),
+])
+def test_netlist_with_a_header_more_on_a_chain_fails(last, master, name, message):
+    sleep, end = re.search(rf"{last} \(\.SLEEP\((\w+)\), \.SLEEPOUT\((\w+)\)\)", NETLIST).groups()
+    netlist = add_header(rewire(NETLIST, last, sleep, "extra"), master, name, "extra", end)
+    assert run(netlist=netlist) == [message]
+
+
+@pytest.mark.parametrize("gone, kept, pins, message", [
+    ("u_hdr_t1", "u_hdr_t0", {"SLEEPOUT": "trickle_off"},
+     "chain: 1 trickle headers in the database (u_hdr_t0), 2 in the netlist (u_hdr_t0, u_hdr_t1)"),
+    ("u_hdr_m0", "u_hdr_m1", {"SLEEP": "main_sleep"},
+     "chain: 1 main headers in the database (u_hdr_m1), 2 in the netlist (u_hdr_m0, u_hdr_m1)"),
+])
+def test_database_with_a_header_less_on_a_chain_fails(gone, kept, pins, message):
     data = facts()
-    inst(data, "u_acksync")["pins"]["D"] = "SLEEP_REQ"
-    failures = run(data)
-    assert "chain: in the database the chain ends on net sleep_done, and u_acksync D is on SLEEP_REQ" in failures
+    drop(data, gone)
+    inst(data, kept)["pins"].update(pins)
+    assert run(data) == [message]
 
 
-def test_chain_without_synchroniser_fails():
+def test_netlist_without_a_header_on_a_chain_fails():
+    netlist = re.sub(r"  ug_hdr_x4 u_hdr_t\d [^\n]*\n", "", NETLIST).replace(".Q(sleep)", ".Q(trickle_off)")
+    assert run(netlist=netlist) == ["chain: the netlist has no header on the trickle chain"]
+
+
+# 1: masters of each chain
+TRICKLE_IN_MAIN = [("u_hdr_m0", "sleep", "trickle_0"), ("u_hdr_m1", "trickle_0", "trickle_off"),
+                   ("u_hdr_t0", "main_sleep", "main_0"), ("u_hdr_t1", "main_0", "main_off")]
+
+
+@pytest.mark.parametrize("where", ["database", "netlist"])
+def test_chains_swapped_fail(where):
+    data, netlist = facts(), NETLIST
+    for name, sleep, sleepout in TRICKLE_IN_MAIN:
+        if where == "database":
+            inst(data, name)["pins"].update(SLEEP=sleep, SLEEPOUT=sleepout)
+        else:
+            netlist = rewire(netlist, name, sleep, sleepout)
+    assert run(data, netlist) == [
+        f"chain: in the {where} header u_hdr_m0 of the trickle chain is a ug_hdr_x16, not a ug_hdr_x4",
+        f"chain: in the {where} header u_hdr_m1 of the trickle chain is a ug_hdr_x16, not a ug_hdr_x4",
+        f"chain: in the {where} header u_hdr_t0 of the main chain is a ug_hdr_x4, not a ug_hdr_x16",
+        f"chain: in the {where} header u_hdr_t1 of the main chain is a ug_hdr_x4, not a ug_hdr_x16"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ug_hdr_x16 u_hdr_m1", "ug_hdr_x4 u_hdr_m1",
+     "chain: in the netlist header u_hdr_m1 of the main chain is a ug_hdr_x4, not a ug_hdr_x16"),
+    ("ug_hdr_x4 u_hdr_t0", "ug_hdr_x16 u_hdr_t0",
+     "chain: in the netlist header u_hdr_t0 of the trickle chain is a ug_hdr_x16, not a ug_hdr_x4"),
+])
+def test_header_of_the_other_master_in_the_netlist_fails(old, new, message):
+    assert run(netlist=NETLIST.replace(old, new)) == [message]
+
+
+def test_trickle_header_moved_into_the_main_chain_in_the_database_fails():
     data = facts()
-    rename(data, "u_reqsync", "u_other")
-    assert "chain: the database has no instance u_reqsync" in run(data)
+    inst(data, "u_hdr_t0")["pins"]["SLEEPOUT"] = "trickle_off"
+    inst(data, "u_hdr_t1")["pins"].update(SLEEP="main_0", SLEEPOUT="main_1")
+    inst(data, "u_hdr_m1")["pins"]["SLEEP"] = "main_1"
+    assert run(data) == ["chain: in the database header u_hdr_t1 of the main chain is a ug_hdr_x4, not a ug_hdr_x16",
+                         "chain: 1 trickle headers in the database (u_hdr_t0), 2 in the netlist (u_hdr_t0, u_hdr_t1)"]
 
 
-# 2: one driver and one load on every link and on the acknowledge net
+# 1: where each chain starts and ends
+def test_header_off_the_chains_in_the_database_fails():
+    data = facts()
+    inst(data, "u_hdr_t0")["pins"]["SLEEPOUT"] = "trickle_off"
+    inst(data, "u_hdr_t1")["pins"].update(SLEEP="stray", SLEEPOUT="stray_out")
+    assert run(data) == ["chain: in the database header u_hdr_t1 is on neither chain",
+                         "chain: 1 trickle headers in the database (u_hdr_t0), 2 in the netlist (u_hdr_t0, u_hdr_t1)"]
+
+
+def test_header_off_the_chains_in_the_netlist_fails():
+    netlist = add_header(NETLIST, "ug_hdr_x16", "u_hdr_m2", "stray", "stray_out")
+    assert run(netlist=netlist) == ["chain: in the netlist header u_hdr_m2 is on neither chain"]
+
+
+@pytest.mark.parametrize("name, chain, end", [("u_mainsync", "trickle", "trickle_off"), ("u_acksync", "main", "main_off")])
+def test_chain_that_misses_its_end_fails(name, chain, end):
+    data = facts()
+    inst(data, name)["pins"]["D"] = "SLEEP_REQ"
+    driver = {"trickle_off": "u_hdr_t1", "main_off": "u_hdr_m1"}[end]
+    assert run(data) == [f"chain: in the database the {chain} chain ends on net {end}, and {name} D is on SLEEP_REQ",
+                         f"link: {chain} chain link {end} has 1 drivers ({driver}/SLEEPOUT) and 0 loads (none), "
+                         f"not one of each"]
+
+
+@pytest.mark.parametrize("name", ["u_reqsync", "u_mainsync", "u_acksync"])
+def test_chain_without_a_synchroniser_fails(name):
+    data = facts()
+    rename(data, name, "u_other")
+    assert run(data) == [f"chain: the database has no instance {name}"]
+
+
+def test_chain_from_an_unconnected_synchroniser_fails():
+    data = facts()
+    inst(data, "u_mainsync")["pins"]["Q"] = None
+    assert run(data) == ["chain: the database leaves u_mainsync Q unconnected"]
+
+
+def test_main_synchroniser_bypassed_in_the_netlist_fails():
+    netlist = re.sub(r"  ug_sync2rbp_1 u_mainsync [^\n]*\n", "", NETLIST)
+    netlist = rewire(netlist, "u_hdr_m0", "trickle_off", "main_0")
+    assert "u_mainsync" not in netlist
+    assert run(netlist=netlist) == ["chain: the netlist has no instance u_mainsync"]
+
+
+def test_main_synchroniser_bypassed_in_the_database_fails():
+    data = facts()
+    drop(data, "u_mainsync")
+    inst(data, "u_hdr_m0")["pins"]["SLEEP"] = "trickle_off"
+    assert run(data) == ["chain: the database has no instance u_mainsync"]
+
+
+def test_main_chain_taken_off_a_kept_main_synchroniser_fails():
+    # u_mainsync stays, but the main chain hangs on trickle_off
+    data = facts()
+    inst(data, "u_hdr_m0")["pins"]["SLEEP"] = "trickle_off"
+    netlist = rewire(NETLIST, "u_hdr_m0", "trickle_off", "main_0")
+    chain = ["header u_hdr_m0 of the trickle chain is a ug_hdr_x16, not a ug_hdr_x4",
+             "header u_hdr_m1 of the trickle chain is a ug_hdr_x16, not a ug_hdr_x4",
+             "the trickle chain ends on net main_off, and u_mainsync D is on trickle_off",
+             "the main chain ends on net main_sleep, and u_acksync D is on main_off"]
+    assert run(netlist=netlist) == [f"chain: in the netlist {line}" for line in chain]
+    assert run(data) == [f"chain: in the database {line}" for line in chain] + [
+        "link: trickle chain link trickle_off has 1 drivers (u_hdr_t1/SLEEPOUT) and 2 loads (u_hdr_m0/SLEEP, "
+        "u_mainsync/D), not one of each",
+        "link: main chain link main_sleep has 1 drivers (u_mainsync/Q) and 0 loads (none), not one of each"]
+
+
+def test_chain_that_forks_fails():
+    data = facts()
+    inst(data, "u_hdr_m1")["pins"]["SLEEP"] = "main_sleep"
+    assert run(data) == ["chain: in the database net main_sleep drives SLEEP of u_hdr_m0, u_hdr_m1",
+                         "link: main chain link main_sleep has 1 drivers (u_mainsync/Q) and 2 loads "
+                         "(u_hdr_m0/SLEEP, u_hdr_m1/SLEEP), not one of each"]
+
+
+def test_chain_that_loops_fails():
+    data = facts()
+    inst(data, "u_hdr_t1")["pins"]["SLEEPOUT"] = "trickle_0"
+    assert run(data) == ["chain: in the database the trickle chain loops back to u_hdr_t1",
+                         "link: trickle chain link trickle_0 has 2 drivers (u_hdr_t0/SLEEPOUT, u_hdr_t1/SLEEPOUT) "
+                         "and 1 loads (u_hdr_t1/SLEEP), not one of each"]
+
+
+def test_header_on_both_chains_fails():
+    data = facts()
+    inst(data, "u_mainsync")["pins"]["Q"] = "trickle_0"
+    assert run(data) == ["chain: in the database header u_hdr_t1 is on both the trickle and the main chain",
+                         "chain: in the database header u_hdr_m0 is on neither chain",
+                         "chain: in the database header u_hdr_m1 is on neither chain",
+                         "link: trickle chain link trickle_0 has 2 drivers (u_hdr_t0/SLEEPOUT, u_mainsync/Q) and "
+                         "1 loads (u_hdr_t1/SLEEP), not one of each"]
+
+
+def test_chain_with_an_unconnected_sleepout_fails():
+    data = facts()
+    inst(data, "u_hdr_m0")["pins"]["SLEEPOUT"] = None
+    assert run(data) == ["chain: in the database SLEEPOUT of u_hdr_m0 is unconnected",
+                         "chain: in the database header u_hdr_m1 is on neither chain"]
+
+
+# 2: one driver and one load on every link, from each chain's start net to its end net, and on the acknowledge net
 @pytest.mark.parametrize("name, pin, net, message", [
-    ("sw_reg_0", "D", "sleep_0", "link: chain link sleep_0 has 1 drivers (u_hdr_0/SLEEPOUT) and 2 loads "
-                                 "(sw_reg_0/D, u_hdr_1/SLEEP), not one of each"),
-    ("u_swrst_0", "Q", "sleep_1", "link: chain link sleep_1 has 2 drivers (u_hdr_1/SLEEPOUT, u_swrst_0/Q) and "
-                                  "1 loads (u_hdr_2/SLEEP), not one of each"),
+    ("sw_reg_0", "D", "sleep", "link: trickle chain link sleep has 1 drivers (u_reqsync/Q) and 2 loads "
+                               "(sw_reg_0/D, u_hdr_t0/SLEEP), not one of each"),
+    ("sw_reg_0", "D", "trickle_0", "link: trickle chain link trickle_0 has 1 drivers (u_hdr_t0/SLEEPOUT) and 2 loads "
+                                   "(sw_reg_0/D, u_hdr_t1/SLEEP), not one of each"),
+    ("u_swrst_0", "Q", "trickle_0", "link: trickle chain link trickle_0 has 2 drivers (u_hdr_t0/SLEEPOUT, "
+                                    "u_swrst_0/Q) and 1 loads (u_hdr_t1/SLEEP), not one of each"),
+    ("sw_reg_1", "D", "trickle_off", "link: trickle chain link trickle_off has 1 drivers (u_hdr_t1/SLEEPOUT) and "
+                                     "2 loads (sw_reg_1/D, u_mainsync/D), not one of each"),
+    ("u_swrst_0", "Q", "main_sleep", "link: main chain link main_sleep has 2 drivers (u_mainsync/Q, u_swrst_0/Q) "
+                                     "and 1 loads (u_hdr_m0/SLEEP), not one of each"),
+    ("sw_reg_1", "D", "main_sleep", "link: main chain link main_sleep has 1 drivers (u_mainsync/Q) and 2 loads "
+                                    "(sw_reg_1/D, u_hdr_m0/SLEEP), not one of each"),
+    ("sw_reg_0", "D", "main_0", "link: main chain link main_0 has 1 drivers (u_hdr_m0/SLEEPOUT) and 2 loads "
+                                "(sw_reg_0/D, u_hdr_m1/SLEEP), not one of each"),
+    ("sw_reg_0", "D", "main_off", "link: main chain link main_off has 1 drivers (u_hdr_m1/SLEEPOUT) and 2 loads "
+                                  "(sw_reg_0/D, u_acksync/D), not one of each"),
+    ("u_swrst_0", "Q", "main_off", "link: main chain link main_off has 2 drivers (u_hdr_m1/SLEEPOUT, u_swrst_0/Q) "
+                                   "and 1 loads (u_acksync/D), not one of each"),
     ("sw_reg_1", "D", "SLEEP_ACK", "link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and loads "
                                    "sw_reg_1/D, u_awake/A, u_swrst_0/D, not one driver and the loads u_awake/A "
                                    "and u_swrst_0/D"),
@@ -147,14 +367,21 @@ def test_chain_without_synchroniser_fails():
 def test_link_with_a_second_terminal_fails(name, pin, net, message):
     data = facts()
     inst(data, name)["pins"][pin] = net
-    assert message in run(data)
+    assert run(data) == [message]
 
 
-def test_link_driven_from_a_port_fails():
+@pytest.mark.parametrize("port, message", [
+    ({"name": "SLEEP_FORCE", "direction": "INPUT", "net": "sleep"},
+     "link: trickle chain link sleep has 2 drivers (u_reqsync/Q, port SLEEP_FORCE) and 1 loads (u_hdr_t0/SLEEP), "
+     "not one of each"),
+    ({"name": "MAIN_OFF", "direction": "OUTPUT", "net": "main_off"},
+     "link: main chain link main_off has 1 drivers (u_hdr_m1/SLEEPOUT) and 2 loads (u_acksync/D, port MAIN_OFF), "
+     "not one of each"),
+])
+def test_link_on_a_port_fails(port, message):
     data = facts()
-    data["ports"].append({"name": "SLEEP_FORCE", "direction": "INPUT", "net": "sleep"})
-    assert ("link: chain link sleep has 2 drivers (u_reqsync/Q, port SLEEP_FORCE) and 1 loads (u_hdr_0/SLEEP), "
-            "not one of each") in run(data)
+    data["ports"].append(port)
+    assert run(data) == [message]
 
 
 @pytest.mark.parametrize("name, pin, left", [("u_swrst_0", "D", "u_awake/A"), ("u_awake", "A", "u_swrst_0/D")])
@@ -168,13 +395,13 @@ def test_acknowledge_net_without_one_of_its_loads_fails(name, pin, left):
 # 3: region edges on VSS rails, whole rows
 def test_region_one_row_low_fails():
     data = facts()
-    data["regions"][0]["boxes"] = [[0, 4200, 45120, 12600]]
+    data["regions"][0]["boxes"] = [[0, 4200, 63360, 12600]]
     failures = run(data)
     assert any(line.startswith("region: bottom edge of region SW") and "R0 row" in line for line in failures)
     assert any(line.startswith("region: top edge of region SW") and "MX row" in line for line in failures)
 
 
-@pytest.mark.parametrize("box", [[0, 8401, 45120, 16800], [0, 8400, 45120, 16799]])
+@pytest.mark.parametrize("box", [[0, 8401, 63360, 16800], [0, 8400, 63360, 16799]])
 def test_region_edge_one_nanometre_off_a_row_edge_fails(box):
     data = facts()
     data["regions"][0]["boxes"] = [box]
@@ -183,18 +410,18 @@ def test_region_edge_one_nanometre_off_a_row_edge_fails(box):
 
 def test_region_narrower_than_the_rows_fails():
     data = facts()
-    data["regions"][0]["boxes"] = [[0, 8400, 45000, 16800]]
-    assert ("region: region SW (x 0.000 to 45.000 um, y 8.400 to 16.800 um) does not span the rows, which run "
-            "from x 0.000 to 45.120 um") in run(data)
+    data["regions"][0]["boxes"] = [[0, 8400, 63000, 16800]]
+    assert ("region: region SW (x 0.000 to 63.000 um, y 8.400 to 16.800 um) does not span the rows, which run "
+            "from x 0.000 to 63.360 um") in run(data)
 
 
 @pytest.mark.parametrize("order", [(2, 3), (3, 2)])
 def test_region_against_rows_of_unequal_length_in_both_orders(order):
     data = facts()
-    data["rows"][3]["box"][2] = 46080
+    data["rows"][3]["box"][2] = 64320
     data["rows"][2:4] = [data["rows"][index] for index in order]
     failures = run(data)
-    assert any("does not span the rows, which run from x 0.000 to 46.080 um" in line for line in failures)
+    assert any("does not span the rows, which run from x 0.000 to 64.320 um" in line for line in failures)
 
 
 def test_region_on_flipped_rows_fails():
@@ -209,15 +436,15 @@ def test_region_on_flipped_rows_fails():
 def test_region_edge_without_vss_rail_fails():
     data = facts()
     data["nets"]["VSS"]["wires"] = [wire for wire in data["nets"]["VSS"]["wires"] if wire["box"][1] != 16300]
-    assert ("region: top edge of region SW (x 0.000 to 45.120 um, y 8.400 to 16.800 um) is not covered by a VSS "
+    assert ("region: top edge of region SW (x 0.000 to 63.360 um, y 8.400 to 16.800 um) is not covered by a VSS "
             "rail") in run(data)
 
 
 @pytest.mark.parametrize("pieces, passes", [
-    ([[0, 16300, 20000, 17300], [20000, 16300, 45120, 17300]], True),
-    ([[20000, 16300, 45120, 17300], [0, 16300, 20000, 17300]], True),
-    ([[0, 16300, 19999, 17300], [20000, 16300, 45120, 17300]], False),
-    ([[20000, 16300, 45120, 17300], [0, 16300, 19999, 17300]], False),
+    ([[0, 16300, 20000, 17300], [20000, 16300, 63360, 17300]], True),
+    ([[20000, 16300, 63360, 17300], [0, 16300, 20000, 17300]], True),
+    ([[0, 16300, 19999, 17300], [20000, 16300, 63360, 17300]], False),
+    ([[20000, 16300, 63360, 17300], [0, 16300, 19999, 17300]], False),
 ])
 def test_vss_rail_in_pieces_along_the_region_edge(pieces, passes):
     data = facts()
@@ -239,18 +466,26 @@ def test_database_with_a_second_region_fails():
 
 
 # 4: membership
-def test_header_in_an_always_on_row_fails():
+# the strap is laid over the pillar's new place, 3.58 um into the x4 and 8.26 um into the x16
+@pytest.mark.parametrize("name, strap", [("u_hdr_t1", 50140), ("u_hdr_m1", 54820)])
+def test_header_in_an_always_on_row_fails(name, strap):
     data = facts()
-    move(data, "u_hdr_1", 29760, 0)
-    vdd(data)["wires"].append({"layer": "Metal4", "box": [33340, 0, 34300, 16800], "shape": "STRIPE"})
-    assert run(data) == ["membership: header u_hdr_1 is outside region SW",
-                         "rail pin: u_hdr_1 puts its VDDV rail pin on an always-on row"]
+    move(data, name, 46560, 1)
+    vdd(data)["wires"].append({"layer": "Metal4", "box": [strap, 0, strap + 960, 16800], "shape": "STRIPE"})
+    assert run(data) == [f"membership: header {name} is outside region SW",
+                         f"rail pin: {name} puts its VDDV rail pin on an always-on row"]
 
 
-def test_header_in_another_switched_row_passes():
+@pytest.mark.parametrize("first, second", [("u_hdr_t0", "u_hdr_t1"), ("u_hdr_m0", "u_hdr_m1")])
+def test_headers_in_the_other_switched_row_pass(first, second):
     data = facts()
-    move(data, "u_hdr_1", 23040, 3)
-    assert inst(data, "u_hdr_1")["orient"] == "MX"
+    places = [(inst(data, name)["box"][0], inst(data, name)["box"][1] // 4200) for name in (first, second)]
+
+    # the first is moved out of the way, so that the second does not take its stack along
+    move(data, first, 100000, 2)
+    move(data, second, *places[0])
+    move(data, first, *places[1])
+    assert (inst(data, first)["orient"], inst(data, second)["orient"]) == ("MX", "R0")
     assert run(data) == []
 
 
@@ -270,15 +505,16 @@ def test_always_on_instance_inside_the_region_fails():
     assert "membership: tap_r2_0 is in the group of region SW" in failures
 
 
-def test_switched_instance_left_out_of_the_group_fails():
+@pytest.mark.parametrize("name", ["sw_reg_1", "u_hdr_t0", "u_hdr_m1"])
+def test_switched_instance_left_out_of_the_group_fails(name):
     data = facts()
-    data["groups"][0]["instances"].remove("sw_reg_1")
-    assert run(data) == ["membership: sw_reg_1 is not in the group of region SW"]
+    data["groups"][0]["instances"].remove(name)
+    assert run(data) == [f"membership: {name} is not in the group of region SW"]
 
 
 def test_instance_across_the_region_edge_fails():
     data = facts()
-    data["regions"][0]["boxes"] = [[0, 8400, 45120, 14700]]
+    data["regions"][0]["boxes"] = [[0, 8400, 63360, 14700]]
     assert "membership: switched instance sw_reg_1 is across the edge of region SW" in run(data)
 
 
@@ -291,13 +527,13 @@ FILL_DIFFUSION = dict(DIFFUSION, ug_fill_1=NO_DIFFUSION)
 
 
 def with_fill(row, net, kind="CORE_SPACER"):
-    """The mini block with one ug_fill_1 at x 40 um in row 0, 2 or 3, its VDD pin on net."""
+    """The mini block with one ug_fill_1 at x 60 um in row 0, 2 or 3, its VDD pin on net."""
     data = facts()
     data["masters"]["ug_fill_1"] = dict(FILL, type=kind)
     orient = "R0" if row % 2 == 0 else "MX"
     data["instances"].append({"name": "fill_0", "master": "ug_fill_1", "orient": orient, "status": "PLACED",
-                              "origin": [40000, 4200*row + (0 if orient == "R0" else 4200)],
-                              "box": [40000, 4200*row, 40480, 4200*row + 4200],
+                              "origin": [60000, 4200*row + (0 if orient == "R0" else 4200)],
+                              "box": [60000, 4200*row, 60480, 4200*row + 4200],
                               "pins": {"VDD": net, "VNW": "VDD", "VSS": "VSS"}})
     return data
 
@@ -330,7 +566,7 @@ def test_row_cell_of_another_class_in_the_region_fails():
 
 def test_fill_across_the_region_edge_fails():
     data = with_fill(3, "VDDV")
-    data["regions"][0]["boxes"] = [[0, 8400, 45120, 14700]]
+    data["regions"][0]["boxes"] = [[0, 8400, 63360, 14700]]
     failures = run(data, diffusion=FILL_DIFFUSION)
     assert "membership: fill fill_0 is across the edge of region SW" in failures
     assert "rail pin: fill_0 lies across the edge of region SW" in failures
@@ -356,8 +592,10 @@ def test_fill_without_diffusion_shapes_fails():
     ("sw_tap_r3_0", "VDD", "VDD", "rail pin: sw_tap_r3_0/VDD of the switched-row cell is on VDD, not VDDV"),
     ("tap_r0_0", "VDD", "VDDV", "rail pin: tap_r0_0/VDD of the always-on cell is on VDDV, not VDD"),
     ("u_swrst_0", "VDD", None, "rail pin: u_swrst_0/VDD of the always-on cell is on no net, not VDD"),
-    ("u_hdr_2", "VDDV", "VDD", "rail pin: u_hdr_2/VDDV is on VDD, not VDDV"),
-    ("u_hdr_0", "VDD", "VDDV", "pillar pin: u_hdr_0/VDD is on VDDV, not VDD"),
+    ("u_hdr_t1", "VDDV", "VDD", "rail pin: u_hdr_t1/VDDV is on VDD, not VDDV"),
+    ("u_hdr_m1", "VDDV", None, "rail pin: u_hdr_m1/VDDV is on no net, not VDDV"),
+    ("u_hdr_t0", "VDD", "VDDV", "pillar pin: u_hdr_t0/VDD is on VDDV, not VDD"),
+    ("u_hdr_m0", "VDD", "VDDV", "pillar pin: u_hdr_m0/VDD is on VDDV, not VDD"),
     ("tap_r1_0", "VNW", "VDDV", "pillar pin: tap_r1_0/VNW is on VDDV, not VDD"),
     ("sw_tap_r2_0", "VNW", None, "pillar pin: sw_tap_r2_0/VNW is on no net, not VDD"),
     ("sw_reg_1", "VNW", "VDDV", "pillar pin: sw_reg_1/VNW is on VDDV, not VDD"),
@@ -372,7 +610,7 @@ def test_power_pin_on_the_wrong_net_fails(name, pin, net, message):
 def test_rail_without_any_via_fails():
     data = facts()
     vdd(data)["vias"] = [via for via in vdd(data)["vias"] if via["bottom"] != "Metal1"]
-    assert run(data) == ["rail via: VDD rail at x 0.000 to 45.120 um, y 3.700 to 4.700 um has no via from a VDD strap"]
+    assert run(data) == ["rail via: VDD rail at x 0.000 to 63.360 um, y 3.700 to 4.700 um has no via from a VDD strap"]
 
 
 def test_rail_with_broken_stacks_fails():
@@ -380,19 +618,20 @@ def test_rail_with_broken_stacks_fails():
     vias = vdd(data)["vias"]
     vdd(data)["vias"] = [via for index, via in enumerate(vias) if index not in (2, 3)]
     assert [line for line in run(data) if line.startswith("rail via: ")] == [
-        "rail via: VDD rail at x 0.000 to 45.120 um, y 3.700 to 4.700 um has no via from a VDD strap"]
+        "rail via: VDD rail at x 0.000 to 63.360 um, y 3.700 to 4.700 um has no via from a VDD strap"]
 
 
-@pytest.mark.parametrize("cut, passes", [(20000, True), (30000, False)])
+# the right piece keeps the via at x 31.43 to 32.13 um while it starts left of 32.13 um
+@pytest.mark.parametrize("cut, passes", [(32129, True), (32130, False)])
 def test_rail_pieces_each_need_a_via(cut, passes):
     data = facts()
     wires = [wire for wire in vdd(data)["wires"] if wire["layer"] != "Metal1"]
     vdd(data)["wires"] = wires + [{"layer": "Metal1", "box": [0, 3700, cut, 4700], "shape": "FOLLOWPIN"},
-                                  {"layer": "Metal1", "box": [cut, 3700, 45120, 4700], "shape": "FOLLOWPIN"}]
+                                  {"layer": "Metal1", "box": [cut, 3700, 63360, 4700], "shape": "FOLLOWPIN"}]
     failures = run(data)
     assert (failures == []) == passes
     if not passes:
-        assert failures == ["rail via: VDD rail at x 30.000 to 45.120 um, y 3.700 to 4.700 um has no via from a "
+        assert failures == ["rail via: VDD rail at x 32.130 to 63.360 um, y 3.700 to 4.700 um has no via from a "
                             "VDD strap"]
 
 
@@ -421,24 +660,25 @@ def test_pillar_under_a_vss_strap_fails():
     assert any(line.startswith("pillar via: tap_r0_1/VNW") for line in run(data))
 
 
-def test_pillar_without_via_stack_fails():
+@pytest.mark.parametrize("name, x", [("u_hdr_t0", 3710), ("u_hdr_m0", 31430)])
+def test_pillar_without_via_stack_fails(name, x):
     data = facts()
     vdd(data)["vias"] = [via for via in vdd(data)["vias"]
-                         if not (via["name"] == "pillar23" and via["boxes"][0]["box"][0] == 26750)]
-    assert run(data) == ["pillar via: u_hdr_1/VDD pillar at x 26.750 to 27.450 um, y 8.610 to 12.390 um has no via "
-                         "stack from the VDD strap over it"]
+                         if not (via["name"] == "pillar23" and via["boxes"][0]["box"][:2] == [x, 8700])]
+    assert run(data) == [f"pillar via: {name}/VDD pillar at x {x/1000:.3f} to {x/1000 + 0.7:.3f} um, y 8.610 to "
+                         f"12.390 um has no via stack from the VDD strap over it"]
 
 
-@pytest.mark.parametrize("right, passes", [(26750, False), (26751, True)])
-def test_strap_just_off_and_just_on_a_pillar(right, passes):
+@pytest.mark.parametrize("names, left", [(("u_hdr_t0", "u_hdr_t1"), 3580), (("u_hdr_m0", "u_hdr_m1"), 31300)])
+@pytest.mark.parametrize("overlap, passes", [(0, False), (1, True)])
+def test_strap_just_off_and_just_on_a_pillar(names, left, overlap, passes):
     data = facts()
-    strap = next(wire for wire in vdd(data)["wires"] if wire["box"][0] == 26620)
-    strap["box"][2] = right
-    failures = run(data)
-    assert (failures == []) == passes
-    if not passes:
-        assert "pillar via: u_hdr_1/VDD pillar at x 26.750 to 27.450 um, y 8.610 to 12.390 um has no VDD Metal4 " \
-               "strap over it" in failures
+    strap = next(wire for wire in vdd(data)["wires"] if wire["box"][0] == left)
+    strap["box"][2] = left + 130 + overlap
+    pillar = f"x {(left + 130)/1000:.3f} to {(left + 830)/1000:.3f} um"
+    assert run(data) == ([] if passes else [
+        f"pillar via: {names[0]}/VDD pillar at {pillar}, y 8.610 to 12.390 um has no VDD Metal4 strap over it",
+        f"pillar via: {names[1]}/VDD pillar at {pillar}, y 12.810 to 16.590 um has no VDD Metal4 strap over it"])
 
 
 def test_pillar_without_pin_shape_fails():
@@ -450,17 +690,17 @@ def test_pillar_without_pin_shape_fails():
 # 9: taps in every row piece
 def test_row_without_tap_fails():
     data = facts()
-    data["instances"] = [item for item in data["instances"] if item["name"] not in ("tap_r0_0", "tap_r0_1")]
-    data["pin_shapes"] = [shape for shape in data["pin_shapes"] if shape["instance"] not in ("tap_r0_0", "tap_r0_1")]
-    assert "tap: ROW_0 has no tap from x 0.000 to 45.120 um" in run(data)
+    for name in ("tap_r0_0", "tap_r0_1", "tap_r0_2"):
+        drop(data, name)
+    assert "tap: ROW_0 has no tap from x 0.000 to 63.360 um" in run(data)
 
 
 def test_row_pieces_cut_by_the_region_each_need_a_tap():
     data = facts()
     data["regions"][0]["boxes"] = [[0, 8400, 30000, 16800]]
     failures = run(data)
-    assert "tap: ROW_2 has no tap from x 30.000 to 45.120 um" in failures
-    assert "tap: ROW_3 has no tap from x 30.000 to 45.120 um" in failures
+    assert "tap: ROW_2 has no tap from x 30.000 to 63.360 um" in failures
+    assert "tap: ROW_3 has no tap from x 30.000 to 63.360 um" in failures
     assert not any(line.startswith("tap: ROW_2 has no tap from x 0.000") for line in failures)
 
 
@@ -611,7 +851,7 @@ def test_garbled_log_fails():
     (None, "pdn log: no log"),
     ("", "pdn log: the log is empty"),
     ("\n  \n", "pdn log: the log is empty"),
-    ("[INFO IFP-0001] Added 4 rows of 94 site ug_core.\n",
+    ("[INFO IFP-0001] Added 4 rows of 132 site ug_core.\n",
      "pdn log: no PDN-0001 grid insertion, so the log is not from a PDN step"),
 ])
 def test_missing_or_empty_log_fails(log, message):
@@ -628,7 +868,7 @@ def test_database_without_a_power_net_fails(name):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("instances"), "facts: facts has no instances"),
-    (lambda data: data["rows"][0].update(box=[0, 0, 45120]), "facts: facts.rows[0].box is not a valid box"),
+    (lambda data: data["rows"][0].update(box=[0, 0, 63360]), "facts: facts.rows[0].box is not a valid box"),
     (lambda data: data["instances"][0].update(status=3), "facts: facts.instances[0].status is not a valid str"),
     (lambda data: data["instances"][0].update(origin=[5, 0]), "facts: instance tap_r0_0 box does not follow"),
     (lambda data: data["instances"][0].update(orient="R90"), "facts: instance tap_r0_0 has orientation R90"),
@@ -656,7 +896,7 @@ def test_facts_that_are_not_an_object_fail():
 def test_garbled_netlist_fails(text, message):
     failures = run(netlist=text)
     assert failures[0].startswith(message)
-    assert "chain: no netlist to compare the header chain with" in failures
+    assert "chain: no netlist to compare the header chains with" in failures
 
 
 # cell diffusion from GDS
@@ -763,18 +1003,22 @@ def cli(tmp_path, capsys, facts_path=None, netlist=None, log=None, gds=None, tem
     return code, capsys.readouterr().out.splitlines()
 
 
+SUMMARY = "instances 19, headers 4 (trickle 2, main 2), taps 7, fills 0, rows 4, VDD rail pieces 1, pillars 11"
+
+
 def test_cli_passes_on_the_mini_block(tmp_path, capsys):
     code, lines = cli(tmp_path, capsys)
     assert code == 0
     assert len(lines) == 1 and lines[0].startswith("floorplan: pass on ")
-    assert "instances 15 (headers 3, taps 6, fills 0), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
+    assert SUMMARY in lines[0]
 
 
-def test_cli_fails_on_a_missing_cell_gds(tmp_path, capsys):
-    code, lines = cli(tmp_path, capsys, gds=gds_folder(tmp_path, skip=("ug_hdr_x4",)))
+@pytest.mark.parametrize("master", ["ug_hdr_x4", "ug_hdr_x16"])
+def test_cli_fails_on_a_missing_cell_gds(tmp_path, capsys, master):
+    code, lines = cli(tmp_path, capsys, gds=gds_folder(tmp_path, skip=(master,)))
     assert code == 1
-    assert f"gds: ug_hdr_x4: no GDS {tmp_path / 'gds' / 'ug_hdr_x4.gds'}" in lines
-    assert "latch-up: no diffusion shapes for master ug_hdr_x4" in lines
+    assert f"gds: {master}: no GDS {tmp_path / 'gds' / f'{master}.gds'}" in lines
+    assert f"latch-up: no diffusion shapes for master {master}" in lines
 
 
 @pytest.mark.parametrize("text, message", [
@@ -812,7 +1056,8 @@ def test_module_entry_point_exit_status(tmp_path):
 
 # through OpenROAD
 def build_mini(tmp_path, straps=None, fills=None, lefs=ROOT / "views" / "lef"):
-    names = ("ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_inv_1", "ug_fill_1", "ug_fill_4")
+    names = ("ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_hdr_x16", "ug_tiehi", "ug_inv_1", "ug_fill_1",
+             "ug_fill_4")
     env = dict(os.environ, MINI_TECH_LEF=str(TECH_LEF), MINI_CASES=str(CASES), MINI_OUT=str(tmp_path),
                MINI_LEFS=" ".join([str(ROOT / "views" / "lef" / "ug_site.lef")] +
                                   [str(lefs / f"{name}.lef") for name in names]))
@@ -842,7 +1087,7 @@ def test_openroad_mini_block_passes(tmp_path, capsys):
 
     code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
     assert code == 0, lines
-    assert "instances 15 (headers 3, taps 6, fills 0), rows 4, VDD rail pieces 1, pillars 9" in lines[0]
+    assert SUMMARY in lines[0]
 
 
 def test_openroad_facts_match_the_hand_written_ones(tmp_path):
@@ -886,12 +1131,12 @@ def test_openroad_fills_take_the_supply_of_their_row(tmp_path, capsys):
 
     code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
     assert code == 0, lines
-    assert f"instances {15 + len(placed)} (headers 3, taps 6, fills {len(placed)})" in lines[0]
+    assert f"instances {19 + len(placed)}, headers 4 (trickle 2, main 2), taps 7, fills {len(placed)}," in lines[0]
 
 
 def test_openroad_fills_left_on_vdd_fail(tmp_path, capsys):
     out, log, placed = openroad_fills(tmp_path, "vdd")
-    switched = sorted(item["name"] for item in placed if item["box"][1] >= 8400)
+    switched = [item["name"] for item in placed if item["box"][1] >= 8400]
     assert switched
 
     code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
@@ -901,7 +1146,7 @@ def test_openroad_fills_left_on_vdd_fail(tmp_path, capsys):
 
 def test_openroad_bare_pillar_fails_in_the_log(tmp_path, capsys):
     # without the strap at 29.28 um the pillars of tap_r0_1 and tap_r1_1 get no grid, and pdngen stops
-    built, database, log = build_mini(tmp_path, straps="0.48 4.06 7.20 27.10")
+    built, database, log = build_mini(tmp_path, straps="0.48 4.06 7.20 31.78 58.08")
     assert built.returncode != 0
     assert not database.exists()
     text = log.read_text()

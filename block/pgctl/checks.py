@@ -3,9 +3,10 @@ from fractions import Fraction
 from math import sqrt
 
 TAP = "ug_tap"
-HEADER = "ug_hdr_x4"
+HEADERS = ("ug_hdr_x4", "ug_hdr_x16")
 FILL = "CORE_SPACER"
 REQUEST_SYNC = "u_reqsync"
+MAIN_SYNC = "u_mainsync"
 ACK_SYNC = "u_acksync"
 ACK_LOADS = ("u_awake/A", "u_swrst_0/D")
 REGION = "SW"
@@ -15,6 +16,12 @@ RAIL_LAYER = "Metal1"
 PILLAR_LAYER = "Metal2"
 STRAP_LAYER = "Metal4"
 PLACED = ("PLACED", "FIRM", "LOCKED", "COVER")
+
+# header chains: name, start instance and pin, end instance and pin, header master
+CHAINS = (
+    ("trickle", REQUEST_SYNC, "Q", MAIN_SYNC, "D", "ug_hdr_x4"),
+    ("main", MAIN_SYNC, "Q", ACK_SYNC, "D", "ug_hdr_x16"),
+)
 
 # SG13G2 Layout Rules, section 7.2: every P+Activ in NWell within LU.a of an NWell tie, every N+Activ
 # outside NWell within LU.b of a substrate tie; the limits come from the template, which reads the kit
@@ -190,8 +197,11 @@ class Design:
                 return row
         return None
 
+    def is_header(self, inst):
+        return inst["master"] in HEADERS
+
     def switched_by_name(self, inst):
-        return inst["name"].startswith(SWITCHED_PREFIX) or inst["master"] == HEADER
+        return inst["name"].startswith(SWITCHED_PREFIX) or self.is_header(inst)
 
     def is_fill(self, inst):
         return self.masters[inst["master"]]["type"] == FILL
@@ -248,63 +258,90 @@ def parse_netlist(text):
     return {"module": module, "ports": ports, "instances": instances}
 
 
-# 1 and 2: header chain and its links
-def walk_chain(instances, where):
-    """Headers met from u_reqsync Q through SLEEP and SLEEPOUT; returns order, link nets, problems."""
-    missing = [name for name in (REQUEST_SYNC, ACK_SYNC) if name not in instances]
-    if missing:
-        return None, [], [f"chain: {where} has no instance {name}" for name in missing]
-    net = instances[REQUEST_SYNC]["pins"].get("Q")
-    end = instances[ACK_SYNC]["pins"].get("D")
-    if net is None:
-        return None, [], [f"chain: {where} leaves {REQUEST_SYNC} Q unconnected"]
-
-    headers = {name: inst for name, inst in instances.items() if inst["master"] == HEADER}
+# 1 and 2: header chains and their links
+def walk_chain(instances, where, chain, net, claimed):
+    """Headers met from net through SLEEP and SLEEPOUT; returns order, link nets, problems."""
+    name, _, _, end, end_pin, master = chain
+    headers = {key: inst for key, inst in instances.items() if inst["master"] in HEADERS}
     order, nets, problems = [], [net], []
     while True:
-        takers = sorted(name for name, inst in headers.items() if inst["pins"].get("SLEEP") == net)
+        takers = sorted(key for key, inst in headers.items() if inst["pins"].get("SLEEP") == net)
         if not takers:
             break
         if len(takers) > 1:
-            problems.append(f"chain: in {where} net {net} drives SLEEP of {', '.join(takers)}")
-            break
+            claimed.update((header, name) for header in takers if header not in claimed)
+            return order, nets, problems + [f"chain: in {where} net {net} drives SLEEP of {', '.join(takers)}"]
         header = takers[0]
         if header in order:
-            problems.append(f"chain: in {where} the chain loops back to {header}")
-            break
+            return order, nets, problems + [f"chain: in {where} the {name} chain loops back to {header}"]
+        if header in claimed:
+            return order, nets, problems + [f"chain: in {where} header {header} is on both the {claimed[header]} "
+                                            f"and the {name} chain"]
+        claimed[header] = name
         order.append(header)
+        if headers[header]["master"] != master:
+            problems.append(f"chain: in {where} header {header} of the {name} chain is a "
+                            f"{headers[header]['master']}, not a {master}")
         net = headers[header]["pins"].get("SLEEPOUT")
         if net is None:
-            problems.append(f"chain: in {where} SLEEPOUT of {header} is unconnected")
-            break
+            return order, nets, problems + [f"chain: in {where} SLEEPOUT of {header} is unconnected"]
         nets.append(net)
-    if not problems and net != end:
-        problems.append(f"chain: in {where} the chain ends on net {net}, and {ACK_SYNC} D is on {end}")
-    for header in sorted(set(headers) - set(order)):
-        problems.append(f"chain: in {where} header {header} is not on the chain from {REQUEST_SYNC} Q")
-    return (None if problems else order), nets, problems
+
+    wanted = instances[end]["pins"].get(end_pin)
+    if net != wanted:
+        problems.append(f"chain: in {where} the {name} chain ends on net {net}, and {end} {end_pin} is on "
+                        f"{wanted or 'no net'}")
+    return order, nets, problems
+
+
+def walk_chains(instances, where):
+    """Order of each chain (None where its walk failed), link nets of each chain, and the problems met."""
+    ends = [name for chain in CHAINS for name in (chain[1], chain[3])]
+    missing = [name for name in dict.fromkeys(ends) if name not in instances]
+    problems = [f"chain: {where} has no instance {name}" for name in missing]
+
+    # a chain that cannot start leaves its headers unwalked, and then none is called stray
+    orders, nets, claimed = {}, {}, {}
+    started = not missing
+    for chain in CHAINS:
+        name, start, start_pin, end = chain[:4]
+        orders[name], nets[name] = None, []
+        if start in missing or end in missing:
+            continue
+        net = instances[start]["pins"].get(start_pin)
+        if net is None:
+            problems.append(f"chain: {where} leaves {start} {start_pin} unconnected")
+            started = False
+            continue
+        order, nets[name], found = walk_chain(instances, where, chain, net, claimed)
+        orders[name] = None if found else order
+        problems += found
+    if started:
+        strays = sorted(key for key, inst in instances.items() if inst["master"] in HEADERS and key not in claimed)
+        problems += [f"chain: in {where} header {header} is on neither chain" for header in strays]
+    return orders, nets, problems
 
 
 def check_chain(design, netlist):
-    failures = []
-    built, _, problems = walk_chain(design.instances, "the database")
-    failures += problems
+    built, _, failures = walk_chains(design.instances, "the database")
     if netlist is None:
-        return failures + ["chain: no netlist to compare the header chain with"]
-    wanted, _, problems = walk_chain(netlist["instances"], "the netlist")
+        return failures + ["chain: no netlist to compare the header chains with"]
+    wanted, _, problems = walk_chains(netlist["instances"], "the netlist")
     failures += problems
-    if wanted is not None and not wanted:
-        failures.append("chain: the netlist has no header")
-    if built is None or wanted is None:
-        return failures
-    if len(built) != len(wanted):
-        failures.append(f"chain: {len(built)} headers in the database ({', '.join(built)}), "
-                        f"{len(wanted)} in the netlist ({', '.join(wanted)})")
-    elif built != wanted:
-        place = next(index for index, (got, want) in enumerate(zip(built, wanted)) if got != want)
-        failures.append(f"chain: header {place + 1} of the chain is {built[place]} in the database and "
-                        f"{wanted[place]} in the netlist (database {', '.join(built)}; "
-                        f"netlist {', '.join(wanted)})")
+
+    for name, *_ in CHAINS:
+        got, want = built[name], wanted[name]
+        if want is not None and not want:
+            failures.append(f"chain: the netlist has no header on the {name} chain")
+        if got is None or not want:
+            continue
+        if len(got) != len(want):
+            failures.append(f"chain: {len(got)} {name} headers in the database ({', '.join(got) or 'none'}), "
+                            f"{len(want)} in the netlist ({', '.join(want)})")
+        elif got != want:
+            place = next(index for index, (first, second) in enumerate(zip(got, want)) if first != second)
+            failures.append(f"chain: header {place + 1} of the {name} chain is {got[place]} in the database and "
+                            f"{want[place]} in the netlist (database {', '.join(got)}; netlist {', '.join(want)})")
     return failures
 
 
@@ -327,12 +364,18 @@ def terminals(design, net, output_port_is_load=True):
 
 def check_links(design):
     failures = []
-    _, nets, _ = walk_chain(design.instances, "the database")
-    for net in nets:
-        drivers, loads = terminals(design, net)
-        if len(drivers) != 1 or len(loads) != 1:
-            failures.append(f"link: chain link {net} has {len(drivers)} drivers ({', '.join(drivers) or 'none'}) "
-                            f"and {len(loads)} loads ({', '.join(loads) or 'none'}), not one of each")
+    _, nets, _ = walk_chains(design.instances, "the database")
+    seen = set()
+    for name, *_ in CHAINS:
+        for net in nets[name]:
+            if net in seen:
+                continue
+            seen.add(net)
+            drivers, loads = terminals(design, net)
+            if len(drivers) != 1 or len(loads) != 1:
+                failures.append(f"link: {name} chain link {net} has {len(drivers)} drivers "
+                                f"({', '.join(drivers) or 'none'}) and {len(loads)} loads "
+                                f"({', '.join(loads) or 'none'}), not one of each")
 
     # the block output SLEEP_ACK is not counted as a load of the acknowledge net
     if ACK_SYNC not in design.instances:
@@ -406,7 +449,7 @@ def check_membership(design):
             if where == "across":
                 failures.append(f"membership: fill {inst['name']} is across the edge of region {REGION}")
         elif design.switched_by_name(inst) and where != "in":
-            kind = "header" if inst["master"] == HEADER else "switched instance"
+            kind = "header" if design.is_header(inst) else "switched instance"
             side = "outside" if where == "out" else "across the edge of"
             failures.append(f"membership: {kind} {inst['name']} is {side} region {REGION}")
         elif not design.switched_by_name(inst) and where != "out":
@@ -438,7 +481,7 @@ def check_power_pins(design):
         master_pins = design.masters[inst["master"]]["pins"]
         where = design.location(inst)
 
-        if "VDDV" in master_pins:
+        if design.is_header(inst) or "VDDV" in master_pins:
             if pins.get("VDDV") != "VDDV":
                 failures.append(f"rail pin: {name}/VDDV is on {pins.get('VDDV') or 'no net'}, not VDDV")
             if where == "out":
@@ -519,7 +562,8 @@ def check_rail_vias(design):
 
 
 def pillars(design):
-    wanted = [(inst, "VNW") for inst in design.of_master(TAP)] + [(inst, "VDD") for inst in design.of_master(HEADER)]
+    wanted = [(inst, "VNW") for inst in design.of_master(TAP)]
+    wanted += [(inst, "VDD") for inst in design.instances.values() if design.is_header(inst)]
     result = []
     failures = []
     for inst, pin in sorted(wanted, key=lambda item: item[0]["name"]):
@@ -717,9 +761,11 @@ def check_nets(design):
 
 def counts(design):
     vdd = design.nets.get("VDD", {"wires": []})
+    orders, _, _ = walk_chains(design.instances, "the database")
     return {
         "instances": len(design.instances),
-        "headers": len(design.of_master(HEADER)),
+        "headers": sum(1 for inst in design.instances.values() if design.is_header(inst)),
+        "chains": {name: len(orders[name] or []) for name, *_ in CHAINS},
         "taps": len(design.of_master(TAP)),
         "fills": sum(1 for inst in design.instances.values() if design.is_fill(inst)),
         "rails": sum(1 for wire in vdd["wires"] if wire["layer"] == RAIL_LAYER and wire["shape"] == "FOLLOWPIN"),

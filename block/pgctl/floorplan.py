@@ -65,9 +65,10 @@ def main(argv=None):
         return 1
 
     count = checks.counts(design)
-    print(f"floorplan: pass on header chain, links, region, membership, power pins, rail and pillar vias, "
-          f"row taps, latch-up and PDN log; instances {count['instances']} (headers {count['headers']}, "
-          f"taps {count['taps']}, fills {count['fills']}), rows {count['rows']}, VDD rail pieces {count['rails']}, "
+    chains = ", ".join(f"{name} {length}" for name, length in count["chains"].items())
+    print(f"floorplan: pass on header chains, links, region, membership, power pins, rail and pillar vias, "
+          f"row taps, latch-up and PDN log; instances {count['instances']}, headers {count['headers']} ({chains}), "
+          f"taps {count['taps']}, fills {count['fills']}, rows {count['rows']}, VDD rail pieces {count['rails']}, "
           f"pillars {count['pillars']}")
     return 0
 

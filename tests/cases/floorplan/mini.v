@@ -1,4 +1,4 @@
-// three-header cut of pgctl for the floorplan check tests
+// cut of pgctl with both header chains for the floorplan check tests
 module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   input CLK;
   input RESET_B;
@@ -9,9 +9,12 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   output AWAKE;
 
   wire sleep;
-  wire sleep_0;
-  wire sleep_1;
-  wire sleep_done;
+  wire trickle_0;
+  wire trickle_off;
+  wire sync_hi;
+  wire main_sleep;
+  wire main_0;
+  wire main_off;
   wire swrst_q;
   wire sw_rst_b;
   wire sw_q_0;
@@ -19,12 +22,16 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   wire sw_q_n_1;
 
   ug_sync2rbp_1 u_reqsync (.CLK(CLK), .D(SLEEP_REQ), .RESET_B(RESET_B), .Q(sleep));
-  ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(sleep_done), .RESET_B(RESET_B), .Q(SLEEP_ACK));
-  ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
+  ug_hdr_x4 u_hdr_t0 (.SLEEP(sleep), .SLEEPOUT(trickle_0));
+  ug_hdr_x4 u_hdr_t1 (.SLEEP(trickle_0), .SLEEPOUT(trickle_off));
 
-  ug_hdr_x4 u_hdr_0 (.SLEEP(sleep), .SLEEPOUT(sleep_0));
-  ug_hdr_x4 u_hdr_1 (.SLEEP(sleep_0), .SLEEPOUT(sleep_1));
-  ug_hdr_x4 u_hdr_2 (.SLEEP(sleep_1), .SLEEPOUT(sleep_done));
+  ug_tiehi u_tiehi_sync (.L_HI(sync_hi));
+  ug_sync2rbp_1 u_mainsync (.CLK(CLK), .D(trickle_off), .RESET_B(sync_hi), .Q(main_sleep));
+  ug_hdr_x16 u_hdr_m0 (.SLEEP(main_sleep), .SLEEPOUT(main_0));
+  ug_hdr_x16 u_hdr_m1 (.SLEEP(main_0), .SLEEPOUT(main_off));
+
+  ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(main_off), .RESET_B(sync_hi), .Q(SLEEP_ACK));
+  ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
 
   ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(SLEEP_ACK), .RESET_B(RESET_B), .Q(swrst_q), .Q_N(sw_rst_b));
   ug_dfrbp_1 sw_reg_0 (.CLK(CLK), .D(DIN), .RESET_B(sw_rst_b), .Q(sw_q_0), .Q_N(sw_q_n_0));

@@ -265,8 +265,11 @@ block's timing with its parasitics is not checked.
 
 `python -m pgctl.floorplan` checks the database after the power grid, before routing, and fails the
 build naming the instance or net. `block/pgctl/facts.py`, run by `openroad -python`, first writes what
-the checks need from the database as JSON. The build fails on a header count or chain order other than
-the netlist's, a chain link without exactly one driver and one load, an acknowledge net with other
+the checks need from the database as JSON. The build fails on a header count or order of either chain
+other than the netlist's, a trickle chain from `u_reqsync` Q to `u_mainsync` D that holds anything but
+`ug_hdr_x4`, a main chain from `u_mainsync` Q to `u_acksync` D that holds anything but `ug_hdr_x16`, a
+header on neither chain, a link of either chain (its start and end nets included) without exactly one
+driver and one load, an acknowledge net with other
 than one driver and the loads `u_swrst_0` D and `u_awake` A, a region edge that is not a VSS rail, an
 `sw_` instance or header outside the region or any other instance in it except a fill, a fill across
 the region's edge, a rail VDD pin on the wrong supply, a pillar or VNW pin not on VDD, an always-on
@@ -276,13 +279,24 @@ PDN-0233 in the PDN log. A fill is a master of LEF class CORE SPACER, and only a
 
 `tests/test_pgctl_sim.py` runs the gate-level testbench `block/pgctl/tb_pgctl.v` with the cells'
 Verilog models in Icarus Verilog, with and without `-gspecify`. It covers reset with the clock stopped,
-a sleep request and a wake request with their acknowledge latency of three rising edges from the edge
-that samples SLEEP_REQ, short requests, and a wake-up with every `sw_reg_*` forced to X while SLEEP_ACK
-is high, after which DOUT must stay 0. AWAKE must be the complement of SLEEP_ACK at every check point,
-READY must rise on the first rising edge after `rst_b` rises, and READY and REV0 must read 1 and 0 at
-every falling edge from then on. A request that one edge samples switches every header off for
-one period, and the region reset falls only three edges after the headers are on again. That is an
-open finding (B6 in `doc/design_review.rst`) and stands in `signoff/pending`.
+a sleep request and a wake request with their acknowledge latency of five rising edges from the edge
+that samples SLEEP_REQ, the main chain switching exactly two edges after the trickle chain on both,
+short requests, a controller reset while the region sleeps with CLK running and with CLK stopped, and
+a wake-up of a region whose state was lost. Because `u_mainsync` and `u_acksync` have no reset, the
+plusarg `+powerup` sets their four flops at time 0, and the test runs all 16 power-up states without
+delays and the states 0000 and 1111 with `-gspecify`. The checks of SLEEP_ACK and AWAKE start once
+SLEEP_ACK is defined. A monitor forces every `sw_reg_*` to X whenever every header of both chains is
+off, so any case that cuts the region's supply loses its state, and DOUT must be 0 from the fall of
+SLEEP_ACK until new data is shifted in. AWAKE must be the complement of SLEEP_ACK at every check
+point, READY must follow `rst_b` by one rising edge, and REV0 must read 0 at every falling edge.
+
+A request that one edge samples no longer switches every header off, because the main chain turns off
+two edges after the trickle chain and the trickle chain is back on by then. A request that three edges
+sample leaves every header off for one period from S+3 while `sw_rst_b` stays high until S+7, so the
+region is clocked on the lost state and DOUT goes to X. That is the open finding B6 in
+`doc/design_review.rst`, and it stands in `signoff/pending`. Its case runs under the plusarg `+b6`, and
+the pytest case that expects it to pass is a listed miss (xfail, strict), while another case asserts
+that exactly its two checks fail.
 
 ## Synchroniser resolution time
 
