@@ -1,4 +1,11 @@
 PYTHON ?= .venv/bin/python
+
+# the kit's rules, tech LEF and layer map come from the environment
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+endif
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
 .PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau
@@ -69,7 +76,7 @@ block: gds
 	$(BLOCK_ENV) $(OPENROAD) -log $(BLOCK)/6_route.log block/pgctl/route.tcl > /dev/null
 	$(PYTHON) -m pgctl.merge $(BLOCK)/6_final.def $(BLOCK)/6_final.gds --lef $(TECH_LEF) views/lef/ug_site.lef \
 		$(foreach cell,$(CELLS),build/lef/$(cell).lef) --gds $(foreach cell,$(CELLS),build/gds/$(cell).gds) \
-		--map $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
+		--map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 
 test: gds lib block
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -125,7 +126,7 @@ def test_signal_pins_land_on_metal2_tracks():
             checked += 1
     # every connection of pgctl.v is a signal pin; taps and fills have none
     netlist = checks.parse_netlist((ROOT / "block" / "pgctl" / "pgctl.v").read_text())
-    assert checked == sum(len(inst["pins"]) for inst in netlist["instances"].values()) == 78
+    assert checked == sum(len(inst["pins"]) for inst in netlist["instances"].values()) == 88
 
 
 def test_components_read_fills_and_refuse_a_garbled_line(tmp_path):
@@ -147,3 +148,26 @@ def test_on_track_just_past_the_landing():
     assert on_track(0.615, 0.825, 0.24, 0.48, 0.105)
     assert not on_track(0.620, 0.825, 0.24, 0.48, 0.105)
     assert not on_track(0.615, 0.820, 0.24, 0.48, 0.105)
+
+
+# make without the kit
+
+def make_dry_run(target, unset):
+    environment = {key: value for key, value in os.environ.items() if key not in unset}
+    return subprocess.run(["make", "-n", target], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("target", ["block", "lib", "gds"])
+def test_make_stops_at_once_without_pdk_root(target):
+    result = make_dry_run(target, {"PDK_ROOT"})
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr
+    assert result.stdout == ""
+
+
+def test_block_merge_takes_the_kit_layer_map_without_flow_home():
+    result = make_dry_run("block", {"FLOW_HOME"})
+    assert result.returncode == 0, result.stderr
+    maps = re.findall(r"--map (\S+)", result.stdout)
+    assert maps == [f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"]
+    assert Path(maps[0]).is_file()

@@ -115,8 +115,9 @@ def test_mini_block_passes():
 
 def test_counts_of_the_mini_block():
     _, design = checks.run(facts(), NETLIST, LOG, DIFFUSION, LIMITS)
-    assert checks.counts(design) == {"instances": 19, "headers": 4, "chains": {"trickle": 2, "main": 2}, "taps": 7,
-                                     "fills": 0, "rails": 1, "pillars": 11, "rows": 4}
+    assert checks.counts(design) == {"instances": 21, "headers": 4, "chains": {"trickle": 2, "main": 2},
+                                     "clamp": ["sw_reg_1/Q"], "taps": 7, "fills": 0, "rails": 1, "pillars": 11,
+                                     "rows": 4}
 
 
 def test_block_netlist_has_both_chains():
@@ -125,6 +126,32 @@ def test_block_netlist_has_both_chains():
     assert problems == []
     assert orders == {"trickle": ["u_hdr_t0"], "main": ["u_hdr_m0", "u_hdr_m1"]}
     assert nets == {"trickle": ["sleep", "trickle_off"], "main": ["main_sleep", "main_0", "main_off"]}
+
+
+def lef_masters(names):
+    """Pin directions and uses of the masters from their LEFs in views/lef."""
+    masters = {}
+    for name in names:
+        text = (ROOT / "views" / "lef" / f"{name}.lef").read_text()
+        found = re.findall(r"PIN (\w+)\s+DIRECTION (\w+) ;\s+USE (\w+) ;", text)
+        masters[name] = {"pins": {pin: {"direction": direction, "use": use} for pin, direction, use in found}}
+    return masters
+
+
+def test_block_netlist_leaves_the_region_only_through_the_clamp():
+    netlist = checks.parse_netlist(BLOCK_NETLIST.read_text())
+    instances = netlist["instances"]
+    masters = lef_masters({item["master"] for item in instances.values()})
+    assert all(pin in masters[item["master"]]["pins"] for item in instances.values() for pin in item["pins"])
+    outputs = [(name, name) for name, direction in netlist["ports"].items() if direction != "INPUT"]
+    assert checks.crossings(instances, masters, outputs) == {"sw_q_5": (["sw_reg_5/Q"], ["u_iso/A"])}
+
+    pins = checks.net_pins(instances, masters)
+    assert sorted(f"{name}/{pin}" for name, pin, direction, _ in pins["SLEEP_ACK"] if direction == "INPUT") == \
+        ["u_awake/A"]
+    assert sorted(f"{name}/{pin}" for name, pin, direction, _ in pins["AWAKE"] if direction == "INPUT") == \
+        ["u_swrst_0/D"]
+    assert instances["u_iso"]["pins"]["B"] == instances["sw_reg_5"]["pins"]["RESET_B"] == "sw_rst_b"
 
 
 # 1: order and count of each chain
@@ -337,7 +364,7 @@ def test_chain_with_an_unconnected_sleepout_fails():
                          "chain: in the database header u_hdr_m1 is on neither chain"]
 
 
-# 2: one driver and one load on every link, from each chain's start net to its end net, and on the acknowledge net
+# 2: one driver and one load on every link, from each chain's start net to its end net
 @pytest.mark.parametrize("name, pin, net, message", [
     ("sw_reg_0", "D", "sleep", "link: trickle chain link sleep has 1 drivers (u_reqsync/Q) and 2 loads "
                                "(sw_reg_0/D, u_hdr_t0/SLEEP), not one of each"),
@@ -357,12 +384,6 @@ def test_chain_with_an_unconnected_sleepout_fails():
                                   "(sw_reg_0/D, u_acksync/D), not one of each"),
     ("u_swrst_0", "Q", "main_off", "link: main chain link main_off has 2 drivers (u_hdr_m1/SLEEPOUT, u_swrst_0/Q) "
                                    "and 1 loads (u_acksync/D), not one of each"),
-    ("sw_reg_1", "D", "SLEEP_ACK", "link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and loads "
-                                   "sw_reg_1/D, u_awake/A, u_swrst_0/D, not one driver and the loads u_awake/A "
-                                   "and u_swrst_0/D"),
-    ("sw_reg_0", "Q_N", "SLEEP_ACK", "link: acknowledge net SLEEP_ACK has 2 drivers (sw_reg_0/Q_N, u_acksync/Q) "
-                                     "and loads u_awake/A, u_swrst_0/D, not one driver and the loads u_awake/A and "
-                                     "u_swrst_0/D"),
 ])
 def test_link_with_a_second_terminal_fails(name, pin, net, message):
     data = facts()
@@ -384,12 +405,185 @@ def test_link_on_a_port_fails(port, message):
     assert run(data) == [message]
 
 
-@pytest.mark.parametrize("name, pin, left", [("u_swrst_0", "D", "u_awake/A"), ("u_awake", "A", "u_swrst_0/D")])
-def test_acknowledge_net_without_one_of_its_loads_fails(name, pin, left):
+# 2: acknowledge and awake nets, each with one driver and one load besides the block output
+ACK = "link: acknowledge net SLEEP_ACK has {} drivers ({}) and loads {}, not one driver and the load u_awake/A"
+AWAKE = "link: awake net AWAKE has {} drivers ({}) and loads {}, not one driver and the load u_swrst_0/D"
+
+
+@pytest.mark.parametrize("name, pin, net, message", [
+    ("u_awake", "A", "RESET_B", ACK.format(1, "u_acksync/Q", "none")),
+    ("sw_reg_1", "D", "SLEEP_ACK", ACK.format(1, "u_acksync/Q", "sw_reg_1/D, u_awake/A")),
+    ("u_swrst_0", "D", "RESET_B", AWAKE.format(1, "u_awake/Y", "none")),
+    ("sw_reg_1", "D", "AWAKE", AWAKE.format(1, "u_awake/Y", "sw_reg_1/D, u_swrst_0/D")),
+    ("u_swrst_0", "Q", "AWAKE", AWAKE.format(2, "u_awake/Y, u_swrst_0/Q", "u_swrst_0/D")),
+    ("u_awake", "Y", None, "link: u_awake Y is unconnected"),
+])
+def test_handshake_net_with_a_load_more_or_less_fails(name, pin, net, message):
     data = facts()
-    inst(data, name)["pins"][pin] = "RESET_B"
-    assert (f"link: acknowledge net SLEEP_ACK has 1 drivers (u_acksync/Q) and loads {left}, not one driver and "
-            f"the loads u_awake/A and u_swrst_0/D") in run(data)
+    inst(data, name)["pins"][pin] = net
+    assert run(data) == [message]
+
+
+def test_region_reset_taken_from_the_acknowledge_net_fails():
+    data = facts()
+    inst(data, "u_swrst_0")["pins"]["D"] = "SLEEP_ACK"
+    assert run(data) == [ACK.format(1, "u_acksync/Q", "u_awake/A, u_swrst_0/D"),
+                         AWAKE.format(1, "u_awake/Y", "none")]
+
+
+def test_second_acknowledge_driver_inside_the_region_fails():
+    data = facts()
+    inst(data, "sw_reg_0")["pins"]["Q_N"] = "SLEEP_ACK"
+    assert run(data) == [ACK.format(2, "sw_reg_0/Q_N, u_acksync/Q", "u_awake/A"),
+                         "crossing: net SLEEP_ACK driven by sw_reg_0/Q_N inside region SW has loads outside it "
+                         "(u_awake/A, port SLEEP_ACK)"]
+
+
+def test_database_without_the_awake_inverter_fails():
+    data = facts()
+    drop(data, "u_awake")
+    assert run(data) == [ACK.format(1, "u_acksync/Q", "none"), "link: the database has no instance u_awake"]
+
+
+# DOUT clamp, always-on and fed by the last region flop
+@pytest.mark.parametrize("name", ["u_iso", "u_dout"])
+def test_database_without_a_clamp_cell_fails(name):
+    data = facts()
+    drop(data, name)
+    assert run(data) == [f"clamp: the database has no instance {name}"]
+
+
+# row 2 from x 39.36 um has no substrate tie within LU.b, which the expected lines include
+@pytest.mark.parametrize("name, corner, reach", [("u_iso", "41.425", "34.075"), ("u_dout", "40.595", "33.245")])
+def test_clamp_cell_inside_the_region_fails(name, corner, reach):
+    data = facts()
+    move(data, name, 39360, 2)
+    inst(data, name)["pins"]["VDD"] = "VDDV"
+    data["groups"][0]["instances"].append(name)
+    failures = run(data)
+    assert failures == [f"clamp: {name} is inside region SW, not always-on",
+                        f"membership: {name} is inside region SW but is neither sw_*, a header nor a fill",
+                        f"membership: {name} is in the group of region SW",
+                        f"latch-up: {name} N+Activ at ({corner}, 9.880) um is "
+                        f"{reach} um from the nearest substrate tie in ROW_2 (LU.b allows 20 um)"]
+
+
+@pytest.mark.parametrize("name", ["u_iso", "u_dout"])
+def test_clamp_cell_in_the_group_of_the_region_fails(name):
+    data = facts()
+    data["groups"][0]["instances"].append(name)
+    assert run(data) == [f"clamp: {name} is in the group of region SW, not always-on",
+                         f"membership: {name} is in the group of region SW"]
+
+
+@pytest.mark.parametrize("net, drivers, others", [
+    ("swrst_q", "u_swrst_0/Q", []),
+    ("DIN", "port DIN", []),
+    ("sw_q_n_1", "sw_reg_1/Q_N", []),
+    ("main_0", "u_hdr_m0/SLEEPOUT", ["link: main chain link main_0 has 1 drivers (u_hdr_m0/SLEEPOUT) and 2 loads "
+                                     "(u_hdr_m1/SLEEP, u_iso/A), not one of each"]),
+    ("idle", "nothing", []),
+])
+def test_clamp_input_not_on_a_region_flop_q_fails(net, drivers, others):
+    data = facts()
+    inst(data, "u_iso")["pins"]["A"] = net
+    assert run(data) == others + [f"clamp: u_iso A is on net {net} driven by {drivers}, not by the Q of one flop "
+                                  f"inside region SW"]
+
+
+def test_clamp_input_with_two_drivers_fails():
+    data = facts()
+    inst(data, "sw_reg_0")["pins"]["Q_N"] = "sw_q_1"
+    assert run(data) == ["clamp: u_iso A is on net sw_q_1 driven by sw_reg_0/Q_N, sw_reg_1/Q, not by the Q of one "
+                         "flop inside region SW"]
+
+
+def test_clamp_input_unconnected_fails():
+    data = facts()
+    inst(data, "u_iso")["pins"]["A"] = None
+    assert run(data) == ["clamp: u_iso A is unconnected"]
+
+
+@pytest.mark.parametrize("name, pin, net, message", [
+    ("u_iso", "B", "RESET_B", "clamp: u_iso B is on RESET_B, and the reset of sw_reg_1 is on sw_rst_b"),
+    ("u_iso", "B", None, "clamp: u_iso B is on no net, and the reset of sw_reg_1 is on sw_rst_b"),
+    ("sw_reg_1", "RESET_B", "RESET_B", "clamp: u_iso B is on sw_rst_b, and the reset of sw_reg_1 is on RESET_B"),
+    ("u_dout", "A", "RESET_B", "clamp: u_dout A is on RESET_B, and u_iso Y is on dout_b"),
+    ("u_iso", "Y", None, "clamp: u_dout A is on dout_b, and u_iso Y is on no net"),
+    ("u_dout", "Y", "dout", "clamp: u_dout Y is on dout, and port DOUT is on DOUT"),
+])
+def test_clamp_wired_off_its_reset_or_output_fails(name, pin, net, message):
+    data = facts()
+    inst(data, name)["pins"][pin] = net
+    assert run(data) == [message]
+
+
+def test_clamp_without_the_dout_port_fails():
+    data = facts()
+    data["ports"] = [port for port in data["ports"] if port["name"] != "DOUT"]
+    assert run(data) == ["clamp: u_dout Y is on DOUT, and port DOUT is on no net"]
+
+
+def test_clamp_of_another_master_fails():
+    data = facts()
+    data["masters"]["ug_nor2_1"] = copy.deepcopy(data["masters"]["ug_nand2_1"])
+    inst(data, "u_iso")["master"] = "ug_nor2_1"
+    diffusion = dict(DIFFUSION, ug_nor2_1=DIFFUSION["ug_nand2_1"])
+    assert run(data, diffusion=diffusion) == ["clamp: u_iso is a ug_nor2_1, not a ug_nand2_1"]
+
+
+# nets out of the region, the clamp input alone allowed
+def test_mini_block_leaves_the_region_only_through_the_clamp():
+    design = checks.Design(facts())
+    assert checks.crossings(design.instances, design.masters, design.outputs()) == {
+        "sw_q_1": (["sw_reg_1/Q"], ["u_iso/A"])}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("u_swrst_0", "RESET_B", "sw_q_n_1")],
+     "crossing: net sw_q_n_1 driven by sw_reg_1/Q_N inside region SW has loads outside it (u_swrst_0/RESET_B)"),
+    ([("sw_reg_1", "Q_N", "DOUT")],
+     "crossing: net DOUT driven by sw_reg_1/Q_N inside region SW has loads outside it (port DOUT)"),
+    ([("u_swrst_0", "RESET_B", "sw_q_1")],
+     "crossing: net sw_q_1 driven by sw_reg_1/Q inside region SW has loads outside it besides u_iso/A "
+     "(u_swrst_0/RESET_B)"),
+    ([("u_swrst_0", "RESET_B", "sw_q_0"), ("u_reqsync", "RESET_B", "sw_q_0")],
+     "crossing: net sw_q_0 driven by sw_reg_0/Q inside region SW has loads outside it (u_reqsync/RESET_B, "
+     "u_swrst_0/RESET_B)"),
+])
+def test_second_net_out_of_the_region_fails(changes, message):
+    data = facts()
+    for name, pin, net in changes:
+        inst(data, name)["pins"][pin] = net
+    assert run(data) == [message]
+
+
+@pytest.mark.parametrize("net, message", [
+    ("sw_q_0", "crossing: net sw_q_0 driven by sw_reg_0/Q inside region SW has loads outside it (port SW_Q)"),
+    ("sw_q_1", "crossing: net sw_q_1 driven by sw_reg_1/Q inside region SW has loads outside it besides u_iso/A "
+               "(port SW_Q)"),
+])
+def test_region_net_on_a_block_output_fails(net, message):
+    data = facts()
+    data["ports"].append({"name": "SW_Q", "direction": "OUTPUT", "net": net})
+    assert run(data) == [message]
+
+
+def test_region_flop_on_a_header_link_fails():
+    # the header's own pin is left out, and the flop driving the link beside it is not
+    data = facts()
+    inst(data, "sw_reg_0")["pins"]["Q_N"] = "main_off"
+    assert run(data) == ["link: main chain link main_off has 2 drivers (sw_reg_0/Q_N, u_hdr_m1/SLEEPOUT) and 1 loads "
+                         "(u_acksync/D), not one of each",
+                         "crossing: net main_off driven by sw_reg_0/Q_N inside region SW has loads outside it "
+                         "(u_acksync/D)"]
+
+
+def test_region_pin_missing_from_its_master_counts_both_ways():
+    data = facts()
+    inst(data, "sw_reg_0")["pins"]["TE"] = "RESET_B"
+    assert run(data) == ["crossing: net RESET_B driven by sw_reg_0/TE inside region SW has loads outside it "
+                         "(u_reqsync/RESET_B, u_swrst_0/RESET_B)"]
 
 
 # 3: region edges on VSS rails, whole rows
@@ -1003,7 +1197,8 @@ def cli(tmp_path, capsys, facts_path=None, netlist=None, log=None, gds=None, tem
     return code, capsys.readouterr().out.splitlines()
 
 
-SUMMARY = "instances 19, headers 4 (trickle 2, main 2), taps 7, fills 0, rows 4, VDD rail pieces 1, pillars 11"
+SUMMARY = ("instances 21, headers 4 (trickle 2, main 2), clamp u_iso on sw_reg_1/Q, taps 7, fills 0, rows 4, "
+           "VDD rail pieces 1, pillars 11")
 
 
 def test_cli_passes_on_the_mini_block(tmp_path, capsys):
@@ -1011,6 +1206,19 @@ def test_cli_passes_on_the_mini_block(tmp_path, capsys):
     assert code == 0
     assert len(lines) == 1 and lines[0].startswith("floorplan: pass on ")
     assert SUMMARY in lines[0]
+
+
+def test_cli_fails_on_a_region_flop_driving_dout(tmp_path, capsys):
+    data = facts()
+    drop(data, "u_iso")
+    drop(data, "u_dout")
+    inst(data, "sw_reg_1")["pins"]["Q"] = "DOUT"
+    path = tmp_path / "facts.json"
+    path.write_text(json.dumps(data))
+    code, lines = cli(tmp_path, capsys, facts_path=path)
+    assert code == 1
+    assert lines == ["clamp: the database has no instance u_iso", "clamp: the database has no instance u_dout",
+                     "crossing: net DOUT driven by sw_reg_1/Q inside region SW has loads outside it (port DOUT)"]
 
 
 @pytest.mark.parametrize("master", ["ug_hdr_x4", "ug_hdr_x16"])
@@ -1056,8 +1264,8 @@ def test_module_entry_point_exit_status(tmp_path):
 
 # through OpenROAD
 def build_mini(tmp_path, straps=None, fills=None, lefs=ROOT / "views" / "lef"):
-    names = ("ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_hdr_x16", "ug_tiehi", "ug_inv_1", "ug_fill_1",
-             "ug_fill_4")
+    names = ("ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_hdr_x16", "ug_tiehi", "ug_inv_1", "ug_nand2_1",
+             "ug_fill_1", "ug_fill_4")
     env = dict(os.environ, MINI_TECH_LEF=str(TECH_LEF), MINI_CASES=str(CASES), MINI_OUT=str(tmp_path),
                MINI_LEFS=" ".join([str(ROOT / "views" / "lef" / "ug_site.lef")] +
                                   [str(lefs / f"{name}.lef") for name in names]))
@@ -1131,7 +1339,8 @@ def test_openroad_fills_take_the_supply_of_their_row(tmp_path, capsys):
 
     code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
     assert code == 0, lines
-    assert f"instances {19 + len(placed)}, headers 4 (trickle 2, main 2), taps 7, fills {len(placed)}," in lines[0]
+    assert (f"instances {21 + len(placed)}, headers 4 (trickle 2, main 2), clamp u_iso on sw_reg_1/Q, taps 7, "
+            f"fills {len(placed)},") in lines[0]
 
 
 def test_openroad_fills_left_on_vdd_fail(tmp_path, capsys):

@@ -8,7 +8,7 @@ FILL = "CORE_SPACER"
 REQUEST_SYNC = "u_reqsync"
 MAIN_SYNC = "u_mainsync"
 ACK_SYNC = "u_acksync"
-ACK_LOADS = ("u_awake/A", "u_swrst_0/D")
+AWAKE_INV = "u_awake"
 REGION = "SW"
 SWITCHED_PREFIX = "sw_"
 POWER_NETS = ("VDD", "VDDV", "VSS")
@@ -22,6 +22,19 @@ CHAINS = (
     ("trickle", REQUEST_SYNC, "Q", MAIN_SYNC, "D", "ug_hdr_x4"),
     ("main", MAIN_SYNC, "Q", ACK_SYNC, "D", "ug_hdr_x16"),
 )
+
+# handshake nets: name, driver instance and pin, loads other than the block outputs
+HANDSHAKE = (
+    ("acknowledge", ACK_SYNC, "Q", ("u_awake/A",)),
+    ("awake", AWAKE_INV, "Y", ("u_swrst_0/D",)),
+)
+
+# DOUT clamp: the NAND takes the last region flop on A and that flop's reset on B
+ISO = "u_iso"
+DOUT_INV = "u_dout"
+CLAMP = ((ISO, "ug_nand2_1"), (DOUT_INV, "ug_inv_1"))
+DOUT = "DOUT"
+SUPPLY_USES = ("POWER", "GROUND")
 
 # SG13G2 Layout Rules, section 7.2: every P+Activ in NWell within LU.a of an NWell tie, every N+Activ
 # outside NWell within LU.b of a substrate tie; the limits come from the template, which reads the kit
@@ -164,15 +177,7 @@ class Design:
         self.region = regions[0] if regions else None
         self.other_regions = [region["name"] for region in facts["regions"] if region["name"] != REGION]
 
-        # pins of every net, with the master's direction
-        self.net_pins = {}
-        for inst in self.instances.values():
-            pins = self.masters[inst["master"]]["pins"]
-            for pin, net in inst["pins"].items():
-                if net is None:
-                    continue
-                direction = pins[pin]["direction"] if pin in pins else "UNKNOWN"
-                self.net_pins.setdefault(net, []).append((inst["name"], pin, direction))
+        self.net_pins = net_pins(self.instances, self.masters)
 
     def um(self, value):
         return f"{float(value) / self.dbu:.3f}"
@@ -201,13 +206,33 @@ class Design:
         return inst["master"] in HEADERS
 
     def switched_by_name(self, inst):
-        return inst["name"].startswith(SWITCHED_PREFIX) or self.is_header(inst)
+        return switched(inst)
 
     def is_fill(self, inst):
         return self.masters[inst["master"]]["type"] == FILL
 
     def of_master(self, master):
         return [inst for inst in self.instances.values() if inst["master"] == master]
+
+    def outputs(self):
+        return [(port["name"], port["net"]) for port in self.ports if port["direction"] != "INPUT"]
+
+
+def switched(inst):
+    return inst["name"].startswith(SWITCHED_PREFIX) or inst["master"] in HEADERS
+
+
+def net_pins(instances, masters):
+    """Pins of every net as (instance, pin, direction, use) from the master; an unknown pin is both ways."""
+    result = {}
+    for inst in instances.values():
+        pins = masters.get(inst["master"], {}).get("pins", {})
+        for pin, net in inst["pins"].items():
+            if net is None:
+                continue
+            found = pins.get(pin, {"direction": "UNKNOWN", "use": "SIGNAL"})
+            result.setdefault(net, []).append((inst["name"], pin, found["direction"], found["use"]))
+    return result
 
 
 # netlist
@@ -347,7 +372,7 @@ def check_chain(design, netlist):
 
 def terminals(design, net, output_port_is_load=True):
     drivers, loads = [], []
-    for inst, pin, direction in sorted(design.net_pins.get(net, [])):
+    for inst, pin, direction, _ in sorted(design.net_pins.get(net, [])):
         if direction != "INPUT":
             drivers.append(f"{inst}/{pin}")
         if direction != "OUTPUT":
@@ -377,17 +402,116 @@ def check_links(design):
                                 f"({', '.join(drivers) or 'none'}) and {len(loads)} loads "
                                 f"({', '.join(loads) or 'none'}), not one of each")
 
-    # the block output SLEEP_ACK is not counted as a load of the acknowledge net
-    if ACK_SYNC not in design.instances:
+    # the block outputs SLEEP_ACK and AWAKE are not counted as loads of their nets
+    for label, name, pin, wanted in HANDSHAKE:
+        if name not in design.instances:
+            # check_chain already names a missing u_acksync
+            if name != ACK_SYNC:
+                failures.append(f"link: the database has no instance {name}")
+            continue
+        net = design.instances[name]["pins"].get(pin)
+        if net is None:
+            failures.append(f"link: {name} {pin} is unconnected")
+            continue
+        drivers, loads = terminals(design, net, output_port_is_load=False)
+        if len(drivers) != 1 or sorted(loads) != sorted(wanted):
+            noun = "load" if len(wanted) == 1 else "loads"
+            failures.append(f"link: {label} net {net} has {len(drivers)} drivers ({', '.join(drivers) or 'none'}) "
+                            f"and loads {', '.join(loads) or 'none'}, not one driver and the {noun} "
+                            f"{' and '.join(wanted)}")
+    return failures
+
+
+# DOUT clamp and the nets that leave the region
+def crossings(instances, masters, outputs):
+    """Nets driven inside region SW with loads outside it, as net: (drivers, outside loads).
+
+    Membership goes by name, so a parsed netlist can be checked as well as the database."""
+    result = {}
+    for net, pins in sorted(net_pins(instances, masters).items()):
+        signal = [(name, pin, direction) for name, pin, direction, use in sorted(pins) if use not in SUPPLY_USES]
+
+        # a header stands in the region but drives its chain link into an always-on synchroniser, so its
+        # pins are left out here; check_links holds every link to exactly one driver and one load
+        drivers = [f"{name}/{pin}" for name, pin, direction in signal if direction != "INPUT"
+                   and switched(instances[name]) and instances[name]["master"] not in HEADERS]
+        loads = [f"{name}/{pin}" for name, pin, direction in signal
+                 if direction != "OUTPUT" and not switched(instances[name])]
+        loads += [f"port {port}" for port, on in sorted(outputs) if on == net]
+        if drivers and loads:
+            result[net] = (drivers, loads)
+    return result
+
+
+def clamp_source(design):
+    """The net on u_iso A, its drivers, and the region flop whose Q is its only driver (else None)."""
+    if ISO not in design.instances or design.instances[ISO]["pins"].get("A") is None:
+        return None, [], None
+    net = design.instances[ISO]["pins"]["A"]
+    drivers, _ = terminals(design, net)
+    if len(drivers) != 1 or "/" not in drivers[0]:
+        return net, drivers, None
+    name, pin = drivers[0].split("/")
+    inst = design.instances[name]
+    flop = name if pin == "Q" and switched(inst) and not design.is_header(inst) else None
+    return net, drivers, flop
+
+
+def check_clamp(design):
+    failures = []
+    members = {name for group in design.groups if group["region"] == REGION for name in group["instances"]}
+    for name, master in CLAMP:
+        inst = design.instances.get(name)
+        if inst is None:
+            failures.append(f"clamp: the database has no instance {name}")
+            continue
+        if inst["master"] != master:
+            failures.append(f"clamp: {name} is a {inst['master']}, not a {master}")
+        where = design.location(inst)
+        if where in ("in", "across"):
+            side = "inside" if where == "in" else "across the edge of"
+            failures.append(f"clamp: {name} is {side} region {REGION}, not always-on")
+        elif name in members:
+            failures.append(f"clamp: {name} is in the group of region {REGION}, not always-on")
+    if ISO not in design.instances:
         return failures
-    ack = design.instances[ACK_SYNC]["pins"].get("Q")
-    if ack is None:
-        return failures + [f"link: {ACK_SYNC} Q is unconnected"]
-    drivers, loads = terminals(design, ack, output_port_is_load=False)
-    if len(drivers) != 1 or sorted(loads) != sorted(ACK_LOADS):
-        failures.append(f"link: acknowledge net {ack} has {len(drivers)} drivers ({', '.join(drivers) or 'none'}) "
-                        f"and loads {', '.join(loads) or 'none'}, not one driver and the loads "
-                        f"{' and '.join(ACK_LOADS)}")
+
+    pins = design.instances[ISO]["pins"]
+    net, drivers, flop = clamp_source(design)
+    if net is None:
+        failures.append(f"clamp: {ISO} A is unconnected")
+    elif flop is None:
+        failures.append(f"clamp: {ISO} A is on net {net} driven by {', '.join(drivers) or 'nothing'}, not by the Q "
+                        f"of one flop inside region {REGION}")
+    else:
+        reset = design.instances[flop]["pins"].get("RESET_B")
+        if reset is None or pins.get("B") != reset:
+            failures.append(f"clamp: {ISO} B is on {pins.get('B') or 'no net'}, and the reset of {flop} "
+                            f"is on {reset or 'no net'}")
+
+    if DOUT_INV in design.instances:
+        taken = design.instances[DOUT_INV]["pins"]
+        if pins.get("Y") is None or taken.get("A") != pins["Y"]:
+            failures.append(f"clamp: {DOUT_INV} A is on {taken.get('A') or 'no net'}, and {ISO} Y is on "
+                            f"{pins.get('Y') or 'no net'}")
+        ports = [port["net"] for port in design.ports if port["name"] == DOUT]
+        if taken.get("Y") is None or ports != [taken["Y"]]:
+            failures.append(f"clamp: {DOUT_INV} Y is on {taken.get('Y') or 'no net'}, and port {DOUT} is on "
+                            f"{ports[0] if ports and ports[0] else 'no net'}")
+    return failures
+
+
+def check_crossings(design):
+    clamp = clamp_source(design)[0]
+    failures = []
+    for net, (drivers, loads) in crossings(design.instances, design.masters, design.outputs()).items():
+        besides = ""
+        if net == clamp:
+            loads = [load for load in loads if load != f"{ISO}/A"]
+            besides = f" besides {ISO}/A"
+        if loads:
+            failures.append(f"crossing: net {net} driven by {', '.join(drivers)} inside region {REGION} has "
+                            f"loads outside it{besides} ({', '.join(loads)})")
     return failures
 
 
@@ -766,6 +890,7 @@ def counts(design):
         "instances": len(design.instances),
         "headers": sum(1 for inst in design.instances.values() if design.is_header(inst)),
         "chains": {name: len(orders[name] or []) for name, *_ in CHAINS},
+        "clamp": clamp_source(design)[1],
         "taps": len(design.of_master(TAP)),
         "fills": sum(1 for inst in design.instances.values() if design.is_fill(inst)),
         "rails": sum(1 for wire in vdd["wires"] if wire["layer"] == RAIL_LAYER and wire["shape"] == "FOLLOWPIN"),
@@ -792,6 +917,8 @@ def run(facts, netlist_text, log_text, diffusion, limits):
     failures += check_nets(design)
     failures += check_chain(design, netlist)
     failures += check_links(design)
+    failures += check_clamp(design)
+    failures += check_crossings(design)
     failures += check_region(design)
     failures += check_membership(design)
     failures += check_power_pins(design)

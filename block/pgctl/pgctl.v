@@ -11,6 +11,8 @@ module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0)
   output REV0;
 
   wire rst_b;
+  wire rst;
+  wire swclr_b;
   wire sleep;
   wire trickle_off;
   wire sync_hi;
@@ -31,6 +33,8 @@ module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0)
   wire sw_q_2;
   wire sw_q_3;
   wire sw_q_4;
+  wire sw_q_5;
+  wire dout_b;
   wire sw_q_n_0;
   wire sw_q_n_1;
   wire sw_q_n_2;
@@ -60,9 +64,11 @@ module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0)
   ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(main_off), .RESET_B(sync_hi), .Q(SLEEP_ACK));
   ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
 
-  // region reset, held while the region is off and released two edges after SLEEP_ACK falls
-  ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(SLEEP_ACK), .RESET_B(rst_b), .Q(swrst_0_q), .Q_N(swrst_0_q_n));
-  ug_dfrbp_1 u_swrst_1 (.CLK(CLK), .D(swrst_0_q_n), .RESET_B(rst_b), .Q(sw_rst_b), .Q_N(swrst_1_q_n));
+  // region reset, cleared at once by a request or the controller reset and released two edges after AWAKE rises
+  ug_inv_1 u_rstinv (.A(rst_b), .Y(rst));
+  ug_nor2_1 u_swclr (.A(sleep), .B(rst), .Y(swclr_b));
+  ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(AWAKE), .RESET_B(swclr_b), .Q(swrst_0_q), .Q_N(swrst_0_q_n));
+  ug_dfrbp_1 u_swrst_1 (.CLK(CLK), .D(swrst_0_q), .RESET_B(swclr_b), .Q(sw_rst_b), .Q_N(swrst_1_q_n));
 
   // region clock; the buffer is always-on, because the header count takes the region's current as the six flops alone
   ug_buf_2 u_clkbuf (.A(CLK), .X(sw_clk));
@@ -73,5 +79,10 @@ module pgctl (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE, READY, REV0)
   ug_dfrbp_1 sw_reg_2 (.CLK(sw_clk), .D(sw_q_1), .RESET_B(sw_rst_b), .Q(sw_q_2), .Q_N(sw_q_n_2));
   ug_dfrbp_1 sw_reg_3 (.CLK(sw_clk), .D(sw_q_2), .RESET_B(sw_rst_b), .Q(sw_q_3), .Q_N(sw_q_n_3));
   ug_dfrbp_1 sw_reg_4 (.CLK(sw_clk), .D(sw_q_3), .RESET_B(sw_rst_b), .Q(sw_q_4), .Q_N(sw_q_n_4));
-  ug_dfrbp_1 sw_reg_5 (.CLK(sw_clk), .D(sw_q_4), .RESET_B(sw_rst_b), .Q(DOUT), .Q_N(sw_q_n_5));
+  ug_dfrbp_1 sw_reg_5 (.CLK(sw_clk), .D(sw_q_4), .RESET_B(sw_rst_b), .Q(sw_q_5), .Q_N(sw_q_n_5));
+
+  // DOUT clamp, low while the region is reset. B holds the NAND's output high through its own PMOS and
+  // cuts the NMOS stack, so A may float while VDDV is off.
+  ug_nand2_1 u_iso (.A(sw_q_5), .B(sw_rst_b), .Y(dout_b));
+  ug_inv_1 u_dout (.A(dout_b), .Y(DOUT));
 endmodule

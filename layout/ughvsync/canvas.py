@@ -70,6 +70,14 @@ class Constant(Tapless, _fab._ZeroOneDecap):
     pass
 
 
+class Nand(Tapless, _fab._Nand):
+    pass
+
+
+class Nor(Tapless, _fab._Nor):
+    pass
+
+
 class Fill(Tapless, _acc.ActiveColumnsCellFrame):
     # flexcell's own fill draws tap implants under both rails, so the fill is the bare tapless frame
     def __init__(self, *, name, fab, width=1):

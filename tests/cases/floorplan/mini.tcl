@@ -22,8 +22,9 @@ create_voltage_domain SW -area [list 0 [expr {2 * $row_height}] $core_width [exp
 # row, orientation and cells from the left core edge
 set rows {
     {0 R0 {tap_r0_0 ug_tap} {u_reqsync ug_sync2rbp_1} {tap_r0_1 ug_tap} {u_mainsync ug_sync2rbp_1} {tap_r0_2 ug_tap}
-          {u_awake ug_inv_1}}
-    {1 MX {tap_r1_0 ug_tap} {u_acksync ug_sync2rbp_1} {tap_r1_1 ug_tap} {u_swrst_0 ug_dfrbp_1} {u_tiehi_sync ug_tiehi}}
+          {u_awake ug_inv_1} {u_iso ug_nand2_1}}
+    {1 MX {tap_r1_0 ug_tap} {u_acksync ug_sync2rbp_1} {tap_r1_1 ug_tap} {u_swrst_0 ug_dfrbp_1} {u_tiehi_sync ug_tiehi}
+          {u_dout ug_inv_1}}
     {2 R0 {u_hdr_t0 ug_hdr_x4} {sw_tap_r2_0 ug_tap} {sw_reg_0 ug_dfrbp_1} {u_hdr_m0 ug_hdr_x16}}
     {3 MX {u_hdr_t1 ug_hdr_x4} {sw_tap_r3_0 ug_tap} {sw_reg_1 ug_dfrbp_1} {u_hdr_m1 ug_hdr_x16}}
 }

@@ -1,4 +1,4 @@
-// cut of pgctl with both header chains for the floorplan check tests
+// cut of pgctl with both header chains and the DOUT clamp for the floorplan check tests
 module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   input CLK;
   input RESET_B;
@@ -18,6 +18,8 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   wire swrst_q;
   wire sw_rst_b;
   wire sw_q_0;
+  wire sw_q_1;
+  wire dout_b;
   wire sw_q_n_0;
   wire sw_q_n_1;
 
@@ -33,7 +35,10 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(main_off), .RESET_B(sync_hi), .Q(SLEEP_ACK));
   ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
 
-  ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(SLEEP_ACK), .RESET_B(RESET_B), .Q(swrst_q), .Q_N(sw_rst_b));
+  ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(AWAKE), .RESET_B(RESET_B), .Q(swrst_q), .Q_N(sw_rst_b));
   ug_dfrbp_1 sw_reg_0 (.CLK(CLK), .D(DIN), .RESET_B(sw_rst_b), .Q(sw_q_0), .Q_N(sw_q_n_0));
-  ug_dfrbp_1 sw_reg_1 (.CLK(CLK), .D(sw_q_0), .RESET_B(sw_rst_b), .Q(DOUT), .Q_N(sw_q_n_1));
+  ug_dfrbp_1 sw_reg_1 (.CLK(CLK), .D(sw_q_0), .RESET_B(sw_rst_b), .Q(sw_q_1), .Q_N(sw_q_n_1));
+
+  ug_nand2_1 u_iso (.A(sw_q_1), .B(sw_rst_b), .Y(dout_b));
+  ug_inv_1 u_dout (.A(dout_b), .Y(DOUT));
 endmodule
