@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,8 +19,8 @@ class Cell:
     # internal net that holds stage 1's output, for the constraint runs of two-stage cells
     first_stage: str = ""
     supplies: dict = field(default_factory=dict)
-    # a combinational cell whose output is the complement of its input, and the level a tie drives
-    inverting: bool = False
+    # output of a combinational cell from {input: level}, and the level a tie drives
+    function: object = None
     level: bool = False
 
     def netlist(self, root="."):
@@ -29,6 +30,34 @@ class Cell:
         """The DUT line, each port on the node of its own name unless nets maps it elsewhere."""
         nets = nets or {}
         return f"XDUT {' '.join(nets.get(port, port.lower()) for port in self.ports)} {self.name}"
+
+    def output(self, levels):
+        """Level of the output of a tie or combinational cell at the given input levels."""
+        if self.kind == "tie":
+            return self.level
+        if self.function is None:
+            raise ValueError(f"{self.name} has no output function")
+        return bool(self.function(levels))
+
+    def side_levels(self, pin):
+        """Levels of the other inputs under which pin moves the output.
+
+        Exactly one such state must exist, because the arc is written without a when condition.
+        """
+        others = [name for name in self.inputs if name != pin]
+        found = []
+        for values in itertools.product((False, True), repeat=len(others)):
+            side = dict(zip(others, values))
+            if self.output(dict(side, **{pin: False})) != self.output(dict(side, **{pin: True})):
+                found.append(side)
+        if len(found) != 1:
+            raise ValueError(f"{self.name}: {pin} moves the output in {len(found)} states of the other inputs, "
+                             "where an arc without a when condition needs exactly one")
+        return found[0]
+
+    def input_states(self):
+        """Every combination of input levels, the first input as the most significant bit."""
+        return [dict(zip(self.inputs, values)) for values in itertools.product((False, True), repeat=len(self.inputs))]
 
 
 FLOP_SUPPLIES = {"VDD": "vdd", "VNW": "vdd", "VSS": "0"}
@@ -44,19 +73,23 @@ CELLS = {
     "ug_rstsync_1": Cell("ug_rstsync_1", ("CLK", "RESET_B", "Q", "VDD", "VNW", "VSS"),
                          ("CLK", "RESET_B"), ("Q",), stages=2, first_stage="q1", supplies=FLOP_SUPPLIES),
     "ug_hdr_x4": Cell("ug_hdr_x4", ("SLEEP", "SLEEPOUT", "VDD", "VDDV", "VSS"), ("SLEEP",), ("SLEEPOUT",),
-                      kind="buffer", supplies={"VDD": "vdd", "VSS": "0"}),
+                      kind="buffer", supplies={"VDD": "vdd", "VSS": "0"}, function=lambda levels: levels["SLEEP"]),
     "ug_hdr_x16": Cell("ug_hdr_x16", ("SLEEP", "SLEEPOUT", "VDD", "VDDV", "VSS"), ("SLEEP",), ("SLEEPOUT",),
-                       kind="buffer", supplies={"VDD": "vdd", "VSS": "0"}),
-    "ug_inv_1": Cell("ug_inv_1", ("A", "Y", "VDD", "VNW", "VSS"), ("A",), ("Y",), kind="logic", inverting=True,
-                     supplies=FLOP_SUPPLIES),
+                       kind="buffer", supplies={"VDD": "vdd", "VSS": "0"}, function=lambda levels: levels["SLEEP"]),
+    "ug_inv_1": Cell("ug_inv_1", ("A", "Y", "VDD", "VNW", "VSS"), ("A",), ("Y",), kind="logic",
+                     supplies=FLOP_SUPPLIES, function=lambda levels: not levels["A"]),
     "ug_buf_2": Cell("ug_buf_2", ("A", "X", "VDD", "VNW", "VSS"), ("A",), ("X",), kind="logic",
-                     supplies=FLOP_SUPPLIES),
+                     supplies=FLOP_SUPPLIES, function=lambda levels: levels["A"]),
     "ug_tiehi": Cell("ug_tiehi", ("L_HI", "VDD", "VNW", "VSS"), (), ("L_HI",), kind="tie", level=True,
                      supplies=FLOP_SUPPLIES),
     "ug_tielo": Cell("ug_tielo", ("L_LO", "VDD", "VNW", "VSS"), (), ("L_LO",), kind="tie", level=False,
                      supplies=FLOP_SUPPLIES),
     "ug_fill_1": Cell("ug_fill_1", ("VDD", "VNW", "VSS"), kind="fill"),
     "ug_fill_4": Cell("ug_fill_4", ("VDD", "VNW", "VSS"), kind="fill"),
+    "ug_nand2_1": Cell("ug_nand2_1", ("A", "B", "Y", "VDD", "VNW", "VSS"), ("A", "B"), ("Y",), kind="logic",
+                       supplies=FLOP_SUPPLIES, function=lambda levels: not (levels["A"] and levels["B"])),
+    "ug_nor2_1": Cell("ug_nor2_1", ("A", "B", "Y", "VDD", "VNW", "VSS"), ("A", "B"), ("Y",), kind="logic",
+                      supplies=FLOP_SUPPLIES, function=lambda levels: not (levels["A"] or levels["B"])),
 }
 
 

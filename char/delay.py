@@ -132,14 +132,17 @@ def flop_clear_stimulus(cell, slew, load, vdd):
     return flop_sources(clock, reset, data), events, time
 
 
-def buffer_stimulus(cell, slew, load, vdd):
+def buffer_stimulus(cell, pin, slew, load, vdd):
+    """pin rises and falls while every other input is held at the level that lets it move the output."""
     half = phase(slew, load)
-    wave = Wave(vdd, False)
-    wave.move(2.0, True, slew)
-    wave.move(2.0 + half, False, slew)
-    events = [Event("up", cell.inputs[0], "rise", 1, "rise", 2.0, 2.0 + half),
-              Event("down", cell.inputs[0], "fall", 1, "fall", 2.0 + half, 2.0 + 2*half)]
-    return {cell.inputs[0]: wave}, events, 2.0 + 2*half
+    side = cell.side_levels(pin)
+    waves = {name: Wave(vdd, side.get(name, False)) for name in cell.inputs}
+    waves[pin].move(2.0, True, slew)
+    waves[pin].move(2.0 + half, False, slew)
+    edges = {level: "rise" if cell.output(dict(side, **{pin: level})) else "fall" for level in (False, True)}
+    events = [Event("up", pin, "rise", 1, edges[True], 2.0, 2.0 + half),
+              Event("down", pin, "fall", 1, edges[False], 2.0 + half, 2.0 + 2*half)]
+    return waves, events, 2.0 + 2*half
 
 
 def deck(cell, sources, events, stop, output, load_pf, vdd, max_step_ps=None):
@@ -158,8 +161,11 @@ def deck(cell, sources, events, stop, output, load_pf, vdd, max_step_ps=None):
     return body, names
 
 
-def point(cell, corner, kind, output, slew, load, folder, root):
-    """Every event of one run at one slew and load: {event: (delay, slew, energy)}."""
+def point(cell, corner, kind, output, slew, load, folder, root, related=None):
+    """Every event of one run at one slew and load: {event: (delay, slew, energy)}.
+
+    related is the input of a buffer arc, by default the cell's first input.
+    """
     if kind == "clock":
         sources, events, stop = flop_clock_stimulus(cell, slew, load, corner.vdd)
     elif kind == "clear":
@@ -168,13 +174,15 @@ def point(cell, corner, kind, output, slew, load, folder, root):
         for event in events:
             event.output_edge = "rise" if output.endswith("_N") else "fall"
     else:
-        sources, events, stop = buffer_stimulus(cell, slew, load, corner.vdd)
-    if (kind == "clock" and output.endswith("_N")) or (kind == "buffer" and cell.inverting):
+        related = related or cell.inputs[0]
+        sources, events, stop = buffer_stimulus(cell, related, slew, load, corner.vdd)
+    if kind == "clock" and output.endswith("_N"):
         for event in events:
             event.output_edge = "fall" if event.output_edge == "rise" else "rise"
     body, names = deck(cell, sources, events, stop, output, load, corner.vdd,
                        GATE_MAX_STEP_PS if kind == "buffer" else None)
-    values = simulate(folder, f"{cell.name} {kind} {output} at {slew} ns and {load} pF", cell.netlist(root),
+    source = f" from {related}" if related else ""
+    values = simulate(folder, f"{cell.name} {kind} {output}{source} at {slew} ns and {load} pF", cell.netlist(root),
                       corner, body, names)
     return {event.name: (*event.result(values, corner.vdd, load), event.output_edge) for event in events}
 
@@ -182,8 +190,12 @@ def point(cell, corner, kind, output, slew, load, folder, root):
 def arcs(cell):
     """(kind, related pin, output, timing type, timing sense) of every delay arc of the cell."""
     if cell.kind in ("buffer", "logic"):
-        sense = "negative_unate" if cell.inverting else "positive_unate"
-        return [("buffer", cell.inputs[0], cell.outputs[0], "combinational", sense)]
+        result = []
+        for pin in cell.inputs:
+            rises = cell.output(dict(cell.side_levels(pin), **{pin: True}))
+            result.append(("buffer", pin, cell.outputs[0], "combinational",
+                           "positive_unate" if rises else "negative_unate"))
+        return result
     if cell.kind != "flop":
         return []
     result = []
@@ -202,11 +214,14 @@ def arc_jobs(cell, corner, workdir, root="."):
     for kind, related, output, timing, sense in arcs(cell):
         for row, slew in enumerate(SLEWS):
             for column, load in enumerate(LOADS):
-                folder = Path(workdir) / corner.name / cell.name / f"{kind}_{output}" / f"s{row}_l{column}"
+                # a gate has one buffer arc per input to the same output
+                arc = f"{kind}_{related}_{output}" if kind == "buffer" and len(cell.inputs) > 1 else f"{kind}_{output}"
+                folder = Path(workdir) / corner.name / cell.name / arc / f"s{row}_l{column}"
 
                 def job(kind=kind, output=output, slew=slew, load=load, folder=folder, key=(related, output, timing, sense),
-                        row=row, column=column):
-                    return key, row, column, point(cell, corner, kind, output, slew, load, folder, root)
+                        row=row, column=column, related=related):
+                    return key, row, column, point(cell, corner, kind, output, slew, load, folder, root,
+                                                   related if kind == "buffer" else None)
                 jobs.append(job)
     return jobs
 

@@ -22,6 +22,8 @@ FUNCTIONS = {
     "ug_buf_2": {"X": "A"},
     "ug_tiehi": {"L_HI": "1"},
     "ug_tielo": {"L_LO": "0"},
+    "ug_nand2_1": {"Y": "!(A & B)"},
+    "ug_nor2_1": {"Y": "!(A | B)"},
 }
 PG_PINS = {
     "flop": [("VDD", "primary_power"), ("VNW", "nwell"), ("VSS", "primary_ground")],

@@ -74,10 +74,8 @@ def when(cell, state):
 
 def expected_nodes(cell, levels, loads):
     """Nodes whose level follows from the state, as ngspice names them, and the level each must have."""
-    if cell.kind in ("buffer", "logic"):
-        return {output.lower(): levels[cell.inputs[0]] != cell.inverting for output in cell.outputs}
-    if cell.kind == "tie":
-        return {output.lower(): cell.level for output in cell.outputs}
+    if cell.kind in ("buffer", "logic", "tie"):
+        return {output.lower(): cell.output(levels) for output in cell.outputs}
     stages = stage_values(cell, loads)
     nodes = {output.lower(): stages[-1] if output == "Q" else not stages[-1] for output in cell.outputs}
     if cell.first_stage:
@@ -153,10 +151,15 @@ def run_folder(workdir, corner, cell, name):
 # edge runs
 
 def edge_state(cell, pin):
-    """State in which both edges of pin move no output: the pin starts low, and D equals every stage."""
-    levels = {name: name == "RESET_B" for name in cell.inputs}
+    """State from which both edges of pin are taken, with the pin low.
+
+    A combinational cell holds its other inputs where pin moves the output. A flop moves no output, because
+    D equals every stage.
+    """
     if cell.kind != "flop":
-        return State(levels)
+        side = cell.side_levels(pin)
+        return State({name: side.get(name, False) for name in cell.inputs})
+    levels = {name: name == "RESET_B" for name in cell.inputs}
     if pin == "RESET_B" and cell.stages > 1:
         # the reset clears a one in stage 1 while Q stays low, the state in which the two-stage cells see it
         return State(levels, (True,))
@@ -253,7 +256,7 @@ def leakage_states(cell):
         return []
     low = {pin: False for pin in cell.inputs}
     if cell.kind != "flop":
-        return [State({pin: level for pin in cell.inputs}) for level in (False, True)]
+        return [State(levels) for levels in cell.input_states()]
 
     states = [State(low, reset=True)]
     if "D" in cell.inputs:

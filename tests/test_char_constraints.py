@@ -216,7 +216,8 @@ def test_halves_of_an_arc_are_merged():
 
 
 def test_planned_runs_of_the_library():
-    tables = {"ug_dfrbp_1": 6, "ug_sync2rbp_1": 6, "ug_rstsync_1": 2, "ug_tap": 0, "ug_hdr_x4": 0}
+    tables = {"ug_dfrbp_1": 6, "ug_sync2rbp_1": 6, "ug_rstsync_1": 2, "ug_tap": 0, "ug_hdr_x4": 0, "ug_nand2_1": 0,
+              "ug_nor2_1": 0}
     for name, count in tables.items():
         pulses = 3 if count else 0
         assert constraints.planned_runs(name) == count*constraints.table_runs() + pulses*(3 + constraints.PULSE_STEPS)

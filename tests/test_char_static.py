@@ -204,7 +204,8 @@ def test_leakage_states():
                   for name in CELLS}
     assert {name: len(rows) for name, rows in conditions.items()} == \
         {"ug_tap": 0, "ug_dfrbp_1": 9, "ug_sync2rbp_1": 17, "ug_rstsync_1": 7, "ug_hdr_x4": 2,
-             "ug_inv_1": 2, "ug_buf_2": 2, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0, "ug_hdr_x16": 2}
+             "ug_inv_1": 2, "ug_buf_2": 2, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0, "ug_hdr_x16": 2,
+             "ug_nand2_1": 4, "ug_nor2_1": 4}
     assert all(len(set(rows)) == len(rows) for rows in conditions.values())
     assert conditions["ug_dfrbp_1"][0] == "!CLK & !D & !RESET_B & !IQ"
     assert "CLK & !D & RESET_B & IQ2 & IQ1" in conditions["ug_sync2rbp_1"]
@@ -217,7 +218,8 @@ def test_leakage_states():
 def test_planned_runs():
     assert {name: static.planned_runs(cell) for name, cell in CELLS.items()} == \
         {"ug_tap": 0, "ug_dfrbp_1": 27, "ug_sync2rbp_1": 35, "ug_rstsync_1": 19, "ug_hdr_x4": 8,
-             "ug_inv_1": 8, "ug_buf_2": 8, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0, "ug_hdr_x16": 8}
+             "ug_inv_1": 8, "ug_buf_2": 8, "ug_tiehi": 1, "ug_tielo": 1, "ug_fill_1": 0, "ug_fill_4": 0, "ug_hdr_x16": 8,
+             "ug_nand2_1": 16, "ug_nor2_1": 16}
     for cell in CELLS.values():
         makers = (static.capacitance_jobs, static.leakage_jobs, static.pin_energy_jobs)
         jobs = [make(cell, TYP, "runs") for make in makers]
