@@ -17,7 +17,8 @@ Edge runs
 ---------
 
 A capacitance or energy run moves one pin up and then down while the rest of the cell holds a
-state in which neither edge moves an output. Each edge starts 20 ns after the previous one has
+state in which neither edge moves an output, except on a combinational cell, whose output follows
+the pin. Each edge starts 20 ns after the previous one has
 settled, and its window runs from the start of its ramp to 10 ns after the end. The largest time
 step is 20 ps.
 
@@ -30,6 +31,8 @@ D       RESET_B released, CLK low, every stage low.
 RESET_B in reset, CLK and D low. The rising edge releases the cell and the falling edge
         resets it again, with every stage low.
 SLEEP   none. SLEEPOUT follows SLEEP, unloaded.
+A, B    of ``ug_nand2_1`` and ``ug_nor2_1``: the other input at its non-controlling level (1
+        for the NAND, 0 for the NOR), so Y follows the pin, unloaded.
 ======= ===================================================================================
 
 The capacitance is the charge that the ideal driver delivers over the window, divided by VDD, at
@@ -58,6 +61,10 @@ cell              states                                                        
 ``ug_rstsync_1``  reset (CLK low), and released with every CLK and IQ2 IQ1 at 00, 7
                   01 and 11
 ``ug_hdr_x4``     SLEEP low and SLEEP high                                        2
+``ug_hdr_x16``    SLEEP low and SLEEP high                                        2
+``ug_inv_1``      A low and A high, and the same for ``ug_buf_2``                 2
+``ug_nand2_1``    every state of A and B, and the same for ``ug_nor2_1``          4
+``ug_tiehi``      its one state, and the same for ``ug_tielo``                    1
 ================= =============================================================== =====
 
 Stage 1 of ``ug_rstsync_1`` can only load ones, so stage 2 is never high while stage 1 is low.
@@ -77,6 +84,13 @@ cell              runs
 ``ug_sync2rbp_1`` 35
 ``ug_rstsync_1``  19
 ``ug_hdr_x4``     8
+``ug_hdr_x16``    8
+``ug_inv_1``      8
+``ug_buf_2``      8
+``ug_nand2_1``    16
+``ug_nor2_1``     16
+``ug_tiehi``      1
+``ug_tielo``      1
 ================= ====
 
 Results
@@ -102,14 +116,14 @@ cell              pin     typ_3p30V_25C  slow_3p00V_125C
 
 Leakage (nW, least, greatest and mean of the states):
 
-================= ============================== ===========================
-cell              typ_3p30V_25C                  slow_3p00V_125C
-================= ============================== ===========================
-``ug_dfrbp_1``    0.002289, 0.003614, 0.002915   0.2733, 0.4575, 0.3600
-``ug_sync2rbp_1`` 0.003624, 0.006037, 0.004959   0.4844, 0.7716, 0.6330
-``ug_rstsync_1``  0.003989, 0.005964, 0.004927   0.4727, 0.7647, 0.6292
+================= =============================== ===========================
+cell              typ_3p30V_25C                   slow_3p00V_125C
+================= =============================== ===========================
+``ug_dfrbp_1``    0.002289, 0.003614, 0.002915    0.2733, 0.4575, 0.3600
+``ug_sync2rbp_1`` 0.003624, 0.006037, 0.004959    0.4844, 0.7716, 0.6330
+``ug_rstsync_1``  0.003989, 0.005964, 0.004927    0.4727, 0.7647, 0.6292
 ``ug_hdr_x4``     0.0005798, 0.0005952, 0.0005875 0.05471, 0.05472, 0.05471
-================= ============================== ===========================
+================= =============================== ===========================
 
 Energy of a rising and a falling edge together (pJ, at 0.05 and 2.5 ns slew):
 

@@ -56,6 +56,8 @@ the drawn cells, which the characteriser `char/` simulates to write the Liberty 
 | ug_buf_2 | buffer, X = A, output stage of two fingers of 1.13 um (1.87 times the inverter's width) | flexcell `_Buf`, first stage at the least width, 7 sites where two full inverters would take 8 | every check passes in signoff |
 | ug_tiehi | constant 1 on L_HI through a PMOS from VDD, its gate held at VSS by an NMOS | flexcell `_ZeroOneDecap` with only the one pin brought out | every check passes in signoff |
 | ug_tielo | constant 0 on L_LO through an NMOS to VSS, its gate held at VDD by a PMOS | flexcell `_ZeroOneDecap` with only the zero pin brought out | every check passes in signoff |
+| ug_nand2_1 | two-input NAND, Y = !(A & B), every device 1.21 um wide | flexcell `_Nand`, 5 sites | every check passes in signoff |
+| ug_nor2_1 | two-input NOR, Y = !(A \| B), every device 1.21 um wide | flexcell `_Nor`, 5 sites | every check passes in signoff |
 | ug_fill_1, ug_fill_4 | fill of 1 and 4 sites: rails, NWell, pSD and ThickGateOx | the tapless flexcell frame alone, because flexcell's own fill draws tap implants under the rails | every check passes in signoff; original does not compare cells with no device |
 
 Flexcell draws a well tie and a substrate tie under each rail of every cell. The library is
@@ -149,10 +151,10 @@ as the Liberty header states.
 
 | figure | definition |
 |---|---|
-| delay and slew | one run per table point and arc, both output edges in one run; a clear or preset arc is taken with CLK low and with CLK high, and the slower one is kept |
+| delay and slew | one run per table point and arc, both output edges in one run; a clear or preset arc is taken with CLK low and with CLK high, and the slower one is kept; a combinational cell has one arc per input, taken with the other inputs at the only levels that let it move the output, so no `when` is written |
 | internal energy | the supply energy in the edge's window, less the static power before it over the window, and for a rising output less VDD times the charge the load took in the window |
-| pin capacitance | charge over swing of a 0.4 ns ramp, rise and fall (`doc/char_static.rst`) |
-| leakage | static power from every supply, per state, 5 to 10 ms after the last edge (`doc/char_static.rst`) |
+| pin capacitance | charge over swing of a 0.4 ns ramp, rise and fall, the other inputs of a gate at their non-controlling level (`doc/char_static.rst`) |
+| leakage | static power from every supply, per state, 5 to 10 ms after the last edge, every input state of a combinational cell (`doc/char_static.rst`) |
 | setup, hold, recovery, removal | the least offset between the two edges, 50 % to 50 %, at which the expected output edge still comes with under 1 % push-out of its delay and no glitch, against a run with the edges far apart; removal keeps Q low with its glitch grown by under 1 % of VDD; the two-stage cells are judged on stage 1's output `q1` (`char/constraints.py`) |
 | minimum pulse width | the shortest CLK high or low pulse, or RESET_B low pulse, after which the output edge it causes comes in the same way, with 0.05 ns edges |
 
@@ -178,9 +180,10 @@ main chain two clock edges later through `u_mainsync`, whose Q `main_sleep` driv
 (`u_hdr_m0`, `u_hdr_m1`). The main chain's last SLEEPOUT `main_off` is taken by `u_acksync` to
 SLEEP_ACK. `u_mainsync` and `u_acksync` are never reset (their RESET_B is held high by
 `u_tiehi_sync`), because their inputs are already synchronous to CLK and a reset of them while the
-region sleeps would turn both chains on at once into a discharged VDDV. The switched region holds six flops `sw_reg_0` to `sw_reg_5` from DIN to DOUT. Their reset
-`sw_rst_b` comes from `u_swrst_0` and `u_swrst_1`, so the region is held in reset while it is off and
-released two clock edges after SLEEP_ACK falls. `u_clkbuf` buffers CLK into the region's clock `sw_clk`.
+region sleeps would turn both chains on at once into a discharged VDDV. The switched region holds six flops `sw_reg_0` to `sw_reg_5` from DIN to the clamp `u_iso` and `u_dout` on DOUT. Their
+reset `sw_rst_b` comes from `u_swrst_0` and `u_swrst_1`, which `u_swclr` clears at once on a request
+or a controller reset, so the region is held in reset while it is off and released two clock edges
+after AWAKE rises. `u_clkbuf` buffers CLK into the region's clock `sw_clk`.
 It stands in the always-on rows, so the region's current is that of the six flops alone. `u_awake`
 inverts SLEEP_ACK to AWAKE. `u_ready` takes its D from `u_tiehi` and `u_rev` from `u_tielo`, and both
 are reset by `rst_b`, so READY rises on the first rising edge after `rst_b` is released and REV0 reads 0.
@@ -191,19 +194,37 @@ are reset by `rst_b`, so READY rises on the first rising edge after `rst_b` is r
 | RESET_B | input | always-on | asynchronous reset, active low |
 | SLEEP_REQ | input | asynchronous | high asks for the region to be switched off |
 | SLEEP_ACK | output | always-on | high once every header of both chains is off, low once every header is on; defined from the fourth rising CLK edge after power-up |
-| DIN, DOUT | input, output | switched | ends of the region's register chain, DOUT not isolated |
+| DIN, DOUT | input, output | switched | ends of the region's register chain; DOUT is clamped low while the region is reset |
 | AWAKE | output | always-on | complement of SLEEP_ACK |
 | READY | output | always-on | low in reset, high from the first rising edge after the controller reset is released |
 | REV0 | output | always-on | revision bit, reads 0 |
 
 SLEEP_REQ and SLEEP_ACK form a four-phase handshake, in which the requester holds SLEEP_REQ until
-SLEEP_ACK equals it. When the edge S samples a rising SLEEP_REQ, `sleep` rises on S+1 and turns the
-trickle chain off, `main_sleep` rises on S+3 and turns the main chain off, and SLEEP_ACK rises on S+5.
-The region reset `sw_rst_b` falls two edges later. Wake-up runs the same way, and `sw_rst_b` rises two
-edges after SLEEP_ACK falls. A controller reset while the region sleeps turns the trickle chain on at
-once, because it clears `u_reqsync`, and the main chain two edges after CLK runs. SLEEP_ACK then falls
-only once the main chain is on. The two unreset synchronisers start in an unknown state at power-up,
-so the main chain is on from the second rising CLK edge and SLEEP_ACK low from the fourth.
+SLEEP_ACK equals it. The region is cleared as soon as the synchronised request rises. `u_swclr`, a
+NOR2 of `sleep` and the inverted controller reset `rst`, resets `u_swrst_0` and `u_swrst_1`, so
+`sw_rst_b` falls asynchronously, and the clamp `u_iso` and `u_dout` holds DOUT low while `sw_rst_b`
+is low. With the edge S sampling a rising SLEEP_REQ, or W a falling one, the events come in this
+order:
+
+| edge | sleep | wake |
+|---|---|---|
+| S+1 or W+1 | `sleep` rises, `swclr_b` and `sw_rst_b` fall at once and DOUT is clamped low; the trickle chain turns off | `sleep` falls and `swclr_b` rises; the trickle chain turns on and charges VDDV |
+| S+3 or W+3 | `main_sleep` rises and the main chain turns off | `main_sleep` falls and the main chain turns on |
+| S+5 or W+5 | SLEEP_ACK rises and AWAKE falls | SLEEP_ACK falls and AWAKE rises |
+| W+7 | | `sw_rst_b` rises, two edges after AWAKE, and DOUT follows the region |
+
+A request that breaks the handshake, one sampled by one to three edges, still leaves the region reset
+before it is clocked on state that a power cut destroyed, and DOUT low while it is reset. The region
+is then reset a second time, when the late SLEEP_ACK pulse reaches `u_swrst_0` through AWAKE, and
+SLEEP_ACK pulses high for one period. Both are stated behaviour. A controller reset while the region
+sleeps turns the trickle chain on at once, because it clears `u_reqsync`, and the main chain two
+edges after CLK runs. SLEEP_ACK then falls only once the main chain is on. The two unreset
+synchronisers start in an unknown state at power-up, so the main chain is on from the second rising
+CLK edge and SLEEP_ACK low from the fourth.
+
+`u_iso` is an always-on NAND2 whose A input floats while VDDV is off. With B low its series NMOS is
+off and its B PMOS holds Y high, so the floating gate draws no crowbar current. Dedicated isolation
+cells belong to the next release.
 
 The trickle chain holds one `ug_hdr_x4` until the wake-up study sets its count, because one draws
 about 1.3 mA of in-rush at tt into a discharged VDDV and two would pass the 2 mA limit. The main count
@@ -269,13 +290,19 @@ the checks need from the database as JSON. The build fails on a header count or 
 other than the netlist's, a trickle chain from `u_reqsync` Q to `u_mainsync` D that holds anything but
 `ug_hdr_x4`, a main chain from `u_mainsync` Q to `u_acksync` D that holds anything but `ug_hdr_x16`, a
 header on neither chain, a link of either chain (its start and end nets included) without exactly one
-driver and one load, an acknowledge net with other
-than one driver and the loads `u_swrst_0` D and `u_awake` A, a region edge that is not a VSS rail, an
+driver and one load, an acknowledge net SLEEP_ACK with other than one driver and the single load
+`u_awake` A, an AWAKE net with other than one driver and the single load `u_swrst_0` D, a missing
+`u_iso` or `u_dout` or either one inside region SW or in its group, a `u_iso` whose A is not driven
+by the Q of exactly one `sw_` flop or whose B is not on that flop's reset, a `u_dout` that does not
+take `u_iso` Y to DOUT, any other net driven by an `sw_` instance that has a load outside the region
+(an always-on pin or a block output), a region edge that is not a VSS rail, an
 `sw_` instance or header outside the region or any other instance in it except a fill, a fill across
 the region's edge, a rail VDD pin on the wrong supply, a pillar or VNW pin not on VDD, an always-on
 VDD rail piece without a via from a VDD strap, a pillar under no VDD strap, a row piece without a tap, a P+Activ or N+Activ farther
 than LU.a or LU.b from a tie in its own row (from the cells' GDS), and a PDN-0223, PDN-0112, PDN-0232 or
 PDN-0233 in the PDN log. A fill is a master of LEF class CORE SPACER, and only a fill may have no Activ.
+Header pins are left out of the rule on nets that leave the region, because the link check already
+holds every chain link to one driver and one load.
 
 `tests/test_pgctl_sim.py` runs the gate-level testbench `block/pgctl/tb_pgctl.v` with the cells'
 Verilog models in Icarus Verilog, with and without `-gspecify`. It covers reset with the clock stopped,
@@ -338,6 +365,8 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 | ug_buf_2 | 14.11 um2 (3.36 x 4.20 um) | 17.70 um2 | sg13g2_buf_2, 9.07 um2 (2.40 x 3.78 um) |
 | ug_tiehi | 6.05 um2 (1.44 x 4.20 um) | 8.85 um2 | sg13g2_tiehi, 7.26 um2 (1.92 x 3.78 um) |
 | ug_tielo | 6.05 um2 (1.44 x 4.20 um) | 8.85 um2 | sg13g2_tielo, 7.26 um2 (1.92 x 3.78 um) |
+| ug_nand2_1 | 10.08 um2 (2.40 x 4.20 um) | 13.27 um2 | sg13g2_nand2_1, 7.26 um2 (1.92 x 3.78 um) |
+| ug_nor2_1 | 10.08 um2 (2.40 x 4.20 um) | 13.27 um2 | sg13g2_nor2_1, 7.26 um2 (1.92 x 3.78 um) |
 | ug_fill_1 | 2.02 um2 (0.48 x 4.20 um) | 4.42 um2 | sg13g2_fill_1, 1.81 um2 (0.48 x 3.78 um) |
 | ug_fill_4 | 8.06 um2 (1.92 x 4.20 um) | 17.70 um2 | sg13g2_fill_4, 7.26 um2 (1.92 x 3.78 um) |
 
