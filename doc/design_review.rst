@@ -82,7 +82,7 @@ B2    serious   ``sw_rst_b`` comes from ``u_swrst_0`` and ``u_swrst_1``, ``tests
                 edges after SLEEP_ACK falls.                             every header of both chains is off and
                                                                          requires DOUT 0 after wake-up, and a copy of
                                                                          the netlist with ``u_swrst_1``'s D tied high
-                                                                         fails it.
+                                                                         and its reset on ``rst_b`` fails it.
 B3    serious   Two chains, the x4 trickle chain reaching the x16 main   ``block/pgctl/pgctl.v`` (``u_hdr_t0``,
                 chain through a ``ug_sync2rbp_1``.                       ``u_mainsync``, ``u_hdr_m0``, ``u_hdr_m1``).
                                                                          The chain checks of ``python -m
@@ -106,14 +106,16 @@ B5    minor     The checks name headers and switched-row taps; the       ``block
                 headers' global-connection rule comes first; no header   ``tests/test_floorplan_checks.py``: a header in
                 name starts with ``sw_``.                                a switched row passes and one in an always-on
                                                                          row fails.
-B6    serious   A SLEEP_REQ pulse that breaks the handshake can switch   Open. Case 10 of ``block/pgctl/tb_pgctl.v``
-                every header off while ``sw_rst_b`` is high. With the    (plusarg ``+b6``) states the wanted behaviour,
-                two chains, a request that three edges sample leaves     and its two checks fail. The pytest case that
-                both chains off for one period from S+3 while            expects them to pass is a listed miss (xfail,
-                ``sw_rst_b`` falls only at S+7, so the region is         strict) in ``tests/test_pgctl_sim.py``
-                clocked on state that the cut destroyed. The fix, a      (``signoff/pending``).
-                region clear and an output clamp, comes with
-                ``ug_nor2_1`` and ``ug_nand2_1``.
+B6    serious   A SLEEP_REQ pulse that breaks the handshake can switch   Cases 10 to 13 of ``block/pgctl/tb_pgctl.v``
+                every header off while ``sw_rst_b`` is high.             (requests of one to four edges, each followed by
+                ``u_swclr``, a NOR2 of ``sleep`` and ``rst``, resets     a full sleep) pass with and without
+                ``u_swrst_0`` and ``u_swrst_1``, so ``sw_rst_b`` falls   ``-gspecify``, and copies of the netlist with
+                at S+1 with ``sleep``, and ``u_iso`` with ``u_dout``     ``u_swclr`` A tied low, with ``u_swrst_0`` and
+                holds DOUT low while ``sw_rst_b`` is low.                ``u_swrst_1`` reset by ``rst_b``, or with
+                                                                         ``u_iso`` B tied high fail them
+                                                                         (``tests/test_pgctl_sim.py``). The floorplan
+                                                                         checks refuse any other net out of the region
+                                                                         (``tests/test_floorplan_checks.py``).
 C1    serious   ``u_mainsync`` and ``u_acksync`` are never reset (their  ``block/pgctl/pgctl.v`` (``u_tiehi_sync``). The
                 RESET_B comes from ``u_tiehi_sync``), so a controller    gate-level testbench asserts RESET_B while the
                 reset while the region sleeps turns the trickle chain    region sleeps, with CLK running and stopped
@@ -124,10 +126,12 @@ C1    serious   ``u_mainsync`` and ``u_acksync`` are never reset (their  ``block
                                                                          (``wakeup.reset_inrush_ma``) waits for the
                                                                          wake-up study.
 C2    serious   The testbench forces the region to X while every header  ``tests/test_pgctl_sim.py``: the X-forcing
-                of both chains is off, not while SLEEP_ACK is high, and  monitor follows the header gates; requests of
-                a request that breaks the four-phase handshake is        one edge pass, and the three-edge request that
-                stated behaviour.                                        clocks the region on lost state is a listed
-                                                                         miss that records B6.
+                of both chains is off, not while SLEEP_ACK is high, and  monitor follows the header gates in every
+                a request that breaks the four-phase handshake is        case, and cases 10 to 13 check the moves of
+                stated behaviour. A request of n < 4 edges releases      ``sleep``, ``swclr_b``, ``sw_rst_b``, DOUT and
+                ``sw_rst_b`` at S+3+n, and SLEEP_ACK, high for n         SLEEP_ACK and the forcing windows for each
+                periods from S+5, resets the region again from S+7 to    request length.
+                S+7+n.
 C3    blocker   A sleeping region's VDDV floats near VDD, so it is       Open: waits for the wake-up study
                 judged by the current from VDD and from its held inputs  (``region_sleep.vdd_na`` and
                 and VDDV is reported.                                    ``region_sleep.input_pa``, ``signoff/pending``).

@@ -11,10 +11,21 @@ BLOCK = ROOT / "block" / "pgctl"
 BENCH = BLOCK / "tb_pgctl.v"
 NETLIST = BLOCK / "pgctl.v"
 CELLS = ("ug_rstsync_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_hdr_x16", "ug_dfrbp_1", "ug_inv_1", "ug_buf_2", "ug_tiehi",
-         "ug_tielo")
-CHECKS = 54
-B6_CHECKS = ("10.1", "10.2", "10.3")
+         "ug_tielo", "ug_nand2_1", "ug_nor2_1")
+CHECKS = 125
 PERIOD = 20.0
+
+# the three watch checks that close each case, from its first: DOUT X, DOUT not clamped, region flop clocked on X state
+WATCH_FIRST = {1: 9, 2: 8, 3: 2, 4: 7, 5: 6, 6: 6, 7: 8, 8: 7, 9: 7, 10: 9, 11: 9, 12: 9, 13: 9}
+DOUT_UNKNOWN, DOUT_UNCLAMPED, STATE_CLOCKED = range(3)
+
+# requests of one to four edges, each with its full sleep (design review B6)
+REQUEST_CHECKS = {f"{case}.{index}" for case in range(10, 14) for index in range(1, 12)}
+
+CLEAR = "ug_nor2_1 u_swclr (.A(sleep), .B(rst), .Y(swclr_b));"
+CLAMP = "ug_nand2_1 u_iso (.A(sw_q_5), .B(sw_rst_b), .Y(dout_b));"
+RELEASE_0 = "ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(AWAKE), .RESET_B(swclr_b),"
+RELEASE_1 = "ug_dfrbp_1 u_swrst_1 (.CLK(CLK), .D(swrst_0_q), .RESET_B(swclr_b),"
 
 CHECK_LINE = re.compile(r"(PASS|FAIL) (\d+\.\d+|watchdog|plusarg) \S.*")
 SUMMARY = re.compile(r"(\d+) passed, (\d+) failed")
@@ -128,27 +139,63 @@ def test_garbled_powerup_state_fails(tmp_path, plusarg):
 # design review B6
 
 @pytest.mark.parametrize("specify", [False, True], ids=["zero_delay", "specify"])
-def test_short_request_fails_only_the_b6_checks(tmp_path, specify):
-    """A request that three rising edges sample leaves every header off over [S+3, S+4) while sw_rst_b
-    stays high until S+7. The trickle chain powers the region again at S+4 on the state that the cut
-    destroyed, so 10.1 (DOUT never X with a header on and sw_rst_b high) and 10.2 (no region flop clocked
-    on X state with a header on and sw_rst_b high) fail, and nothing else does."""
-    result = simulate(tmp_path, specify=specify, plusargs=["+b6"])
-    assert failures(result) == ["10.1", "10.2"]
-    assert len(outcome(result.stdout)) == CHECKS + len(B6_CHECKS)
+def test_requests_of_one_to_four_edges_pass(tmp_path, specify):
+    results = passes(simulate(tmp_path, specify=specify))
+    assert REQUEST_CHECKS <= set(results)
 
 
-@pytest.mark.xfail(strict=True, reason="design review B6 open: signoff/pending review:pgctl_short_request")
-def test_short_request_passes(tmp_path):
-    """10.1 and 10.2 fail until B6 is fixed, for the reason given in the case above."""
-    passes(simulate(tmp_path, plusargs=["+b6"]), CHECKS + len(B6_CHECKS))
+def watch(kind, cases=tuple(WATCH_FIRST)):
+    return {f"{case}.{WATCH_FIRST[case] + kind}" for case in cases}
+
+
+def case_failures(failed, case):
+    return {name for name in failed if name.split(".")[0] == str(case)}
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["zero_delay", "specify"])
+def test_clear_without_the_request_fails_the_one_edge_case(tmp_path, specify):
+    """With A tied low, swclr_b follows rst_b alone, so sw_rst_b falls only at S+7 through u_swrst_0 and
+    u_swrst_1. The one-edge request fails 10.2 (swclr_b never moves), 10.3 (sw_rst_b f7 r8) and 10.4 (DOUT
+    falls at S+5, when the last one leaves the region), and its full sleep fails 10.7, 10.9 (DOUT X from S+3
+    with sw_rst_b high) and 10.11 (region clocked on X state)."""
+    netlist = planted(NETLIST.read_text(), CLEAR, CLEAR.replace(".A(sleep)", ".A(1'b0)"))
+    failed = failures(simulate(tmp_path, netlist, specify))
+    assert case_failures(failed, 10) == {"10.2", "10.3", "10.4", "10.7", "10.9", "10.11"}, failed
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["zero_delay", "specify"])
+def test_release_flops_on_the_controller_reset_bring_b6_back(tmp_path, specify):
+    """u_swrst_0 and u_swrst_1 reset by rst_b, as before the clear. The three-edge request then leaves every
+    header off over [S+3, S+4) while sw_rst_b stays high until S+7, so DOUT goes to X at S+3 (12.4, 12.9)
+    and the region is clocked on lost state (12.11)."""
+    netlist = planted(NETLIST.read_text(), RELEASE_0, RELEASE_0.replace("(swclr_b)", "(rst_b)"))
+    netlist = planted(netlist, RELEASE_1, RELEASE_1.replace("(swclr_b)", "(rst_b)"))
+    failed = failures(simulate(tmp_path, netlist, specify))
+    assert case_failures(failed, 12) == {"12.2", "12.3", "12.4", "12.7", "12.9", "12.11"}, failed
+    assert {"4.5", "6.5"} <= set(failed), failed
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["zero_delay", "specify"])
+def test_clamp_removed_fails_the_clamp_checks(tmp_path, specify):
+    """With B tied high, DOUT follows sw_reg_5, which is X from every cut of the supply until the next
+    sw_clk edge resets it. The DOUT checks fail in every case that cuts the supply (4 with its wake in 5,
+    7 to 9, and the full sleeps of 10 to 13), DOUT goes to X in the three- and four-edge requests (12.4,
+    13.4), and the region flop checks still pass."""
+    netlist = planted(NETLIST.read_text(), CLAMP, CLAMP.replace(".B(sw_rst_b)", ".B(1'b1)"))
+    failed = set(failures(simulate(tmp_path, netlist, specify)))
+    cuts = (4, 5, 7, 8, 9, 10, 11, 12, 13)
+    dout_checks = watch(DOUT_UNKNOWN) | watch(DOUT_UNCLAMPED)
+    assert failed & dout_checks == watch(DOUT_UNKNOWN, cuts) | watch(DOUT_UNCLAMPED, cuts), failed
+    assert {"7.2", "10.7", "12.4", "13.4"} <= failed and {"10.4", "11.4"}.isdisjoint(failed), failed
+    assert failed.isdisjoint(watch(STATE_CLOCKED)), failed
 
 
 # planted faults
 
 @pytest.mark.parametrize("specify", [False, True], ids=["zero_delay", "specify"])
 def test_region_without_wake_reset_fails_check_7(tmp_path, specify):
-    netlist = planted(NETLIST.read_text(), ".D(swrst_0_q_n)", ".D(1'b1)")
+    # sw_rst_b rises once after rst_b and never falls again
+    netlist = planted(NETLIST.read_text(), ".D(swrst_0_q), .RESET_B(swclr_b)", ".D(1'b1), .RESET_B(rst_b)")
     failed = failures(simulate(tmp_path, netlist, specify))
     assert {"7.4", "7.6"} <= set(failed), failed
 
@@ -220,27 +267,32 @@ def test_request_synchroniser_off_the_controller_reset_fails_c1(tmp_path):
 def test_synchroniser_tie_low_fails(tmp_path):
     netlist = planted(NETLIST.read_text(), "ug_tiehi u_tiehi_sync (.L_HI(sync_hi));", "ug_tielo u_tiehi_sync (.L_LO(sync_hi));")
     failed = failures(simulate(tmp_path, netlist))
-    assert {"4.1", "4.2", "4.3"} <= set(failed), failed
+
+    # SLEEP_ACK never rises, so the full sleeps of cases 10 to 13 give up their wait and fail
+    assert {"4.1", "4.2", "4.3", "10.7", "13.7"} <= set(failed), failed
 
 
 def test_one_edge_region_release_fails(tmp_path):
-    netlist = planted(NETLIST.read_text(), ".D(swrst_0_q_n)", ".D(~SLEEP_ACK)")
+    netlist = planted(NETLIST.read_text(), ".D(swrst_0_q)", ".D(AWAKE)")
     failed = failures(simulate(tmp_path, netlist))
-    assert {"4.5", "5.4", "7.5"} <= set(failed), failed
+    assert {"2.5", "5.4", "7.5", "10.3"} <= set(failed), failed
 
 
 def test_three_edge_region_release_fails(tmp_path):
     netlist = planted(NETLIST.read_text(), ".Q(sw_rst_b), .Q_N(swrst_1_q_n));",
                       ".Q(sw_rst_early), .Q_N(swrst_1_q_n));\n"
-                      "  ug_dfrbp_1 u_late (.CLK(CLK), .D(sw_rst_early), .RESET_B(rst_b), .Q(sw_rst_b), .Q_N());")
+                      "  ug_dfrbp_1 u_late (.CLK(CLK), .D(sw_rst_early), .RESET_B(swclr_b), .Q(sw_rst_b), .Q_N());")
     failed = failures(simulate(tmp_path, netlist))
     assert {"2.5", "5.4", "7.5"} <= set(failed), failed
 
 
-def test_buffer_for_the_awake_inverter_fails_check_11_1(tmp_path):
+def test_buffer_for_the_awake_inverter_fails_check_14_1(tmp_path):
+    # the buffer drives the port alone, because u_swrst_0 takes AWAKE too and must keep the inverter
     netlist = planted(NETLIST.read_text(), "ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));",
-                      "ug_buf_2 u_awake (.A(SLEEP_ACK), .X(AWAKE));")
-    assert failures(simulate(tmp_path, netlist)) == ["11.1"]
+                      "ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(awake_inner));\n"
+                      "  ug_buf_2 u_awake_port (.A(SLEEP_ACK), .X(AWAKE));")
+    netlist = planted(netlist, ".D(AWAKE)", ".D(awake_inner)")
+    assert failures(simulate(tmp_path, netlist)) == ["14.1"]
 
 
 @pytest.mark.parametrize("old, new", [
@@ -252,18 +304,18 @@ def test_buffer_for_the_awake_inverter_fails_check_11_1(tmp_path):
 ], ids=["early", "late"])
 def test_ready_one_edge_off_fails(tmp_path, old, new):
     failed = failures(simulate(tmp_path, planted(NETLIST.read_text(), old, new)))
-    assert {"2.6", "11.2"} <= set(failed), failed
+    assert {"2.6", "14.2"} <= set(failed), failed
 
 
 def test_ready_that_never_rises_fails(tmp_path):
     netlist = planted(NETLIST.read_text(), "ug_tiehi u_tiehi (.L_HI(ready_d));", "ug_tielo u_tiehi (.L_LO(ready_d));")
     failed = failures(simulate(tmp_path, netlist))
-    assert {"2.6", "2.7", "11.2"} <= set(failed), failed
+    assert {"2.6", "2.7", "14.2"} <= set(failed), failed
 
 
 def test_revision_bit_tied_high_fails(tmp_path):
     netlist = planted(NETLIST.read_text(), "ug_tielo u_tielo (.L_LO(rev_d));", "ug_tiehi u_tielo (.L_HI(rev_d));")
-    assert failures(simulate(tmp_path, netlist)) == ["11.2", "2.7"]
+    assert failures(simulate(tmp_path, netlist)) == ["14.2", "2.7"]
 
 
 def main_header_case(per_header):
@@ -294,13 +346,14 @@ def test_missing_cell_model_fails(tmp_path, monkeypatch):
         simulate(tmp_path)
 
 
-def test_missing_main_header_model_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("absent", ["ug_hdr_x16", "ug_nand2_1", "ug_nor2_1"])
+def test_one_missing_model_fails(tmp_path, monkeypatch, absent):
     for cell in CELLS:
-        if cell != "ug_hdr_x16":
+        if cell != absent:
             (tmp_path / "cells" / cell).mkdir(parents=True)
             shutil.copy(model(cell), tmp_path / "cells" / cell)
     monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
-    with pytest.raises(pytest.fail.Exception, match=r"no Verilog model cells/ug_hdr_x16/ug_hdr_x16.v; "):
+    with pytest.raises(pytest.fail.Exception, match=rf"no Verilog model cells/{absent}/{absent}.v; "):
         simulate(tmp_path)
 
 

@@ -12,8 +12,10 @@ report_checks -path_delay min -to [get_pins sw_reg_*/RESET_B] -group_path_count 
 report_checks -path_delay max -to [get_pins sw_reg_*/RESET_B] -group_path_count 1
 
 # the region clear from sleep and rst through u_swclr
-report_checks -path_delay min -to [get_pins {u_swrst_0/RESET_B u_swrst_1/RESET_B}] -group_path_count 1
-report_checks -path_delay max -to [get_pins {u_swrst_0/RESET_B u_swrst_1/RESET_B}] -group_path_count 1
+foreach endpoint {u_swrst_0/RESET_B u_swrst_1/RESET_B} {
+    report_checks -path_delay min -to [get_pins $endpoint]
+    report_checks -path_delay max -to [get_pins $endpoint]
+}
 
 # the header chains between the synchronisers
 report_checks -path_delay max -to [get_pins {u_mainsync/D u_acksync/D}] -format end

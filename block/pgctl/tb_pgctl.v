@@ -3,18 +3,24 @@
 module tb_pgctl;
   localparam real PERIOD = 20.0;
 
-  // edge S samples SLEEP_REQ, S+1 drives sleep and the trickle chain, u_mainsync takes trickle_off to the
-  // main chain on S+3, and u_acksync takes main_off to SLEEP_ACK on S+5
+  // edge S samples SLEEP_REQ, S+1 drives sleep, the trickle chain and the region clear, u_mainsync takes
+  // trickle_off to the main chain on S+3, and u_acksync takes main_off to SLEEP_ACK on S+5
   localparam ACK_LATENCY = 5;
 
   // u_mainsync
   localparam MAIN_EDGES = 2;
 
-  // u_swrst_0 then u_swrst_1
+  // u_swrst_0 then u_swrst_1, from the edge that raises AWAKE
   localparam RELEASE_EDGES = 2;
 
   // edges of the power-up record after the clock starts
   localparam POWERUP_EDGES = 8;
+
+  // longest wait for SLEEP_ACK in a full sleep or wake
+  localparam HANDSHAKE_EDGES = 2 * ACK_LATENCY;
+
+  // moves of a full sleep and wake after S, the edge that first samples the request
+  localparam string FULL_SLEEP = "sleep r1 f7, swclr_b f1 r7, SLEEP_ACK r5 f11, sw_rst_b f1 r13, DOUT none, windows 3-7";
 
   localparam [23:0] PATTERN = 24'h9e3a71;
 
@@ -34,6 +40,7 @@ module tb_pgctl;
   // internal nets, taken at the header pins so that a rewired chain is seen as it is
   wire rst_b = dut.rst_b;
   wire sw_rst_b = dut.sw_rst_b;
+  wire swclr_b = dut.u_swrst_1.RESET_B;
   wire sleep = dut.u_hdr_t0.SLEEP;
   wire trickle_off = dut.u_hdr_t0.SLEEPOUT;
   wire main_first = dut.u_hdr_m0.SLEEP;
@@ -65,7 +72,6 @@ module tb_pgctl;
   reg [5:0] gates_at_ack_rise, gates_at_ack_fall;
   reg ack_at_swrst_fall, swrst_at_ack_fall;
   integer window_start, window_end;
-  integer dout_exposed, state_exposed;
 
   task forget;
     begin
@@ -92,8 +98,6 @@ module tb_pgctl;
       swrst_at_ack_fall = 1'bx;
       window_start = -1;
       window_end = -1;
-      dout_exposed = 0;
-      state_exposed = 0;
     end
   endtask
 
@@ -137,6 +141,53 @@ module tb_pgctl;
       swrst_fall = edges;
       ack_at_swrst_fall = SLEEP_ACK;
     end
+
+  // Moves of the watched nets since watch_from, each as r, f or x with its edge number after base (r1 is a
+  // rise in the period that starts at edge base + 1). The forcing windows are logged as start-end.
+  integer base = 0;
+  string sleep_moves = "";
+  string swclr_moves = "";
+  string swrst_moves = "";
+  string ack_moves = "";
+  string dout_moves = "";
+  string window_moves = "";
+
+  function automatic string moved(input string moves, input logic value);
+    string step;
+    if (value === 1'b1)
+      step = $sformatf("r%0d", edges - base);
+    else if (value === 1'b0)
+      step = $sformatf("f%0d", edges - base);
+    else
+      step = $sformatf("x%0d", edges - base);
+    if (moves.len() == 0)
+      return step;
+    return {moves, " ", step};
+  endfunction
+
+  function automatic string shown(input string moves);
+    if (moves.len() == 0)
+      return "none";
+    return moves;
+  endfunction
+
+  task watch_from(input integer first);
+    begin
+      base = first;
+      sleep_moves = "";
+      swclr_moves = "";
+      swrst_moves = "";
+      ack_moves = "";
+      dout_moves = "";
+      window_moves = "";
+    end
+  endtask
+
+  always @(sleep) sleep_moves = moved(sleep_moves, sleep);
+  always @(swclr_b) swclr_moves = moved(swclr_moves, swclr_b);
+  always @(sw_rst_b) swrst_moves = moved(swrst_moves, sw_rst_b);
+  always @(SLEEP_ACK) ack_moves = moved(ack_moves, SLEEP_ACK);
+  always @(DOUT) dout_moves = moved(dout_moves, DOUT);
 
   // DOUT watch of the wake-up after a full sleep, open from the fall of SLEEP_ACK
   reg wake_armed = 1'b0;
@@ -187,6 +238,10 @@ module tb_pgctl;
       windows = windows + 1;
       window_start = edges;
       window_time = $realtime;
+      if (window_moves.len() == 0)
+        window_moves = $sformatf("%0d", edges - base);
+      else
+        window_moves = $sformatf("%s %0d", window_moves, edges - base);
     end else if (gates !== 6'b111111 && forcing) begin
       release dut.sw_reg_0.state;
       release dut.sw_reg_1.state;
@@ -197,16 +252,32 @@ module tb_pgctl;
       forcing = 1'b0;
       window_end = edges;
       window_length = $realtime - window_time;
+      window_moves = {window_moves, $sformatf("-%0d", edges - base)};
     end
 
-  // region powered and out of reset on lost state: DOUT at each falling edge, every flop at each sw_clk edge
-  always @(negedge CLK)
-    if (!forcing && sw_rst_b === 1'b1 && DOUT === 1'bx)
-      dout_exposed = dout_exposed + 1;
+  // Clamp and region watch, counted per case. DOUT and sw_rst_b are sampled at every falling CLK edge and
+  // at every check point, and each rising sw_clk edge counts the region flops on X state unless sw_rst_b
+  // is low. An X on sw_rst_b counts as not low.
+  integer watch_samples = 0;
+  integer dout_unknown = 0;
+  integer dout_unclamped = 0;
+  integer state_clocked = 0;
+
+  task sample_outputs;
+    begin
+      watch_samples = watch_samples + 1;
+      if (DOUT !== 1'b0 && DOUT !== 1'b1)
+        dout_unknown = dout_unknown + 1;
+      if (sw_rst_b !== 1'b1 && DOUT !== 1'b0)
+        dout_unclamped = dout_unclamped + 1;
+    end
+  endtask
+
+  always @(negedge CLK) sample_outputs;
 
   always @(posedge dut.sw_clk)
-    if (!forcing && sw_rst_b === 1'b1)
-      state_exposed = state_exposed + (dut.sw_reg_0.state === 1'bx) + (dut.sw_reg_1.state === 1'bx)
+    if (sw_rst_b !== 1'b0)
+      state_clocked = state_clocked + (dut.sw_reg_0.state === 1'bx) + (dut.sw_reg_1.state === 1'bx)
                       + (dut.sw_reg_2.state === 1'bx) + (dut.sw_reg_3.state === 1'bx)
                       + (dut.sw_reg_4.state === 1'bx) + (dut.sw_reg_5.state === 1'bx);
 
@@ -245,6 +316,7 @@ module tb_pgctl;
   integer awake_faults = 0;
 
   task automatic check(input string name, input bit ok, input string detail);
+    sample_outputs;
     if (ack_defined) begin
       awake_points = awake_points + 1;
       if (!(SLEEP_ACK === 1'b0 && AWAKE === 1'b1) && !(SLEEP_ACK === 1'b1 && AWAKE === 1'b0))
@@ -265,6 +337,28 @@ module tb_pgctl;
       if (failed != 0)
         $fatal(1);
       $finish;
+    end
+  endtask
+
+  // the watch checks that close every case, numbered from first
+  task automatic close_case(input integer number, input integer first);
+    integer samples, unknown, unclamped, clocked;
+    begin
+      sample_outputs;
+      samples = watch_samples;
+      unknown = dout_unknown;
+      unclamped = dout_unclamped;
+      clocked = state_clocked;
+      check($sformatf("%0d.%0d", number, first), unknown == 0,
+            $sformatf("DOUT X at %0d of %0d sample points", unknown, samples));
+      check($sformatf("%0d.%0d", number, first + 1), unclamped == 0,
+            $sformatf("DOUT not 0 with sw_rst_b low at %0d of %0d sample points", unclamped, samples));
+      check($sformatf("%0d.%0d", number, first + 2), clocked == 0,
+            $sformatf("%0d region flop edges on X state with sw_rst_b high", clocked));
+      watch_samples = 0;
+      dout_unknown = 0;
+      dout_unclamped = 0;
+      state_clocked = 0;
     end
   endtask
 
@@ -307,6 +401,76 @@ module tb_pgctl;
         @(negedge CLK);
       end
       check(name, wrong == 0, $sformatf("%0d of 24 pattern bits wrong at DOUT six edges after DIN", wrong));
+    end
+  endtask
+
+  // A request held until SLEEP_ACK rises, then a release held until SLEEP_ACK falls. The waits give up
+  // after HANDSHAKE_EDGES, so a broken handshake fails the check instead of hanging.
+  task automatic full_sleep(input string name);
+    integer waited;
+    string moves;
+    begin
+      forget;
+      watch_from(edges + 1);
+      SLEEP_REQ = 1'b1;
+      waited = 0;
+      while (SLEEP_ACK !== 1'b1 && waited < HANDSHAKE_EDGES) begin
+        @(negedge CLK);
+        waited = waited + 1;
+      end
+      SLEEP_REQ = 1'b0;
+      waited = 0;
+      while (SLEEP_ACK !== 1'b0 && waited < HANDSHAKE_EDGES) begin
+        @(negedge CLK);
+        waited = waited + 1;
+      end
+      cycles(RELEASE_EDGES + 1);
+      moves = {"sleep ", shown(sleep_moves), ", swclr_b ", shown(swclr_moves), ", SLEEP_ACK ", shown(ack_moves),
+               ", sw_rst_b ", shown(swrst_moves), ", DOUT ", shown(dout_moves), ", windows ", shown(window_moves)};
+      check(name, moves == FULL_SLEEP,
+            $sformatf("full sleep and wake, moves after S: %s, expected %s", moves, FULL_SLEEP));
+    end
+  endtask
+
+  // a request that exactly `held` rising edges sample, with the region loaded with ones
+  task automatic request_case(input integer number, input integer held, input string swrst_expected,
+                              input string windows_expected);
+    reg dout_before;
+    string expected;
+    begin
+      DIN = 1'b1;
+      cycles(6);
+      forget;
+      DIN = 1'b0;
+      watch_from(edges + 1);
+      dout_before = DOUT;
+      SLEEP_REQ = 1'b1;
+      cycles(held);
+      SLEEP_REQ = 1'b0;
+      cycles(16 - held);
+
+      expected = $sformatf("r1 f%0d", 1 + held);
+      check($sformatf("%0d.1", number), sleep_moves == expected,
+            $sformatf("%0d-edge request: sleep moves at S+ %s, expected %s", held, shown(sleep_moves), expected));
+      expected = $sformatf("f1 r%0d", 1 + held);
+      check($sformatf("%0d.2", number), swclr_moves == expected,
+            $sformatf("%0d-edge request: swclr_b moves at S+ %s, expected %s", held, shown(swclr_moves), expected));
+      check($sformatf("%0d.3", number), swrst_moves == swrst_expected,
+            $sformatf("%0d-edge request: sw_rst_b moves at S+ %s, expected %s", held, shown(swrst_moves),
+                      swrst_expected));
+      check($sformatf("%0d.4", number), dout_before === 1'b1 && dout_moves == "f1",
+            $sformatf("%0d-edge request: DOUT %b before, moves at S+ %s, expected 1 and f1", held, dout_before,
+                      shown(dout_moves)));
+      expected = $sformatf("r%0d f%0d", ACK_LATENCY, ACK_LATENCY + held);
+      check($sformatf("%0d.5", number), ack_moves == expected,
+            $sformatf("%0d-edge request: SLEEP_ACK moves at S+ %s, expected %s", held, shown(ack_moves), expected));
+      check($sformatf("%0d.6", number), window_moves == windows_expected,
+            $sformatf("%0d-edge request: forcing windows at S+ %s, expected %s", held, shown(window_moves),
+                      shown(windows_expected)));
+
+      full_sleep($sformatf("%0d.7", number));
+      shift_pattern($sformatf("%0d.8", number));
+      close_case(number, 9);
     end
   endtask
 
@@ -370,6 +534,7 @@ module tb_pgctl;
           $sformatf("main chain holds the power-up state of u_mainsync without a clock (%b, expected %b)",
                     main_chain, {4{powerup[2]}}));
     check("1.8", READY === 1'b0, $sformatf("READY low without a clock (%b)", READY));
+    close_case(1, 9);
 
     // 2: release, then start the clock
     #10 RESET_B = 1'b1;
@@ -409,26 +574,28 @@ module tb_pgctl;
     check("2.4", ok, $sformatf("SLEEP_ACK low from edge 4 (after edges 0 to %0d: %s)", POWERUP_EDGES,
                                edge_order(ack_after)));
 
-    // u_swrst_0 first samples SLEEP_ACK at edge 3, so sw_rst_b rises to stay at edge 3 if SLEEP_ACK is
-    // low from edge 2 on, and otherwise two edges after SLEEP_ACK falls for the last time
+    // rst_b ends the clear at edge 2 and u_swrst_0 first samples AWAKE at edge 3, so sw_rst_b rises to stay
+    // at edge 4 if SLEEP_ACK is low from edge 2 on, and otherwise two edges after SLEEP_ACK falls for the last time
     last_high = -1;
     for (step = 0; step <= POWERUP_EDGES; step = step + 1)
       if (ack_after[step] !== 1'b0)
         last_high = step;
-    expected = last_high >= 2 ? last_high + 1 + RELEASE_EDGES : 3;
+    expected = last_high >= 2 ? last_high + 1 + RELEASE_EDGES : 2 + RELEASE_EDGES;
     settled = POWERUP_EDGES + 1;
     while (settled > 0 && swrst_after[settled - 1] === 1'b1)
       settled = settled - 1;
-    check("2.5", settled == expected && swrst_after[1] === 1'b0 && swrst_after[2] === 1'b0,
+    check("2.5", settled == expected && swrst_after[1] === 1'b0 && swrst_after[2] === 1'b0 && swrst_after[3] === 1'b0,
           $sformatf("sw_rst_b high to stay from edge %0d, expected %0d (after edges 0 to %0d: %s)",
                     settled, expected, POWERUP_EDGES, edge_order(swrst_after)));
     check("2.6", rst_rise >= 0 && ready_rise == rst_rise + 1,
           $sformatf("rising edge that raises READY: %s, expected the first after rst_b rises (%s)",
                     distance(ready_rise, 0), distance(rst_rise < 0 ? -1 : rst_rise + 1, 0)));
     check("2.7", ready_rise >= 0 && REV0 === 1'b0, $sformatf("REV0 0 after the edge that raises READY (%b)", REV0));
+    close_case(2, 8);
 
     // 3: shift through the region
     shift_pattern("3.1");
+    close_case(3, 2);
 
     // 4: sleep request
     DIN = 1'b0;
@@ -450,11 +617,12 @@ module tb_pgctl;
       text = $sformatf("main chain takes %0.3f ns and settles %s edges after its first SLEEP rises, expected 0",
                        last_rise_time - main_rise_time, distance(last_rise, main_rise));
     check("4.4", main_rise >= 0 && last_rise == main_rise && last_rise_time >= main_rise_time, text);
-    check("4.5", ack_rise >= 0 && swrst_fall == ack_rise + RELEASE_EDGES && ack_at_swrst_fall === 1'b1,
-          $sformatf("edges from the SLEEP_ACK rise to the sw_rst_b fall: %s, expected %0d, SLEEP_ACK %b then",
-                    distance(swrst_fall, ack_rise), RELEASE_EDGES, ack_at_swrst_fall));
+    check("4.5", sleep_rise == sampled + 1 && swrst_fall == sleep_rise && ack_at_swrst_fall === 1'b0,
+          $sformatf("sleep rises at S+%s and sw_rst_b falls at S+%s, expected both at S+1, SLEEP_ACK %b then",
+                    distance(sleep_rise, sampled), distance(swrst_fall, sampled), ack_at_swrst_fall));
     check("4.6", ack_fall == -1 && swrst_rise == -1 && SLEEP_ACK === 1'b1 && sw_rst_b === 1'b0,
           $sformatf("SLEEP_ACK %b and sw_rst_b %b held while SLEEP_REQ stays high", SLEEP_ACK, sw_rst_b));
+    close_case(4, 7);
 
     // 5: wake request
     forget;
@@ -473,12 +641,13 @@ module tb_pgctl;
           $sformatf("edges from the SLEEP_ACK fall to the sw_rst_b rise: %s, expected %0d",
                     distance(swrst_rise, ack_fall), RELEASE_EDGES));
     shift_pattern("5.5");
+    close_case(5, 6);
 
     // 6: requests shorter than a period
     // A pulse that no rising edge samples never reaches u_reqsync. A pulse that exactly one edge samples
     // is not filtered. The trickle chain is off for one period from S+1 and the main chain for one period
-    // from S+3, so the two are never off together, and SLEEP_ACK is high for one period from S+5, which
-    // holds the region in reset for one period from S+7.
+    // from S+3, so the two are never off together. The clear holds the region in reset from S+1 to S+4,
+    // and SLEEP_ACK, high for one period from S+5, resets it again from S+7 to S+8.
     DIN = 1'b0;
     forget;
     #2 SLEEP_REQ = 1'b1;
@@ -489,6 +658,7 @@ module tb_pgctl;
 
     forget;
     sampled = edges + 1;
+    watch_from(sampled);
     #(PERIOD / 2 - 2) SLEEP_REQ = 1'b1;
     #4 SLEEP_REQ = 1'b0;
     @(negedge CLK);
@@ -502,11 +672,9 @@ module tb_pgctl;
     check("6.4", ack_rises == 1 && ack_rise == sampled + ACK_LATENCY && ack_fall == sampled + ACK_LATENCY + 1,
           $sformatf("4 ns pulse over one edge S: SLEEP_ACK high from S+%s to S+%s, expected S+%0d to S+%0d",
                     distance(ack_rise, sampled), distance(ack_fall, sampled), ACK_LATENCY, ACK_LATENCY + 1));
-    check("6.5", swrst_fall == sampled + ACK_LATENCY + RELEASE_EDGES
-          && swrst_rise == sampled + ACK_LATENCY + RELEASE_EDGES + 1,
-          $sformatf("4 ns pulse over one edge S: sw_rst_b low from S+%s to S+%s, expected S+%0d to S+%0d",
-                    distance(swrst_fall, sampled), distance(swrst_rise, sampled),
-                    ACK_LATENCY + RELEASE_EDGES, ACK_LATENCY + RELEASE_EDGES + 1));
+    check("6.5", swrst_moves == "f1 r4 f7 r8",
+          $sformatf("4 ns pulse over one edge S: sw_rst_b moves at S+ %s, expected f1 r4 f7 r8", shown(swrst_moves)));
+    close_case(6, 6);
 
     // 7: wake-up of a region whose state was lost
     DIN = 1'b0;
@@ -515,7 +683,9 @@ module tb_pgctl;
     cycles(ACK_LATENCY + RELEASE_EDGES + 2);
     check("7.1", SLEEP_ACK === 1'b1 && sw_rst_b === 1'b0,
           $sformatf("region asleep: SLEEP_ACK %b, sw_rst_b %b", SLEEP_ACK, sw_rst_b));
-    check("7.2", forcing && DOUT === 1'bx, $sformatf("region state forced while every header is off (DOUT %b)", DOUT));
+    check("7.2", forcing && dut.sw_reg_5.state === 1'bx && DOUT === 1'b0,
+          $sformatf("region state lost while every header is off (sw_reg_5 %b) and DOUT clamped to 0 (%b)",
+                    dut.sw_reg_5.state, DOUT));
 
     forget;
     wake_armed = 1'b1;
@@ -536,6 +706,7 @@ module tb_pgctl;
     check("7.7", window_end == sampled + 1 && window_length >= PERIOD,
           $sformatf("forcing window of the full sleep ends at S+%s after %0.1f ns, expected S+1 after at least %0.1f ns",
                     distance(window_end, sampled), window_length, PERIOD));
+    close_case(7, 8);
 
     // 8: controller reset while the region sleeps, clock running
     SLEEP_REQ = 1'b1;
@@ -560,10 +731,11 @@ module tb_pgctl;
     RESET_B = 1'b1;
     released = edges;
     cycles(6);
-    check("8.5", rst_rise == released + 2 && swrst_rise == released + 3,
-          $sformatf("rst_b rises %s and sw_rst_b %s edges after RESET_B, expected 2 and 3",
-                    distance(rst_rise, released), distance(swrst_rise, released)));
+    check("8.5", rst_rise == released + 2 && swrst_rise == rst_rise + RELEASE_EDGES,
+          $sformatf("rst_b rises %s and sw_rst_b %s edges after RESET_B, expected 2 and %0d",
+                    distance(rst_rise, released), distance(swrst_rise, released), 2 + RELEASE_EDGES));
     shift_pattern("8.6");
+    close_case(8, 7);
 
     // 9: controller reset while the region sleeps, clock stopped
     DIN = 1'b0;
@@ -592,50 +764,41 @@ module tb_pgctl;
     RESET_B = 1'b1;
     released = edges;
     cycles(6);
-    check("9.5", rst_rise == released + 2 && swrst_rise == released + 3,
-          $sformatf("rst_b rises %s and sw_rst_b %s edges after RESET_B, expected 2 and 3",
-                    distance(rst_rise, released), distance(swrst_rise, released)));
+    check("9.5", rst_rise == released + 2 && swrst_rise == rst_rise + RELEASE_EDGES,
+          $sformatf("rst_b rises %s and sw_rst_b %s edges after RESET_B, expected 2 and %0d",
+                    distance(rst_rise, released), distance(swrst_rise, released), 2 + RELEASE_EDGES));
     shift_pattern("9.6");
+    close_case(9, 7);
 
-    // 10: request sampled by three edges (design review B6)
-    // Both chains are off over [S+3, S+4) while sw_rst_b stays high until S+7, so the region is clocked
-    // on the state that the power cut destroyed. The checks state the intended behaviour and fail on
-    // this netlist, so the case runs only with +b6.
-    if ($test$plusargs("b6")) begin
-      DIN = 1'b0;
-      forget;
-      SLEEP_REQ = 1'b1;
-      sampled = edges + 1;
-      cycles(3);
-      SLEEP_REQ = 1'b0;
-      cycles(14);
-      check("10.1", dout_exposed == 0,
-            $sformatf("DOUT at X at %0d falling edges with a header on and sw_rst_b high (every header off from S+%s to S+%s, sw_rst_b falls at S+%s)",
-                      dout_exposed, distance(window_start, sampled), distance(window_end, sampled),
-                      distance(swrst_fall, sampled)));
-      check("10.2", state_exposed == 0,
-            $sformatf("%0d region flop edges on X state with a header on and sw_rst_b high", state_exposed));
-      shift_pattern("10.3");
-    end
+    // 10 to 13: requests that one to four edges sample (design review B6), each followed by a full sleep
+    // The clear holds sw_rst_b low from S+1 until AWAKE has passed u_swrst_0 and u_swrst_1. A request of
+    // n < 4 edges lets the region out of reset at S+3+n, before SLEEP_ACK rises at S+5, and the SLEEP_ACK
+    // pulse of n periods resets it again from S+7 to S+7+n. A request of four edges holds it low until S+11.
+    // Every header is off over [S+3, S+1+n), so only three and four edges cut the supply. With two edges
+    // the trickle chain turns on at the edge S+3 that turns the main chain off, and both modes see the
+    // trickle chain's SLEEP fall first, so that case has no window.
+    request_case(10, 1, "f1 r4 f7 r8", "");
+    request_case(11, 2, "f1 r5 f7 r9", "");
+    request_case(12, 3, "f1 r6 f7 r10", "3-4");
+    request_case(13, 4, "f1 r11", "3-5");
 
-    // 11: status outputs over the whole run
-    check("11.1", awake_faults == 0,
+    // 14: status outputs over the whole run
+    check("14.1", awake_faults == 0,
           $sformatf("AWAKE not the complement of SLEEP_ACK at %0d of %0d check points once SLEEP_ACK is defined",
                     awake_faults, awake_points));
-    check("11.2", status_samples > 0 && status_faults == 0,
+    check("14.2", status_samples > 0 && status_faults == 0,
           $sformatf("READY not as rst_b registered or REV0 not 0 at %0d of %0d falling edges after READY first rises",
                     status_faults, status_samples));
-    expected = $test$plusargs("b6") ? 5 : 4;
-    check("11.3", windows == expected,
-          $sformatf("%0d forcing windows, expected %0d", windows, expected));
+    // one for each full sleep (cases 4, 7, 8, 9 and 10 to 13) and one each for the three- and four-edge requests
+    check("14.3", windows == 10, $sformatf("%0d forcing windows, expected 10", windows));
 
     report;
   end
 
   // hang guard in simulated time, far beyond the sequence above
   initial begin
-    #20000;
-    check("watchdog", 1'b0, "sequence did not finish within 20 us of simulated time");
+    #40000;
+    check("watchdog", 1'b0, "sequence did not finish within 40 us of simulated time");
     report;
   end
 endmodule

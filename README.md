@@ -213,10 +213,20 @@ order:
 | S+5 or W+5 | SLEEP_ACK rises and AWAKE falls | SLEEP_ACK falls and AWAKE rises |
 | W+7 | | `sw_rst_b` rises, two edges after AWAKE, and DOUT follows the region |
 
-A request that breaks the handshake, one sampled by one to three edges, still leaves the region reset
+A request that breaks the handshake, one that n = 1 to 3 edges sample, still leaves the region reset
 before it is clocked on state that a power cut destroyed, and DOUT low while it is reset. The region
-is then reset a second time, when the late SLEEP_ACK pulse reaches `u_swrst_0` through AWAKE, and
-SLEEP_ACK pulses high for one period. Both are stated behaviour. A controller reset while the region
+is released at S+3+n, before SLEEP_ACK rises, and SLEEP_ACK is then high for n periods from S+5,
+which resets the region a second time from S+7 to S+7+n through AWAKE. Both are stated behaviour. A
+request of four edges holds the region in reset from S+1 to S+11. The testbench gave these moves:
+
+| edges sampled | `swclr_b` low | `sw_rst_b` low | SLEEP_ACK high | every header off |
+|---|---|---|---|---|
+| 1 | S+1 to S+2 | S+1 to S+4, S+7 to S+8 | S+5 to S+6 | never |
+| 2 | S+1 to S+3 | S+1 to S+5, S+7 to S+9 | S+5 to S+7 | never |
+| 3 | S+1 to S+4 | S+1 to S+6, S+7 to S+10 | S+5 to S+8 | S+3 to S+4 |
+| 4 | S+1 to S+5 | S+1 to S+11 | S+5 to S+9 | S+3 to S+5 |
+| held until SLEEP_ACK rises, released at W = S+6 | S+1 to S+7 | S+1 to S+13 | S+5 to S+11 | S+3 to S+7 |
+ A controller reset while the region
 sleeps turns the trickle chain on at once, because it clears `u_reqsync`, and the main chain two
 edges after CLK runs. SLEEP_ACK then falls only once the main chain is on. The two unreset
 synchronisers start in an unknown state at power-up, so the main chain is on from the second rising
@@ -279,10 +289,18 @@ eight sinks, and `sw_clk` six.
 The region reset is launched by `u_swrst_1` on CLK and must be released after the buffered `sw_clk`
 edge at the region flops plus their removal time. OpenSTA on the netlist with the slow Liberty and no
 wire parasitics (`sta -no_splash -exit block/pgctl/sta.tcl`, 40 MHz clock, 0.4 ns input slews) gives a
-removal slack of 0.61 ns at `sw_reg_0` (1.22 ns from CLK to `sw_rst_b` against 0.39 ns through
-`u_clkbuf` and 0.22 ns of removal time). The main chain from `u_mainsync` Q through both x16 to
-`u_acksync` D takes 2.65 ns, a setup slack of 21.98 ns, and the trickle chain 1.14 ns. The routed
-block's timing with its parasitics is not checked.
+removal slack of 0.69 ns at `sw_reg_0` (1.30 ns from CLK to `sw_rst_b` against 0.39 ns through
+`u_clkbuf` and 0.22 ns of removal time). The region clear `swclr_b` is released through `u_swclr`
+from `sleep` (the Q of `u_reqsync`) or from `rst_b` through `u_rstinv`, both launched on CLK.
+
+| endpoint | removal slack | from | recovery slack | from |
+|---|---|---|---|---|
+| `u_swrst_0` RESET_B | 0.61 ns | `u_reqsync`, 0.90 ns | 23.50 ns | `u_rstsync`, 1.49 ns |
+| `u_swrst_1` RESET_B | 0.61 ns | `u_reqsync`, 0.90 ns | 23.50 ns | `u_rstsync`, 1.49 ns |
+
+The main chain from `u_mainsync` Q through both x16 to `u_acksync` D takes 2.65 ns, a setup slack
+of 21.98 ns, and the path through the trickle chain to `u_mainsync` D 1.14 ns. The routed block's
+timing with its parasitics is not checked.
 
 `python -m pgctl.floorplan` checks the database after the power grid, before routing, and fails the
 build naming the instance or net. `block/pgctl/facts.py`, run by `openroad -python`, first writes what
@@ -307,23 +325,23 @@ holds every chain link to one driver and one load.
 `tests/test_pgctl_sim.py` runs the gate-level testbench `block/pgctl/tb_pgctl.v` with the cells'
 Verilog models in Icarus Verilog, with and without `-gspecify`. It covers reset with the clock stopped,
 a sleep request and a wake request with their acknowledge latency of five rising edges from the edge
-that samples SLEEP_REQ, the main chain switching exactly two edges after the trickle chain on both,
-short requests, a controller reset while the region sleeps with CLK running and with CLK stopped, and
-a wake-up of a region whose state was lost. Because `u_mainsync` and `u_acksync` have no reset, the
-plusarg `+powerup` sets their four flops at time 0, and the test runs all 16 power-up states without
-delays and the states 0000 and 1111 with `-gspecify`. The checks of SLEEP_ACK and AWAKE start once
-SLEEP_ACK is defined. A monitor forces every `sw_reg_*` to X whenever every header of both chains is
-off, so any case that cuts the region's supply loses its state, and DOUT must be 0 from the fall of
-SLEEP_ACK until new data is shifted in. AWAKE must be the complement of SLEEP_ACK at every check
-point, READY must follow `rst_b` by one rising edge, and REV0 must read 0 at every falling edge.
-
-A request that one edge samples no longer switches every header off, because the main chain turns off
-two edges after the trickle chain and the trickle chain is back on by then. A request that three edges
-sample leaves every header off for one period from S+3 while `sw_rst_b` stays high until S+7, so the
-region is clocked on the lost state and DOUT goes to X. That is the open finding B6 in
-`doc/design_review.rst`, and it stands in `signoff/pending`. Its case runs under the plusarg `+b6`, and
-the pytest case that expects it to pass is a listed miss (xfail, strict), while another case asserts
-that exactly its two checks fail.
+that samples SLEEP_REQ, the region reset at S+1 and its release two edges after AWAKE rises, the main
+chain switching exactly two edges after the trickle chain on both, short requests, a controller reset
+while the region sleeps with CLK running and with CLK stopped, a wake-up of a region whose state was
+lost, and requests that one, two, three and four edges sample, each followed by a full sleep and
+wake. Because `u_mainsync` and `u_acksync` have no reset, the plusarg `+powerup` sets their four
+flops at time 0, and the test runs all 16 power-up states without delays and the states 0000 and
+1111 with `-gspecify`. The checks of SLEEP_ACK and AWAKE start once SLEEP_ACK is defined. A monitor
+forces every `sw_reg_*` to X whenever every header of both chains is off. DOUT and `sw_rst_b` are
+sampled at every falling CLK edge and at every check point, and every case ends with three counts
+that must be zero: DOUT at X, DOUT not 0 while `sw_rst_b` is not high, and region flops on X state at
+a rising `sw_clk` edge while `sw_rst_b` is not low. AWAKE must be the complement of SLEEP_ACK at every
+check point, READY must follow `rst_b` by one rising edge, and REV0 must read 0 at every falling
+edge. Copies of the netlist with `u_swclr` A tied low, with `u_swrst_0` and `u_swrst_1` reset by
+`rst_b`, or with `u_iso` B tied high fail the testbench. Icarus does not support timing checks, so
+the `-gspecify` runs apply the path delays but not setup, hold, recovery or removal. The flop model
+takes its reset on the falling RESET_B edge, so a region state forced to X while `sw_rst_b` is
+already low stays X until the next `sw_clk` edge, and only the clamp holds DOUT low in that time.
 
 ## Synchroniser resolution time
 
