@@ -115,8 +115,8 @@ def test_mini_block_passes():
 
 def test_counts_of_the_mini_block():
     _, design = checks.run(facts(), NETLIST, LOG, DIFFUSION, LIMITS)
-    assert checks.counts(design) == {"instances": 21, "headers": 4, "chains": {"trickle": 2, "main": 2},
-                                     "clamp": ["sw_reg_1/Q"], "taps": 7, "fills": 0, "rails": 1, "pillars": 11,
+    assert checks.counts(design) == {"instances": 25, "headers": 4, "chains": {"trickle": 2, "main": 2},
+                                     "clamp": ["sw_reg_1/Q"], "taps": 8, "fills": 0, "rails": 1, "pillars": 12,
                                      "rows": 4}
 
 
@@ -152,6 +152,22 @@ def test_block_netlist_leaves_the_region_only_through_the_clamp():
     assert sorted(f"{name}/{pin}" for name, pin, direction, _ in pins["AWAKE"] if direction == "INPUT") == \
         ["u_swrst_0/D"]
     assert instances["u_iso"]["pins"]["B"] == instances["sw_reg_5"]["pins"]["RESET_B"] == "sw_rst_b"
+
+
+def test_block_netlist_feeds_the_region_clear():
+    netlist = checks.parse_netlist(BLOCK_NETLIST.read_text())
+    instances = netlist["instances"]
+    masters = lef_masters({item["master"] for item in instances.values()})
+    pins = checks.net_pins(instances, masters)
+
+    def loads(net):
+        return sorted(f"{name}/{pin}" for name, pin, direction, _ in pins[net] if direction == "INPUT")
+
+    clear = instances[checks.CLEAR]["pins"]
+    assert all(instances[name]["master"] == master for name, master in checks.CLEAR_CELLS)
+    assert loads(instances["u_reqsync"]["pins"]["Q"]) == ["u_hdr_t0/SLEEP", *checks.START_LOADS["trickle"]]
+    assert loads(clear["Y"]) == sorted(checks.CLEAR_LOADS)
+    assert clear["B"] == instances[checks.RESET_INV]["pins"]["Y"]
 
 
 # 1: order and count of each chain
@@ -364,10 +380,15 @@ def test_chain_with_an_unconnected_sleepout_fails():
                          "chain: in the database header u_hdr_m1 is on neither chain"]
 
 
-# 2: one driver and one load on every link, from each chain's start net to its end net
+# 2: one driver and one load on every link, from each chain's start net to its end net, and u_swclr A
+# on the trickle start net as well
+START = ("link: trickle chain link sleep has {} drivers ({}) and loads {}, not one driver and the loads "
+         "{} and u_swclr/A")
+
+
 @pytest.mark.parametrize("name, pin, net, message", [
-    ("sw_reg_0", "D", "sleep", "link: trickle chain link sleep has 1 drivers (u_reqsync/Q) and 2 loads "
-                               "(sw_reg_0/D, u_hdr_t0/SLEEP), not one of each"),
+    ("sw_reg_0", "D", "sleep", START.format(1, "u_reqsync/Q", "sw_reg_0/D, u_hdr_t0/SLEEP, u_swclr/A",
+                                            "u_hdr_t0/SLEEP")),
     ("sw_reg_0", "D", "trickle_0", "link: trickle chain link trickle_0 has 1 drivers (u_hdr_t0/SLEEPOUT) and 2 loads "
                                    "(sw_reg_0/D, u_hdr_t1/SLEEP), not one of each"),
     ("u_swrst_0", "Q", "trickle_0", "link: trickle chain link trickle_0 has 2 drivers (u_hdr_t0/SLEEPOUT, "
@@ -393,8 +414,9 @@ def test_link_with_a_second_terminal_fails(name, pin, net, message):
 
 @pytest.mark.parametrize("port, message", [
     ({"name": "SLEEP_FORCE", "direction": "INPUT", "net": "sleep"},
-     "link: trickle chain link sleep has 2 drivers (u_reqsync/Q, port SLEEP_FORCE) and 1 loads (u_hdr_t0/SLEEP), "
-     "not one of each"),
+     START.format(2, "u_reqsync/Q, port SLEEP_FORCE", "u_hdr_t0/SLEEP, u_swclr/A", "u_hdr_t0/SLEEP")),
+    ({"name": "SLEEP_OUT", "direction": "OUTPUT", "net": "sleep"},
+     START.format(1, "u_reqsync/Q", "u_hdr_t0/SLEEP, u_swclr/A, port SLEEP_OUT", "u_hdr_t0/SLEEP")),
     ({"name": "MAIN_OFF", "direction": "OUTPUT", "net": "main_off"},
      "link: main chain link main_off has 1 drivers (u_hdr_m1/SLEEPOUT) and 2 loads (u_acksync/D, port MAIN_OFF), "
      "not one of each"),
@@ -403,6 +425,54 @@ def test_link_on_a_port_fails(port, message):
     data = facts()
     data["ports"].append(port)
     assert run(data) == [message]
+
+
+@pytest.mark.parametrize("changes, loads, others", [
+    ([("u_swclr", "A", "SLEEP_REQ")], "u_hdr_t0/SLEEP", []),
+    ([("u_swclr", "A", None)], "u_hdr_t0/SLEEP", []),
+    ([("u_swrst_1", "D", "sleep")], "u_hdr_t0/SLEEP, u_swclr/A, u_swrst_1/D", []),
+    ([("u_swclr", "A", "SLEEP_REQ"), ("sw_reg_0", "D", "sleep")], "sw_reg_0/D, u_hdr_t0/SLEEP", []),
+    ([("u_swclr", "A", "SLEEP_REQ"), ("u_swclr", "B", "sleep")], "u_hdr_t0/SLEEP, u_swclr/B",
+     ["clear: u_swclr B is on sleep, and u_rstinv Y is on rst"]),
+])
+def test_trickle_start_net_without_exactly_the_header_and_the_region_clear_fails(changes, loads, others):
+    data = facts()
+    for name, pin, net in changes:
+        inst(data, name)["pins"][pin] = net
+    assert run(data) == [START.format(1, "u_reqsync/Q", loads, "u_hdr_t0/SLEEP")] + others
+
+
+def test_trickle_start_net_names_the_header_it_reaches():
+    # with the headers swapped the link holds, and the chain check names the order
+    data = facts()
+    for name, sleep, sleepout in SWAPPED_TRICKLE:
+        inst(data, name)["pins"].update(SLEEP=sleep, SLEEPOUT=sleepout)
+    inst(data, "u_swclr")["pins"]["A"] = "SLEEP_REQ"
+    assert run(data) == [
+        "chain: header 1 of the trickle chain is u_hdr_t1 in the database and u_hdr_t0 in the netlist "
+        "(database u_hdr_t1, u_hdr_t0; netlist u_hdr_t0, u_hdr_t1)",
+        START.format(1, "u_reqsync/Q", "u_hdr_t1/SLEEP", "u_hdr_t1/SLEEP")]
+
+
+def test_trickle_start_net_that_forks_fails():
+    data = facts()
+    inst(data, "u_hdr_t1")["pins"]["SLEEP"] = "sleep"
+    assert run(data) == ["chain: in the database net sleep drives SLEEP of u_hdr_t0, u_hdr_t1",
+                         START.format(1, "u_reqsync/Q", "u_hdr_t0/SLEEP, u_hdr_t1/SLEEP, u_swclr/A",
+                                      "one header SLEEP")]
+
+
+def test_trickle_chain_without_a_header_wants_its_end_and_the_region_clear():
+    data = facts()
+    for name in ("u_hdr_t0", "u_hdr_t1"):
+        drop(data, name)
+    inst(data, "u_mainsync")["pins"]["D"] = "sleep"
+    netlist = re.sub(r"  ug_hdr_x4 u_hdr_t\d [^\n]*\n", "", NETLIST).replace(".D(trickle_off)", ".D(sleep)")
+    assert run(data, netlist) == ["chain: the netlist has no header on the trickle chain"]
+
+    inst(data, "u_swclr")["pins"]["A"] = "SLEEP_REQ"
+    assert run(data, netlist) == ["chain: the netlist has no header on the trickle chain",
+                                  START.format(1, "u_reqsync/Q", "u_mainsync/D", "u_mainsync/D")]
 
 
 # 2: acknowledge and awake nets, each with one driver and one load besides the block output
@@ -445,6 +515,80 @@ def test_database_without_the_awake_inverter_fails():
     assert run(data) == [ACK.format(1, "u_acksync/Q", "none"), "link: the database has no instance u_awake"]
 
 
+# region clear, always-on, from the trickle start net and the controller reset to both region reset flops
+@pytest.mark.parametrize("name, others", [
+    ("u_swclr", [START.format(1, "u_reqsync/Q", "u_hdr_t0/SLEEP", "u_hdr_t0/SLEEP")]),
+    ("u_rstinv", []),
+])
+def test_database_without_a_clear_cell_fails(name, others):
+    data = facts()
+    drop(data, name)
+    assert run(data) == others + [f"clear: the database has no instance {name}"]
+
+
+@pytest.mark.parametrize("name, master", [("u_swclr", "ug_nand2_1"), ("u_rstinv", "ug_tiehi")])
+def test_clear_cell_of_another_master_fails(name, master):
+    data = facts()
+    wanted = inst(data, name)["master"]
+    inst(data, name)["master"] = master
+    assert run(data) == [f"clear: {name} is a {master}, not a {wanted}"]
+
+
+@pytest.mark.parametrize("name, pin, net, messages", [
+    ("u_swrst_0", "RESET_B", "RESET_B", ["clear: u_swrst_0 RESET_B is on RESET_B, not on swclr_b from u_swclr Y"]),
+    ("u_swrst_1", "RESET_B", "RESET_B", ["clear: u_swrst_1 RESET_B is on RESET_B, not on swclr_b from u_swclr Y"]),
+    ("u_swrst_1", "RESET_B", None, ["clear: u_swrst_1 RESET_B is on no net, not on swclr_b from u_swclr Y"]),
+    ("u_swclr", "Y", "swclr", ["clear: u_swrst_0 RESET_B is on swclr_b, not on swclr from u_swclr Y",
+                               "clear: u_swrst_1 RESET_B is on swclr_b, not on swclr from u_swclr Y"]),
+    ("u_swclr", "Y", None, ["clear: u_swclr Y is unconnected"]),
+    ("u_reqsync", "RESET_B", "swclr_b", ["clear: net swclr_b of u_swclr Y also drives u_reqsync/RESET_B"]),
+    ("sw_reg_0", "RESET_B", "swclr_b", ["clear: net swclr_b of u_swclr Y also drives sw_reg_0/RESET_B"]),
+    ("u_swrst_1", "Q_N", "swclr_b", ["clear: net swclr_b of u_swclr Y has a second driver u_swrst_1/Q_N"]),
+    ("u_swclr", "B", "RESET_B", ["clear: u_swclr B is on RESET_B, and u_rstinv Y is on rst"]),
+    ("u_rstinv", "Y", None, ["clear: u_swclr B is on rst, and u_rstinv Y is on no net"]),
+])
+def test_region_clear_wired_off_its_inputs_or_resets_fails(name, pin, net, messages):
+    data = facts()
+    inst(data, name)["pins"][pin] = net
+    assert run(data) == messages
+
+
+def test_region_clear_on_a_block_output_fails():
+    data = facts()
+    data["ports"].append({"name": "SWCLR_B", "direction": "OUTPUT", "net": "swclr_b"})
+    assert run(data) == ["clear: net swclr_b of u_swclr Y also drives port SWCLR_B"]
+
+
+@pytest.mark.parametrize("name, others", [
+    ("u_swrst_0", [AWAKE.format(1, "u_awake/Y", "none")]),
+    ("u_swrst_1", []),
+])
+def test_database_without_a_region_reset_flop_fails(name, others):
+    data = facts()
+    drop(data, name)
+    assert run(data) == others + [f"clear: the database has no instance {name}"]
+
+
+# the latch-up lines are those of row 2 from x 39.36 um, as for the clamp cells
+@pytest.mark.parametrize("name, corner, reach", [("u_swclr", "41.425", "34.075"), ("u_rstinv", "40.595", "33.245")])
+def test_clear_cell_inside_the_region_fails(name, corner, reach):
+    data = facts()
+    move(data, name, 39360, 2)
+    inst(data, name)["pins"]["VDD"] = "VDDV"
+    data["groups"][0]["instances"].append(name)
+    assert run(data) == [f"membership: {name} is inside region SW but is neither sw_*, a header nor a fill",
+                         f"membership: {name} is in the group of region SW",
+                         f"latch-up: {name} N+Activ at ({corner}, 9.880) um is "
+                         f"{reach} um from the nearest substrate tie in ROW_2 (LU.b allows 20 um)"]
+
+
+@pytest.mark.parametrize("name", ["u_swclr", "u_rstinv"])
+def test_clear_cell_in_the_group_of_the_region_fails(name):
+    data = facts()
+    data["groups"][0]["instances"].append(name)
+    assert run(data) == [f"membership: {name} is in the group of region SW"]
+
+
 # DOUT clamp, always-on and fed by the last region flop
 @pytest.mark.parametrize("name", ["u_iso", "u_dout"])
 def test_database_without_a_clamp_cell_fails(name):
@@ -477,7 +621,7 @@ def test_clamp_cell_in_the_group_of_the_region_fails(name):
 
 
 @pytest.mark.parametrize("net, drivers, others", [
-    ("swrst_q", "u_swrst_0/Q", []),
+    ("swrst_0_q", "u_swrst_0/Q", []),
     ("DIN", "port DIN", []),
     ("sw_q_n_1", "sw_reg_1/Q_N", []),
     ("main_0", "u_hdr_m0/SLEEPOUT", ["link: main chain link main_0 has 1 drivers (u_hdr_m0/SLEEPOUT) and 2 loads "
@@ -539,23 +683,30 @@ def test_mini_block_leaves_the_region_only_through_the_clamp():
         "sw_q_1": (["sw_reg_1/Q"], ["u_iso/A"])}
 
 
-@pytest.mark.parametrize("changes, message", [
+# a region flop's output on the reset of u_swrst_0 also takes that reset off the region clear
+@pytest.mark.parametrize("changes, messages", [
     ([("u_swrst_0", "RESET_B", "sw_q_n_1")],
-     "crossing: net sw_q_n_1 driven by sw_reg_1/Q_N inside region SW has loads outside it (u_swrst_0/RESET_B)"),
+     ["clear: u_swrst_0 RESET_B is on sw_q_n_1, not on swclr_b from u_swclr Y",
+      "crossing: net sw_q_n_1 driven by sw_reg_1/Q_N inside region SW has loads outside it (u_swrst_0/RESET_B)"]),
     ([("sw_reg_1", "Q_N", "DOUT")],
-     "crossing: net DOUT driven by sw_reg_1/Q_N inside region SW has loads outside it (port DOUT)"),
+     ["crossing: net DOUT driven by sw_reg_1/Q_N inside region SW has loads outside it (port DOUT)"]),
     ([("u_swrst_0", "RESET_B", "sw_q_1")],
-     "crossing: net sw_q_1 driven by sw_reg_1/Q inside region SW has loads outside it besides u_iso/A "
-     "(u_swrst_0/RESET_B)"),
+     ["clear: u_swrst_0 RESET_B is on sw_q_1, not on swclr_b from u_swclr Y",
+      "crossing: net sw_q_1 driven by sw_reg_1/Q inside region SW has loads outside it besides u_iso/A "
+      "(u_swrst_0/RESET_B)"]),
     ([("u_swrst_0", "RESET_B", "sw_q_0"), ("u_reqsync", "RESET_B", "sw_q_0")],
-     "crossing: net sw_q_0 driven by sw_reg_0/Q inside region SW has loads outside it (u_reqsync/RESET_B, "
-     "u_swrst_0/RESET_B)"),
+     ["clear: u_swrst_0 RESET_B is on sw_q_0, not on swclr_b from u_swclr Y",
+      "crossing: net sw_q_0 driven by sw_reg_0/Q inside region SW has loads outside it (u_reqsync/RESET_B, "
+      "u_swrst_0/RESET_B)"]),
+    ([("u_swclr", "B", "sw_q_n_0")],
+     ["clear: u_swclr B is on sw_q_n_0, and u_rstinv Y is on rst",
+      "crossing: net sw_q_n_0 driven by sw_reg_0/Q_N inside region SW has loads outside it (u_swclr/B)"]),
 ])
-def test_second_net_out_of_the_region_fails(changes, message):
+def test_second_net_out_of_the_region_fails(changes, messages):
     data = facts()
     for name, pin, net in changes:
         inst(data, name)["pins"][pin] = net
-    assert run(data) == [message]
+    assert run(data) == messages
 
 
 @pytest.mark.parametrize("net, message", [
@@ -583,19 +734,19 @@ def test_region_pin_missing_from_its_master_counts_both_ways():
     data = facts()
     inst(data, "sw_reg_0")["pins"]["TE"] = "RESET_B"
     assert run(data) == ["crossing: net RESET_B driven by sw_reg_0/TE inside region SW has loads outside it "
-                         "(u_reqsync/RESET_B, u_swrst_0/RESET_B)"]
+                         "(u_reqsync/RESET_B, u_rstinv/A)"]
 
 
 # 3: region edges on VSS rails, whole rows
 def test_region_one_row_low_fails():
     data = facts()
-    data["regions"][0]["boxes"] = [[0, 4200, 63360, 12600]]
+    data["regions"][0]["boxes"] = [[0, 4200, 67200, 12600]]
     failures = run(data)
     assert any(line.startswith("region: bottom edge of region SW") and "R0 row" in line for line in failures)
     assert any(line.startswith("region: top edge of region SW") and "MX row" in line for line in failures)
 
 
-@pytest.mark.parametrize("box", [[0, 8401, 63360, 16800], [0, 8400, 63360, 16799]])
+@pytest.mark.parametrize("box", [[0, 8401, 67200, 16800], [0, 8400, 67200, 16799]])
 def test_region_edge_one_nanometre_off_a_row_edge_fails(box):
     data = facts()
     data["regions"][0]["boxes"] = [box]
@@ -606,16 +757,16 @@ def test_region_narrower_than_the_rows_fails():
     data = facts()
     data["regions"][0]["boxes"] = [[0, 8400, 63000, 16800]]
     assert ("region: region SW (x 0.000 to 63.000 um, y 8.400 to 16.800 um) does not span the rows, which run "
-            "from x 0.000 to 63.360 um") in run(data)
+            "from x 0.000 to 67.200 um") in run(data)
 
 
 @pytest.mark.parametrize("order", [(2, 3), (3, 2)])
 def test_region_against_rows_of_unequal_length_in_both_orders(order):
     data = facts()
-    data["rows"][3]["box"][2] = 64320
+    data["rows"][3]["box"][2] = 68160
     data["rows"][2:4] = [data["rows"][index] for index in order]
     failures = run(data)
-    assert any("does not span the rows, which run from x 0.000 to 64.320 um" in line for line in failures)
+    assert any("does not span the rows, which run from x 0.000 to 68.160 um" in line for line in failures)
 
 
 def test_region_on_flipped_rows_fails():
@@ -630,15 +781,15 @@ def test_region_on_flipped_rows_fails():
 def test_region_edge_without_vss_rail_fails():
     data = facts()
     data["nets"]["VSS"]["wires"] = [wire for wire in data["nets"]["VSS"]["wires"] if wire["box"][1] != 16300]
-    assert ("region: top edge of region SW (x 0.000 to 63.360 um, y 8.400 to 16.800 um) is not covered by a VSS "
+    assert ("region: top edge of region SW (x 0.000 to 67.200 um, y 8.400 to 16.800 um) is not covered by a VSS "
             "rail") in run(data)
 
 
 @pytest.mark.parametrize("pieces, passes", [
-    ([[0, 16300, 20000, 17300], [20000, 16300, 63360, 17300]], True),
-    ([[20000, 16300, 63360, 17300], [0, 16300, 20000, 17300]], True),
-    ([[0, 16300, 19999, 17300], [20000, 16300, 63360, 17300]], False),
-    ([[20000, 16300, 63360, 17300], [0, 16300, 19999, 17300]], False),
+    ([[0, 16300, 20000, 17300], [20000, 16300, 67200, 17300]], True),
+    ([[20000, 16300, 67200, 17300], [0, 16300, 20000, 17300]], True),
+    ([[0, 16300, 19999, 17300], [20000, 16300, 67200, 17300]], False),
+    ([[20000, 16300, 67200, 17300], [0, 16300, 19999, 17300]], False),
 ])
 def test_vss_rail_in_pieces_along_the_region_edge(pieces, passes):
     data = facts()
@@ -708,7 +859,7 @@ def test_switched_instance_left_out_of_the_group_fails(name):
 
 def test_instance_across_the_region_edge_fails():
     data = facts()
-    data["regions"][0]["boxes"] = [[0, 8400, 63360, 14700]]
+    data["regions"][0]["boxes"] = [[0, 8400, 67200, 14700]]
     assert "membership: switched instance sw_reg_1 is across the edge of region SW" in run(data)
 
 
@@ -760,7 +911,7 @@ def test_row_cell_of_another_class_in_the_region_fails():
 
 def test_fill_across_the_region_edge_fails():
     data = with_fill(3, "VDDV")
-    data["regions"][0]["boxes"] = [[0, 8400, 63360, 14700]]
+    data["regions"][0]["boxes"] = [[0, 8400, 67200, 14700]]
     failures = run(data, diffusion=FILL_DIFFUSION)
     assert "membership: fill fill_0 is across the edge of region SW" in failures
     assert "rail pin: fill_0 lies across the edge of region SW" in failures
@@ -804,7 +955,7 @@ def test_power_pin_on_the_wrong_net_fails(name, pin, net, message):
 def test_rail_without_any_via_fails():
     data = facts()
     vdd(data)["vias"] = [via for via in vdd(data)["vias"] if via["bottom"] != "Metal1"]
-    assert run(data) == ["rail via: VDD rail at x 0.000 to 63.360 um, y 3.700 to 4.700 um has no via from a VDD strap"]
+    assert run(data) == ["rail via: VDD rail at x 0.000 to 67.200 um, y 3.700 to 4.700 um has no via from a VDD strap"]
 
 
 def test_rail_with_broken_stacks_fails():
@@ -812,7 +963,7 @@ def test_rail_with_broken_stacks_fails():
     vias = vdd(data)["vias"]
     vdd(data)["vias"] = [via for index, via in enumerate(vias) if index not in (2, 3)]
     assert [line for line in run(data) if line.startswith("rail via: ")] == [
-        "rail via: VDD rail at x 0.000 to 63.360 um, y 3.700 to 4.700 um has no via from a VDD strap"]
+        "rail via: VDD rail at x 0.000 to 67.200 um, y 3.700 to 4.700 um has no via from a VDD strap"]
 
 
 # the right piece keeps the via at x 31.43 to 32.13 um while it starts left of 32.13 um
@@ -821,11 +972,11 @@ def test_rail_pieces_each_need_a_via(cut, passes):
     data = facts()
     wires = [wire for wire in vdd(data)["wires"] if wire["layer"] != "Metal1"]
     vdd(data)["wires"] = wires + [{"layer": "Metal1", "box": [0, 3700, cut, 4700], "shape": "FOLLOWPIN"},
-                                  {"layer": "Metal1", "box": [cut, 3700, 63360, 4700], "shape": "FOLLOWPIN"}]
+                                  {"layer": "Metal1", "box": [cut, 3700, 67200, 4700], "shape": "FOLLOWPIN"}]
     failures = run(data)
     assert (failures == []) == passes
     if not passes:
-        assert failures == ["rail via: VDD rail at x 32.130 to 63.360 um, y 3.700 to 4.700 um has no via from a "
+        assert failures == ["rail via: VDD rail at x 32.130 to 67.200 um, y 3.700 to 4.700 um has no via from a "
                             "VDD strap"]
 
 
@@ -886,15 +1037,15 @@ def test_row_without_tap_fails():
     data = facts()
     for name in ("tap_r0_0", "tap_r0_1", "tap_r0_2"):
         drop(data, name)
-    assert "tap: ROW_0 has no tap from x 0.000 to 63.360 um" in run(data)
+    assert "tap: ROW_0 has no tap from x 0.000 to 67.200 um" in run(data)
 
 
 def test_row_pieces_cut_by_the_region_each_need_a_tap():
     data = facts()
     data["regions"][0]["boxes"] = [[0, 8400, 30000, 16800]]
     failures = run(data)
-    assert "tap: ROW_2 has no tap from x 30.000 to 63.360 um" in failures
-    assert "tap: ROW_3 has no tap from x 30.000 to 63.360 um" in failures
+    assert "tap: ROW_2 has no tap from x 30.000 to 67.200 um" in failures
+    assert "tap: ROW_3 has no tap from x 30.000 to 67.200 um" in failures
     assert not any(line.startswith("tap: ROW_2 has no tap from x 0.000") for line in failures)
 
 
@@ -1062,7 +1213,7 @@ def test_database_without_a_power_net_fails(name):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("instances"), "facts: facts has no instances"),
-    (lambda data: data["rows"][0].update(box=[0, 0, 63360]), "facts: facts.rows[0].box is not a valid box"),
+    (lambda data: data["rows"][0].update(box=[0, 0, 67200]), "facts: facts.rows[0].box is not a valid box"),
     (lambda data: data["instances"][0].update(status=3), "facts: facts.instances[0].status is not a valid str"),
     (lambda data: data["instances"][0].update(origin=[5, 0]), "facts: instance tap_r0_0 box does not follow"),
     (lambda data: data["instances"][0].update(orient="R90"), "facts: instance tap_r0_0 has orientation R90"),
@@ -1197,8 +1348,8 @@ def cli(tmp_path, capsys, facts_path=None, netlist=None, log=None, gds=None, tem
     return code, capsys.readouterr().out.splitlines()
 
 
-SUMMARY = ("instances 21, headers 4 (trickle 2, main 2), clamp u_iso on sw_reg_1/Q, taps 7, fills 0, rows 4, "
-           "VDD rail pieces 1, pillars 11")
+SUMMARY = ("instances 25, headers 4 (trickle 2, main 2), clamp u_iso on sw_reg_1/Q, taps 8, fills 0, rows 4, "
+           "VDD rail pieces 1, pillars 12")
 
 
 def test_cli_passes_on_the_mini_block(tmp_path, capsys):
@@ -1265,7 +1416,7 @@ def test_module_entry_point_exit_status(tmp_path):
 # through OpenROAD
 def build_mini(tmp_path, straps=None, fills=None, lefs=ROOT / "views" / "lef"):
     names = ("ug_tap", "ug_dfrbp_1", "ug_sync2rbp_1", "ug_hdr_x4", "ug_hdr_x16", "ug_tiehi", "ug_inv_1", "ug_nand2_1",
-             "ug_fill_1", "ug_fill_4")
+             "ug_nor2_1", "ug_fill_1", "ug_fill_4")
     env = dict(os.environ, MINI_TECH_LEF=str(TECH_LEF), MINI_CASES=str(CASES), MINI_OUT=str(tmp_path),
                MINI_LEFS=" ".join([str(ROOT / "views" / "lef" / "ug_site.lef")] +
                                   [str(lefs / f"{name}.lef") for name in names]))
@@ -1339,7 +1490,7 @@ def test_openroad_fills_take_the_supply_of_their_row(tmp_path, capsys):
 
     code, lines = cli(tmp_path, capsys, facts_path=out, log=log, gds=ROOT / "build" / "gds")
     assert code == 0, lines
-    assert (f"instances {21 + len(placed)}, headers 4 (trickle 2, main 2), clamp u_iso on sw_reg_1/Q, taps 7, "
+    assert (f"instances {25 + len(placed)}, headers 4 (trickle 2, main 2), clamp u_iso on sw_reg_1/Q, taps 8, "
             f"fills {len(placed)},") in lines[0]
 
 
@@ -1355,7 +1506,7 @@ def test_openroad_fills_left_on_vdd_fail(tmp_path, capsys):
 
 def test_openroad_bare_pillar_fails_in_the_log(tmp_path, capsys):
     # without the strap at 29.28 um the pillars of tap_r0_1 and tap_r1_1 get no grid, and pdngen stops
-    built, database, log = build_mini(tmp_path, straps="0.48 4.06 7.20 31.78 58.08")
+    built, database, log = build_mini(tmp_path, straps="0.48 4.06 7.20 31.78 48.48 58.08")
     assert built.returncode != 0
     assert not database.exists()
     text = log.read_text()

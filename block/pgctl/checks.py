@@ -23,6 +23,15 @@ CHAINS = (
     ("main", MAIN_SYNC, "Q", ACK_SYNC, "D", "ug_hdr_x16"),
 )
 
+# region clear: the NOR takes the trickle start net on A and the inverted controller reset on B
+CLEAR = "u_swclr"
+RESET_INV = "u_rstinv"
+CLEAR_CELLS = ((CLEAR, "ug_nor2_1"), (RESET_INV, "ug_inv_1"))
+CLEAR_LOADS = ("u_swrst_0/RESET_B", "u_swrst_1/RESET_B")
+
+# loads of a chain's start net besides the first header
+START_LOADS = {"trickle": (f"{CLEAR}/A",)}
+
 # handshake nets: name, driver instance and pin, loads other than the block outputs
 HANDSHAKE = (
     ("acknowledge", ACK_SYNC, "Q", ("u_awake/A",)),
@@ -387,17 +396,36 @@ def terminals(design, net, output_port_is_load=True):
     return drivers, loads
 
 
+def chain_load(design, chain, net):
+    """The load that carries the chain on from net: the one header taking SLEEP, or the end without a header."""
+    takers = [f"{key}/SLEEP" for key, inst in sorted(design.instances.items())
+              if design.is_header(inst) and inst["pins"].get("SLEEP") == net]
+    if not takers:
+        return f"{chain[3]}/{chain[4]}"
+    return takers[0] if len(takers) == 1 else None
+
+
 def check_links(design):
     failures = []
     _, nets, _ = walk_chains(design.instances, "the database")
     seen = set()
-    for name, *_ in CHAINS:
-        for net in nets[name]:
+    for chain in CHAINS:
+        name = chain[0]
+        for index, net in enumerate(nets[name]):
             if net in seen:
                 continue
             seen.add(net)
             drivers, loads = terminals(design, net)
-            if len(drivers) != 1 or len(loads) != 1:
+            extra = START_LOADS.get(name, ()) if index == 0 else ()
+            if extra:
+                # a fork leaves no one header to name, and the chain check reports it
+                own = chain_load(design, chain, net)
+                wanted = [own or "one header SLEEP", *extra]
+                if len(drivers) != 1 or own is None or sorted(loads) != sorted(wanted):
+                    failures.append(f"link: {name} chain link {net} has {len(drivers)} drivers "
+                                    f"({', '.join(drivers) or 'none'}) and loads {', '.join(loads) or 'none'}, "
+                                    f"not one driver and the loads {' and '.join(wanted)}")
+            elif len(drivers) != 1 or len(loads) != 1:
                 failures.append(f"link: {name} chain link {net} has {len(drivers)} drivers "
                                 f"({', '.join(drivers) or 'none'}) and {len(loads)} loads "
                                 f"({', '.join(loads) or 'none'}), not one of each")
@@ -432,7 +460,7 @@ def crossings(instances, masters, outputs):
         signal = [(name, pin, direction) for name, pin, direction, use in sorted(pins) if use not in SUPPLY_USES]
 
         # a header stands in the region but drives its chain link into an always-on synchroniser, so its
-        # pins are left out here; check_links holds every link to exactly one driver and one load
+        # pins are left out here; check_links holds every link to one driver and its listed loads
         drivers = [f"{name}/{pin}" for name, pin, direction in signal if direction != "INPUT"
                    and switched(instances[name]) and instances[name]["master"] not in HEADERS]
         loads = [f"{name}/{pin}" for name, pin, direction in signal
@@ -455,6 +483,41 @@ def clamp_source(design):
     inst = design.instances[name]
     flop = name if pin == "Q" and switched(inst) and not design.is_header(inst) else None
     return net, drivers, flop
+
+
+def check_clear(design):
+    failures = []
+    for name, master in CLEAR_CELLS:
+        inst = design.instances.get(name)
+        if inst is None:
+            failures.append(f"clear: the database has no instance {name}")
+        elif inst["master"] != master:
+            failures.append(f"clear: {name} is a {inst['master']}, not a {master}")
+    if CLEAR not in design.instances:
+        return failures
+
+    pins = design.instances[CLEAR]["pins"]
+    if RESET_INV in design.instances:
+        reset = design.instances[RESET_INV]["pins"].get("Y")
+        if reset is None or pins.get("B") != reset:
+            failures.append(f"clear: {CLEAR} B is on {pins.get('B') or 'no net'}, and {RESET_INV} Y is on "
+                            f"{reset or 'no net'}")
+
+    net = pins.get("Y")
+    if net is None:
+        return failures + [f"clear: {CLEAR} Y is unconnected"]
+    drivers, loads = terminals(design, net)
+    failures += [f"clear: net {net} of {CLEAR} Y has a second driver {driver}"
+                 for driver in drivers if driver != f"{CLEAR}/Y"]
+    for load in CLEAR_LOADS:
+        name, pin = load.split("/")
+        if name not in design.instances:
+            failures.append(f"clear: the database has no instance {name}")
+        elif load not in loads:
+            found = design.instances[name]["pins"].get(pin)
+            failures.append(f"clear: {name} {pin} is on {found or 'no net'}, not on {net} from {CLEAR} Y")
+    failures += [f"clear: net {net} of {CLEAR} Y also drives {load}" for load in loads if load not in CLEAR_LOADS]
+    return failures
 
 
 def check_clamp(design):
@@ -917,6 +980,7 @@ def run(facts, netlist_text, log_text, diffusion, limits):
     failures += check_nets(design)
     failures += check_chain(design, netlist)
     failures += check_links(design)
+    failures += check_clear(design)
     failures += check_clamp(design)
     failures += check_crossings(design)
     failures += check_region(design)

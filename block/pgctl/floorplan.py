@@ -66,8 +66,8 @@ def main(argv=None):
 
     count = checks.counts(design)
     chains = ", ".join(f"{name} {length}" for name, length in count["chains"].items())
-    print(f"floorplan: pass on header chains, links, DOUT clamp, region outputs, region, membership, power pins, "
-          f"rail and pillar vias, row taps, latch-up and PDN log; instances {count['instances']}, "
+    print(f"floorplan: pass on header chains, links, region clear, DOUT clamp, region outputs, region, membership, "
+          f"power pins, rail and pillar vias, row taps, latch-up and PDN log; instances {count['instances']}, "
           f"headers {count['headers']} ({chains}), clamp {checks.ISO} on {', '.join(count['clamp'])}, "
           f"taps {count['taps']}, fills {count['fills']}, rows {count['rows']}, VDD rail pieces {count['rails']}, "
           f"pillars {count['pillars']}")

@@ -8,7 +8,7 @@ link_design mini
 
 set site_width 0.48
 set row_height 4.20
-set block_sites 132
+set block_sites 140
 set core_width [expr {$block_sites * $site_width}]
 initialize_floorplan -site ug_core -die_area [list 0 0 $core_width [expr {4 * $row_height}]] \
     -core_area [list 0 0 $core_width [expr {4 * $row_height}]]
@@ -22,9 +22,9 @@ create_voltage_domain SW -area [list 0 [expr {2 * $row_height}] $core_width [exp
 # row, orientation and cells from the left core edge
 set rows {
     {0 R0 {tap_r0_0 ug_tap} {u_reqsync ug_sync2rbp_1} {tap_r0_1 ug_tap} {u_mainsync ug_sync2rbp_1} {tap_r0_2 ug_tap}
-          {u_awake ug_inv_1} {u_iso ug_nand2_1}}
+          {u_awake ug_inv_1} {u_iso ug_nand2_1} {u_rstinv ug_inv_1} {u_swclr ug_nor2_1}}
     {1 MX {tap_r1_0 ug_tap} {u_acksync ug_sync2rbp_1} {tap_r1_1 ug_tap} {u_swrst_0 ug_dfrbp_1} {u_tiehi_sync ug_tiehi}
-          {u_dout ug_inv_1}}
+          {u_dout ug_inv_1} {tap_r1_2 ug_tap} {u_swrst_1 ug_dfrbp_1}}
     {2 R0 {u_hdr_t0 ug_hdr_x4} {sw_tap_r2_0 ug_tap} {sw_reg_0 ug_dfrbp_1} {u_hdr_m0 ug_hdr_x16}}
     {3 MX {u_hdr_t1 ug_hdr_x4} {sw_tap_r3_0 ug_tap} {sw_reg_1 ug_dfrbp_1} {u_hdr_m1 ug_hdr_x16}}
 }
@@ -76,7 +76,7 @@ if {[info exists env(MINI_FILLS)]} {
 }
 
 # strap centres in um; MINI_VDD_STRAPS replaces the VDD list to leave a pillar bare
-set vdd_straps {0.48 4.06 7.20 29.28 31.78 58.08}
+set vdd_straps {0.48 4.06 7.20 29.28 31.78 48.48 58.08}
 if {[info exists env(MINI_VDD_STRAPS)]} {
     set vdd_straps $env(MINI_VDD_STRAPS)
 }

@@ -1,4 +1,4 @@
-// cut of pgctl with both header chains and the DOUT clamp for the floorplan check tests
+// cut of pgctl with both header chains, the region clear and the DOUT clamp for the floorplan check tests
 module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   input CLK;
   input RESET_B;
@@ -8,6 +8,8 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   output DOUT;
   output AWAKE;
 
+  wire rst;
+  wire swclr_b;
   wire sleep;
   wire trickle_0;
   wire trickle_off;
@@ -15,7 +17,9 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   wire main_sleep;
   wire main_0;
   wire main_off;
-  wire swrst_q;
+  wire swrst_0_q;
+  wire swrst_0_q_n;
+  wire swrst_1_q_n;
   wire sw_rst_b;
   wire sw_q_0;
   wire sw_q_1;
@@ -35,7 +39,11 @@ module mini (CLK, RESET_B, SLEEP_REQ, SLEEP_ACK, DIN, DOUT, AWAKE);
   ug_sync2rbp_1 u_acksync (.CLK(CLK), .D(main_off), .RESET_B(sync_hi), .Q(SLEEP_ACK));
   ug_inv_1 u_awake (.A(SLEEP_ACK), .Y(AWAKE));
 
-  ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(AWAKE), .RESET_B(RESET_B), .Q(swrst_q), .Q_N(sw_rst_b));
+  ug_inv_1 u_rstinv (.A(RESET_B), .Y(rst));
+  ug_nor2_1 u_swclr (.A(sleep), .B(rst), .Y(swclr_b));
+  ug_dfrbp_1 u_swrst_0 (.CLK(CLK), .D(AWAKE), .RESET_B(swclr_b), .Q(swrst_0_q), .Q_N(swrst_0_q_n));
+  ug_dfrbp_1 u_swrst_1 (.CLK(CLK), .D(swrst_0_q), .RESET_B(swclr_b), .Q(sw_rst_b), .Q_N(swrst_1_q_n));
+
   ug_dfrbp_1 sw_reg_0 (.CLK(CLK), .D(DIN), .RESET_B(sw_rst_b), .Q(sw_q_0), .Q_N(sw_q_n_0));
   ug_dfrbp_1 sw_reg_1 (.CLK(CLK), .D(sw_q_0), .RESET_B(sw_rst_b), .Q(sw_q_1), .Q_N(sw_q_n_1));
 

@@ -308,7 +308,10 @@ the checks need from the database as JSON. The build fails on a header count or 
 other than the netlist's, a trickle chain from `u_reqsync` Q to `u_mainsync` D that holds anything but
 `ug_hdr_x4`, a main chain from `u_mainsync` Q to `u_acksync` D that holds anything but `ug_hdr_x16`, a
 header on neither chain, a link of either chain (its start and end nets included) without exactly one
-driver and one load, an acknowledge net SLEEP_ACK with other than one driver and the single load
+driver and one load, except the trickle chain's start net, which must have exactly the two loads
+SLEEP of the first trickle header and `u_swclr` A, a missing `u_swclr` (`ug_nor2_1`) or `u_rstinv`
+(`ug_inv_1`) or either of another master, a `u_swclr` B not on `u_rstinv` Y, a `u_swclr` Y whose net
+has another driver or any load besides RESET_B of `u_swrst_0` and `u_swrst_1`, an acknowledge net SLEEP_ACK with other than one driver and the single load
 `u_awake` A, an AWAKE net with other than one driver and the single load `u_swrst_0` D, a missing
 `u_iso` or `u_dout` or either one inside region SW or in its group, a `u_iso` whose A is not driven
 by the Q of exactly one `sw_` flop or whose B is not on that flop's reset, a `u_dout` that does not
@@ -320,7 +323,7 @@ VDD rail piece without a via from a VDD strap, a pillar under no VDD strap, a ro
 than LU.a or LU.b from a tie in its own row (from the cells' GDS), and a PDN-0223, PDN-0112, PDN-0232 or
 PDN-0233 in the PDN log. A fill is a master of LEF class CORE SPACER, and only a fill may have no Activ.
 Header pins are left out of the rule on nets that leave the region, because the link check already
-holds every chain link to one driver and one load.
+holds every chain link to one driver and its listed loads.
 
 `tests/test_pgctl_sim.py` runs the gate-level testbench `block/pgctl/tb_pgctl.v` with the cells'
 Verilog models in Icarus Verilog, with and without `-gspecify`. It covers reset with the clock stopped,
