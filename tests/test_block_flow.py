@@ -153,7 +153,9 @@ def test_on_track_just_past_the_landing():
 # make without the kit
 
 def make_dry_run(target, unset):
-    environment = {key: value for key, value in os.environ.items() if key not in unset}
+    # a make that runs this test passes its own flags down, which would print the directory lines
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in unset and key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     return subprocess.run(["make", "-n", target], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
