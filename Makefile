@@ -6,6 +6,13 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 endif
+
+# the block's parasitics take the extraction rules of the flow's ihp-sg13g2 platform
+ifneq ($(filter block test study-wakeup,$(MAKECMDGOALS)),)
+ifeq ($(strip $(FLOW_HOME)),)
+$(error FLOW_HOME is not set; it must name the OpenROAD-flow-scripts flow folder, for the extraction rules of the block)
+endif
+endif
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
 .PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau
@@ -62,7 +69,8 @@ budget: gds
 # floorplan checks, then routing, and the GDS merged from the DEF and the cells' GDS
 BLOCK = build/block/pgctl
 TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-BLOCK_ENV = BLOCK_DIR=$(BLOCK) BLOCK_SOURCE=block/pgctl TECH_LEF=$(TECH_LEF) SITE_LEF=views/lef/ug_site.lef \
+RCX_RULES = $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+BLOCK_ENV = BLOCK_DIR=$(BLOCK) BLOCK_SOURCE=block/pgctl TECH_LEF=$(TECH_LEF) SITE_LEF=views/lef/ug_site.lef RCX_RULES=$(RCX_RULES) \
 	CELL_LEFS="$(foreach cell,$(CELLS),build/lef/$(cell).lef)"
 OPENROAD = openroad -no_splash -threads 1 -exit
 

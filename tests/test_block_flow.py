@@ -167,9 +167,22 @@ def test_make_stops_at_once_without_pdk_root(target):
     assert result.stdout == ""
 
 
-def test_block_merge_takes_the_kit_layer_map_without_flow_home():
-    result = make_dry_run("block", {"FLOW_HOME"})
+def test_block_merge_takes_the_kit_layer_map():
+    result = make_dry_run("block", set())
     assert result.returncode == 0, result.stderr
     maps = re.findall(r"--map (\S+)", result.stdout)
     assert maps == [f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"]
     assert Path(maps[0]).is_file()
+
+
+@pytest.mark.parametrize("target", ["block", "test"])
+def test_make_stops_at_once_without_flow_home(target):
+    result = make_dry_run(target, {"FLOW_HOME"})
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stderr
+    assert result.stdout == ""
+
+
+def test_gds_needs_no_flow_home():
+    result = make_dry_run("gds", {"FLOW_HOME"})
+    assert result.returncode == 0, result.stderr
