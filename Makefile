@@ -15,7 +15,7 @@ endif
 endif
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
-.PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau
+.PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau study-wakeup
 
 all: gds
 
@@ -108,3 +108,8 @@ study-sizing: $(PYTHON)
 study-tau: gds
 	signoff extract signoff/ughvsync.toml ug_sync2rbp_1
 	$(PYTHON) -m sync_tau.run
+
+# wake-up, in-rush, droop and sleep of the routed block's switched region for one to four trickle headers
+study-wakeup: block
+	signoff extract signoff/ughvsync.toml
+	$(PYTHON) -m wakeup.run

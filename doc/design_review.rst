@@ -67,10 +67,11 @@ R9    minor     ``make_tracks.tcl`` is generated from the template's     ``pytho
                                                                          of the routed block, and
                                                                          ``tests/test_geometry.py`` for every cell pin.
 P1    serious   A flop whose D drives a pass gate can hold a sleeping    Signoff bench ``sleep_backpower`` on the
-                VDDV up through its feedback PMOS. D must drive          extracted flop. ``make study-backpower`` shows
-                transistor gates only, and the library flop's D drives   the pass-gate reference at 2.40 V (tt). The
-                an input inverter.                                       region run waits for the wake-up study of
-                                                                         ``pgctl`` (``signoff/pending``).
+                VDDV up through its feedback PMOS. D must drive          extracted flop; ``make study-backpower`` shows
+                transistor gates only, and the library flop's D drives   the pass-gate reference at 2.40 V (tt). For the
+                an input inverter.                                       region, the signoff bench ``wakeup`` holds every
+                                                                         input of the sleeping region high for 10 us (row
+                                                                         ``region_sleep_input``, 36.1 pA at slow).
 B1    blocker   The tap's pillar stops M2.b / 2 short of each row edge,  ``tests/test_geometry.py`` (tap pillar ends).
                 as the header's does, and VDD straps also cross the      ``make block`` stacks taps in columns over all
                 always-on VDD rail away from the pillars.                four rows without PDN-0232, and ``python -m
@@ -84,24 +85,31 @@ B2    serious   ``sw_rst_b`` comes from ``u_swrst_0`` and ``u_swrst_1``, ``tests
                                                                          the netlist with ``u_swrst_1``'s D tied high
                                                                          and its reset on ``rst_b`` fails it.
 B3    serious   Two chains, the x4 trickle chain reaching the x16 main   ``block/pgctl/pgctl.v`` (``u_hdr_t0``,
-                chain through a ``ug_sync2rbp_1``.                       ``u_mainsync``, ``u_hdr_m0``, ``u_hdr_m1``).
-                                                                         The chain checks of ``python -m
-                                                                         pgctl.floorplan`` with their cases (chains
-                                                                         swapped, ``u_mainsync`` bypassed, an x4 in the
-                                                                         main chain) in
-                                                                         ``tests/test_floorplan_checks.py``; the
-                                                                         gate-level testbench checks that the main
-                                                                         chain's first SLEEP moves exactly two edges
-                                                                         after the trickle chain's last SLEEPOUT
-                                                                         (checks 4.3 and 5.2), and a netlist with
-                                                                         ``u_mainsync`` bypassed fails them
-                                                                         (``tests/test_pgctl_sim.py``). Signoff's routed
-                                                                         check passes both masters. The in-rush figures
-                                                                         wait for the wake-up study.
+                chain through a ``ug_sync2rbp_1``.                       ``u_mainsync``, ``u_hdr_m0``, ``u_hdr_m1``). The
+                                                                         chain checks of ``python -m pgctl.floorplan``
+                                                                         with their cases (chains swapped, ``u_mainsync``
+                                                                         bypassed, an x4 in the main chain) in
+                                                                         ``tests/test_floorplan_checks.py``; the gate-
+                                                                         level testbench checks that the main chain's
+                                                                         first SLEEP moves exactly two edges after the
+                                                                         trickle chain's last SLEEPOUT (checks 4.3 and
+                                                                         5.2), and a netlist with ``u_mainsync`` bypassed
+                                                                         fails them (``tests/test_pgctl_sim.py``).
+                                                                         Signoff's routed check passes both masters. The
+                                                                         signoff bench ``wakeup`` shows VDDV at 95 % at
+                                                                         every region cell 2.1 ns after the trickle SLEEP
+                                                                         falls at slow, long before the main chain's
+                                                                         SLEEP 50 ns later (row ``wakeup_trickle_t95``).
+                                                                         The in-rush of a single chain of both masters
+                                                                         was not simulated, so the comparison with it is
+                                                                         not made.
 B4    serious   The header count meets the static 10 mV drop at average  The static part: ``python -m pgctl.headers``
                 current and a stated dynamic droop limit.                (one x4 and two x16 at 40 MHz, 3.80 mV). The
-                                                                         droop transient is open and waits for the
-                                                                         wake-up study (``signoff/pending``).
+                                                                         dynamic part: the signoff bench ``wakeup`` at
+                                                                         the slow corner, ten cycles at 40 MHz with both
+                                                                         chains on (row ``droop_vddv``, 92.5 mV against
+                                                                         150 mV). The main count is the floor of two, so
+                                                                         no run with one main header fewer is required.
 B5    minor     The checks name headers and switched-row taps; the       ``block/pgctl/floorplan.tcl``.
                 headers' global-connection rule comes first; no header   ``tests/test_floorplan_checks.py``: a header in
                 name starts with ``sw_``.                                a switched row passes and one in an always-on
@@ -118,13 +126,12 @@ B6    serious   A SLEEP_REQ pulse that breaks the handshake can switch   Cases 1
                                                                          (``tests/test_floorplan_checks.py``).
 C1    serious   ``u_mainsync`` and ``u_acksync`` are never reset (their  ``block/pgctl/pgctl.v`` (``u_tiehi_sync``). The
                 RESET_B comes from ``u_tiehi_sync``), so a controller    gate-level testbench asserts RESET_B while the
-                reset while the region sleeps turns the trickle chain    region sleeps, with CLK running and stopped
-                on at once and the main chain two edges after CLK runs.  (cases 8 and 9), and copies of the netlist
-                                                                         with either synchroniser reset by ``rst_b``
-                                                                         fail them (``tests/test_pgctl_sim.py``). The
-                                                                         in-rush of that case
-                                                                         (``wakeup.reset_inrush_ma``) waits for the
-                                                                         wake-up study.
+                reset while the region sleeps turns the trickle chain on region sleeps, with CLK running and stopped
+                at once and the main chain two edges after CLK runs.     (cases 8 and 9), and copies of the netlist with
+                                                                         either synchroniser reset by ``rst_b`` fail them
+                                                                         (``tests/test_pgctl_sim.py``). The signoff bench
+                                                                         ``wakeup`` gives the in-rush of that case (row
+                                                                         ``wakeup_reset_inrush``, 0.846 mA at typ).
 C2    serious   The testbench forces the region to X while every header  ``tests/test_pgctl_sim.py``: the X-forcing
                 of both chains is off, not while SLEEP_ACK is high, and  monitor follows the header gates in every
                 a request that breaks the four-phase handshake is        case, and cases 10 to 13 check the moves of
@@ -132,9 +139,12 @@ C2    serious   The testbench forces the region to X while every header  ``tests
                 ``sw_rst_b`` at S+3+n, and SLEEP_ACK, high for n         SLEEP_ACK and the forcing windows for each
                 periods from S+5, resets the region again from S+7 to    request length.
                 S+7+n.
-C3    blocker   A sleeping region's VDDV floats near VDD, so it is       Open: waits for the wake-up study
-                judged by the current from VDD and from its held inputs  (``region_sleep.vdd_na`` and
-                and VDDV is reported.                                    ``region_sleep.input_pa``, ``signoff/pending``).
+C3    blocker   A sleeping region's VDDV floats near VDD, so it is       The signoff bench ``wakeup`` (rows
+                judged by the current it draws from VDD and from its     ``region_sleep_vdd``, 0.839 nA against 1.818 nA
+                held inputs, and VDDV is reported.                       at slow, and ``region_sleep_input``);
+                                                                         ``studies/wakeup/report.md`` reports VDDV, 3327
+                                                                         mV at typ after 10 us for a region that enters
+                                                                         sleep from the on state.
 C4    serious   The status flops with their ties and the clock buffer    Signoff's routed check, which wants every
                 stay, and ``u_tiehi_sync`` is a second real tie.         library cell in the block, in every CI run.
 ===== ========= ======================================================== ================================================

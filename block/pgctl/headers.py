@@ -30,8 +30,7 @@ Q_N_WIRE_PF = 0.002
 DROP_LIMIT_V = 0.010
 LEAST_MAIN_HEADERS = 2
 
-# held at one until the wake-up study sets it. One ug_hdr_x4 draws about 1.3 mA of in-rush at tt into a
-# discharged VDDV, so two would pass the 2 mA limit.
+# the wake-up study's choice: the least count that meets the trickle and in-rush limits (studies/wakeup/report.md)
 TRICKLE_HEADERS = 1
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
@@ -450,8 +449,8 @@ def write_report(result, out, sources):
         f"Both Ron figures come from one run of the header testbench on the extracted headers, so the pillar "
         f"and rails are included.",
         "",
-        f"Nt is held at {TRICKLE_HEADERS} until the wake-up study sets it. One {TRICKLE} draws about 1.3 mA of "
-        f"in-rush at tt into a discharged VDDV, so two would pass the 2 mA limit.",
+        f"Nt is {TRICKLE_HEADERS}, the least count that meets the trickle and in-rush limits of the wake-up study "
+        f"(studies/wakeup/report.md).",
         "",
         "| figure | value |",
         "|---|---|",

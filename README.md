@@ -11,12 +11,13 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 |---|---|
 | `make` | creates `.venv` from `pyproject.toml` on first use (the pinned packages and the project's own package, editable), then writes the GDS of every cell of `[library]` to `build/gds/` and its LEF to `build/lef/` |
 | `make test` | `make lib` where its sources changed, `make block`, pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
-| `make block` | places, fills, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, and merges `6_final.gds` from the DEF and the cells' GDS (about 10 s) |
+| `make block` | places, fills, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, extracts the wire parasitics into `6_final.spef` with the flow platform's OpenRCX rules, and merges `6_final.gds` from the DEF and the cells' GDS (about 1 min); it needs `PDK_ROOT` and `FLOW_HOME` |
 | `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 10 minutes on 8 cores) |
 | `make budget` | the CI budget check alone |
 | `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, where signoff's rebuilt check compares them |
 | `make row-height` | kit DRC of every cell at each height from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores) |
 | `make study-sizing` | the header sizing study and its re-derivation (`studies/header_sizing/report.md`, about 40 s on 2 workers) |
+| `make study-wakeup` | the wake-up, in-rush, droop and sleep study of the routed block's switched region for one to four trickle headers (`studies/wakeup/report.md`, about 7 min on 8 workers) |
 | `make study-tau` | the resolution time constant of `ug_sync2rbp_1` beside the kit's `sg13g2_dfrbp_1` (`studies/sync_tau/report.md`, about 11 min on 8 workers) |
 | `make study-backpower` | the sleep back-power study of a held D input (`studies/sleep_backpower/report.md`, about 20 s) |
 | `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
@@ -27,8 +28,8 @@ which also lists every cell, view, study and block of the plan not built yet. CI
 `make test`.
 
 Pinned packages: PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout 0.30.12,
-numpy 2.4.6, pytest 8.4.2 and liberty-parser 0.0.29 (which the tests read Liberty with), all served at
-those versions.
+numpy 2.4.6, pytest 8.4.2, liberty-parser 0.0.29 (which the tests read Liberty with) and matplotlib
+3.11.2 (which draws the wake-up study's curves), all served at those versions.
 
 ## Data flow
 
@@ -236,16 +237,15 @@ CLK edge and SLEEP_ACK low from the fourth.
 off and its B PMOS holds Y high, so the floating gate draws no crowbar current. Dedicated isolation
 cells belong to the next release.
 
-The trickle chain holds one `ug_hdr_x4` until the wake-up study sets its count, because one draws
-about 1.3 mA of in-rush at tt into a discharged VDDV and two would pass the 2 mA limit. The main count
+The trickle chain holds one `ug_hdr_x4`, the least count that meets the trickle and in-rush limits of
+the wake-up study below. The main count
 is the least, and never below two, that keeps the static drop across both chains within 10 mV at
 `slow_3p00V_125C`. The region is stated to run at 40 MHz with an activity of 0.1 on D, Q and Q_N.
 From the slow Liberty energies and leakage of `ug_dfrbp_1` that gives 22.64 uA. The extracted
 headers' Ron of 1497 Ohm (`ug_hdr_x4`) and 378.4 Ohm (`ug_hdr_x16`) from one run of
 `benches/hdr_dc.sp` give 6.84 mV with one main header and 3.80 mV with two, so the floor of two
 holds. `python -m pgctl.headers` computes these figures, writes them to `block/pgctl/headers.md` and
-fails when either of the netlist's counts differs. The dynamic droop over a clock cycle is not
-measured yet, and stands in `signoff/pending`.
+fails when either of the netlist's counts differs. The dynamic droop is judged by the wake-up study.
 
 The floorplan has four rows of 270 sites (129.60 x 16.80 um core, 134.40 x 25.20 um die).
 `block/pgctl/placement.tcl` fixes the taps and headers. Taps stand in five columns 60 sites apart in
@@ -346,6 +346,49 @@ the `-gspecify` runs apply the path delays but not setup, hold, recovery or remo
 takes its reset on the falling RESET_B edge, so a region state forced to X while `sw_rst_b` is
 already low stays X until the next `sw_clk` edge, and only the clamp holds DOUT low in that time.
 
+## Wake-up, in-rush and droop of the switched region
+
+`studies/wakeup` simulates the switched region of the routed block at transistor level, as Appendix A.4
+of the *Low Power Methodology Manual* does with its Figures A-11 to A-13. The netlists of
+`signoff extract` for the three headers and the six region flops are placed as in the routed DEF, one
+instance a cell. The VDDV rail and the two VSS rails of the region are resistor ladders from the DEF's
+followpin shapes, with the via stacks of the VSS straps and of the header pillars, at the tech LEF's
+sheet and cut resistances. Each signal net of the region carries its total capacitance from the SPEF
+that `make block` writes with the flow platform's OpenRCX rules. The VDDV rail is 17.5 Ohm from end to
+end, by hand and in the ladder alike. Taps and fills have no devices and are left out, and so are the
+resistance of the Metal4 straps and the always-on rows. Two VSS straps that cross the main headers get no
+via stack from pdngen, so the VSS rails there are fed from the neighbouring straps.
+
+`make study-wakeup` (`python -m wakeup.run`, 72 ngspice runs on 8 workers in 5.9 min) sweeps the trickle
+count from one to four x4 headers, placed in parallel at `u_hdr_t0`, at both locked corners and at ff,
+3.6 V and -40 C (reported only). It writes `studies/wakeup/sweep.csv`, the curves `vddv.svg` and
+`current.svg` and `studies/wakeup/report.md`, which gives every run and figure. The signoff bench
+`wakeup` (`python -m wakeup.bench`, six runs a corner, 0.63 min a corner with four workers) runs the same
+experiments with the netlist's trickle count on the extracted netlists. With Nt = 1, from the bench and
+the study alike:
+
+| figure | definition | typ_3p30V_25C | slow_3p00V_125C | limit |
+|---|---|---|---|---|
+| `wakeup.trickle_t95_ns` | trickle SLEEP falling to VDDV at 95 % at every region cell, main chain off | 1.62 ns | 2.10 ns | 25 ns |
+| `wakeup.t99_ns` | the same to 99 %, with the main SLEEP 50 ns after the trickle's | 2.12 ns | 2.94 ns | reported |
+| `wakeup.inrush_ma` | peak current from VDD into every header during wake-up | 0.741 mA | 0.396 mA | 2 mA at typ |
+| `wakeup.reset_inrush_ma` | the same after a controller reset while asleep, CLK running | 0.846 mA | 0.521 mA | 2 mA at typ |
+| `wakeup.main_step_mv` | largest VDDV step as the main chain turns on | 32.3 mV | 29.2 mV | reported |
+| `droop.vddv_min_mv` | VDD less the least VDDV over ten cycles at 40 MHz, both chains on | 90.7 mV | 92.5 mV | 150 mV at slow |
+| `region_sleep.vdd_na` | current from VDD asleep, inputs held high, 10 us after VDDV was at 0 V | 0.0033 nA | 0.839 nA | 1.818 nA at slow |
+| `region_sleep.input_pa` | largest current of a held region input then | 0.34 pA | 36.1 pA | 1000 pA |
+| `region_sleep.vddv_mv` | VDDV then | 1.6 mV | 301 mV | reported |
+
+Every count from one to four meets the trickle and in-rush limits at the locked corners (four draw
+1.98 mA at typ), so Nt is one. At ff two or more trickle headers pass 2 mA, and the report gives those
+figures. The region is small, so the trickle header charges it in about 2 ns, far inside the 50 ns of
+the trickle phase, and the droop meets its limit without decoupling cells. `ug_decap_4` and
+`ug_decap_8` are therefore not built. A region that enters sleep from the on state floats near VDD
+(3327 mV at typ and 2998 mV at slow after 10 us). The sleep run from 0 V takes the limited currents,
+because every header then sees its whole VDS and every held input its largest bias. VDDV in that run is
+still rising by about 30 mV a microsecond at the slow corner after 10 us, so it is not the balance of
+header and region leakage.
+
 ## Synchroniser resolution time
 
 `studies/sync_tau` measures the resolution time constant tau of stage 1 of `ug_sync2rbp_1` on its
@@ -397,7 +440,8 @@ Signoff runs each bench on the extracted netlists at both corners of the specifi
 figures below are the worst over the corners, from `make test`, the sync2 rows from
 `signoff sim signoff/ughvsync.toml sleep_backpower_sync2`, and the header rows from
 `signoff sim signoff/ughvsync.toml hdr_dc` and `hdr_wake` (`cells/ug_hdr_x4/README.md` and
-`cells/ug_hdr_x16/README.md` have both corners and the pre-layout values). The wake-up rows take
+`cells/ug_hdr_x16/README.md` have both corners and the pre-layout values), and the wake-up rows from
+`signoff sim signoff/ughvsync.toml wakeup`. The wake-up rows take
 SLEEP falling to VDDV at 99 % of VDD, as Appendix A.4 of the *Low Power Methodology Manual* defines
 the charging time. The x4's wake-up limit was 6.5 ns at 90 %, and the slow RC tail of the last 9 %
 moved it to 11.0 ns.
@@ -418,6 +462,12 @@ moved it to 11.0 ns.
 | hdr16_ioff | `benches/hdr_dc.sp` | at most 0.6 nA | 0.404 nA |
 | hdr16_wake | `benches/hdr_wake.sp` | at most 11.9 ns | 10.33 ns |
 | hdr16_sleepout | `benches/hdr_wake.sp` | at most 1.63 ns | 1.169 ns |
+| wakeup_trickle_t95 | `python -m wakeup.bench` | at most 25 ns | 2.10 ns |
+| wakeup_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.741 mA |
+| wakeup_reset_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.846 mA |
+| droop_vddv | `python -m wakeup.bench` | at most 150 mV at slow | 92.5 mV |
+| region_sleep_vdd | `python -m wakeup.bench` | at most 1.818 nA at slow | 0.839 nA |
+| region_sleep_input | `python -m wakeup.bench` | at most 1000 pA | 36.1 pA |
 
 The fault `tests/faults/rstsync_one_stage.patch` feeds stage 2 of `ug_rstsync_1` from VDD in the
 CDL and the generator, and signoff's faults check finds that it fails `rstsync_release_edge`.

@@ -3,7 +3,7 @@
 
 The switched region is supplied through two chains of headers in parallel. The trickle chain holds Nt ug_hdr_x4 and turns on first, and the main chain of Nm ug_hdr_x16 follows two clock edges later. Nm is the least count, and never below 2, that keeps the static drop across both chains within 10 mV at slow_3p00V_125C with the region's average current. The current follows from the Liberty energies and leakage of the region's flops at the activity below. Both Ron figures come from one run of the header testbench on the extracted headers, so the pillar and rails are included.
 
-Nt is held at 1 until the wake-up study sets it. One ug_hdr_x4 draws about 1.3 mA of in-rush at tt into a discharged VDDV, so two would pass the 2 mA limit.
+Nt is 1, the least count that meets the trickle and in-rush limits of the wake-up study (studies/wakeup/report.md).
 
 | figure | value |
 |---|---|
