@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
 
 import bench
 import choose
-import svg
+import plot
 from geometry import BUFFER_SITES, FINGERS, HeaderRow
 import study
 from study import CHOICE_CELL, CHOICE_CORNER, GMIN_S
@@ -17,6 +18,7 @@ ROOT = HERE.parents[1]
 OUT = ROOT / "build" / "studies" / "header_sizing"
 REPORT = HERE / "report.md"
 COMMAND = ".venv/bin/python studies/header_sizing/report.py (make study-sizing)"
+FIGURES_COMMAND = ".venv/bin/python studies/header_sizing/report.py --figures-only"
 CORNER_ORDER = ("tt", "ss", "ff")
 
 # Ion/Ioff at W = 1 um from design review finding R4
@@ -30,12 +32,26 @@ def read_csv(path):
             lines = [line for line in stream if not line.startswith("#")]
     except OSError as error:
         raise SystemExit(f"report.py: {error}") from None
+    reader = csv.DictReader(lines)
     rows = []
-    for item in csv.DictReader(lines):
-        rows.append({key: value if key == "corner" else float(value) for key, value in item.items()})
+    for item in reader:
+        if None in item or None in item.values():
+            raise SystemExit(f"report.py: {path}: a row that does not hold one value under each of "
+                             f"{len(reader.fieldnames)} columns")
+        try:
+            rows.append({key: value if key == "corner" else number(value) for key, value in item.items()})
+        except ValueError as error:
+            raise SystemExit(f"report.py: {path}: {error}") from None
     if not rows:
         raise SystemExit(f"report.py: {path} has no rows")
     return rows
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not a finite number")
+    return value
 
 
 def read_toml(path):
@@ -90,7 +106,7 @@ def optima(body):
     return ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
-def figures(rows, body, choice, out):
+def figures(rows, body, choice, out, command=COMMAND):
     lengths = sorted({item["l_um"] for item in rows})
     widths = sorted({item["w_um"] for item in rows})
     length, width = choice["l_um"], choice["w_um"]
@@ -98,17 +114,17 @@ def figures(rows, body, choice, out):
 
     for corner in CORNER_ORDER:
         name = f"switch_efficiency_{corner}.svg"
-        svg.chart(out / name, f"sg13_hv_pmos Ion/Ioff over L, {corner}", "L (um)", "Ion/Ioff",
-                  [(f"W {w:g} um", [(item["l_um"], item["ion_over_ioff"]) for item in rows
-                                    if item["corner"] == corner and item["w_um"] == w]) for w in widths],
-                  COMMAND)
+        plot.chart(out / name, f"sg13_hv_pmos Ion/Ioff over L, {corner}", "L (um)", "Ion/Ioff",
+                   [(f"W {w:g} um", [(item["l_um"], item["ion_over_ioff"]) for item in rows
+                                     if item["corner"] == corner and item["w_um"] == w]) for w in widths],
+                   command)
         made.append((name, f"Ion/Ioff over L, one line per W, {corner}"))
 
     name = "ron_w.svg"
-    svg.chart(out / name, f"Ron x W over L at W {width:g} um", "L (um)", "Ron x W (kOhm um)",
-              [(corner, [(item["l_um"], item["ron_w_ohm_um"]/1e3) for item in rows
-                         if item["corner"] == corner and item["w_um"] == width]) for corner in CORNER_ORDER],
-              COMMAND)
+    plot.chart(out / name, f"Ron x W over L at W {width:g} um", "L (um)", "Ron x W (kOhm um)",
+               [(corner, [(item["l_um"], item["ron_w_ohm_um"]/1e3) for item in rows
+                          if item["corner"] == corner and item["w_um"] == width]) for corner in CORNER_ORDER],
+               command)
     made.append((name, f"Ron x W over L at the chosen W, every corner"))
 
     name = "ion_per_area.svg"
@@ -117,15 +133,15 @@ def figures(rows, body, choice, out):
         for corner in CORNER_ORDER:
             series.append((f"{cell} {corner}", [(item["w_um"], item[f"{cell}_ion_per_area_ua_um2"]) for item in rows
                                                 if item["corner"] == corner and item["l_um"] == length]))
-    svg.chart(out / name, f"Ion per cell area over W at L {length:g} um", "W (um)", "Ion per area (uA/um2)",
-              series, COMMAND)
+    plot.chart(out / name, f"Ion per cell area over W at L {length:g} um", "W (um)", "Ion per area (uA/um2)",
+               series, command)
     made.append((name, "Ion per area of ug_hdr_x4 and ug_hdr_x16 over W at the chosen L, every corner"))
 
     name = "ion_per_area_over_l.svg"
-    svg.chart(out / name, f"Ion per cell area over L at W {width:g} um, tt", "L (um)", "Ion per area (uA/um2)",
-              [(cell, [(item["l_um"], item[f"{cell}_ion_per_area_ua_um2"]) for item in rows
-                       if item["corner"] == CHOICE_CORNER and item["w_um"] == width]) for cell in FINGERS],
-              COMMAND)
+    plot.chart(out / name, f"Ion per cell area over L at W {width:g} um, tt", "L (um)", "Ion per area (uA/um2)",
+               [(cell, [(item["l_um"], item[f"{cell}_ion_per_area_ua_um2"]) for item in rows
+                        if item["corner"] == CHOICE_CORNER and item["w_um"] == width]) for cell in FINGERS],
+               command)
     made.append((name, "Ion per area of both cells over L at the chosen W, tt"))
 
     name = "body_bias.svg"
@@ -134,8 +150,8 @@ def figures(rows, body, choice, out):
         base = pick(body, corner=corner, well_above_vdd_v=0.0)["ion_over_ioff"]
         series.append((corner, [(item["well_above_vdd_v"], item["ion_over_ioff"]/base) for item in body
                                 if item["corner"] == corner]))
-    svg.chart(out / name, f"Ion/Ioff with the NWell above VDD, L {length:g} um, W {width:g} um",
-              "NWell above VDD (V)", "Ion/Ioff relative to the NWell at VDD", series, COMMAND)
+    plot.chart(out / name, f"Ion/Ioff with the NWell above VDD, L {length:g} um, W {width:g} um",
+               "NWell above VDD (V)", "Ion/Ioff relative to the NWell at VDD", series, command)
     made.append((name, "Ion/Ioff over NWell bias, relative to the NWell at VDD, every corner"))
     return made, lengths, widths
 
@@ -143,11 +159,25 @@ def figures(rows, body, choice, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures and report of the header sizing study.")
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--figures-only", action="store_true",
+                        help="draw the figures from sweep.csv, body_bias.csv and choice.toml alone, and leave "
+                             "report.md as it is")
     args = parser.parse_args(argv)
 
     rows = read_csv(HERE / "sweep.csv")
     body = read_csv(HERE / "body_bias.csv")
     choice = read_toml(HERE / "choice.toml")
+
+    # the report also needs the records of study.py and rederive.py, which only a simulation writes
+    if args.figures_only:
+        args.out.mkdir(parents=True, exist_ok=True)
+        try:
+            made, _, _ = figures(rows, body, choice, args.out, FIGURES_COMMAND)
+        except (KeyError, ValueError) as error:
+            raise SystemExit(f"report.py: {error}") from None
+        print(f"wrote {len(made)} figures in {args.out}")
+        return 0
+
     rederive = read_toml(args.out / "rederive.toml")
     record = read_toml(args.out / "study.toml")
     if rederive.get("agrees") is not True:
@@ -157,7 +187,7 @@ def main(argv=None):
     try:
         made, lengths, widths = figures(rows, body, choice, args.out)
         outcomes = {corner: corner_choice(rows, row, corner) for corner in CORNER_ORDER}
-    except (choose.ChoiceError, ValueError) as error:
+    except (choose.ChoiceError, KeyError, ValueError) as error:
         raise SystemExit(f"report.py: {error}") from None
 
     length, width = choice["l_um"], choice["w_um"]
