@@ -15,7 +15,8 @@ endif
 endif
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
-.PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau study-wakeup
+.PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau study-wakeup \
+	datasheets
 
 all: gds
 
@@ -29,11 +30,41 @@ all: gds
 gds: $(PYTHON)
 	$(PYTHON) -m ughvsync.build $(CELLS)
 
-# committed views are copies of the built ones; signoff's rebuilt check compares them
+# committed views are copies of the built ones; signoff's rebuilt check compares them. The datasheets are
+# written from the copied Liberty, so they are generated here rather than copied from build/datasheet.
 views: gds lib
 	for cell in $(CELLS); do cp build/lef/$$cell.lef views/lef/ || exit 1; done
 	mkdir -p views/lib && cp $(LIBS) views/lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell/$$cell.v cells/$$cell/ || exit 1; done
+	$(DATASHEET_BENCHES)
+	$(PYTHON) -m char.datasheet --bench $(DATASHEET_VALUES)
+
+# header figures for the datasheets, extracted and pre-layout; signoff sim empties its folder on each run,
+# so each run's values.csv is copied to a name of its own. signoff sim also exits 1 when a row misses its
+# limit, which signoff run judges and the pending list may hold, so only a run that leaves no values.csv
+# stops the build here; the datasheet generator refuses any figure that is missing from the file.
+DATASHEET_BENCH = build/datasheet/bench
+DATASHEET_VALUES = $(foreach bench,hdr_dc hdr_wake,$(foreach netlist,extracted schematic,$(DATASHEET_BENCH)/$(bench)_$(netlist).csv))
+define DATASHEET_BENCHES
+mkdir -p $(DATASHEET_BENCH)
+for bench in hdr_dc hdr_wake; do \
+	for netlist in extracted schematic; do \
+		flag=$$([ $$netlist = schematic ] && echo --schematic); \
+		rm -f build/datasheet/sim/$${bench}_$$netlist/spec/values.csv; \
+		signoff sim signoff/ughvsync.toml $$bench $$flag --out build/datasheet/sim/$${bench}_$$netlist \
+			> build/datasheet/sim_$${bench}_$$netlist.log 2>&1; \
+		cp build/datasheet/sim/$${bench}_$$netlist/spec/values.csv $(DATASHEET_BENCH)/$${bench}_$$netlist.csv \
+			|| { cat build/datasheet/sim_$${bench}_$$netlist.log; exit 1; }; \
+	done; \
+done
+endef
+
+# one-page datasheet and layout picture of every cell from the committed Liberty and LEF and the built GDS,
+# for signoff's rebuilt check against cells/*/datasheet.md and layout.svg (about 17 s on 6 cores)
+datasheets: gds
+	rm -rf build/datasheet
+	$(DATASHEET_BENCHES)
+	$(PYTHON) -m char.datasheet --out build/datasheet --bench $(DATASHEET_VALUES)
 
 # kit DRC of every cell from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores)
 row-height: $(PYTHON)
@@ -86,7 +117,7 @@ block: gds
 		$(foreach cell,$(CELLS),build/lef/$(cell).lef) --gds $(foreach cell,$(CELLS),build/gds/$(cell).gds) \
 		--map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 
-test: gds lib block
+test: gds lib block datasheets
 	$(PYTHON) -m pytest -q tests
 	signoff lock
 	signoff run signoff/ughvsync.toml

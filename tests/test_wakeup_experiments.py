@@ -277,7 +277,7 @@ def test_a_missing_judged_figure_fails():
 
 # kit figures and the sweep file
 
-def test_ioff_comes_from_the_header_readmes():
+def test_ioff_comes_from_the_header_datasheets():
     found = report.headers(2)
     assert (found.ioff_trickle_na, found.ioff_main_na) == (0.101, 0.404)
     assert found.summed_na(1) == pytest.approx(0.909)
@@ -285,7 +285,7 @@ def test_ioff_comes_from_the_header_readmes():
 
 @pytest.mark.parametrize("case", ["wakeup_experiments_readme_no_ioff.md", "wakeup_experiments_readme_ioff_ua.md",
                                   "wakeup_experiments_missing.md"])
-def test_a_readme_without_ioff_in_na_fails(case):
+def test_a_dc_table_without_ioff_in_na_fails(case):
     with pytest.raises(report.ReportError):
         report.ioff_na(CASES / case)
 

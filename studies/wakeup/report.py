@@ -10,7 +10,8 @@ ROOT = HERE.parents[1]
 SWEEP_CSV = HERE / "sweep.csv"
 REPORT = HERE / "report.md"
 COMMAND = "studies/wakeup/report.py (make study-wakeup)"
-README = {"ug_hdr_x4": ROOT / "cells" / "ug_hdr_x4" / "README.md", "ug_hdr_x16": ROOT / "cells" / "ug_hdr_x16" / "README.md"}
+DATASHEET = {"ug_hdr_x4": ROOT / "cells" / "ug_hdr_x4" / "datasheet.md",
+             "ug_hdr_x16": ROOT / "cells" / "ug_hdr_x16" / "datasheet.md"}
 IOFF_COLUMN = "slow_3p00V_125C extracted"
 
 TYPICAL, SLOW, FAST = "typ_3p30V_25C", "slow_3p00V_125C", experiments.FF.name
@@ -57,7 +58,7 @@ class Headers:
 
 
 def ioff_na(path, column=IOFF_COLUMN):
-    """Ioff of a header from the table of its README, in nA."""
+    """Ioff of a header from the DC table of its datasheet, in nA."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -76,8 +77,8 @@ def ioff_na(path, column=IOFF_COLUMN):
     return float(match.group(1))
 
 
-def headers(main, readme=README):
-    return Headers(ioff_na(readme["ug_hdr_x4"]), ioff_na(readme["ug_hdr_x16"]), main)
+def headers(main, datasheet=DATASHEET):
+    return Headers(ioff_na(datasheet["ug_hdr_x4"]), ioff_na(datasheet["ug_hdr_x16"]), main)
 
 
 def limit(figure, corner, vdd, trickle, found):
@@ -312,7 +313,7 @@ cell, up or down, from its value as the main SLEEP crosses 50 % to the end of th
 Every figure is from one run of `python -m wakeup.run` ({facts.get('runs', '?')} ngspice runs on
 {facts.get('workers', '?')} workers in {facts.get('minutes', '?')} min). Run folders are named relative to
 `{facts.get('out', '?')}`. The sleep current limit is {SLEEP_IOFF_FACTOR:g} times the headers' summed Ioff at
-{SLOW} from their READMEs ({found.ioff_trickle_na:g} nA a `ug_hdr_x4`, {found.ioff_main_na:g} nA a `ug_hdr_x16`).
+{SLOW} from their datasheets ({found.ioff_trickle_na:g} nA a `ug_hdr_x4`, {found.ioff_main_na:g} nA a `ug_hdr_x16`).
 
 {chr(10).join(results(table, runs, vdd, found))}
 

@@ -14,7 +14,8 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | `make block` | places, fills, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, extracts the wire parasitics into `6_final.spef` with the flow platform's OpenRCX rules, and merges `6_final.gds` from the DEF and the cells' GDS (about 1 min); it needs `PDK_ROOT` and `FLOW_HOME` |
 | `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 10 minutes on 8 cores) |
 | `make budget` | the CI budget check alone |
-| `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, where signoff's rebuilt check compares them |
+| `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, and writes each cell's datasheet and layout picture there, where signoff's rebuilt check compares them |
+| `make datasheets` | writes every cell's datasheet into `build/datasheet/` from the committed Liberty and LEF, the built GDS and the header benches, for the rebuilt check (about 16 s) |
 | `make row-height` | kit DRC of every cell at each height from the rule bound to 13 tracks, with and without DigiBnd (about 2 minutes on 6 cores) |
 | `make study-sizing` | the header sizing study and its re-derivation (`studies/header_sizing/report.md`, about 40 s on 2 workers) |
 | `make study-wakeup` | the wake-up, in-rush, droop and sleep study of the routed block's switched region for one to four trickle headers (`studies/wakeup/report.md`, about 7 min on 8 workers) |
@@ -90,6 +91,22 @@ with the fingers and the pillar takes no width of its own. `ug_hdr_x16` comes fr
 generator with sixteen fingers. Its array needs 33 sites, and the generator rounds every header up
 to an even count, so it is 34 sites wide (the study's model allowed 35). `cells/ug_hdr_x16/README.md`
 compares its Ron and Ion per unit area with the x4's.
+
+## Datasheets
+
+Every cell has a one-page `cells/<cell>/datasheet.md` and a layout picture `layout.svg`, both written
+by `python -m char.datasheet` and never edited by hand. The datasheet gives the function as the Liberty
+states it, the pins with their direction, capacitance at `typ_3p30V_25C` and related supplies, the size
+beside the nearest `sg13g2_stdcell` cell, delay and transition at 0.4 ns and 8, 20 and 50 fF at both
+corners, the constraints and pulse widths of the sequential cells with CLK to Q at 10 fF, leakage and
+the internal energy of the main arc. Each figure is read from the committed Liberty and marked as a
+table point or an interpolation. A tie, fill or tap states what it drives and holds instead. A header's
+datasheet is its DC table of Ron, Ioff, wake-up delay (SLEEP falling to VDDV at 99 %) and SLEEP to
+SLEEPOUT, pre-layout and extracted at both corners, from four `signoff sim` runs of `hdr_dc` and
+`hdr_wake` that `make datasheets` keeps under `build/datasheet/bench/`. The picture is drawn from the
+GDS with matplotlib and its pin labels, with a fixed hash salt and no date, so a rebuilt picture equals
+the committed one. The generator fails on a missing Liberty cell, table, GDS, pin label or bench
+figure and then writes nothing.
 
 ## Verilog models
 

@@ -29,12 +29,8 @@ extracted figures are from `signoff sim signoff/ughvsync.toml BENCH` on the netl
 same command with `--schematic`, both run on the cells and benches of commit bc33cb6. VDDV is
 loaded with 4 pF and 82.5 kOhm, four times the x4's load, and SLEEPOUT with 10 fF.
 
-| figure | condition | typ_3p30V_25C extracted | typ_3p30V_25C CDL | slow_3p00V_125C extracted | slow_3p00V_125C CDL | limit |
-|---|---|---|---|---|---|---|
-| Ron | VDD pillar to VDDV rail, 10 mV drop, SLEEP low | 229.4 Ohm | 222.5 Ohm | 378.4 Ohm | 371.6 Ohm | 415.6 Ohm |
-| Ioff | SLEEP high, VDDV at 0 V | 0.0029 nA | 0.0051 nA | 0.404 nA | 0.409 nA | 0.6 nA |
-| wake-up | SLEEP at 50 % to VDDV at 99 % of VDD | 6.20 ns | 6.11 ns | 10.33 ns | 10.23 ns | 11.9 ns |
-| SLEEPOUT delay | SLEEP to SLEEPOUT at 50 %, the slower edge | 0.752 ns | 0.910 ns | 1.169 ns | 1.408 ns | 1.63 ns |
+The figures themselves, extracted and pre-layout at both corners with their limits, are in
+[datasheet.md](datasheet.md), which `char/datasheet.py` writes from the runs of `make datasheets`.
 
 The limits follow from the x4's. Ron may be a quarter of the x4's 1630 Ohm plus the wiring that the
 x16 does not divide by four (below), and Ioff four times the x4's 0.15 nA. The x16 has a quarter of

@@ -26,12 +26,8 @@ resistance (`parasitics = "rc"`), and the CDL figures from the same command with
 run on the cells and benches of commit bc33cb6. VDDV is loaded with 1 pF and 330 kOhm, and SLEEPOUT
 with 10 fF.
 
-| figure | condition | typ_3p30V_25C extracted | typ_3p30V_25C CDL | slow_3p00V_125C extracted | slow_3p00V_125C CDL | limit |
-|---|---|---|---|---|---|---|
-| Ron | VDD pillar to VDDV rail, 10 mV drop, SLEEP low | 901.0 Ohm | 890.1 Ohm | 1497.2 Ohm | 1486.3 Ohm | 1630 Ohm |
-| Ioff | SLEEP high, VDDV at 0 V | 0.00072 nA | 0.00127 nA | 0.101 nA | 0.102 nA | 0.15 nA |
-| wake-up | SLEEP at 50 % to VDDV at 99 % of VDD | 6.01 ns | 5.96 ns | 10.07 ns | 10.03 ns | 11.0 ns |
-| SLEEPOUT delay | SLEEP to SLEEPOUT at 50 %, the slower edge | 0.379 ns | 0.416 ns | 0.593 ns | 0.649 ns | 0.75 ns |
+The figures themselves, extracted and pre-layout at both corners with their limits, are in
+[datasheet.md](datasheet.md), which `char/datasheet.py` writes from the runs of `make datasheets`.
 
 The wake-up delay is taken at 99 % of VDD, as Appendix A.4 of the *Low Power Methodology Manual*
 defines the charging time. It was taken at 90 % before, with a limit of 6.5 ns. The last 9 % of the

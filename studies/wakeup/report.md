@@ -46,7 +46,7 @@ cell, up or down, from its value as the main SLEEP crosses 50 % to the end of th
 Every figure is from one run of `python -m wakeup.run` (72 ngspice runs on
 8 workers in 5.9 min). Run folders are named relative to
 `build/wakeup`. The sleep current limit is 2 times the headers' summed Ioff at
-slow_3p00V_125C from their READMEs (0.101 nA a `ug_hdr_x4`, 0.404 nA a `ug_hdr_x16`).
+slow_3p00V_125C from their datasheets (0.101 nA a `ug_hdr_x4`, 0.404 nA a `ug_hdr_x16`).
 
 | figure | Nt | corner | value | limit | verdict | worst at | run |
 |---|---|---|---|---|---|---|---|
