@@ -302,6 +302,23 @@ def droop_figures(region, corner, values, folder, levels):
                {"droop_mv": cell})
 
 
+def held(region, stop_ns, drift_ns, currents):
+    """Names and measures of a run held asleep: VDDV of every cell at stop_ns and drift_ns, and the supply and
+    input currents at stop_ns where currents is set."""
+    found = nodes(region)
+    names = [f"{kind}{index}" for kind in ("vddv_", "drift_") for index in range(len(found))]
+    measures = []
+    if currents:
+        names = ["supply", *(f"in_{index}" for index in range(len(INPUTS))), *names]
+        measures = [f"meas tran supply find i(vpvdd) at={stop_ns:g}n"]
+        measures += [f"meas tran in_{index} find i(vp{name.lower()}) at={stop_ns:g}n"
+                     for index, name in enumerate(INPUTS)]
+    for index, node in enumerate(found):
+        measures += [f"meas tran vddv_{index} find {probe(node)} at={stop_ns:g}n",
+                     f"meas tran drift_{index} find {probe(node)} at={drift_ns:g}n"]
+    return names, measures
+
+
 def sleep(region, corner, folder):
     """Every header off, CLK low, DIN and SW_RST_B high, from VDDV at 0 V for 10 us.
 
@@ -310,14 +327,7 @@ def sleep(region, corner, folder):
     vdd = corner.vdd
     waves = {"TRICKLE_SLEEP": f"dc {vdd:g}", "MAIN_SLEEP": f"dc {vdd:g}", "SW_CLK": "dc 0", "DIN": f"dc {vdd:g}",
              "SW_RST_B": f"dc {vdd:g}"}
-    found = nodes(region)
-    names = ["supply", *(f"in_{index}" for index in range(len(INPUTS)))]
-    names += [f"{kind}{index}" for kind in ("vddv_", "drift_") for index in range(len(found))]
-    measures = [f"meas tran supply find i(vpvdd) at={SLEEP_STOP_NS:g}n"]
-    measures += [f"meas tran in_{index} find i(vp{name.lower()}) at={SLEEP_STOP_NS:g}n" for index, name in enumerate(INPUTS)]
-    for index, node in enumerate(found):
-        measures += [f"meas tran vddv_{index} find {probe(node)} at={SLEEP_STOP_NS:g}n",
-                     f"meas tran drift_{index} find {probe(node)} at={SLEEP_DRIFT_NS:g}n"]
+    names, measures = held(region, SLEEP_STOP_NS, SLEEP_DRIFT_NS, currents=True)
     body = [*sources(corner, waves), *discharged(region),
             *control(SLEEP_STOP_NS + SLEEP_MAX_STEP_NS, SLEEP_MAX_STEP_NS, names, measures)]
     values = run_deck(folder, "wake-up region: asleep with inputs held", region, corner, body, names)
@@ -344,12 +354,7 @@ def entered(region, corner, folder, stop_ns=SLEEP_STOP_NS, drift_ns=SLEEP_DRIFT_
     off = pwl(0, edge(START_NS, 0, vdd))
     waves = {"TRICKLE_SLEEP": off, "MAIN_SLEEP": off, "SW_CLK": "dc 0", "DIN": f"dc {vdd:g}",
              "SW_RST_B": f"dc {vdd:g}"}
-    found = nodes(region)
-    names = [f"{kind}{index}" for kind in ("vddv_", "drift_") for index in range(len(found))]
-    measures = []
-    for index, node in enumerate(found):
-        measures += [f"meas tran vddv_{index} find {probe(node)} at={stop_ns:g}n",
-                     f"meas tran drift_{index} find {probe(node)} at={drift_ns:g}n"]
+    names, measures = held(region, stop_ns, drift_ns, currents=False)
     body = [*sources(corner, waves), *control(stop_ns + SLEEP_MAX_STEP_NS, SLEEP_MAX_STEP_NS, names, measures)]
     values = run_deck(folder, "wake-up region: asleep from the on state with inputs held", region, corner, body, names)
     return entered_figures(region, values, folder)
