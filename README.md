@@ -456,9 +456,9 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 Signoff runs each bench on the extracted netlists at both corners of the specification. The
 figures below are the worst over the corners, from `make test`, the sync2 rows from
 `signoff sim signoff/ughvsync.toml sleep_backpower_sync2`, and the header rows from
-`signoff sim signoff/ughvsync.toml hdr_dc` and `hdr_wake` (`cells/ug_hdr_x4/README.md` and
-`cells/ug_hdr_x16/README.md` have both corners and the pre-layout values), and the wake-up rows from
-`signoff sim signoff/ughvsync.toml wakeup`. The wake-up rows take
+`signoff sim signoff/ughvsync.toml hdr_dc` and `hdr_wake` (`cells/ug_hdr_x4/datasheet.md` and
+`cells/ug_hdr_x16/datasheet.md` have both corners and the pre-layout values), and the rows of the bench `wakeup` from
+`signoff sim signoff/ughvsync.toml wakeup`. The header rows hdr_wake and hdr16_wake take
 SLEEP falling to VDDV at 99 % of VDD, as Appendix A.4 of the *Low Power Methodology Manual* defines
 the charging time. The x4's wake-up limit was 6.5 ns at 90 %, and the slow RC tail of the last 9 %
 moved it to 11.0 ns.
