@@ -47,7 +47,7 @@ R6    serious   Reduced tables, bounded bisections and a budget script.  ``char/
                                                                          scaling the measured two-core run in
                                                                          ``char/ci_runs.toml``, signoff's liberty and
                                                                          arcs checks, and ``.ci/run`` on two cores under
-                                                                         ``taskset -c 6,7`` (1895 s at db0d669).
+                                                                         ``taskset -c 6,7`` (1779 s at c0a9f39).
 R7    serious   The area goal of ``ug_dfrbp_1`` is set by dffnr_x1 plus  Signoff goal ``ug_dfrbp_1.area_um2`` (64.51 of
                 inv_x1, and the row moved to the lowest clean height, 10 66.0 um2), ``make row-height`` and
                 tracks.                                                  ``doc/row_height.rst``.

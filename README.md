@@ -183,9 +183,10 @@ estimate moved between 32.6 and 72.1 minutes. The two-core figure therefore come
 `char/ci_runs.toml` holds the stage times of whole `.ci/run` runs on a clean clone with an empty HOME,
 pinned with `taskset`, and the runs that their characterisation planned. The script scales the lib
 stage of the newest run of each core count by the planned work now against then. It fails when either
-figure passes 60 minutes. On two cores (`taskset -c 6,7`, a clean clone of db0d669) `.ci/run` took
-1895 s: venv 34 s, lib 1303 s (3174 runs on 2 workers in 1290 s) and test 558 s, with
-SIGNOFF PASS at its end.
+figure passes 60 minutes. On two cores (`taskset -c 6,7`, a clean clone of c0a9f39, fourteen cells and
+the wake-up bench) `.ci/run` took 1779 s: venv 27 s, lib 1081 s (990 jobs on 2 workers in 1071 s) and
+test 671 s, with SIGNOFF PASS at its end. The datasheets and the routed-block checks came after that
+run, and the two-core time has not been measured again with them.
 
 ## The block pgctl
 
