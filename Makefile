@@ -113,9 +113,18 @@ block: gds
 	$(PYTHON) -m pgctl.floorplan --facts $(BLOCK)/3_pdn.json --netlist block/pgctl/pgctl.v \
 		--log $(BLOCK)/3_pdn.log --gds build/gds
 	$(BLOCK_ENV) $(OPENROAD) -log $(BLOCK)/6_route.log block/pgctl/route.tcl > /dev/null
+	$(BLOCK_ENV) $(OPENROAD) -log $(BLOCK)/7_sta.log block/pgctl/routed_sta.tcl > /dev/null
+	$(PYTHON) -m pgctl.slack $(BLOCK)/7_sta_typ.rpt $(BLOCK)/7_sta_slow.rpt
 	$(PYTHON) -m pgctl.merge $(BLOCK)/6_final.def $(BLOCK)/6_final.gds --lef $(TECH_LEF) views/lef/ug_site.lef \
 		$(foreach cell,$(CELLS),build/lef/$(cell).lef) --gds $(foreach cell,$(CELLS),build/gds/$(cell).gds) \
 		--map $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+# the kit's antenna deck on the merged GDS (about 3 s), judged by its report and by run_drc.py's exit status
+	mkdir -p $(BLOCK)/antenna
+	PYTHON_EXE=$${PYTHON_EXE:-python3}; $$PYTHON_EXE $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+		--path=$(BLOCK)/6_final.gds --antenna_only --run_dir=$(BLOCK)/antenna > $(BLOCK)/antenna/run_drc.log 2>&1; \
+		status=$$?; $(PYTHON) -m pgctl.antenna $(BLOCK)/antenna/6_final_pgctl_antenna.lyrdb \
+		--log $(BLOCK)/antenna/6_final_pgctl_antenna.log \
+		&& { test $$status = 0 || { echo "run_drc.py exited $$status, see $(BLOCK)/antenna/run_drc.log"; exit 1; }; }
 
 test: gds lib block datasheets
 	$(PYTHON) -m pytest -q tests

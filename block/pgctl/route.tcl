@@ -9,6 +9,31 @@ if {[file size $::env(BLOCK_DIR)/6_route_drc.rpt] > 0} {
     error "route: detailed_route left violations, see $::env(BLOCK_DIR)/6_route_drc.rpt"
 }
 
+# antenna ratios of the routed nets
+# check_antennas judges nothing on a pin without gate area and falls back to the route guides on a net
+# without wires, so either stops the flow first. The message is put rather than raised with error, because
+# OpenROAD copies what is put into 6_route.log and drops the text of an error.
+proc antenna_stop {message} {
+    puts stderr "route: $message"
+    exit 1
+}
+set wired 0
+foreach net [[ord::get_db_block] getNets] { incr wired [expr {[$net getWire] ne "NULL"}] }
+if {!$wired} {
+    antenna_stop "no net has a routed wire for check_antennas"
+}
+foreach inst [[ord::get_db_block] getInsts] {
+    foreach mterm [[$inst getMaster] getMTerms] {
+        if {[$mterm getSigType] eq "SIGNAL" && [$mterm getIoType] eq "INPUT" && ![$mterm hasDefaultAntennaModel]} {
+            antenna_stop "input [$mterm getName] of [[$inst getMaster] getName] has no ANTENNAGATEAREA in its LEF"
+        }
+    }
+}
+set antenna_nets [check_antennas -report_file $::env(BLOCK_DIR)/6_antenna.rpt]
+if {$antenna_nets != 0} {
+    antenna_stop "check_antennas found $antenna_nets violating nets, see $::env(BLOCK_DIR)/6_antenna.rpt"
+}
+
 write_db $::env(BLOCK_DIR)/6_final.odb
 write_def $::env(BLOCK_DIR)/6_final.def
 

@@ -8,6 +8,7 @@ from . import template as templates
 DBU = 0.001
 POWER = {"VDD", "VSS", "VDDV", "VNW"}
 METALS = {"Metal1": ((8, 0), (8, 2)), "Metal2": ((10, 0), (10, 2))}
+DEVICE = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Via1": (19, 0)}
 
 
 def _rect(box):
@@ -46,6 +47,65 @@ def _is_rail(shapes, outline):
     """Whether a pin has a Metal1 shape along the whole bottom or top edge of the cell."""
     return any(layer == "Metal1" and box.left == outline.left and box.right == outline.right
                and (box.bottom == outline.bottom or box.top == outline.top) for layer, box in shapes)
+
+
+def _area(value):
+    """An area in um2 the way the kit's cell LEF prints it, four decimals and no trailing zeros."""
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def antenna_areas(layout, cell, gds):
+    """Gate area (GatPoly over Activ) and diffusion area (Activ outside GatPoly) on each signal pin's net, in um2."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    drawn = {}
+    for name, number in list(DEVICE.items()) + [(metal, numbers[0]) for metal, numbers in METALS.items()]:
+        drawn[name] = l2n.make_layer(layout.layer(*number), name)
+    gate = drawn["Activ"] & drawn["GatPoly"]
+    diffusion = drawn["Activ"] - drawn["GatPoly"]
+    l2n.register(diffusion, "diffusion")
+    for low, cut, high in (("GatPoly", "Cont", "Metal1"), ("Metal1", "Via1", "Metal2")):
+        l2n.connect(drawn[low])
+        l2n.connect(drawn[low], drawn[cut])
+        l2n.connect(drawn[cut], drawn[high])
+    l2n.connect(diffusion)
+    l2n.connect(diffusion, drawn["Cont"])
+    l2n.connect(drawn["Metal2"])
+    l2n.extract_netlist()
+
+    nets = {}
+    for metal, (_, pin) in METALS.items():
+        pin = layout.find_layer(*pin)
+        if pin is None:
+            continue
+        for shape in cell.shapes(pin).each():
+            if not shape.is_text() or shape.text_string in POWER:
+                continue
+            # probe_net also answers through the layers connected below the point, so the metal is tested first
+            spot = kdb.Region(kdb.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
+            net = l2n.probe_net(drawn[metal], shape.text_pos) if drawn[metal].interacting(spot) else None
+            if net is None:
+                raise SystemExit(f"{gds}: label {shape.text_string} is on no drawn {metal}")
+            nets.setdefault(shape.text_string, {})[net.cluster_id] = net
+
+    areas = {}
+    for name, found in nets.items():
+        poly, source_drain = kdb.Region(), kdb.Region()
+        for net in found.values():
+            poly += l2n.shapes_of_net(net, drawn["GatPoly"], True)
+            source_drain += l2n.shapes_of_net(net, diffusion, True)
+        areas[name] = ((poly.merged() & gate).area()*DBU*DBU, source_drain.merged().area()*DBU*DBU)
+    return areas
+
+
+def _antenna_lines(gate, diffusion, layer):
+    """The kit's statements, diffusion first. A pin with no gate or no diffusion on its net gets no line for it."""
+    # the thick-oxide gates are declared OXIDE1 because the tech LEF gives antenna rules for that model only
+    lines = []
+    if _area(diffusion) != "0":
+        lines.append(f"    ANTENNADIFFAREA {_area(diffusion)} LAYER {layer} ;")
+    if _area(gate) != "0":
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(gate)} LAYER {layer} ;"]
+    return lines
 
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -116,9 +176,13 @@ def write_lef(gds, out, cdl, template):
     missing = [name for name, _ in order if name not in pins and name not in body_pins]
     if missing:
         raise SystemExit(f"{gds}: ports {' '.join(missing)} have no labelled pin shape")
+    antenna = antenna_areas(layout, cell, gds)
     for name, direction in order:
         use = "GROUND" if name == "VSS" else ("POWER" if name in POWER else "SIGNAL")
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if name not in POWER:
+            layer = next(metal for metal in METALS if any(shape_layer == metal for shape_layer, _ in pins[name]))
+            lines += _antenna_lines(*antenna[name], layer)
         # the NWell has no metal in an ordinary cell, so its body pin has no port
         if name in pins:
             if name in POWER and _is_rail(pins[name], cell.bbox_per_layer(metal1)):

@@ -317,8 +317,42 @@ from `sleep` (the Q of `u_reqsync`) or from `rst_b` through `u_rstinv`, both lau
 | `u_swrst_1` RESET_B | 0.61 ns | `u_reqsync`, 0.90 ns | 23.50 ns | `u_rstsync`, 1.49 ns |
 
 The main chain from `u_mainsync` Q through both x16 to `u_acksync` D takes 2.65 ns, a setup slack
-of 21.98 ns, and the path through the trickle chain to `u_mainsync` D 1.14 ns. The routed block's
-timing with its parasitics is not checked.
+of 21.98 ns, and the path through the trickle chain to `u_mainsync` D 1.14 ns. These figures are
+from the netlist before layout.
+
+`make block` times the routed database `6_final.odb` with the wire parasitics of `6_final.spef` in
+OpenSTA (`block/pgctl/routed_sta.tcl`, run by `openroad`, with the Liberty of `make lib`), once with
+each corner's Liberty. CLK is a propagated 40 MHz clock and every input has a 0.4 ns transition. DIN
+has an input delay of 40 % of the period, which also serves its hold check. SLEEP_ACK, AWAKE, READY,
+REV0 and DOUT each have an output delay of 40 % of the period and a load of 0.05 pF. SLEEP_REQ and
+RESET_B are asynchronous to CLK, so their paths into `u_reqsync` D and `u_rstsync` RESET_B are false
+paths, and the run fails if either port reaches any other endpoint. The run writes the worst slack of
+every endpoint to `7_sta_typ.rpt` and `7_sta_slow.rpt`, and `python -m pgctl.slack` fails the build
+on a negative slack, a kind of check that a report leaves out, or a missing or garbled report. A
+`make block` run on the tree of this section gave:
+
+| corner | setup | hold | recovery | removal |
+|---|---|---|---|---|
+| typ_3p30V_25C | 13.55 ns, DOUT from `u_swrst_1` | 0.48 ns, `sw_reg_2` D from `sw_reg_1` | 23.83 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.50 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
+| slow_3p00V_125C | 12.71 ns, DOUT from `u_swrst_1` | 0.74 ns, `sw_reg_2` D from `sw_reg_1` | 23.06 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.81 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
+
+The worst setup path, from `u_swrst_1` through `u_iso` and `u_dout` to DOUT, arrives 2.29 ns after CLK
+at `slow_3p00V_125C`. The slowest path between registers, the main chain from `u_mainsync` to
+`u_acksync`, needs 3.10 ns. The header count and the wake-up study assume the stated 40 MHz. Note that
+DIN must be held until 0.49 ns after CLK at the slow corner, because `sw_clk` lags CLK through
+`u_clkbuf`.
+
+Every cell LEF gives the gate area (GatPoly over Activ) and the source and drain Activ area on the net
+of each signal pin, computed by `layout/ughvsync/lef.py` from the drawn layout by following Metal2,
+Via1, Metal1, Cont and GatPoly from the pin label. They are written in the form of the kit's
+`sg13g2_stdcell` LEF (`ANTENNADIFFAREA`, then `ANTENNAMODEL OXIDE1` and `ANTENNAGATEAREA`). The
+thick-oxide gates are declared OXIDE1, because the tech LEF gives antenna rules for that model only.
+A pin with no gate or no diffusion on its net has no statement for it. `make block` runs OpenROAD's
+`check_antennas` on the routed database (report `6_antenna.rpt`) and fails on any violating net, on an
+input pin without gate area, or when no net is routed. It then runs the kit's KLayout antenna deck on
+`6_final.gds` (`run_drc.py --antenna_only`, into `build/block/pgctl/antenna/`, about 3 s), judged by
+`python -m pgctl.antenna`. Both found no violation on the current block, whose worst net is CLK at a
+cumulative ratio of 6.85 against 200. Signoff's own drc check does not run antenna rules.
 
 `python -m pgctl.floorplan` checks the database after the power grid, before routing, and fails the
 build naming the instance or net. `block/pgctl/facts.py`, run by `openroad -python`, first writes what
