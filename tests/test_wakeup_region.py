@@ -288,8 +288,10 @@ def test_block_flops_sit_at_their_own_centre(region):
     assert len(nodes) == len(centres)
 
 
-@pytest.mark.xfail(strict=True, reason="sw_reg_3 (row 3) and sw_reg_4 (row 2) are placed at the same x, so both "
-                   "tap the shared VDDV rail at 30.24 um and share one ladder node")
+# a listed miss of the one-dimensional ladder: two flops that the placer puts at one x in rows 2 and 3 tap the
+# shared VDDV rail at one point and share a node; not strict, because another placement passes it
+@pytest.mark.xfail(strict=False, reason="sw_reg_3 (row 3) and sw_reg_4 (row 2) are placed at the same x, so both "
+                   "tap the shared VDDV rail at x 30.24 um and share one ladder node")
 def test_block_every_flop_has_its_own_vddv_node(region):
     assert len({region.vddv_nodes[flop] for flop in region.flops}) == len(region.flops)
 
