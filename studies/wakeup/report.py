@@ -328,7 +328,7 @@ Checks of the stimulus and the operating state:
 
 ## Rail
 
-The VDDV rail's end-to-end resistance by hand from its width, length and sheet resistance, against the ladder
+The VDDV rail's end-to-end resistance as one strip of its width, length and sheet resistance, against the ladder
 that the region's subcircuit holds:
 
 {chr(10).join(rail_lines(rail))}

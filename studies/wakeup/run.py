@@ -42,7 +42,7 @@ def build(def_path, spef_path, extracted_dir, trickle):
 
 
 def rail_figures(region):
-    """The VDDV rail's end-to-end resistance by hand and as the ladder's sum, in Ohm."""
+    """The VDDV rail's end-to-end resistance as one strip and as the ladder's sum, in Ohm."""
     hand, ladder = hand_check(region)
     return {"rail_hand_ohm": hand, "rail_ladder_ohm": ladder}
 

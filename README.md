@@ -407,7 +407,7 @@ instance a cell. The VDDV rail and the two VSS rails of the region are resistor 
 followpin shapes, with the via stacks of the VSS straps and of the header pillars, at the tech LEF's
 sheet and cut resistances. Each signal net of the region carries its total capacitance from the SPEF
 that `make block` writes with the flow platform's OpenRCX rules. The VDDV rail is 17.5 Ohm from end to
-end, by hand and in the ladder alike. Taps and fills have no devices and are left out, and so are the
+end, as one strip of its width and length and as the sum of the ladder alike. Taps and fills have no devices and are left out, and so are the
 resistance of the Metal4 straps and the always-on rows. Two VSS straps that cross the main headers get no
 via stack from pdngen, so the VSS rails there are fed from the neighbouring straps.
 

@@ -197,7 +197,7 @@ VDDV is still rising at the end of the sleep run, by up to 31.1 mV in the last m
 
 ## Rail
 
-The VDDV rail's end-to-end resistance by hand from its width, length and sheet resistance, against the ladder
+The VDDV rail's end-to-end resistance as one strip of its width, length and sheet resistance, against the ladder
 that the region's subcircuit holds:
 
 | Nt | rail_hand_ohm | rail_ladder_ohm |
