@@ -10,6 +10,7 @@ from ughvsync.draw import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 LIBERTY = {"typ_3p30V_25C": CASES / "datasheet_typ.lib", "slow_3p00V_125C": CASES / "datasheet_slow.lib"}
 LEF = CASES / "datasheet_lef"
 BENCH = [CASES / f"datasheet_{bench}_{netlist}.csv" for bench in ("hdr_dc", "hdr_wake")
@@ -52,7 +53,7 @@ def gds(tmp_path):
 def generate(tmp_path, gds, liberty=None, bench=BENCH, cells=None, out="out"):
     return datasheet.write(cells, out=tmp_path / out, config=CASES / "datasheet_config.toml",
                            liberty=liberty or LIBERTY, lef=LEF, site=LEF / "ug_site.lef", gds=gds,
-                           kit_lef=CASES / "datasheet_kit.lef", bench=bench)
+                           kit_lef=FIXTURES / "datasheet_kit.lef", bench=bench)
 
 
 def rows(text, first):

@@ -11,6 +11,7 @@ from ughvsync.lef import POWER, subckt_ports, write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 TEMPLATE = templates.load(ROOT / "template" / "template.toml")
 CELLS = library_cells(ROOT / "signoff" / "ughvsync.toml")
 ANTENNA = re.compile(r"    ANTENNA(?:GATE|DIFF)AREA|    ANTENNAMODEL|      ANTENNAGATEAREA")
@@ -119,7 +120,7 @@ def statements(block):
 
 
 def test_statements_in_the_kit_form(lefs):
-    kit = (CASES / "lef_antenna_kit_inv_1.lef").read_text()
+    kit = (FIXTURES / "lef_antenna_kit_inv_1.lef").read_text()
     ours = lefs["ug_inv_1"].read_text()
     for name in ("A", "Y"):
         assert statements(pin_block(ours, name)) == statements(pin_block(kit, name)), name
