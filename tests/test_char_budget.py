@@ -10,6 +10,7 @@ def test_estimate_adds_the_kinds_over_the_cores():
     runs = {"delay": 100, "constraint": 300, "static": 20}
     per_run = {"delay": 6.0, "constraint": 1.0, "static": 3.0}
     assert budget.estimate(runs, per_run, 4, other=8) == pytest.approx((600 + 300 + 60)/4/60 + 8)
+    assert budget.estimate(runs, per_run, 1, other=8) == pytest.approx((600 + 300 + 60)/60 + 8)
 
 
 @pytest.mark.parametrize("runs, per_run, cores", [
@@ -104,6 +105,19 @@ def test_records_refuse_a_missing_or_garbled_file(tmp_path, text, words):
         path.write_text(text)
     with pytest.raises(SystemExit, match=words):
         budget.read_records(path)
+
+
+@pytest.mark.parametrize("cores, accepted", [(1, True), (0, False)])
+def test_a_record_at_one_core_reads_and_one_at_none_fails(tmp_path, cores, accepted):
+    path = records(tmp_path, ("abc1234", 600))
+    path.write_text(path.read_text().replace("cores = 2", f"cores = {cores}"))
+    if accepted:
+        assert budget.read_records(path) == {1: {"commit": "abc1234", "seconds": {"venv": 60.0, "lib": 600.0,
+                                                                                  "test": 120.0},
+                                                 "planned": {"delay": 100, "constraint": 0, "static": 0}}}
+    else:
+        with pytest.raises(SystemExit, match="run 1: 0 cores"):
+            budget.read_records(path)
 
 
 def test_committed_records_read():

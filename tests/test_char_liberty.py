@@ -131,6 +131,27 @@ def test_writer_reads_back(tmp_path):
     assert values(table)[4][1] == pytest.approx(0.41)
 
 
+def test_writer_marks_clk_alone_as_a_clock(tmp_path):
+    (tmp_path / "lef").mkdir()
+    for cell in ("ug_dfrbp_1", "ug_inv_1"):
+        (tmp_path / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE 2.880 BY 4.200 ;\nEND {cell}\n")
+
+    def data(pins):
+        return {"arcs": [], "constraints": [], "pulses": {}, "leakage": [], "pin_energy": {},
+                "capacitance": {pin: {"rise": 0.002, "fall": 0.003} for pin in pins}}
+
+    corner = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+    chosen = [CELLS["ug_dfrbp_1"], CELLS["ug_inv_1"]]
+    path = writer.write(tmp_path / "case.lib", "case", corner, chosen,
+                        {cell.name: data(cell.inputs) for cell in chosen}, tmp_path / "lef")
+    found = cells(read(path))
+    clocks = {(cell, name(pin.args[0])): pin.get("clock") for cell in found for pin in found[cell].get_groups("pin")
+              if str(pin["direction"]) == "input"}
+    assert clocks == {("ug_dfrbp_1", "CLK"): "true", ("ug_dfrbp_1", "D"): None, ("ug_dfrbp_1", "RESET_B"): None,
+                      ("ug_inv_1", "A"): None}
+    assert path.read_text().count("clock : true;") == 1
+
+
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(SystemExit, match="cannot read the cell size"):
         writer.lef_area("ug_hdr_x4", tmp_path)

@@ -41,17 +41,21 @@ def state_job(cell, corner, workdir, root, condition):
     return job_for(list(zip(static.leakage_jobs(cell, corner, workdir, root), conditions)), "state", condition)
 
 
-@pytest.fixture(scope="module")
-def extracted():
-    """The extracted netlists of ug_dfrbp_1 and ug_sync2rbp_1, made here from their GDS."""
+def extract(*cells):
+    """The extracted netlists of cells, made here from their GDS."""
     assert shutil.which("signoff"), "signoff is not on PATH, so no extracted netlist can be made"
-    for cell in ("ug_dfrbp_1", "ug_sync2rbp_1"):
+    for cell in cells:
         if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
             subprocess.run([sys.executable, "-m", "ughvsync.build", cell], cwd=ROOT, check=True, capture_output=True)
         subprocess.run(["signoff", "extract", "signoff/ughvsync.toml", cell], cwd=ROOT, check=True,
                        capture_output=True)
         assert CELLS[cell].netlist(ROOT).is_file(), f"signoff extract wrote no {CELLS[cell].netlist(ROOT)}"
     return ROOT
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    return extract("ug_dfrbp_1", "ug_sync2rbp_1")
 
 
 # capacitance
@@ -252,6 +256,7 @@ def test_leakage_clearly_into_the_supplies_fails():
 
 
 def test_command_line_on_two_small_cells(tmp_path):
+    extract("ug_tiehi", "ug_inv_1")
     out = tmp_path / "static.json"
     done = subprocess.run([sys.executable, "-m", "char.static", str(out), "--cells", "ug_tiehi", "ug_inv_1"],
                           cwd=ROOT, capture_output=True, text=True)

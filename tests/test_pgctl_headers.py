@@ -22,6 +22,7 @@ NO_RON = CASES / "headers_run_no_ron.txt"
 LIMITS = ROOT / "signoff" / "ughvsync.limits.toml"
 SWEEP = ROOT / "studies" / "header_sizing" / "sweep.csv"
 BENCH = ROOT / "benches" / "hdr_dc.sp"
+SUPPLY_ON_LINE_TWO = CASES / "headers_bench_supply_on_line_two.sp"
 REAL = {"--liberty": "views/lib/ughvsync_slow_3p00V_125C.lib", "--header": "build/extracted/ug_hdr_x4.spice",
         "--main-header": "build/extracted/ug_hdr_x16.spice", "--netlist": "block/pgctl/pgctl.v"}
 ROW = re.compile(r"(?m)^\| (.+?) \| (.+?) \|$")
@@ -267,6 +268,24 @@ def test_one_run_takes_both_cdl_headers_as_x_instances(tmp_path, monkeypatch):
     assert re.findall(r"(?im)^\.subckt (\S+)", runs[0]) == ["ug_hdr_x4", "ug_hdr_x16"]
     assert not re.search(r"(?m)^M", runs[0])
     assert len(re.findall(r"(?m)^XMP_H\d+ ", runs[0])) == 4 + 16
+
+
+def test_only_the_title_line_of_the_bench_is_left_out(tmp_path, monkeypatch):
+    decks = []
+
+    def run(folder, title, netlist, corner, body, names):
+        decks.append(spice.write_deck(folder, title, netlist, corner, body).read_text().splitlines())
+        return {"ron_x4_ohm": 1500.0, "ron_x16_ohm": 380.0}
+
+    monkeypatch.setattr(headers.spice, "simulate", run)
+    cdl = [ROOT / "cells" / cell / f"{cell}.cdl" for cell in ("ug_hdr_x4", "ug_hdr_x16")]
+    headers.header_rons(*cdl, headers.slow_corner(LIMITS), SUPPLY_ON_LINE_TWO, tmp_path / "run")
+    [deck] = decks
+    bench = SUPPLY_ON_LINE_TWO.read_text().splitlines()
+    assert deck[0] == bench[0]
+    assert deck.count("VVDD vdd 0 {vdd}") == 1
+    # the deck writer adds the models, corner and netlist after the title, then the bench's cards follow in order
+    assert deck[-(len(bench) - 1):] == bench[1:]
 
 
 # netlist

@@ -219,6 +219,50 @@ def test_a_kept_side_fits_only_with_enough_points_in_the_band():
         tau.fit_side("captured", few, NOMINAL, "case")
 
 
+# measure, on a stand-in for ngspice
+
+def test_measure_files_balance_nominal_and_sweep_under_their_own_case_and_edge(tmp_path, monkeypatch):
+    slow = tau.corners("ug_sync2rbp_1")[1]
+    balances = {(TYPICAL.name, "rise"): -310e-12, (TYPICAL.name, "fall"): -170e-12, (slow.name, "fall"): -90e-12}
+    nominals = {(TYPICAL.name, "rise"): 470e-12, (TYPICAL.name, "fall"): 520e-12, (slow.name, "fall"): 610e-12}
+    runs = []
+
+    def point(flop, corner, edge, dt, folder, numerics=tau.BASE, header=None):
+        runs.append(Path(folder))
+        key = (corner.name, edge)
+        offset = balances[key] - dt
+        if offset <= 0:
+            return tau.Run(dt, None, 0.0, 0.3, "old")
+        # 1 ns ahead of balance gives the nominal delay, 70 ps a neper slower toward it
+        return tau.Run(dt, nominals[key] + 70e-12*math.log(1e-9/offset), VDD, VDD, "new")
+
+    monkeypatch.setattr(tau, "simulate_point", point)
+    flop = tau.sync2(Path("ug_sync2rbp_1.spice"))
+    offsets = (1e-11, 1e-12)
+    typical = tau.Case(flop, TYPICAL, tmp_path / "typ", steps=20, offsets=offsets)
+    late = tau.Case(flop, slow, tmp_path / "slow", edges=("fall",), steps=20, offsets=offsets)
+    found = tau.measure([typical, late], lambda jobs: [job() for job in jobs])
+
+    assert [[(sweep.case, sweep.edge) for sweep in sweeps] for sweeps in found] == \
+        [[(typical, "rise"), (typical, "fall")], [(late, "fall")]]
+    for sweep in (sweep for sweeps in found for sweep in sweeps):
+        key = (sweep.case.corner.name, sweep.edge)
+        assert isinstance(sweep.balance, tau.Balance)
+        assert sweep.balance.runs == 22
+        assert sweep.balance.width == pytest.approx(1e-9/2**20)
+        assert abs(sweep.balance.dt0 - balances[key]) < sweep.balance.width
+        assert isinstance(sweep.nominal, float)
+        assert sweep.nominal == pytest.approx(nominals[key], rel=1e-5)
+        assert [(item.side, item.offset) for item in sweep.points] == [
+            ("captured", 1e-11), ("captured", 1e-12), ("kept", 1e-11), ("kept", 1e-12)]
+        for item in sweep.points:
+            sign = -1 if item.side == "captured" else 1
+            assert item.run.dt == pytest.approx(sweep.balance.dt0 + sign*item.offset, abs=1e-18)
+        assert [item.status for item in sweep.points] == ["resolved", "resolved", "no crossing", "no crossing"]
+    assert len(runs) == 3*(22 + 1 + 4)
+    assert sum(folder.name == "nominal" for folder in runs) == 3
+
+
 # ngspice output
 
 def test_a_plain_run_parses():
