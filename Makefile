@@ -113,6 +113,8 @@ block: gds
 	$(PYTHON) -m pgctl.floorplan --facts $(BLOCK)/3_pdn.json --netlist block/pgctl/pgctl.v \
 		--log $(BLOCK)/3_pdn.log --gds build/gds
 	$(BLOCK_ENV) $(OPENROAD) -log $(BLOCK)/6_route.log block/pgctl/route.tcl > /dev/null
+	$(OPENROAD) -python block/pgctl/wires.py $(BLOCK)/6_final.odb $(BLOCK)/6_wires.json > /dev/null
+	$(PYTHON) -m pgctl.outside $(BLOCK)/6_wires.json --out $(BLOCK)/6_wires.rpt --most-percent 2
 	$(BLOCK_ENV) $(OPENROAD) -log $(BLOCK)/7_sta.log block/pgctl/routed_sta.tcl > /dev/null
 	$(PYTHON) -m pgctl.slack $(BLOCK)/7_sta_typ.rpt $(BLOCK)/7_sta_slow.rpt
 	$(PYTHON) -m pgctl.merge $(BLOCK)/6_final.def $(BLOCK)/6_final.gds --lef $(TECH_LEF) views/lef/ug_site.lef \

@@ -2,7 +2,8 @@ Design review
 =============
 
 Findings of the plan's design review, of the second plan review, of the block plan's review (B1 to
-B5), of the block's gate-level testbench (B6) and of the review of the two header chains (C1 to C4),
+B5), of the block's gate-level testbench (B6), of the review of the two header chains (C1 to C4) and
+of a place-and-route run of the landed block (E1 to E3),
 with the fix and what covers it. "Open" means nothing in the project covers the finding yet.
 
 ===== ========= ======================================================== ================================================
@@ -147,4 +148,20 @@ C3    blocker   A sleeping region's VDDV floats near VDD, so it is       The sig
                                                                          sleep from the on state.
 C4    serious   The status flops with their ties and the clock buffer    Signoff's routed check, which wants every
                 stay, and ``u_tiehi_sync`` is a second real tie.         library cell in the block, in every CI run.
+E1    serious   The pillars' via stacks are limited to two rows of two   ``python -m pgctl.outside`` in ``make block``
+                cuts (``add_pdn_connect -max_rows 2``), so horizontal    fails when more than 2 % of the routed signal
+                Metal3 tracks cross every pillar column, and the die     wire lies outside the core (437.73 of 1051.89 um
+                margin is cut to 0.96 um at the sides and 0.84 um at the before, 3.30 of 899.56 um after), with cases in
+                top and bottom, with no pin where a VSS via stack on an  ``tests/test_pgctl_outside.py``; the floorplan
+                outer rail reaches beyond the core.                      checks still find a stack on every pillar;
+                                                                         signoff's routed check (DRC and LVS) passes, and
+                                                                         it refused a first try whose AWAKE pin landed on
+                                                                         a VSS via stack.
+E2    serious   Every cell LEF gives ANTENNAGATEAREA and ANTENNADIFFAREA ``tests/test_lef_antenna.py``; ``make block``
+                from the drawn layout; ``make block`` runs               (no violation on the current block).
+                ``check_antennas`` and the kit's antenna deck on the
+                routed GDS.
+E3    serious   ``make block`` times the routed block with its SPEF at   ``python -m pgctl.slack`` with its cases in
+                both corners at 40 MHz and fails on a negative setup,    ``tests/test_pgctl_slack.py``; the slacks of the
+                hold, recovery or removal slack.                         current block in the README.
 ===== ========= ======================================================== ================================================

@@ -9,15 +9,23 @@ foreach lef $::env(CELL_LEFS) {
 read_verilog $::env(BLOCK_SOURCE)/pgctl.v
 link_design pgctl
 
-# four rows; the core corner sits on whole sites and rows
+# four rows on whole sites. A pin is 0.72 um long (the least area of Metal2 and Metal3 at 0.20 um width)
+# and stands outside the core, 0.24 um clear of it at the sides. The margins keep the tracks on the cells'
+# grid, 0.96 um being two sites and 0.84 um two Metal1 and Metal3 pitches.
 set site_width 0.48
 set row_height 4.20
-set core_x 2.40
-set core_y 4.20
+set margin_x 0.96
+set margin_y 0.84
 set core_width [expr {$block_sites * $site_width}]
 set core_height [expr {[llength $block_rows] * $row_height}]
+
+# initialize_floorplan snaps the core corner to a whole row height from the origin, so the core starts
+# at one row height and the die a margin below it
+set core_x $margin_x
+set core_y $row_height
+set die_y [expr {$core_y - $margin_y}]
 initialize_floorplan -site ug_core \
-    -die_area [list 0 0 [expr {$core_width + 2 * $core_x}] [expr {$core_height + 2 * $core_y}]] \
+    -die_area [list 0 $die_y [expr {$core_width + 2 * $margin_x}] [expr {$core_y + $core_height + $margin_y}]] \
     -core_area [list $core_x $core_y [expr {$core_x + $core_width}] [expr {$core_y + $core_height}]]
 source $::env(BLOCK_DIR)/make_tracks.tcl
 
@@ -82,6 +90,17 @@ foreach inst [$block getInsts] {
     }
 }
 
+# The VSS via stacks on the outer rails reach 0.35 um beyond the core on Metal2, and place_pins does not
+# see them, so no pin goes within 0.62 um of a VSS strap's centre on the top and bottom edges (half the
+# via pad, the Metal2 space and half a pin).
+set pin_exclusions {}
+foreach strap $vss_straps {
+    set centre [expr {$core_x + [lindex $strap 0]}]
+    foreach edge {bottom top} {
+        lappend pin_exclusions -exclude [format "%s:%.2f-%.2f" $edge [expr {$centre - 0.62}] [expr {$centre + 0.62}]]
+    }
+}
+
 # placement of every other cell, then the pins, then placement again towards the pins. The automatic
 # grid of 8 by 2 bins leaves the top-level overflow at 0.29 whatever the density once the region is
 # in, and gpl then diverges, so the grid is set to 4 by 4 bins, one row high.
@@ -90,7 +109,7 @@ foreach inst [$block getInsts] {
 utl::redirectFileBegin $::env(BLOCK_DIR)/2_place.log
 set failed [catch {
     global_placement -skip_io -density 0.70 -bin_grid_count 4
-    place_pins -hor_layers Metal3 -ver_layers Metal2
+    place_pins -hor_layers Metal3 -ver_layers Metal2 {*}$pin_exclusions
     global_placement -density 0.70 -bin_grid_count 4
     detailed_placement
     check_placement -verbose

@@ -21,7 +21,8 @@ add_pdn_connect -grid core -layers {Metal1 Metal4}
 define_pdn_grid -name switched -voltage_domains SW
 add_pdn_stripe -grid switched -layer Metal1 -followpins -width 1.0
 
-# via stacks from the VDD straps onto the tap and header pillars
+# via stacks from the VDD straps onto the tap and header pillars. A stack is held to two rows of cuts,
+# because one of the pillar's full height leaves no horizontal Metal3 track across the pillar column.
 set pillars {}
 foreach inst [[ord::get_db_block] getInsts] {
     if {[[$inst getMaster] getName] in {ug_tap ug_hdr_x4 ug_hdr_x16}} {
@@ -29,7 +30,7 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
 }
 define_pdn_grid -macro -name pillars -instances $pillars -grid_over_boundary
-add_pdn_connect -grid pillars -layers {Metal2 Metal4}
+add_pdn_connect -grid pillars -layers {Metal2 Metal4} -max_rows 2
 
 pdngen
 

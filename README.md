@@ -11,7 +11,7 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 |---|---|
 | `make` | creates `.venv` from `pyproject.toml` on first use (the pinned packages and the project's own package, editable), then writes the GDS of every cell of `[library]` to `build/gds/` and its LEF to `build/lef/` |
 | `make test` | `make lib` where its sources changed, `make block`, pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
-| `make block` | places, fills, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, extracts the wire parasitics into `6_final.spef` with the flow platform's OpenRCX rules, checks antennas, times the routed block at both corners with the Liberty of `make lib`, merges `6_final.gds` from the DEF and the cells' GDS and runs the kit's antenna deck on it (about 20 s); it needs `PDK_ROOT` and `FLOW_HOME` |
+| `make block` | places, fills, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, extracts the wire parasitics into `6_final.spef` with the flow platform's OpenRCX rules, checks antennas, measures the routed wire outside the core, times the routed block at both corners with the Liberty of `make lib`, merges `6_final.gds` from the DEF and the cells' GDS and runs the kit's antenna deck on it (about 20 s); it needs `PDK_ROOT` and `FLOW_HOME` |
 | `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 10 minutes on 8 cores) |
 | `make budget` | the CI budget check alone |
 | `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, and writes each cell's datasheet and layout picture there, where signoff's rebuilt check compares them |
@@ -265,7 +265,13 @@ headers' Ron of 1497 Ohm (`ug_hdr_x4`) and 378.4 Ohm (`ug_hdr_x16`) from one run
 holds. `python -m pgctl.headers` computes these figures, writes them to `block/pgctl/headers.md` and
 fails when either of the netlist's counts differs. The dynamic droop is judged by the wake-up study.
 
-The floorplan has four rows of 270 sites (129.60 x 16.80 um core, 134.40 x 25.20 um die).
+The floorplan has four rows of 270 sites (129.60 x 16.80 um core, 131.52 x 18.48 um die, 2430.5 um2).
+The die margin is 0.96 um at the sides and 0.84 um at the top and bottom, the least that keeps each
+0.72 um pin (the least Metal2 and Metal3 area at 0.20 um width) outside the core and the routing
+tracks on the cells' grid. `initialize_floorplan` snaps the core corner to a whole row height from the
+origin, so the core starts at y = 4.20 um and the die at y = 3.36 um. The VSS via stacks on the two
+outer rails reach 0.35 um beyond the core on Metal2, where `place_pins` does not see them, so no pin
+is placed within 0.62 um of a VSS strap's centre on the top and bottom edges.
 `block/pgctl/placement.tcl` fixes the taps and headers. Taps stand in five columns 60 sites apart in
 every row. The trickle header sits at the left end of row 2, and the two main headers stand one above
 the other in the middle of the last gap of rows 2 and 3, so one VDD strap serves both of their pillars
@@ -288,7 +294,10 @@ of rows 0 and 1, and the region's flops 44 % of those of rows 2 and 3.
 
 pdngen draws the Metal1 rails of both domains and vertical Metal4 straps: VDD over every tap and header
 pillar column, VSS elsewhere. The header columns cross the always-on VDD rail where no pillar is. Macro
-grids over the taps and headers drop Via2 and Via3 stacks onto their Metal2 pillars. The core grid's
+grids over the taps and headers drop Via2 and Via3 stacks onto their Metal2 pillars, each limited to
+two rows of two cuts (`add_pdn_connect -max_rows 2`). A stack of the full pillar height would leave a
+Metal3 pad about 3.6 um tall in each 4.20 um row, so that no horizontal Metal3 track could cross a
+pillar column. The core grid's
 straps get vias only to its own rails, so the flow copies the VSS via stacks of the region's bottom
 rail onto its top rail. Global connections take the headers' rule first, then `sw_*` VDD to VDDV,
 every VNW to VDD, every other VDD to VDD and VSS to VSS. A fill's supply follows from its position
@@ -303,6 +312,16 @@ alone, so the flow then moves the VDD pin of every fill inside the region to VDD
 `make_tracks` is written from the template's `[tracks]` table by `python -m pgctl.tracks`. Pins are
 placed on Metal2 and Metal3, and TritonRoute routes Metal2 to Metal5. No clock tree is built: CLK has
 eight sinks, and `sw_clk` six.
+
+`block/pgctl/wires.py`, run by `openroad -python` on `6_final.odb`, writes the centre line of every
+routed signal segment to `6_wires.json`, and `python -m pgctl.outside` sums the length that lies outside
+the core into `6_wires.rpt`. It fails the build when more than 2 % of the routed length lies outside,
+or on a missing or garbled record. The pin stubs across the margins account for most of what remains.
+
+| run | die | routed | outside the core |
+|---|---|---|---|
+| `make block` at a225f62, 8-cut stacks on the pillars | 134.40 x 25.20 um | 1051.89 um | 437.73 um (41.6 %), 386.10 um of it on Metal3 |
+| `make block` with the 2 x 2 stacks and the margins above | 131.52 x 18.48 um | 899.56 um | 3.30 um (0.37 %) |
 
 The region reset is launched by `u_swrst_1` on CLK and must be released after the buffered `sw_clk`
 edge at the region flops plus their removal time. OpenSTA on the netlist with the slow Liberty and no
