@@ -16,7 +16,7 @@ endif
 CELLS = $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ughvsync.toml | tr -d '",')
 
 .PHONY: all gds views row-height template test signoff study-backpower clean lib budget block study-tau study-wakeup \
-	datasheets
+	datasheets study-clkq
 
 all: gds
 
@@ -74,6 +74,12 @@ row-height: $(PYTHON)
 study-backpower: gds
 	signoff extract signoff/ughvsync.toml ug_dfrbp_1
 	$(PYTHON) studies/sleep_backpower/run.py
+
+# CLK to Q of ug_dfrbp_1 beside c4m's dffnr_x1 in one ngspice run (about 30 s); BEFORE_EXTRACTED names a kept
+# extraction of the flop at the commit the study compares with, which adds that netlist to the run
+study-clkq: gds
+	signoff extract signoff/ughvsync.toml ug_dfrbp_1
+	$(PYTHON) studies/clk_to_q/run.py $(if $(BEFORE_EXTRACTED),--before-extracted $(BEFORE_EXTRACTED))
 
 template: $(PYTHON)
 	$(PYTHON) template/derive.py

@@ -96,21 +96,23 @@ cell              runs
 Results
 -------
 
-The figures are from ``python -m char.static`` on the extracted netlists.
+The figures are from ``python -m char.static`` on the extracted netlists. The rows of ``ug_dfrbp_1``,
+``ug_sync2rbp_1`` and ``ug_rstsync_1`` are from a later run with ``--cells`` and those three cells, made
+when their clock inverters were widened to 0.89 um.
 
 Input capacitance (fF, rise and fall):
 
 ================= ======= ============== ===============
 cell              pin     typ_3p30V_25C  slow_3p00V_125C
 ================= ======= ============== ===============
-``ug_dfrbp_1``    CLK     4.790, 4.789   4.655, 4.649
-``ug_dfrbp_1``    D       4.048, 4.045   3.907, 3.902
-``ug_dfrbp_1``    RESET_B 5.554, 5.674   5.475, 5.596
-``ug_sync2rbp_1`` CLK     12.068, 12.063 11.798, 11.784
-``ug_sync2rbp_1`` D       4.065, 4.062   3.923, 3.919
-``ug_sync2rbp_1`` RESET_B 13.557, 13.796 13.400, 13.641
-``ug_rstsync_1``  CLK     12.068, 12.040 11.798, 11.761
-``ug_rstsync_1``  RESET_B 15.529, 15.706 15.274, 15.447
+``ug_dfrbp_1``    CLK     5.192, 5.194   5.034, 5.030
+``ug_dfrbp_1``    D       4.046, 4.043   3.904, 3.900
+``ug_dfrbp_1``    RESET_B 5.553, 5.672   5.474, 5.595
+``ug_sync2rbp_1`` CLK     12.874, 12.879 12.560, 12.550
+``ug_sync2rbp_1`` D       4.062, 4.060   3.921, 3.917
+``ug_sync2rbp_1`` RESET_B 13.555, 16.792 13.412, 16.435
+``ug_rstsync_1``  CLK     12.875, 12.856 12.560, 12.526
+``ug_rstsync_1``  RESET_B 15.497, 18.700 15.256, 18.242
 ``ug_hdr_x4``     SLEEP   3.158, 3.170   3.037, 3.042
 ================= ======= ============== ===============
 
@@ -119,9 +121,9 @@ Leakage (nW, least, greatest and mean of the states):
 ================= =============================== ===========================
 cell              typ_3p30V_25C                   slow_3p00V_125C
 ================= =============================== ===========================
-``ug_dfrbp_1``    0.002289, 0.003614, 0.002915    0.2733, 0.4575, 0.3600
-``ug_sync2rbp_1`` 0.003624, 0.006037, 0.004959    0.4844, 0.7716, 0.6330
-``ug_rstsync_1``  0.003989, 0.005964, 0.004927    0.4727, 0.7647, 0.6292
+``ug_dfrbp_1``    0.002198, 0.003559, 0.002856    0.272, 0.4508, 0.3564
+``ug_sync2rbp_1`` 0.003798, 0.00621, 0.005133     0.5023, 0.7895, 0.6509
+``ug_rstsync_1``  0.004163, 0.00614, 0.005101     0.4907, 0.7826, 0.6471
 ``ug_hdr_x4``     0.0005798, 0.0005952, 0.0005875 0.05471, 0.05472, 0.05471
 ================= =============================== ===========================
 
@@ -130,14 +132,14 @@ Energy of a rising and a falling edge together (pJ, at 0.05 and 2.5 ns slew):
 ================= ======= ============== ===============
 cell              pin     typ_3p30V_25C  slow_3p00V_125C
 ================= ======= ============== ===============
-``ug_dfrbp_1``    CLK     0.2694, 0.6030 0.2203, 0.3564
-``ug_dfrbp_1``    D       0.2702, 0.6160 0.2186, 0.3665
+``ug_dfrbp_1``    CLK     0.2797, 0.6734 0.2285, 0.3916
+``ug_dfrbp_1``    D       0.2703, 0.6161 0.2187, 0.3666
 ``ug_dfrbp_1``    RESET_B 0.0041, 0.0047 0.0037, 0.0041
-``ug_sync2rbp_1`` CLK     0.5442, 1.2098 0.4451, 0.7162
+``ug_sync2rbp_1`` CLK     0.5614, 1.3474 0.4588, 0.7841
 ``ug_sync2rbp_1`` D       0.2726, 0.6182 0.2206, 0.3683
-``ug_sync2rbp_1`` RESET_B 0.0081, 0.0094 0.0073, 0.0083
-``ug_rstsync_1``  CLK     0.5402, 1.2063 0.4415, 0.7129
-``ug_rstsync_1``  RESET_B 0.1003, 0.3864 0.0844, 0.2032
+``ug_sync2rbp_1`` RESET_B 0.2560, 0.5372 0.2076, 0.3241
+``ug_rstsync_1``  CLK     0.5572, 1.3439 0.4552, 0.7808
+``ug_rstsync_1``  RESET_B 0.3516, 0.9180 0.2877, 0.5227
 ``ug_hdr_x4``     SLEEP   0.1420, 0.3960 0.1131, 0.2208
 ================= ======= ============== ===============
 

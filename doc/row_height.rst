@@ -44,7 +44,8 @@ height is not clean either way.
 
 At 10 tracks flexcell sizes the flop's output devices to fit the row (W = 0.89 um for Q and
 1.21 um for Q_N, against 1.31 and 1.63 um at 12 tracks), and the hand CDL follows those widths.
-The flop stays 32 sites wide, so its area falls from 77.41 to 64.51 um2.
+The flop stays 32 sites wide, so its area falls from 77.41 to 64.51 um2. Q_N has since been
+driven by flexcell's smallest inverter (0.76 um), to take gate load off Q, at the same width.
 
 The rails are 0.50 um inside the cell. At 0.35 um (two rows of Via1 cuts in a shared rail) the flop
 is clean on its own, but flexcell's gate poly reaches past the row edge, and signoff's abutment

@@ -66,8 +66,8 @@ def test_flop_pins_gate_area(lefs):
     text = lefs["ug_dfrbp_1"].read_text()
     # D drives the input inverter only, MN_DIN and MP_DIN at w=0.76u l=0.45u
     assert areas(text, "D")[0] == pytest.approx(2*0.76*0.45, abs=5e-5)
-    # Q drives the slave keeper (w=0.76u) and the Q_N inverter (w=1.21u)
-    assert areas(text, "Q")[0] == pytest.approx(2*0.76*0.45 + 2*1.21*0.45, abs=5e-5)
+    # Q drives the slave keeper and the Q_N inverter, all four at w=0.76u
+    assert areas(text, "Q")[0] == pytest.approx(4*0.76*0.45, abs=5e-5)
 
 
 @pytest.mark.parametrize("cell", [cell for cell in CELLS if cell not in ("ug_fill_1", "ug_fill_4", "ug_tap")])

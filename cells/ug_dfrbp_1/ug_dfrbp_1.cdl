@@ -5,10 +5,10 @@
 *.PININFO CLK:I D:I RESET_B:I Q:O Q_N:O VDD:B VNW:B VSS:B
 
 * clock inverter and buffer
-MN_CLKN clk_n CLK VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_CLKN clk_n CLK VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
-MN_CLKB clk_buf clk_n VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_CLKB clk_buf clk_n VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
+MN_CLKN clk_n CLK VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_CLKN clk_n CLK VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
+MN_CLKB clk_buf clk_n VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_CLKB clk_buf clk_n VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
 
 * data input inverter
 MN_DIN d_n D VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
@@ -34,7 +34,7 @@ MP_Y2 y RESET_B VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 
 * slave transfer from y, open while CLK is high
 MN_S1 y clk_buf slv VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_S1 y clk_n slv VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
+MP_S1 y clk_n slv VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
 
 * slave keeper: nand(Q, RESET_B), closed while CLK is low
 MN_SF1 slv clk_n n7 VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
@@ -47,6 +47,6 @@ MP_SF3 VDD RESET_B n5 VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 * outputs
 MN_Q Q slv VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
 MP_Q Q slv VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
-MN_QN Q_N Q VSS VSS sg13_hv_nmos w=1.21u l=0.45u ng=1
-MP_QN Q_N Q VDD VNW sg13_hv_pmos w=1.21u l=0.45u ng=1
+MN_QN Q_N Q VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
+MP_QN Q_N Q VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 .ENDS ug_dfrbp_1

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ughvsync.build import generator_main
-from ughvsync.canvas import Dff, Inv, make_canvas, make_library
+from ughvsync.canvas import Inv, OutputDff, make_canvas, make_library
 from ughvsync.draw import add_pin_landings
 from ughvsync.rules import Rules
 
@@ -16,8 +16,10 @@ def build(template, out_dir, rules=None):
 
     canvas = make_canvas(template)
     lib, fab = make_library(canvas)
-    fab.getcreate_cell(name="ug_dfrbp_1", cell_class=Dff, drive=1)
-    fab.getcreate_cell(name="qn_inv", cell_class=Inv, drive=1)
+    fab.getcreate_cell(name="ug_dfrbp_1", cell_class=OutputDff, drive=1)
+
+    # the smallest inverter for Q_N, to keep gate load off Q
+    fab.getcreate_cell(name="qn_inv", cell_class=Inv, drive=0)
     for cell in lib.cells:
         cell.layout
     merge(lib)

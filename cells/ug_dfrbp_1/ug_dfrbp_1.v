@@ -21,14 +21,14 @@ module ug_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
 
   // ns, the middle entry of each table
   specify
-    (posedge CLK => (Q : D)) = (0.6716, 0.446);
-    (negedge RESET_B => (Q : 1'b0)) = 0.5369;
-    (posedge CLK => (Q_N : D)) = (0.5365, 0.57694);
-    (negedge RESET_B => (Q_N : 1'b1)) = 0.6214;
-    $setuphold(posedge CLK, D, 0.427734, 0.0609375);
-    $recrem(posedge RESET_B, posedge CLK, 0.0263021, 0.184766);
-    $width(posedge CLK, 0.287458);
-    $width(negedge CLK, 0.451521);
-    $width(negedge RESET_B, 0.279646);
+    (posedge CLK => (Q : D)) = (0.62617, 0.414);
+    (negedge RESET_B => (Q : 1'b0)) = 0.53;
+    (posedge CLK => (Q_N : D)) = (0.5771, 0.56901);
+    (negedge RESET_B => (Q_N : 1'b1)) = 0.6855;
+    $setuphold(posedge CLK, D, 0.457682, 0.0373698);
+    $recrem(posedge RESET_B, posedge CLK, 0.0472656, 0.153646);
+    $width(posedge CLK, 0.256208);
+    $width(negedge CLK, 0.443708);
+    $width(negedge RESET_B, 0.271833);
   endspecify
 endmodule

@@ -22,11 +22,11 @@ module ug_rstsync_1 (CLK, RESET_B, Q);
 
   // ns, the middle entry of each table
   specify
-    (posedge CLK => (Q : 1'b1)) = 0.6206;
-    (negedge RESET_B => (Q : 1'b0)) = 0.5158;
-    $recrem(posedge RESET_B, posedge CLK, 0.0291667, 0.181641);
-    $width(posedge CLK, 0.240583);
-    $width(negedge CLK, 0.459333);
+    (posedge CLK => (Q : 1'b1)) = 0.5913;
+    (negedge RESET_B => (Q : 1'b0)) = 0.5157;
+    $recrem(posedge RESET_B, posedge CLK, 0.0516927, 0.152214);
+    $width(posedge CLK, 0.224958);
+    $width(negedge CLK, 0.451521);
     $width(negedge RESET_B, 0.271833);
   endspecify
 endmodule

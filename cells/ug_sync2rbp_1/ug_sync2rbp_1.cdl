@@ -5,10 +5,10 @@
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VNW:B VSS:B
 
 * stage 1 clock inverter and buffer
-MN_S1_CLKN s1_clk_n CLK VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_S1_CLKN s1_clk_n CLK VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
-MN_S1_CLKB s1_clk_buf s1_clk_n VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_S1_CLKB s1_clk_buf s1_clk_n VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
+MN_S1_CLKN s1_clk_n CLK VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_S1_CLKN s1_clk_n CLK VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
+MN_S1_CLKB s1_clk_buf s1_clk_n VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_S1_CLKB s1_clk_buf s1_clk_n VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
 
 * stage 1 data input inverter
 MN_S1_DIN s1_d_n D VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
@@ -49,10 +49,10 @@ MN_S1_Q q1 s1_slv VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
 MP_S1_Q q1 s1_slv VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
 
 * stage 2 clock inverter and buffer
-MN_S2_CLKN s2_clk_n CLK VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_S2_CLKN s2_clk_n CLK VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
-MN_S2_CLKB s2_clk_buf s2_clk_n VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_S2_CLKB s2_clk_buf s2_clk_n VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
+MN_S2_CLKN s2_clk_n CLK VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_S2_CLKN s2_clk_n CLK VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
+MN_S2_CLKB s2_clk_buf s2_clk_n VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_S2_CLKB s2_clk_buf s2_clk_n VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
 
 * stage 2 data input inverter
 MN_S2_DIN s2_d_n q1 VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1

@@ -23,12 +23,12 @@ module ug_sync2rbp_1 (CLK, D, RESET_B, Q);
 
   // ns, the middle entry of each table
   specify
-    (posedge CLK => (Q : D)) = (0.6206, 0.4251);
-    (negedge RESET_B => (Q : 1'b0)) = 0.5158;
-    $setuphold(posedge CLK, D, 0.427734, 0.0580729);
-    $recrem(posedge RESET_B, posedge CLK, 0.0291667, 0.180208);
-    $width(posedge CLK, 0.240583);
-    $width(negedge CLK, 0.459333);
+    (posedge CLK => (Q : D)) = (0.5913, 0.408);
+    (negedge RESET_B => (Q : 1'b0)) = 0.5157;
+    $setuphold(posedge CLK, D, 0.457682, 0.0358073);
+    $recrem(posedge RESET_B, posedge CLK, 0.0516927, 0.152344);
+    $width(posedge CLK, 0.224958);
+    $width(negedge CLK, 0.451521);
     $width(negedge RESET_B, 0.271833);
   endspecify
 endmodule

@@ -55,7 +55,21 @@ class Tapless:
 
 
 class Dff(Tapless, _fab._DFFnR):
-    pass
+    # clock inverters at the full width that four poly rows leave, because each drives about 5 fF of
+    # poly and Metal1 across the stage besides its gates. The stage keeps its width.
+    full_width = frozenset(("clk_nmos", "clk_pmos", "clk_n_nmos0", "clk_n_pmos0"))
+
+    def nmos(self, *, name, net, w_size):
+        return super().nmos(name=name, net=net, w_size="max" if name in self.full_width else w_size)
+
+    def pmos(self, *, name, net, w_size):
+        return super().pmos(name=name, net=net, w_size="max" if name in self.full_width else w_size)
+
+
+class OutputDff(Dff):
+    # slave transfer PMOS at full width too. The two-flop cells keep it narrow, so the master loop
+    # node y of their stage 1 carries no more drain.
+    full_width = Dff.full_width | {"clk_n_pmos2"}
 
 
 class Inv(Tapless, _fab._Inv):

@@ -48,9 +48,9 @@ the drawn cells, which the characteriser `char/` simulates to write the Liberty 
 
 | cell | function | path | state |
 |---|---|---|---|
-| ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame) and a flexcell inverter for Q_N, joined with klayout.db | drc, abutment, lvs, pex, lef and original pass in signoff |
+| ug_dfrbp_1 | D flip-flop, async active-low reset, Q and Q_N | flexcell (`_DFFnR` topology, tapless frame, clock inverters and slave transfer PMOS at 0.89 um) and flexcell's smallest inverter (0.76 um) for Q_N, joined with klayout.db | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_tap | NWell tie to a Metal2 `VNW` pillar, substrate tie to VSS | klayout.db, because flexcell ties the well to the row rail and has no pillar | drc, abutment, lvs, pex and lef pass in signoff |
-| ug_sync2rbp_1 | two D flip-flops in series, async active-low reset on both, Q | two flexcell `_DFFnR` stages joined with Metal2 straps | drc, abutment, lvs, pex, lef and original pass in signoff |
+| ug_sync2rbp_1 | two D flip-flops in series, async active-low reset on both, Q | two flexcell `_DFFnR` stages (clock inverters at 0.89 um) joined with Metal2 straps | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_rstsync_1 | reset synchroniser, Q low while RESET_B is low, high on the second rising CLK edge after release | as ug_sync2rbp_1, with stage 1's D tied to VDD in Metal1 | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_hdr_x4 | PMOS sleep header, four fingers from the VDD pillar to the VDDV rail, off while SLEEP is high, SLEEP buffered to SLEEPOUT | klayout.db (`layout/ughvsync/header.py`), because flexcell joins every PMOS source to the top rail and has no pillar | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_hdr_x16 | PMOS sleep header as ug_hdr_x4 with sixteen fingers, one pillar and one SLEEP buffer | klayout.db, the x4's generator, for the same reason | every check passes in signoff |
@@ -91,6 +91,48 @@ with the fingers and the pillar takes no width of its own. `ug_hdr_x16` comes fr
 generator with sixteen fingers. Its array needs 33 sites, and the generator rounds every header up
 to an even count, so it is 34 sites wide (the study's model allowed 35). `cells/ug_hdr_x16/README.md`
 compares its Ron and Ion per unit area with the x4's.
+
+### CLK to Q of ug_dfrbp_1
+
+The flop stage is flexcell's `_DFFnR` with the two clock inverters at the full width that its four
+poly rows leave (0.89 um), where flexcell draws them at 0.76 um. Each of `clk_n` and `clk_buf` runs
+across the whole stage in poly and Metal1 and carries about 4.7 fF of wire besides its gates, more
+than half of it to nets that switch the other way (1.2 fF between the two clock nets and 0.8 fF
+from `clk_n` to CLK), so their drive sets much of CLK to Q. The two-stage cells use the same stage.
+`ug_dfrbp_1` also draws the PMOS of its slave transfer gate at 0.89 um, which speeds the rising
+slave node and so the falling Q. The two-stage cells keep it at 0.76 um, because it adds drain to
+the master loop node `y` whose resolution `studies/sync_tau` measures. Q_N comes from flexcell's
+smallest inverter (0.76 um) on Q, so Q carries 1.37 um2 of gate where it carried 1.78 um2. None of
+this changes a cell's width. The flop's Liberty at `typ_3p30V_25C` shows the cost. CLK takes
+5.19 fF where it took 4.79 fF, CLK to Q_N rising at 50 fF takes 0.888 ns where it took 0.736 ns,
+and the setup time of a falling D at 0.4 ns is 0.458 ns where it was 0.428 ns.
+
+`studies/clk_to_q/run.py` (`make study-clkq`) measures CLK to Q in one ngspice run at tt, 3.3 V and
+25 C, with 10 fF on Q, Q_N open and straight input ramps of 0.2 ns from 0 to 100 % (0.16 ns from
+10 to 90 %). Delays run from CLK at 50 % to Q at 50 %. The c4m schematic is exported with
+PDKMaster at run time, and the old CDL is read from git at commit a225f62. The table is
+`studies/clk_to_q/results.csv` from one run of `make study-clkq BEFORE_EXTRACTED=...` with the
+extraction of commit a225f62's layout, which was kept from that commit's build and is not committed.
+
+| flop | netlist | rise (ps) | fall (ps) |
+|---|---|---|---|
+| c4m `dffnr_x1` | schematic from PDKMaster | 418 | 317 |
+| `ug_dfrbp_1` | CDL at a225f62 | 478 | 337 |
+| `ug_dfrbp_1` | CDL | 442 | 315 |
+| `ug_dfrbp_1` | extracted at a225f62 | 544 | 363 |
+| `ug_dfrbp_1` | extracted | 503 | 336 |
+
+The extracted flop is 42 ps (8 %) faster rising and 27 ps (7.5 %) faster falling than before. It is
+still 85 ps slower rising and 19 ps slower falling than c4m's `dffnr_x1` schematic, so it misses the
+aim of matching that schematic at both edges. Hand runs of the same bench on edited copies of the old
+extraction (not kept) point to two-finger clock inverters as the change that would close most of the
+gap, together with a Q_N driven from a second inverter on the slave node, so that Q carries only its
+pin. The second inverter alone slows the falling Q, because its gate loads the slave node, which only
+the transfer gate drives. Neither fits in the cell. Counted in flexcell's active columns (0.415 um
+apart, 36 of which fit in 32 sites), the two-finger clock inverters need four more columns, and the
+inverter pair for Q_N five columns and a diffusion break where the present Q_N inverter takes three.
+The stage itself takes 33. Every other device of the stage that was tried at full width either broke flexcell's
+placement or widened the stage by a site.
 
 ## Datasheets
 
@@ -259,9 +301,9 @@ The trickle chain holds one `ug_hdr_x4`, the least count that meets the trickle 
 the wake-up study below. The main count
 is the least, and never below two, that keeps the static drop across both chains within 10 mV at
 `slow_3p00V_125C`. The region is stated to run at 40 MHz with an activity of 0.1 on D, Q and Q_N.
-From the slow Liberty energies and leakage of `ug_dfrbp_1` that gives 22.64 uA. The extracted
+From the slow Liberty energies and leakage of `ug_dfrbp_1` that gives 23.34 uA. The extracted
 headers' Ron of 1497 Ohm (`ug_hdr_x4`) and 378.4 Ohm (`ug_hdr_x16`) from one run of
-`benches/hdr_dc.sp` give 6.84 mV with one main header and 3.80 mV with two, so the floor of two
+`benches/hdr_dc.sp` give 7.05 mV with one main header and 3.92 mV with two, so the floor of two
 holds. `python -m pgctl.headers` computes these figures, writes them to `block/pgctl/headers.md` and
 fails when either of the netlist's counts differs. The dynamic droop is judged by the wake-up study.
 
@@ -326,17 +368,17 @@ or on a missing or garbled record. The pin stubs across the margins account for 
 The region reset is launched by `u_swrst_1` on CLK and must be released after the buffered `sw_clk`
 edge at the region flops plus their removal time. OpenSTA on the netlist with the slow Liberty and no
 wire parasitics (`sta -no_splash -exit block/pgctl/sta.tcl`, 40 MHz clock, 0.4 ns input slews) gives a
-removal slack of 0.69 ns at `sw_reg_0` (1.30 ns from CLK to `sw_rst_b` against 0.39 ns through
-`u_clkbuf` and 0.22 ns of removal time). The region clear `swclr_b` is released through `u_swclr`
+removal slack of 0.65 ns at `sw_reg_0` (1.23 ns from CLK to `sw_rst_b` against 0.40 ns through
+`u_clkbuf` and 0.18 ns of removal time). The region clear `swclr_b` is released through `u_swclr`
 from `sleep` (the Q of `u_reqsync`) or from `rst_b` through `u_rstinv`, both launched on CLK.
 
 | endpoint | removal slack | from | recovery slack | from |
 |---|---|---|---|---|
-| `u_swrst_0` RESET_B | 0.61 ns | `u_reqsync`, 0.90 ns | 23.50 ns | `u_rstsync`, 1.49 ns |
-| `u_swrst_1` RESET_B | 0.61 ns | `u_reqsync`, 0.90 ns | 23.50 ns | `u_rstsync`, 1.49 ns |
+| `u_swrst_0` RESET_B | 0.63 ns | `u_reqsync`, 0.88 ns | 23.51 ns | `u_rstsync`, 1.45 ns |
+| `u_swrst_1` RESET_B | 0.63 ns | `u_reqsync`, 0.88 ns | 23.51 ns | `u_rstsync`, 1.45 ns |
 
-The main chain from `u_mainsync` Q through both x16 to `u_acksync` D takes 2.65 ns, a setup slack
-of 21.98 ns, and the path through the trickle chain to `u_mainsync` D 1.14 ns. These figures are
+The main chain from `u_mainsync` Q through both x16 to `u_acksync` D takes 2.60 ns, a setup slack
+of 22.01 ns, and the path through the trickle chain to `u_mainsync` D 1.18 ns. These figures are
 from the netlist before layout.
 
 `make block` times the routed database `6_final.odb` with the wire parasitics of `6_final.spef` in
@@ -352,8 +394,8 @@ on a negative slack, a kind of check that a report leaves out, or a missing or g
 
 | corner | setup | hold | recovery | removal |
 |---|---|---|---|---|
-| typ_3p30V_25C | 13.55 ns, DOUT from `u_swrst_1` | 0.48 ns, `sw_reg_2` D from `sw_reg_1` | 23.83 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.50 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
-| slow_3p00V_125C | 12.71 ns, DOUT from `u_swrst_1` | 0.74 ns, `sw_reg_2` D from `sw_reg_1` | 23.06 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.81 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
+| typ_3p30V_25C | 13.59 ns, DOUT from `u_swrst_1` | 0.45 ns, `sw_reg_2` D from `sw_reg_1` | 23.84 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.47 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
+| slow_3p00V_125C | 12.78 ns, DOUT from `u_swrst_1` | 0.69 ns, `sw_reg_2` D from `sw_reg_1` | 23.07 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.76 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
 
 The worst setup path, from `u_swrst_1` through `u_iso` and `u_dout` to DOUT, arrives 2.29 ns after CLK
 at `slow_3p00V_125C`. The slowest path between registers, the main chain from `u_mainsync` to

@@ -10,24 +10,24 @@ Nt is 1, the least count that meets the trickle and in-rush limits of the wake-u
 | region clock | 40 MHz |
 | activity of D, Q and Q_N | 0.1 toggles per cycle |
 | CLK and data slew | 0.4 ns |
-| Q load, D pin plus wire | 8.905 fF |
+| Q load, D pin plus wire | 8.902 fF |
 | Q_N load, wire | 2 fF |
-| CLK internal energy, rise plus fall | 226 fJ |
+| CLK internal energy, rise plus fall | 236.8 fJ |
 | D internal energy, mean of rise and fall | 116 fJ |
-| Q internal energy, mean of rise and fall | 204.9 fJ |
-| Q_N internal energy, mean of rise and fall | 199.6 fJ |
-| load energy per cycle | 4.907 fJ |
-| energy per flop per cycle | 283 fJ |
-| leakage per flop | 0.36 nW |
+| Q internal energy, mean of rise and fall | 194 fJ |
+| Q_N internal energy, mean of rise and fall | 191.1 fJ |
+| load energy per cycle | 4.906 fJ |
+| energy per flop per cycle | 291.8 fJ |
+| leakage per flop | 0.3564 nW |
 | region flops (ug_dfrbp_1) | 6 |
 | supply | 3 V |
-| region current | 22.64 uA |
+| region current | 23.34 uA |
 | trickle header Ron (ug_hdr_x4) | 1497 ohm |
 | main header Ron (ug_hdr_x16) | 378.4 ohm |
 | trickle count Nt | 1 |
 | main count Nm | 2 |
 | parallel resistance at 1 ug_hdr_x4 and 2 ug_hdr_x16 | 168 ohm |
-| drop at 1 ug_hdr_x4 and 1 ug_hdr_x16 | 6.838 mV |
-| drop at 1 ug_hdr_x4 and 2 ug_hdr_x16 | 3.802 mV |
+| drop at 1 ug_hdr_x4 and 1 ug_hdr_x16 | 7.052 mV |
+| drop at 1 ug_hdr_x4 and 2 ug_hdr_x16 | 3.921 mV |
 | ug_hdr_x4 in the netlist | 1 |
 | ug_hdr_x16 in the netlist | 2 |

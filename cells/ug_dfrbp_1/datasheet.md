@@ -22,8 +22,8 @@ Directions, capacitances and related pins are from `views/lib/ughvsync_typ_3p30V
 
 | pin | direction | capacitance at typ_3p30V_25C | related power | related ground | layer |
 |---|---|---|---|---|---|
-| CLK | input | 4.79 fF | VDD | VSS | Metal1 |
-| D | input | 4.05 fF | VDD | VSS | Metal1 |
+| CLK | input | 5.19 fF | VDD | VSS | Metal1 |
+| D | input | 4.04 fF | VDD | VSS | Metal1 |
 | RESET_B | input | 5.61 fF | VDD | VSS | Metal1 |
 | Q | output | 120 fF at most | VDD | VSS | Metal1 |
 | Q_N | output | 120 fF at most | VDD | VSS | Metal1 |
@@ -48,12 +48,12 @@ Delay and transition at 0.4 ns input slew and 8, 20 and 50 fF, from `views/lib/u
 
 | arc | output edge | typ_3p30V_25C delay (ns) | typ_3p30V_25C transition (ns) | slow_3p00V_125C delay (ns) | slow_3p00V_125C transition (ns) | lookup |
 |---|---|---|---|---|---|---|
-| CLK to Q (rising_edge) | rise | 0.559, 0.672, 0.941 | 0.261, 0.405, 0.777 | 0.858, 1.04, 1.46 | 0.405, 0.636, 1.23 | table point |
-| CLK to Q (rising_edge) | fall | 0.392, 0.446, 0.565 | 0.129, 0.184, 0.318 | 0.593, 0.673, 0.848 | 0.192, 0.274, 0.471 | table point |
-| RESET_B to Q (clear) | fall | 0.480, 0.537, 0.654 | 0.155, 0.199, 0.318 | 0.680, 0.764, 0.934 | 0.228, 0.291, 0.468 | table point |
-| CLK to Q_N (rising_edge) | rise | 0.456, 0.536, 0.736 | 0.0961, 0.205, 0.485 | 0.693, 0.819, 1.13 | 0.151, 0.325, 0.768 | table point |
-| CLK to Q_N (rising_edge) | fall | 0.531, 0.577, 0.665 | 0.0661, 0.103, 0.195 | 0.823, 0.890, 1.02 | 0.0979, 0.153, 0.288 | table point |
-| RESET_B to Q_N (preset) | rise | 0.542, 0.621, 0.820 | 0.0975, 0.205, 0.485 | 0.776, 0.901, 1.21 | 0.153, 0.325, 0.768 | table point |
+| CLK to Q (rising_edge) | rise | 0.514, 0.626, 0.896 | 0.239, 0.384, 0.756 | 0.792, 0.969, 1.40 | 0.374, 0.605, 1.20 | table point |
+| CLK to Q (rising_edge) | fall | 0.359, 0.414, 0.534 | 0.118, 0.174, 0.310 | 0.547, 0.628, 0.804 | 0.177, 0.261, 0.460 | table point |
+| RESET_B to Q (clear) | fall | 0.472, 0.530, 0.647 | 0.146, 0.189, 0.309 | 0.668, 0.753, 0.923 | 0.214, 0.277, 0.454 | table point |
+| CLK to Q_N (rising_edge) | rise | 0.452, 0.577, 0.888 | 0.137, 0.311, 0.747 | 0.694, 0.893, 1.39 | 0.220, 0.497, 1.20 | table point |
+| CLK to Q_N (rising_edge) | fall | 0.508, 0.569, 0.699 | 0.0779, 0.136, 0.293 | 0.787, 0.877, 1.06 | 0.116, 0.202, 0.431 | table point |
+| RESET_B to Q_N (preset) | rise | 0.561, 0.685, 0.996 | 0.138, 0.311, 0.747 | 0.809, 1.01, 1.50 | 0.221, 0.497, 1.20 | table point |
 
 ## Constraints
 
@@ -61,24 +61,24 @@ Each limit is the middle entry of its table, at the related and constrained pin 
 
 | check | pin | related pin | edge | typ_3p30V_25C (ns) | slow_3p00V_125C (ns) | entry |
 |---|---|---|---|---|---|---|
-| min_pulse_width | CLK | CLK | high | 0.287 | 0.428 | scalar |
-| min_pulse_width | CLK | CLK | low | 0.452 | 0.733 | scalar |
-| setup_rising | D | CLK | rise | 0.294 | 0.422 | [1][1] of 3x3, 0.4 / 0.4 ns |
-| setup_rising | D | CLK | fall | 0.428 | 0.645 | [1][1] of 3x3, 0.4 / 0.4 ns |
-| hold_rising | D | CLK | rise | 0.0609 | 0.0451 | [1][1] of 3x3, 0.4 / 0.4 ns |
-| hold_rising | D | CLK | fall | -0.219 | -0.257 | [1][1] of 3x3, 0.4 / 0.4 ns |
-| min_pulse_width | RESET_B | RESET_B | low | 0.280 | 0.428 | scalar |
-| recovery_rising | RESET_B | CLK | rise | 0.0263 | 0.0100 | [1][1] of 3x3, 0.4 / 0.4 ns |
-| removal_rising | RESET_B | CLK | rise | 0.185 | 0.290 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| min_pulse_width | CLK | CLK | high | 0.256 | 0.381 | scalar |
+| min_pulse_width | CLK | CLK | low | 0.444 | 0.717 | scalar |
+| setup_rising | D | CLK | rise | 0.298 | 0.436 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| setup_rising | D | CLK | fall | 0.458 | 0.678 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| hold_rising | D | CLK | rise | 0.0374 | 0.0111 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| hold_rising | D | CLK | fall | -0.224 | -0.258 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| min_pulse_width | RESET_B | RESET_B | low | 0.272 | 0.420 | scalar |
+| recovery_rising | RESET_B | CLK | rise | 0.0473 | 0.0355 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| removal_rising | RESET_B | CLK | rise | 0.154 | 0.246 | [1][1] of 3x3, 0.4 / 0.4 ns |
 
 Clock to output delay at 0.4 ns clock slew and 10 fF, from the same files.
 
 | arc | output edge | typ_3p30V_25C (ns) | slow_3p00V_125C (ns) | lookup |
 |---|---|---|---|---|
-| CLK to Q (rising_edge) | rise | 0.578 | 0.888 | interpolated |
-| CLK to Q (rising_edge) | fall | 0.401 | 0.606 | interpolated |
-| CLK to Q_N (rising_edge) | rise | 0.470 | 0.714 | interpolated |
-| CLK to Q_N (rising_edge) | fall | 0.539 | 0.834 | interpolated |
+| CLK to Q (rising_edge) | rise | 0.532 | 0.822 | interpolated |
+| CLK to Q (rising_edge) | fall | 0.369 | 0.561 | interpolated |
+| CLK to Q_N (rising_edge) | rise | 0.473 | 0.727 | interpolated |
+| CLK to Q_N (rising_edge) | fall | 0.518 | 0.802 | interpolated |
 
 ## Power
 
@@ -86,5 +86,5 @@ Leakage and the internal energy of the first arc of the first output, from `view
 
 | figure | typ_3p30V_25C | slow_3p00V_125C | lookup |
 |---|---|---|---|
-| leakage, cell_leakage_power, the mean of 9 states | 2.91 pW | 360 pW | attribute |
-| internal energy CLK to Q, rise plus fall, 0.4 ns and 8 fF | 534 fJ | 409 fJ | table point |
+| leakage, cell_leakage_power, the mean of 9 states | 2.86 pW | 356 pW | attribute |
+| internal energy CLK to Q, rise plus fall, 0.4 ns and 8 fF | 509 fJ | 387 fJ | table point |

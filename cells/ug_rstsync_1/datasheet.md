@@ -22,7 +22,7 @@ Directions, capacitances and related pins are from `views/lib/ughvsync_typ_3p30V
 
 | pin | direction | capacitance at typ_3p30V_25C | related power | related ground | layer |
 |---|---|---|---|---|---|
-| CLK | input | 12.1 fF | VDD | VSS | Metal1 |
+| CLK | input | 12.9 fF | VDD | VSS | Metal1 |
 | RESET_B | input | 17.1 fF | VDD | VSS | Metal1 |
 | Q | output | 120 fF at most | VDD | VSS | Metal1 |
 
@@ -46,8 +46,8 @@ Delay and transition at 0.4 ns input slew and 8, 20 and 50 fF, from `views/lib/u
 
 | arc | output edge | typ_3p30V_25C delay (ns) | typ_3p30V_25C transition (ns) | slow_3p00V_125C delay (ns) | slow_3p00V_125C transition (ns) | lookup |
 |---|---|---|---|---|---|---|
-| CLK to Q (rising_edge) | rise | 0.508, 0.621, 0.890 | 0.186, 0.331, 0.701 | 0.785, 0.962, 1.39 | 0.292, 0.523, 1.11 | table point |
-| RESET_B to Q (clear) | fall | 0.451, 0.516, 0.636 | 0.131, 0.174, 0.290 | 0.640, 0.734, 0.909 | 0.194, 0.256, 0.428 | table point |
+| CLK to Q (rising_edge) | rise | 0.479, 0.591, 0.860 | 0.186, 0.330, 0.701 | 0.742, 0.919, 1.34 | 0.292, 0.522, 1.11 | table point |
+| RESET_B to Q (clear) | fall | 0.451, 0.516, 0.636 | 0.130, 0.174, 0.290 | 0.640, 0.734, 0.909 | 0.193, 0.256, 0.428 | table point |
 
 ## Constraints
 
@@ -55,17 +55,17 @@ Each limit is the middle entry of its table, at the related and constrained pin 
 
 | check | pin | related pin | edge | typ_3p30V_25C (ns) | slow_3p00V_125C (ns) | entry |
 |---|---|---|---|---|---|---|
-| min_pulse_width | CLK | CLK | high | 0.241 | 0.350 | scalar |
-| min_pulse_width | CLK | CLK | low | 0.459 | 0.741 | scalar |
+| min_pulse_width | CLK | CLK | high | 0.225 | 0.334 | scalar |
+| min_pulse_width | CLK | CLK | low | 0.452 | 0.717 | scalar |
 | min_pulse_width | RESET_B | RESET_B | low | 0.272 | 0.412 | scalar |
-| recovery_rising | RESET_B | CLK | rise | 0.0292 | 0.0142 | [1][1] of 3x3, 0.4 / 0.4 ns |
-| removal_rising | RESET_B | CLK | rise | 0.182 | 0.289 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| recovery_rising | RESET_B | CLK | rise | 0.0517 | 0.0414 | [1][1] of 3x3, 0.4 / 0.4 ns |
+| removal_rising | RESET_B | CLK | rise | 0.152 | 0.245 | [1][1] of 3x3, 0.4 / 0.4 ns |
 
 Clock to output delay at 0.4 ns clock slew and 10 fF, from the same files.
 
 | arc | output edge | typ_3p30V_25C (ns) | slow_3p00V_125C (ns) | lookup |
 |---|---|---|---|---|
-| CLK to Q (rising_edge) | rise | 0.527 | 0.814 | interpolated |
+| CLK to Q (rising_edge) | rise | 0.498 | 0.772 | interpolated |
 
 ## Power
 
@@ -73,5 +73,5 @@ Leakage and the internal energy of the first arc of the first output, from `view
 
 | figure | typ_3p30V_25C | slow_3p00V_125C | lookup |
 |---|---|---|---|
-| leakage, cell_leakage_power, the mean of 7 states | 4.93 pW | 629 pW | attribute |
-| internal energy CLK to Q, rise, 0.4 ns and 8 fF | 337 fJ | 258 fJ | table point |
+| leakage, cell_leakage_power, the mean of 7 states | 5.10 pW | 647 pW | attribute |
+| internal energy CLK to Q, rise, 0.4 ns and 8 fF | 345 fJ | 261 fJ | table point |
