@@ -514,8 +514,8 @@ before CLK falls. A second method takes tau from the small-signal loop of the la
 
 | flop | corner | tau (ps) | T0 (s) | log10 MTBF (s), 10 MHz clock, 1 MHz data, 100 ns | second method (ps) |
 |---|---|---|---|---|---|
-| ug_sync2rbp_1 | typ_3p30V_25C | 72.1 | 1.69e-9 | 598 | 78.0 |
-| ug_sync2rbp_1 | slow_3p00V_125C | 109.9 | 3.76e-9 | 391 | 119.8 |
+| ug_sync2rbp_1 | typ_3p30V_25C | 72.2 | 1.34e-9 | 598 | 78.0 |
+| ug_sync2rbp_1 | slow_3p00V_125C | 110.0 | 3.06e-9 | 390 | 119.8 |
 | sg13g2_dfrbp_1 | typ, 1.2 V, 25 C | 64.0 | 1.02e-9 | 675 | 70.4 |
 | sg13g2_dfrbp_1 | slow, 1.08 V, 125 C | 116.1 | 6.07e-10 | 370 | 127.7 |
 

@@ -7,7 +7,7 @@ balance point and resolves with the time constant tau. The latch is the loop of 
 high. The open slave passes `s1_y` to `s1_slv`, and the output inverter drives `q1`, which feeds stage 2. Stage 2
 gives stage 1 one clock period to resolve, so the synchroniser's MTBF follows from tau and the window T0 of stage 1.
 
-Fitted to the delay from CLK to `q1` at 50 %, tau is 72.1 ps at the typical corner and 109.9 ps
+Fitted to the delay from CLK to `q1` at 50 %, tau is 72.2 ps at the typical corner and 110.0 ps
 at the slow corner, so the cell misses the stretch row `sync2_tau` (at most 60 ps). Timed where `s1_mst`
 itself reaches a rail, tau is 76.3 ps and 117.0 ps, and the small-signal loop at the
 balance point gives 78.0 ps and 119.8 ps. The kit's 1.2 V `sg13g2_dfrbp_1` gives 64.0 ps
@@ -33,7 +33,7 @@ one thread.
 Every edge is a straight ramp whose 20 to 80 % time is 0.4 ns, the characteriser's ramp of
 `char/delay.py`, so the full ramp takes 0.667 ns.
 
-`ug_sync2rbp_1` is simulated on the netlist that `signoff extract` writes (sha256 703c4f7bd65b), with
+`ug_sync2rbp_1` is simulated on the netlist that `signoff extract` writes (sha256 ef49ff79655c), with
 the kit's `cornerMOShv.lib`. `sg13g2_dfrbp_1` is read in place from the kit's `sg13g2_stdcell.spice`, with
 `cornerMOSlv.lib` and the supplies of the kit's own Liberty corners.
 
@@ -98,17 +98,17 @@ the extracted netlist like the sweep. On the CDL it gives 76.0 ps.
 ## Results
 
 Every figure is from one run of `python -m sync_tau.run` (1166 ngspice runs on
-8 workers in 10.5 min). Run folders are named relative to
-`/tmp/tau/study`.
+5 workers in 9.1 min). Run folders are named relative to
+`build/studies/sync_tau`.
 
 By corner, with the fit of the largest tau of each measure, T0 and MTBF for the stated case (10 MHz clock, 1 MHz
 data, t_r = 100 ns) from the output fit, and the second method on the same netlist:
 
 | flop | corner | tau, output (ps) | from | T0 (s) | log10 MTBF (s) | tau, latch (ps) | log10 MTBF, latch (s) | second method (ps) | output / second | latch / second |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ug_sync2rbp_1 | typ_3p30V_25C | 72.13 | D fall, captured | 1.69e-09 | 598 | 76.27 | 564 | 78.0 | 0.92 | 0.98 |
-| ug_sync2rbp_1 | slow_3p00V_125C | 109.88 | D fall, captured | 3.76e-09 | 391 | 116.98 | 366 | 119.8 | 0.92 | 0.98 |
-| ug_sync2rbp_1 | fast_3p60V_m40C | 54.65 | D fall, captured | 6.79e-10 | 791 | 57.12 | 755 | 58.4 | 0.94 | 0.98 |
+| ug_sync2rbp_1 | typ_3p30V_25C | 72.15 | D fall, captured | 1.34e-09 | 598 | 76.25 | 564 | 78.0 | 0.92 | 0.98 |
+| ug_sync2rbp_1 | slow_3p00V_125C | 109.95 | D fall, captured | 3.06e-09 | 390 | 116.99 | 366 | 119.8 | 0.92 | 0.98 |
+| ug_sync2rbp_1 | fast_3p60V_m40C | 54.73 | D fall, captured | 5.25e-10 | 790 | 57.14 | 755 | 58.4 | 0.94 | 0.98 |
 | sg13g2_dfrbp_1 | typ_1p20V_25C | 64.00 | D rise, captured | 1.02e-09 | 675 | 65.78 | 656 | 70.4 | 0.91 | 0.93 |
 | sg13g2_dfrbp_1 | slow_1p08V_125C | 116.07 | D rise, captured | 6.07e-10 | 370 | 119.70 | 359 | 127.7 | 0.91 | 0.94 |
 | sg13g2_dfrbp_1 | fast_1p32V_m40C | 37.24 | D rise, captured | 1.39e-09 | 1162 | 38.16 | 1134 | 40.9 | 0.91 | 0.93 |
@@ -118,7 +118,7 @@ factor of 1.5 that the study allows. The output measure reads tau low. At the ba
 sits at 1.925 V (58 % of the supply), and while the latch hangs it drifts from its old
 value toward that level, so the longer the hang, the smaller the push that takes it through 50 %. The latch measure
 is free of this, and its fits on both sides of both D edges agree within
-0.4 % at the typical corner. In the kit's flop `net1` balances at 0.881 V (73 % of the supply), on the side of 50 % that D falling drives it to, so on that edge it crosses 50 % before the latch resolves. That fit (tau 45.2 ps, residual 34.9 ps) times the drift and not the resolution.
+0.5 % at the typical corner. In the kit's flop `net1` balances at 0.881 V (73 % of the supply), on the side of 50 % that D falling drives it to, so on that edge it crosses 50 % before the latch resolves. That fit (tau 45.2 ps, residual 34.9 ps) times the drift and not the resolution.
 
 The MTBF extrapolates the fitted line 1386 time constants past the swept band. It is astronomically long
 with either measure, and the latch's tau is the one that governs a long wait.
@@ -127,12 +127,12 @@ Output fits:
 
 | flop | corner | D | side | dt0 (ps) | nominal (ps) | points in band | tau (ps) | t_c0 (ps) | residual (ps) | straight line | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ug_sync2rbp_1 | typ_3p30V_25C | rise | captured | -86.6 | 467.8 | 13 | 68.84 | -1265.9 | 0.25 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/rise` |
-| ug_sync2rbp_1 | typ_3p30V_25C | fall | captured | -243.4 | 348.1 | 14 | 72.13 | -1507.1 | 3.46 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/fall` |
-| ug_sync2rbp_1 | slow_3p00V_125C | rise | captured | -172.4 | 719.6 | 13 | 106.84 | -1936.7 | 0.38 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/rise` |
-| ug_sync2rbp_1 | slow_3p00V_125C | fall | captured | -298.8 | 526.5 | 15 | 109.88 | -2207.9 | 6.41 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/fall` |
-| ug_sync2rbp_1 | fast_3p60V_m40C | rise | captured | -41.4 | 328.0 | 13 | 49.69 | -921.7 | 2.60 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/rise` |
-| ug_sync2rbp_1 | fast_3p60V_m40C | fall | captured | -224.1 | 247.1 | 14 | 54.65 | -1191.6 | 2.86 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/fall` |
+| ug_sync2rbp_1 | typ_3p30V_25C | rise | captured | -113.1 | 438.9 | 13 | 68.81 | -1290.9 | 0.18 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/rise` |
+| ug_sync2rbp_1 | typ_3p30V_25C | fall | captured | -253.2 | 330.9 | 14 | 72.15 | -1524.4 | 3.48 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/fall` |
+| ug_sync2rbp_1 | slow_3p00V_125C | rise | captured | -209.3 | 676.7 | 13 | 106.87 | -1973.9 | 0.30 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/rise` |
+| ug_sync2rbp_1 | slow_3p00V_125C | fall | captured | -310.3 | 505.5 | 15 | 109.95 | -2231.7 | 6.27 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/fall` |
+| ug_sync2rbp_1 | fast_3p60V_m40C | rise | captured | -62.2 | 306.0 | 13 | 49.61 | -939.1 | 2.96 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/rise` |
+| ug_sync2rbp_1 | fast_3p60V_m40C | fall | captured | -232.8 | 232.5 | 14 | 54.73 | -1207.3 | 2.63 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/fall` |
 | sg13g2_dfrbp_1 | typ_1p20V_25C | rise | captured | -159.5 | 267.3 | 15 | 64.00 | -1369.4 | 2.73 | yes | `base/sg13g2_dfrbp_1/typ_1p20V_25C/rise` |
 | sg13g2_dfrbp_1 | typ_1p20V_25C | fall | captured | -139.0 | 246.8 | 15 | 45.21 | -761.4 | 34.86 | no | `base/sg13g2_dfrbp_1/typ_1p20V_25C/fall` |
 | sg13g2_dfrbp_1 | slow_1p08V_125C | rise | captured | -231.0 | 378.8 | 16 | 116.07 | -2543.7 | 5.41 | yes | `base/sg13g2_dfrbp_1/slow_1p08V_125C/rise` |
@@ -150,18 +150,18 @@ Latch fits:
 
 | flop | corner | D | side | dt0 (ps) | nominal (ps) | points in band | tau (ps) | t_c0 (ps) | residual (ps) | straight line | run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ug_sync2rbp_1 | typ_3p30V_25C | rise | captured | -86.6 | 467.8 | 14 | 76.27 | -1349.0 | 0.07 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/rise` |
-| ug_sync2rbp_1 | typ_3p30V_25C | rise | kept | -86.6 | 467.8 | 13 | 76.15 | -1482.9 | 0.05 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/rise` |
-| ug_sync2rbp_1 | typ_3p30V_25C | fall | captured | -243.4 | 348.1 | 14 | 76.00 | -1600.3 | 0.73 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/fall` |
-| ug_sync2rbp_1 | typ_3p30V_25C | fall | kept | -243.4 | 348.1 | 16 | 75.99 | -1460.3 | 0.95 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/fall` |
-| ug_sync2rbp_1 | slow_3p00V_125C | rise | captured | -172.4 | 719.6 | 15 | 116.98 | -2030.0 | 0.27 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/rise` |
-| ug_sync2rbp_1 | slow_3p00V_125C | rise | kept | -172.4 | 719.6 | 13 | 116.88 | -2236.0 | 0.17 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/rise` |
-| ug_sync2rbp_1 | slow_3p00V_125C | fall | captured | -298.8 | 526.5 | 15 | 116.48 | -2382.8 | 1.14 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/fall` |
-| ug_sync2rbp_1 | slow_3p00V_125C | fall | kept | -298.8 | 526.5 | 16 | 116.52 | -2172.5 | 1.32 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/fall` |
-| ug_sync2rbp_1 | fast_3p60V_m40C | rise | captured | -41.4 | 328.0 | 15 | 57.12 | -1046.4 | 0.31 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/rise` |
-| ug_sync2rbp_1 | fast_3p60V_m40C | rise | kept | -41.4 | 328.0 | 13 | 57.08 | -1140.4 | 0.05 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/rise` |
-| ug_sync2rbp_1 | fast_3p60V_m40C | fall | captured | -224.1 | 247.1 | 14 | 57.01 | -1240.4 | 0.57 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/fall` |
-| ug_sync2rbp_1 | fast_3p60V_m40C | fall | kept | -224.1 | 247.1 | 16 | 56.98 | -1143.3 | 0.73 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/fall` |
+| ug_sync2rbp_1 | typ_3p30V_25C | rise | captured | -113.1 | 438.9 | 15 | 76.25 | -1372.5 | 0.15 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/rise` |
+| ug_sync2rbp_1 | typ_3p30V_25C | rise | kept | -113.1 | 438.9 | 13 | 76.18 | -1508.1 | 0.14 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/rise` |
+| ug_sync2rbp_1 | typ_3p30V_25C | fall | captured | -253.2 | 330.9 | 14 | 75.96 | -1614.3 | 0.87 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/fall` |
+| ug_sync2rbp_1 | typ_3p30V_25C | fall | kept | -253.2 | 330.9 | 16 | 75.91 | -1473.1 | 1.01 | yes | `base/ug_sync2rbp_1/typ_3p30V_25C/fall` |
+| ug_sync2rbp_1 | slow_3p00V_125C | rise | captured | -209.3 | 676.7 | 15 | 116.99 | -2064.6 | 0.08 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/rise` |
+| ug_sync2rbp_1 | slow_3p00V_125C | rise | kept | -209.3 | 676.7 | 14 | 116.86 | -2269.5 | 0.14 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/rise` |
+| ug_sync2rbp_1 | slow_3p00V_125C | fall | captured | -310.3 | 505.5 | 15 | 116.43 | -2400.3 | 1.28 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/fall` |
+| ug_sync2rbp_1 | slow_3p00V_125C | fall | kept | -310.3 | 505.5 | 17 | 116.47 | -2190.4 | 1.45 | yes | `base/ug_sync2rbp_1/slow_3p00V_125C/fall` |
+| ug_sync2rbp_1 | fast_3p60V_m40C | rise | captured | -62.2 | 306.0 | 15 | 57.14 | -1066.4 | 0.07 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/rise` |
+| ug_sync2rbp_1 | fast_3p60V_m40C | rise | kept | -62.2 | 306.0 | 14 | 57.10 | -1160.1 | 0.11 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/rise` |
+| ug_sync2rbp_1 | fast_3p60V_m40C | fall | captured | -232.8 | 232.5 | 14 | 57.09 | -1256.2 | 0.37 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/fall` |
+| ug_sync2rbp_1 | fast_3p60V_m40C | fall | kept | -232.8 | 232.5 | 16 | 57.02 | -1157.3 | 0.68 | yes | `base/ug_sync2rbp_1/fast_3p60V_m40C/fall` |
 | sg13g2_dfrbp_1 | typ_1p20V_25C | rise | captured | -159.5 | 267.3 | 15 | 65.71 | -1395.2 | 0.45 | yes | `base/sg13g2_dfrbp_1/typ_1p20V_25C/rise` |
 | sg13g2_dfrbp_1 | typ_1p20V_25C | rise | kept | -159.5 | 267.3 | 15 | 65.78 | -1367.8 | 0.63 | yes | `base/sg13g2_dfrbp_1/typ_1p20V_25C/rise` |
 | sg13g2_dfrbp_1 | typ_1p20V_25C | fall | captured | -139.0 | 246.8 | 16 | 65.56 | -1340.7 | 0.54 | yes | `base/sg13g2_dfrbp_1/typ_1p20V_25C/fall` |
@@ -198,10 +198,10 @@ largest step of 1 ps, its own bisection and the captured side only, moves tau by
 
 | D | measure | tau, base (ps) | tau, tight (ps) | change | runs |
 |---|---|---|---|---|---|
-| rise | output | 68.84 | 68.87 | 0.04 % | `base/ug_sync2rbp_1/typ_3p30V_25C/rise`, `tight/ug_sync2rbp_1/typ_3p30V_25C/rise` |
-| rise | latch | 76.27 | 76.30 | 0.04 % | `base/ug_sync2rbp_1/typ_3p30V_25C/rise`, `tight/ug_sync2rbp_1/typ_3p30V_25C/rise` |
-| fall | output | 72.13 | 72.17 | 0.05 % | `base/ug_sync2rbp_1/typ_3p30V_25C/fall`, `tight/ug_sync2rbp_1/typ_3p30V_25C/fall` |
-| fall | latch | 76.00 | 76.04 | 0.05 % | `base/ug_sync2rbp_1/typ_3p30V_25C/fall`, `tight/ug_sync2rbp_1/typ_3p30V_25C/fall` |
+| rise | output | 68.81 | 68.85 | 0.05 % | `base/ug_sync2rbp_1/typ_3p30V_25C/rise`, `tight/ug_sync2rbp_1/typ_3p30V_25C/rise` |
+| rise | latch | 76.25 | 76.29 | 0.05 % | `base/ug_sync2rbp_1/typ_3p30V_25C/rise`, `tight/ug_sync2rbp_1/typ_3p30V_25C/rise` |
+| fall | output | 72.15 | 72.19 | 0.05 % | `base/ug_sync2rbp_1/typ_3p30V_25C/fall`, `tight/ug_sync2rbp_1/typ_3p30V_25C/fall` |
+| fall | latch | 75.96 | 75.99 | 0.05 % | `base/ug_sync2rbp_1/typ_3p30V_25C/fall`, `tight/ug_sync2rbp_1/typ_3p30V_25C/fall` |
 
 ngspice separates offsets only down to a limit. One run bisects D rising at the typical corner in
 52 steps (a bracket of 2.2e-25 s) and sweeps offsets at and below the study's
@@ -209,12 +209,12 @@ least (`floor/ug_sync2rbp_1/typ_3p30V_25C/rise`), each compared with the study's
 
 | abs(dt - dt0) (s) | output (ps) | off the line (ps) | latch (ps) | off the line (ps) | q1 at the next edge |
 |---|---|---|---|---|---|
-| 1e-20 | 1904.7 | 0.6 | 2163.3 | -0.0 | took D |
-| 1e-21 | 2066.3 | 3.8 | 2339.4 | 0.4 | took D |
-| 1e-22 | 2215.5 | -5.6 | 2512.0 | -2.6 | took D |
-| 1e-23 | 2290.0 | -89.5 | 2602.8 | -87.3 | took D |
+| 1e-20 | 1878.9 | 0.9 | 2139.1 | 0.1 | took D |
+| 1e-21 | 2039.4 | 3.0 | 2314.1 | -0.4 | took D |
+| 1e-22 | 2183.6 | -11.3 | 2482.3 | -7.8 | took D |
+| 1e-23 | 2295.6 | -57.7 | 2620.7 | -45.0 | took D |
 
-Down to 1e-22 s both measures stay within 10 ps of the study's lines, so ngspice separates offsets to about
+Down to 1e-21 s both measures stay within 10 ps of the study's lines, so ngspice separates offsets to about
 that at these tolerances. The study's bisection ends at 1.1e-22 s,
 where the last steps may fall either way, and its least offset is
 88 times larger.
