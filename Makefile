@@ -145,6 +145,11 @@ signoff: gds
 clean:
 	rm -rf build
 
+# stage sizes of ug_buf_2 on the hand CDL at the typical corner (about 3 min on 2 workers)
+.PHONY: study-buf
+study-buf: $(PYTHON)
+	$(PYTHON) studies/buf_sizing/run.py sweep --corner tt
+
 # header sizing sweep, its re-derivation from separate operating points, then the report and figures (about 35 s on 2 workers)
 .PHONY: study-sizing
 study-sizing: $(PYTHON)

@@ -2,8 +2,9 @@ Design review
 =============
 
 Findings of the plan's design review, of the second plan review, of the block plan's review (B1 to
-B5), of the block's gate-level testbench (B6), of the review of the two header chains (C1 to C4) and
-of a place-and-route run of the landed block (E1 to E3),
+B5), of the block's gate-level testbench (B6), of the review of the two header chains (C1 to C4),
+of a place-and-route run of the landed block (E1 to E3) and of a comparison with c4m's cells and a
+mutation draw (F1 to F4),
 with the fix and what covers it. "Open" means nothing in the project covers the finding yet.
 
 ===== ========= ======================================================== ================================================
@@ -72,7 +73,7 @@ P1    serious   A flop whose D drives a pass gate can hold a sleeping    Signoff
                 transistor gates only, and the library flop's D drives   the pass-gate reference at 2.40 V (tt). For the
                 an input inverter.                                       region, the signoff bench ``wakeup`` holds every
                                                                          input of the sleeping region high for 10 us (row
-                                                                         ``region_sleep_input``, 36.1 pA at slow).
+                                                                         ``region_sleep_input``, 36.3 pA at slow).
 B1    blocker   The tap's pillar stops M2.b / 2 short of each row edge,  ``tests/test_geometry.py`` (tap pillar ends).
                 as the header's does, and VDD straps also cross the      ``make block`` stacks taps in columns over all
                 always-on VDD rail away from the pillars.                four rows without PDN-0232, and ``python -m
@@ -98,9 +99,10 @@ B3    serious   Two chains, the x4 trickle chain reaching the x16 main   ``block
                                                                          fails them (``tests/test_pgctl_sim.py``).
                                                                          Signoff's routed check passes both masters. The
                                                                          signoff bench ``wakeup`` shows VDDV at 95 % at
-                                                                         every region cell 2.1 ns after the trickle SLEEP
-                                                                         falls at slow, long before the main chain's
-                                                                         SLEEP 50 ns later (row ``wakeup_trickle_t95``).
+                                                                         every region cell 2.05 ns after the trickle
+                                                                         SLEEP falls at slow, long before the main
+                                                                         chain's SLEEP 50 ns later (row
+                                                                         ``wakeup_trickle_t95``).
                                                                          The in-rush of a single chain of both masters
                                                                          was not simulated, so the comparison with it is
                                                                          not made.
@@ -108,7 +110,7 @@ B4    serious   The header count meets the static 10 mV drop at average  The sta
                 current and a stated dynamic droop limit.                (one x4 and two x16 at 40 MHz, 3.80 mV). The
                                                                          dynamic part: the signoff bench ``wakeup`` at
                                                                          the slow corner, ten cycles at 40 MHz with both
-                                                                         chains on (row ``droop_vddv``, 92.5 mV against
+                                                                         chains on (row ``droop_vddv``, 95.1 mV against
                                                                          150 mV). The main count is the floor of two, so
                                                                          no run with one main header fewer is required.
 B5    minor     The checks name headers and switched-row taps; the       ``block/pgctl/floorplan.tcl``.
@@ -132,7 +134,7 @@ C1    serious   ``u_mainsync`` and ``u_acksync`` are never reset (their  ``block
                                                                          either synchroniser reset by ``rst_b`` fail them
                                                                          (``tests/test_pgctl_sim.py``). The signoff bench
                                                                          ``wakeup`` gives the in-rush of that case (row
-                                                                         ``wakeup_reset_inrush``, 0.846 mA at typ).
+                                                                         ``wakeup_reset_inrush``, 0.973 mA at typ).
 C2    serious   The testbench forces the region to X while every header  ``tests/test_pgctl_sim.py``: the X-forcing
                 of both chains is off, not while SLEEP_ACK is high, and  monitor follows the header gates in every
                 a request that breaks the four-phase handshake is        case, and cases 10 to 13 check the moves of
@@ -143,7 +145,7 @@ C2    serious   The testbench forces the region to X while every header  ``tests
 C3    blocker   A sleeping region's VDDV floats near VDD, so it is       The signoff bench ``wakeup`` (rows
                 judged by the current it draws from VDD and from its     ``region_sleep_vdd``, 0.839 nA against 1.818 nA
                 held inputs, and VDDV is reported.                       at slow, and ``region_sleep_input``);
-                                                                         ``studies/wakeup/report.md`` reports VDDV, 3327
+                                                                         ``studies/wakeup/report.md`` reports VDDV, 3330
                                                                          mV at typ after 10 us for a region that enters
                                                                          sleep from the on state.
 C4    serious   The status flops with their ties and the clock buffer    Signoff's routed check, which wants every
@@ -151,7 +153,7 @@ C4    serious   The status flops with their ties and the clock buffer    Signoff
 E1    serious   The pillars' via stacks are limited to two rows of two   ``python -m pgctl.outside`` in ``make block``
                 cuts (``add_pdn_connect -max_rows 2``), so horizontal    fails when more than 2 % of the routed signal
                 Metal3 tracks cross every pillar column, and the die     wire lies outside the core (437.73 of 1051.89 um
-                margin is cut to 0.96 um at the sides and 0.84 um at the before, 3.30 of 899.56 um after), with cases in
+                margin is cut to 0.96 um at the sides and 0.84 um at the before, 3.30 of 894.98 um after), with cases in
                 top and bottom, with no pin where a VSS via stack on an  ``tests/test_pgctl_outside.py``; the floorplan
                 outer rail reaches beyond the core.                      checks still find a stack on every pillar;
                                                                          signoff's routed check (DRC and LVS) passes, and
@@ -164,4 +166,25 @@ E2    serious   Every cell LEF gives ANTENNAGATEAREA and ANTENNADIFFAREA ``tests
 E3    serious   ``make block`` times the routed block with its SPEF at   ``python -m pgctl.slack`` with its cases in
                 both corners at 40 MHz and fails on a negative setup,    ``tests/test_pgctl_slack.py``; the slacks of the
                 hold, recovery or removal slack.                         current block in the README.
+F1    serious   ``ug_dfrbp_1`` CLK to Q: clock inverters of the shared   ``studies/clk_to_q/run.py`` (``make study-
+                stage and the flop's slave transfer PMOS at 0.89 um, the clkq``) and ``tests/test_clk_to_q.py``. Open for
+                smallest Q_N inverter, no wider cell. Extracted 503/336  the aim: ``review:dfrbp_clk_to_q`` in
+                ps from 544/363 ps against c4m dffnr_x1's 418/317 ps; a  ``signoff/pending``.
+                Q_N from the slave node and two-finger clock inverters
+                do not fit in 32 sites.
+F2    minor     ``ug_buf_2`` with every device at 1.13 um, the widest    ``studies/buf_sizing`` and
+                flexcell's buffer draws in 7 sites. Faster than two      ``tests/test_buf_sizing.py`` (light loads as
+                ``ug_inv_1`` at 50 and 120 fF, slower at 2 to 20 fF.     listed misses). Open for the light loads:
+                                                                         ``review:buf_2_light_load``.
+F3    serious   Figures that signoff's arcs check does not simulate      ``tests/test_second_simulation.py``, with
+                again (constraints and leakage of ``ug_sync2rbp_1``,     doubled and swapped copies of the Liberty that
+                energy of Q and RESET_B recovery and removal of          must fail.
+                ``ug_rstsync_1``) are compared with a second simulation
+                at one table point.
+F4    minor     Four mutation survivors of a random draw (sync_tau       A test of each in ``tests/test_sync_tau.py``,
+                ``measure``, the budget's one-core record, the bench     ``tests/test_char_budget.py``,
+                line after the title, ``clock : true`` from the Liberty  ``tests/test_pgctl_headers.py``,
+                writer) and a test that needed ``make lib``'s netlists.  ``tests/test_char_liberty.py``;
+                                                                         ``tests/test_char_static.py`` extracts what it
+                                                                         needs.
 ===== ========= ======================================================== ================================================

@@ -370,11 +370,20 @@ def test_a_missing_csv_fails_and_writes_nothing(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("old, new, message", [(",6.61303e-10,", ",6.61303e-1x0,", "garbled row"),
+def first_delay(text):
+    """The delay field of the first data row of the committed sweep, as written."""
+    row = next(line for line in text.splitlines() if line.startswith(("tight,", "base,")))
+    return f",{row.split(',')[12]},"
+
+
+@pytest.mark.parametrize("old, new, message", [(first_delay, lambda value: value.replace("e-", "x0e-", 1), "garbled row"),
                                                (",base/sg13g2_dfrbp_1/fast_1p32V_m40C/fall/kept_20.0\n", "\n",
                                                 "one value under each column")])
 def test_a_garbled_csv_fails_and_writes_nothing(tmp_path, old, new, message):
     text = report.SWEEP_CSV.read_text()
+    if callable(old):
+        old = old(text)
+        new = new(old)
     assert old in text
     (tmp_path / "sweep.csv").write_text(text.replace(old, new, 1))
     out = tmp_path / "out"

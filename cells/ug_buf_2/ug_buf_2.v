@@ -9,6 +9,6 @@ module ug_buf_2 (A, X);
 
   // ns, the middle entry of each table
   specify
-    (A => X) = (0.22798, 0.33201);
+    (A => X) = (0.18686, 0.29171);
   endspecify
 endmodule

@@ -6,10 +6,10 @@
 *.PININFO CLK:I D:I RESET_B:I Q:O Q_N:O VDD:B VNW:B VSS:B
 
 * clock inverter and buffer
-MN_CLKN clk_n CLK VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_CLKN clk_n CLK VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
-MN_CLKB clk_buf clk_n VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_CLKB clk_buf clk_n VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
+MN_CLKN clk_n CLK VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_CLKN clk_n CLK VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
+MN_CLKB clk_buf clk_n VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
+MP_CLKB clk_buf clk_n VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
 
 * input gate, open while CLK is low
 MN_TI D clk_n mst VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
@@ -29,7 +29,7 @@ MP_TM mf clk_n mst VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 
 * slave gate from y, open while CLK is high
 MN_S1 y clk_buf slv VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
-MP_S1 y clk_n slv VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
+MP_S1 y clk_n slv VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
 
 * slave keeper nand(Q, RESET_B) and its gate, open while CLK is low
 MN_SF1 sf Q n4 VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
@@ -42,6 +42,6 @@ MP_TS sf clk_buf slv VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 * outputs
 MN_Q Q slv VSS VSS sg13_hv_nmos w=0.89u l=0.45u ng=1
 MP_Q Q slv VDD VNW sg13_hv_pmos w=0.89u l=0.45u ng=1
-MN_QN Q_N Q VSS VSS sg13_hv_nmos w=1.21u l=0.45u ng=1
-MP_QN Q_N Q VDD VNW sg13_hv_pmos w=1.21u l=0.45u ng=1
+MN_QN Q_N Q VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1
+MP_QN Q_N Q VDD VNW sg13_hv_pmos w=0.76u l=0.45u ng=1
 .ENDS passgate_dff

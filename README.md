@@ -20,6 +20,7 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | `make study-sizing` | the header sizing study and its re-derivation (`studies/header_sizing/report.md`, about 40 s on 2 workers) |
 | `make study-wakeup` | the wake-up, in-rush, droop and sleep study of the routed block's switched region for one to four trickle headers (`studies/wakeup/report.md`, about 7 min on 8 workers) |
 | `make study-tau` | the resolution time constant of `ug_sync2rbp_1` beside the kit's `sg13g2_dfrbp_1` (`studies/sync_tau/report.md`, about 11 min on 8 workers) |
+| `make study-buf` | the stage sizes of `ug_buf_2` swept on the hand CDL at every table load (`studies/buf_sizing/report.md`, about 3 min on 2 workers) |
 | `make study-backpower` | the sleep back-power study of a held D input (`studies/sleep_backpower/report.md`, about 20 s) |
 | `make template` | regenerates `template/template.toml` and the site LEF from the kit's rules and the row-height run |
 
@@ -55,7 +56,7 @@ the drawn cells, which the characteriser `char/` simulates to write the Liberty 
 | ug_hdr_x4 | PMOS sleep header, four fingers from the VDD pillar to the VDDV rail, off while SLEEP is high, SLEEP buffered to SLEEPOUT | klayout.db (`layout/ughvsync/header.py`), because flexcell joins every PMOS source to the top rail and has no pillar | drc, abutment, lvs, pex, lef and original pass in signoff |
 | ug_hdr_x16 | PMOS sleep header as ug_hdr_x4 with sixteen fingers, one pillar and one SLEEP buffer | klayout.db, the x4's generator, for the same reason | every check passes in signoff |
 | ug_inv_1 | inverter, Y = !A | flexcell `_Inv`, one finger of 1.21 um | every check passes in signoff |
-| ug_buf_2 | buffer, X = A, output stage of two fingers of 1.13 um (1.87 times the inverter's width) | flexcell `_Buf`, first stage at the least width, 7 sites where two full inverters would take 8 | every check passes in signoff |
+| ug_buf_2 | buffer, X = A, first stage of one finger and output stage of two fingers, every device 1.13 um wide | flexcell `_Buf` with both stages at the widest its poly rows allow, 7 sites | every check passes in signoff |
 | ug_tiehi | constant 1 on L_HI through a PMOS from VDD, its gate held at VSS by an NMOS | flexcell `_ZeroOneDecap` with only the one pin brought out | every check passes in signoff |
 | ug_tielo | constant 0 on L_LO through an NMOS to VSS, its gate held at VDD by a PMOS | flexcell `_ZeroOneDecap` with only the zero pin brought out | every check passes in signoff |
 | ug_nand2_1 | two-input NAND, Y = !(A & B), every device 1.21 um wide | flexcell `_Nand`, 5 sites | every check passes in signoff |
@@ -76,6 +77,40 @@ joined by horizontal Metal2 straps through Via1 at the ends of the pin columns. 
 clear of the Via1 landings of the outer pins and appear in the LEF as OBS on Metal2. Stage 2's
 CLK, RESET_B and D and stage 1's Q are internal and have no pin. Which stage pins are joined,
 tied or brought out is plain data at the top of each generator.
+
+`ug_buf_2` has a first stage of one finger and an output stage of two, and every device is
+1.13 um wide, the widest that flexcell's buffer leaves room for under its three poly rows. The two
+output fingers need all 7 sites, so the cell cannot lose one. The first stage used to be at the least
+width (0.76 um) and drove 4.52 um of gate, which made the A falling to X falling arc slower than two
+`ug_inv_1` in series at 50 fF. `make study-buf` sweeps the four widths on the hand CDL, and every
+device at 1.13 um gives the least mean of the rise and fall delays at 50 fF and the largest margin
+on the fall edge. The extracted delays below are from `studies/buf_sizing/run.py compare`, which runs
+the old cell's extracted netlist (the layout of commit a225f62, extracted and copied aside before
+the new layout was built), the new one and two extracted `ug_inv_1` in one deck, with a 0.15 ns
+input slew:
+
+| corner | load | old ug_buf_2, rise / fall | new ug_buf_2, rise / fall | two ug_inv_1, rise / fall |
+|---|---|---|---|---|
+| typ_3p30V_25C | 2 fF | 135.1 / 186.5 ps | 108.8 / 157.3 ps | 89.2 / 131.7 ps |
+| typ_3p30V_25C | 8 fF | 159.6 / 208.3 ps | 132.5 / 176.4 ps | 131.1 / 155.7 ps |
+| typ_3p30V_25C | 20 fF | 203.1 / 239.2 ps | 176.0 / 203.6 ps | 212.4 / 191.8 ps |
+| typ_3p30V_25C | 50 fF | 310.1 / 295.9 ps | 283.3 / 254.9 ps | 412.4 / 272.2 ps |
+| typ_3p30V_25C | 120 fF | 558.3 / 402.3 ps | 531.7 / 357.1 ps | 874.8 / 455.8 ps |
+| slow_3p00V_125C | 50 fF | 462.0 / 426.6 ps | 428.9 / 357.6 ps | 642.5 / 375.5 ps |
+
+The new cell is faster than the old one at every load, and faster than two inverters at 50 and
+120 fF at both corners. Its input capacitance rises from 4.73 to 5.94 fF and its leakage from 1.20
+to 1.32 pW at typ_3p30V_25C (`make lib`). At 2, 8 and 20 fF its fall edge is slower than two
+inverters at both corners, and so is its rise edge at 2 fF, and at 8 fF in the extracted run at
+typ_3p30V_25C. Its first stage can be no wider than 1.13 um and drives at least 3.04 um of gate,
+where the first of two inverters drives 2.42 um, and no sizing in the sweep closes the gap at 2 or
+8 fF. The Liberty of `make lib` agrees with the new cell's extracted figures to 0.1 ps.
+`tests/test_buf_sizing.py` compares the committed Liberty's buffer with the sum of two inverter arcs
+at each load, with the light loads as expected failures. With an input slew of 2.5 ns at the
+typical corner, and of 1 ns or more at the slow corner, the fall edge at 50 fF is also slower than
+two inverters, by at most 15.2 ps. The miss stands in `signoff/pending` as
+`review:buf_2_light_load`, and `studies/buf_sizing/report.md` has both corners, every slew and the
+sweep.
 
 The header `ug_hdr_x4` is drawn with klayout.db from the template, the kit's rules and the finger
 L and W of the header sizing study (`studies/header_sizing/choice.toml`). Its top rail is VDDV,
@@ -217,6 +252,22 @@ as the Liberty header states.
 | leakage | static power from every supply, per state, 5 to 10 ms after the last edge, every input state of a combinational cell (`doc/char_static.rst`) |
 | setup, hold, recovery, removal | the least offset between the two edges, 50 % to 50 %, at which the expected output edge still comes with under 1 % push-out of its delay and no glitch, against a run with the edges far apart; removal keeps Q low with its glitch grown by under 1 % of VDD; the two-stage cells are judged on stage 1's output `q1` (`char/constraints.py`) |
 | minimum pulse width | the shortest CLK high or low pulse, or RESET_B low pulse, after which the output edge it causes comes in the same way, with 0.05 ns edges |
+
+Signoff's arcs check simulates most Liberty figures again, but its note lists some that it leaves out.
+It does not simulate the setup, hold, recovery and removal tables or the leakage of `ug_sync2rbp_1`,
+or the internal energy of Q and the recovery and removal of RESET_B of `ug_rstsync_1`.
+`tests/test_second_simulation.py` compares each of these with a second ngspice run on the extracted
+netlist at one table point of the typical Liberty. Its decks are written for that point from the
+templates `tests/cases/second_*.sp`, not by `char/`. Each of the eight constraint tables is searched
+again on the characteriser's criterion (stage 1's `q1` with under 1 % push-out and no glitch) by
+12 halvings of a window from -1 to 3 ns, and must agree within 10 %. The energy of Q rising on CLK at
+0.4 ns and 0.02 pF must agree within 10 %. The leakage of the least and the greatest `when` state of
+`ug_sync2rbp_1` is taken from an operating point started at the node voltages that a transient leaves
+in that state, and must agree within 35 %. The test also requires copies of the Liberty to fail with
+the compared value doubled and with the two edges' tables swapped (recovery with removal for RESET_B,
+Q's rising energy on CLK with its falling energy on RESET_B, and the values of the two leakage
+states). The whole file took 154 s on one
+core (`taskset -c 5 .venv/bin/python -m pytest -q tests/test_second_simulation.py`).
 
 The budget script `python -m char.budget` counts the planned ngspice runs by kind and times one run of
 each kind on the machine, and from these it estimates `.ci/run` on `nproc` cores, with 8 minutes for
@@ -363,12 +414,12 @@ or on a missing or garbled record. The pin stubs across the margins account for 
 | run | die | routed | outside the core |
 |---|---|---|---|
 | `make block` at a225f62, 8-cut stacks on the pillars | 134.40 x 25.20 um | 1051.89 um | 437.73 um (41.6 %), 386.10 um of it on Metal3 |
-| `make block` with the 2 x 2 stacks and the margins above | 131.52 x 18.48 um | 899.56 um | 3.30 um (0.37 %) |
+| `make block` with the 2 x 2 stacks, the margins above and the cells of this tree | 131.52 x 18.48 um | 894.98 um | 3.30 um (0.37 %) |
 
 The region reset is launched by `u_swrst_1` on CLK and must be released after the buffered `sw_clk`
 edge at the region flops plus their removal time. OpenSTA on the netlist with the slow Liberty and no
 wire parasitics (`sta -no_splash -exit block/pgctl/sta.tcl`, 40 MHz clock, 0.4 ns input slews) gives a
-removal slack of 0.65 ns at `sw_reg_0` (1.23 ns from CLK to `sw_rst_b` against 0.40 ns through
+removal slack of 0.70 ns at `sw_reg_0` (1.23 ns from CLK to `sw_rst_b` against 0.35 ns through
 `u_clkbuf` and 0.18 ns of removal time). The region clear `swclr_b` is released through `u_swclr`
 from `sleep` (the Q of `u_reqsync`) or from `rst_b` through `u_rstinv`, both launched on CLK.
 
@@ -394,13 +445,14 @@ on a negative slack, a kind of check that a report leaves out, or a missing or g
 
 | corner | setup | hold | recovery | removal |
 |---|---|---|---|---|
-| typ_3p30V_25C | 13.59 ns, DOUT from `u_swrst_1` | 0.45 ns, `sw_reg_2` D from `sw_reg_1` | 23.84 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.47 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
-| slow_3p00V_125C | 12.78 ns, DOUT from `u_swrst_1` | 0.69 ns, `sw_reg_2` D from `sw_reg_1` | 23.07 ns, `u_swrst_1` RESET_B from `u_rstsync` | 0.76 ns, `sw_reg_2` RESET_B from `u_swrst_1` |
+| typ_3p30V_25C | 13.63 ns, DOUT from `u_swrst_1` | 0.44 ns, `sw_reg_5` D from `sw_reg_4` | 23.89 ns, `u_swrst_0` RESET_B from `u_rstsync` | 0.53 ns, `sw_reg_5` RESET_B from `u_swrst_1` |
+| slow_3p00V_125C | 12.83 ns, DOUT from `u_swrst_1` | 0.68 ns, `sw_reg_5` D from `sw_reg_4` | 23.18 ns, `u_swrst_0` RESET_B from `u_rstsync` | 0.84 ns, `sw_reg_5` RESET_B from `u_swrst_1` |
 
-The worst setup path, from `u_swrst_1` through `u_iso` and `u_dout` to DOUT, arrives 2.29 ns after CLK
+The worst setup path, from `u_swrst_1` through `u_iso` and `u_dout` to DOUT, arrives 2.17 ns after CLK
 at `slow_3p00V_125C`. The slowest path between registers, the main chain from `u_mainsync` to
-`u_acksync`, needs 3.10 ns. The header count and the wake-up study assume the stated 40 MHz. Note that
-DIN must be held until 0.49 ns after CLK at the slow corner, because `sw_clk` lags CLK through
+`u_acksync`, leaves a setup slack of 21.93 ns, so it needs about 3.07 ns. The header count and the
+wake-up study assume the stated 40 MHz. Note that DIN must be held until 0.38 ns after CLK at the slow
+corner (a hold slack of 9.62 ns against its 10 ns input delay), because `sw_clk` lags CLK through
 `u_clkbuf`.
 
 Every cell LEF gives the gate area (GatPoly over Activ) and the source and drain Activ area on the net
@@ -412,8 +464,9 @@ A pin with no gate or no diffusion on its net has no statement for it. `make blo
 `check_antennas` on the routed database (report `6_antenna.rpt`) and fails on any violating net, on an
 input pin without gate area, or when no net is routed. It then runs the kit's KLayout antenna deck on
 `6_final.gds` (`run_drc.py --antenna_only`, into `build/block/pgctl/antenna/`, about 3 s), judged by
-`python -m pgctl.antenna`. Both found no violation on the current block, whose worst net is CLK at a
-cumulative ratio of 6.85 against 200. Signoff's own drc check does not run antenna rules.
+`python -m pgctl.antenna`. Both found no violation on the current block, whose worst net is DIN at a
+cumulative ratio of 5.80 against 200 on Metal3 (`check_antennas -verbose` on the `6_final.odb` of the
+run of the slack table above). Signoff's own drc check does not run antenna rules.
 
 `python -m pgctl.floorplan` checks the database after the power grid, before routing, and fails the
 build naming the instance or net. `block/pgctl/facts.py`, run by `openroad -python`, first writes what
@@ -472,32 +525,33 @@ end, as one strip of its width and length and as the sum of the ladder alike. Ta
 resistance of the Metal4 straps and the always-on rows. Two VSS straps that cross the main headers get no
 via stack from pdngen, so the VSS rails there are fed from the neighbouring straps.
 
-`make study-wakeup` (`python -m wakeup.run`, 72 ngspice runs on 8 workers in 5.9 min) sweeps the trickle
+`make study-wakeup` (`python -m wakeup.run`, 72 ngspice runs on 8 workers in 6.7 min) sweeps the trickle
 count from one to four x4 headers, placed in parallel at `u_hdr_t0`, at both locked corners and at ff,
 3.6 V and -40 C (reported only). It writes `studies/wakeup/sweep.csv`, the curves `vddv.svg` and
 `current.svg` and `studies/wakeup/report.md`, which gives every run and figure. The signoff bench
 `wakeup` (`python -m wakeup.bench`, six runs a corner, 0.63 min a corner with four workers) runs the same
-experiments with the netlist's trickle count on the extracted netlists. With Nt = 1, from the bench and
-the study alike:
+experiments with the netlist's trickle count on the extracted netlists. With Nt = 1, from the study run
+of the current tree:
 
 | figure | definition | typ_3p30V_25C | slow_3p00V_125C | limit |
 |---|---|---|---|---|
-| `wakeup.trickle_t95_ns` | trickle SLEEP falling to VDDV at 95 % at every region cell, main chain off | 1.62 ns | 2.10 ns | 25 ns |
-| `wakeup.t99_ns` | the same to 99 %, with the main SLEEP 50 ns after the trickle's | 2.12 ns | 2.94 ns | reported |
-| `wakeup.inrush_ma` | peak current from VDD into every header during wake-up | 0.741 mA | 0.396 mA | 2 mA at typ |
-| `wakeup.reset_inrush_ma` | the same after a controller reset while asleep, CLK running | 0.846 mA | 0.521 mA | 2 mA at typ |
-| `wakeup.main_step_mv` | largest VDDV step as the main chain turns on | 32.3 mV | 29.2 mV | reported |
-| `droop.vddv_min_mv` | VDD less the least VDDV over ten cycles at 40 MHz, both chains on | 90.7 mV | 92.5 mV | 150 mV at slow |
+| `wakeup.trickle_t95_ns` | trickle SLEEP falling to VDDV at 95 % at every region cell, main chain off | 1.58 ns | 2.05 ns | 25 ns |
+| `wakeup.t99_ns` | the same to 99 %, with the main SLEEP 50 ns after the trickle's | 50.4 ns | 2.89 ns | reported |
+| `wakeup.inrush_ma` | peak current from VDD into every header during wake-up | 0.744 mA | 0.401 mA | 2 mA at typ |
+| `wakeup.reset_inrush_ma` | the same after a controller reset while asleep, CLK running | 0.973 mA | 0.549 mA | 2 mA at typ |
+| `wakeup.main_step_mv` | largest VDDV step as the main chain turns on | 33.0 mV | 29.6 mV | reported |
+| `droop.vddv_min_mv` | VDD less the least VDDV over ten cycles at 40 MHz, both chains on | 105 mV | 95.1 mV | 150 mV at slow |
 | `region_sleep.vdd_na` | current from VDD asleep, inputs held high, 10 us after VDDV was at 0 V | 0.0033 nA | 0.839 nA | 1.818 nA at slow |
-| `region_sleep.input_pa` | largest current of a held region input then | 0.34 pA | 36.1 pA | 1000 pA |
-| `region_sleep.vddv_mv` | VDDV then | 1.6 mV | 301 mV | reported |
+| `region_sleep.input_pa` | largest current of a held region input then | 0.34 pA | 36.3 pA | 1000 pA |
+| `region_sleep.vddv_mv` | VDDV then | 1.6 mV | 304 mV | reported |
 
 Every count from one to four meets the trickle and in-rush limits at the locked corners (four draw
-1.98 mA at typ), so Nt is one. At ff two or more trickle headers pass 2 mA, and the report gives those
+1.99 mA at typ), so Nt is one. At typ the trickle header alone did not bring VDDV to 99 % within the
+50 ns trickle phase in this run, so `t99` there is set by the main chain. At ff two or more trickle headers pass 2 mA, and the report gives those
 figures. The region is small, so the trickle header charges it in about 2 ns, far inside the 50 ns of
 the trickle phase, and the droop meets its limit without decoupling cells. `ug_decap_4` and
 `ug_decap_8` are therefore not built. A region that enters sleep from the on state floats near VDD
-(3327 mV at typ and 2998 mV at slow after 10 us). The sleep run from 0 V takes the limited currents,
+(3330 mV at typ and 2995 mV at slow after 10 us). The sleep run from 0 V takes the limited currents,
 because every header then sees its whole VDS and every held input its largest bias. VDDV in that run is
 still rising by about 30 mV a microsecond at the slow corner after 10 us, so it is not the balance of
 header and region leakage.
@@ -550,11 +604,9 @@ The figures are signoff's `CELL.area_um2` from `make test` at 10 tracks (4.20 um
 ## Benches
 
 Signoff runs each bench on the extracted netlists at both corners of the specification. The
-figures below are the worst over the corners, from `make test`, the sync2 rows from
-`signoff sim signoff/ughvsync.toml sleep_backpower_sync2`, and the header rows from
-`signoff sim signoff/ughvsync.toml hdr_dc` and `hdr_wake` (`cells/ug_hdr_x4/datasheet.md` and
-`cells/ug_hdr_x16/datasheet.md` have both corners and the pre-layout values), and the rows of the bench `wakeup` from
-`signoff sim signoff/ughvsync.toml wakeup`. The header rows hdr_wake and hdr16_wake take
+figures below are the worst over the corners, from one `signoff run signoff/ughvsync.toml --only spec -v`
+of the current tree (`cells/ug_hdr_x4/datasheet.md` and `cells/ug_hdr_x16/datasheet.md` have both
+corners and the pre-layout values of the header rows). The header rows hdr_wake and hdr16_wake take
 SLEEP falling to VDDV at 99 % of VDD, as Appendix A.4 of the *Low Power Methodology Manual* defines
 the charging time. The x4's wake-up limit was 6.5 ns at 90 %, and the slow RC tail of the last 9 %
 moved it to 11.0 ns.
@@ -563,10 +615,10 @@ moved it to 11.0 ns.
 |---|---|---|---|
 | rstsync_assert_no_clock | `benches/rstsync.sp` | at most 2.0 ns | 0.726 ns |
 | rstsync_release_edge | `benches/rstsync.sp` | exactly 2 edges | 2 edges, at both releases |
-| sleep_backpower_vddv | `benches/sleep_backpower.sp` | at most 300 mV | 0.597 mV |
-| sleep_backpower_input_current | `benches/sleep_backpower.sp` | at most 1000 pA | 1.76 pA |
-| sleep_backpower_sync2_vddv | `benches/sleep_backpower_sync2.sp` | at most 300 mV | 0.683 mV |
-| sleep_backpower_sync2_input_current | `benches/sleep_backpower_sync2.sp` | at most 1000 pA | 3.34 pA |
+| sleep_backpower_vddv | `benches/sleep_backpower.sp` | at most 300 mV | 0.595 mV |
+| sleep_backpower_input_current | `benches/sleep_backpower.sp` | at most 1000 pA | 1.79 pA |
+| sleep_backpower_sync2_vddv | `benches/sleep_backpower_sync2.sp` | at most 300 mV | 0.688 mV |
+| sleep_backpower_sync2_input_current | `benches/sleep_backpower_sync2.sp` | at most 1000 pA | 3.39 pA |
 | hdr_ron | `benches/hdr_dc.sp` | at most 1630 Ohm | 1497.2 Ohm |
 | hdr_ioff | `benches/hdr_dc.sp` | at most 0.15 nA | 0.101 nA |
 | hdr_wake | `benches/hdr_wake.sp` | at most 11.0 ns | 10.07 ns |
@@ -575,12 +627,12 @@ moved it to 11.0 ns.
 | hdr16_ioff | `benches/hdr_dc.sp` | at most 0.6 nA | 0.404 nA |
 | hdr16_wake | `benches/hdr_wake.sp` | at most 11.9 ns | 10.33 ns |
 | hdr16_sleepout | `benches/hdr_wake.sp` | at most 1.63 ns | 1.169 ns |
-| wakeup_trickle_t95 | `python -m wakeup.bench` | at most 25 ns | 2.10 ns |
-| wakeup_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.741 mA |
-| wakeup_reset_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.846 mA |
-| droop_vddv | `python -m wakeup.bench` | at most 150 mV at slow | 92.5 mV |
+| wakeup_trickle_t95 | `python -m wakeup.bench` | at most 25 ns | 2.05 ns |
+| wakeup_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.744 mA |
+| wakeup_reset_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.973 mA |
+| droop_vddv | `python -m wakeup.bench` | at most 150 mV at slow | 95.1 mV |
 | region_sleep_vdd | `python -m wakeup.bench` | at most 1.818 nA at slow | 0.839 nA |
-| region_sleep_input | `python -m wakeup.bench` | at most 1000 pA | 36.1 pA |
+| region_sleep_input | `python -m wakeup.bench` | at most 1000 pA | 36.3 pA |
 
 The fault `tests/faults/rstsync_one_stage.patch` feeds stage 2 of `ug_rstsync_1` from VDD in the
 CDL and the generator, and signoff's faults check finds that it fails `rstsync_release_edge`.

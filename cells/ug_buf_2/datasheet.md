@@ -17,7 +17,7 @@ Directions, capacitances and related pins are from `views/lib/ughvsync_typ_3p30V
 
 | pin | direction | capacitance at typ_3p30V_25C | related power | related ground | layer |
 |---|---|---|---|---|---|
-| A | input | 4.73 fF | VDD | VSS | Metal1 |
+| A | input | 5.94 fF | VDD | VSS | Metal1 |
 | X | output | 120 fF at most | VDD | VSS | Metal1 |
 
 | supply pin | pg_type | LEF use | layer |
@@ -40,8 +40,8 @@ Delay and transition at 0.4 ns input slew and 8, 20 and 50 fF, from `views/lib/u
 
 | arc | output edge | typ_3p30V_25C delay (ns) | typ_3p30V_25C transition (ns) | slow_3p00V_125C delay (ns) | slow_3p00V_125C transition (ns) | lookup |
 |---|---|---|---|---|---|---|
-| A to X (combinational) | rise | 0.184, 0.228, 0.334 | 0.0626, 0.118, 0.264 | 0.274, 0.343, 0.511 | 0.0940, 0.183, 0.417 | table point |
-| A to X (combinational) | fall | 0.300, 0.332, 0.390 | 0.0580, 0.0804, 0.129 | 0.388, 0.434, 0.518 | 0.0780, 0.112, 0.187 | table point |
+| A to X (combinational) | rise | 0.144, 0.187, 0.293 | 0.0593, 0.115, 0.264 | 0.226, 0.294, 0.463 | 0.0898, 0.181, 0.416 | table point |
+| A to X (combinational) | fall | 0.262, 0.292, 0.346 | 0.0495, 0.0709, 0.119 | 0.331, 0.373, 0.449 | 0.0679, 0.0990, 0.171 | table point |
 
 ## Power
 
@@ -49,5 +49,5 @@ Leakage and the internal energy of the first arc of the first output, from `view
 
 | figure | typ_3p30V_25C | slow_3p00V_125C | lookup |
 |---|---|---|---|
-| leakage, cell_leakage_power, the mean of 2 states | 1.20 pW | 126 pW | attribute |
-| internal energy A to X, rise plus fall, 0.4 ns and 8 fF | 234 fJ | 161 fJ | table point |
+| leakage, cell_leakage_power, the mean of 2 states | 1.32 pW | 139 pW | attribute |
+| internal energy A to X, rise plus fall, 0.4 ns and 8 fF | 248 fJ | 167 fJ | table point |

@@ -67,18 +67,18 @@ the `build/gds/ug_dfrbp_1.gds` in place when the study was run.
 
 | flop | CLK | corner | VDDV (V) | VDDV op (V) | mst (V) | I(D) (A) | I(CLK) (A) | I(RESET_B) (A) | back-powered |
 |---|---|---|---|---|---|---|---|---|---|
-| passgate_dff | low | tt | 2.4014 | 2.4014 | 3.2851 | 2.401e-06 | 3.576e-19 | -2.776e-17 | yes |
-| passgate_dff | high | tt | 2.4215 | 2.4215 | 2.4687 | 2.422e-06 | 5.551e-17 | 5.551e-17 | yes |
-| ug_dfrbp_1 | low | tt | 0.0000 | 0.0000 | 1.0389 | 1.943e-16 | 5.407e-13 | 2.334e-14 | no |
-| ug_dfrbp_1 | high | tt | 0.0000 | 0.0000 | 1.0387 | 1.943e-16 | 1.943e-16 | 3.233e-13 | no |
-| ug_dfrbp_1_extracted | low | tt | 0.0000 | 0.0000 | 1.0258 | 1.684e-13 | 1.312e-12 | 2.983e-13 | no |
-| ug_dfrbp_1_extracted | high | tt | 0.0000 | 0.0000 | 1.0223 | 4.315e-13 | 1.115e-13 | 6.683e-13 | no |
-| passgate_dff | low | ss | 2.1106 | 2.1106 | 2.9780 | 2.110e-06 | 3.956e-19 | 2.776e-17 | yes |
-| passgate_dff | high | ss | 2.1405 | 2.1405 | 2.2089 | 2.140e-06 | 1.388e-17 | 4.857e-17 | yes |
-| ug_dfrbp_1 | low | ss | 0.0006 | 0.0006 | 0.9177 | 2.637e-16 | 7.156e-13 | -2.836e-13 | no |
-| ug_dfrbp_1 | high | ss | 0.0006 | 0.0006 | 0.9176 | 2.082e-16 | 1.804e-16 | 2.162e-13 | no |
-| ug_dfrbp_1_extracted | low | ss | 0.0006 | 0.0006 | 0.9129 | 2.275e-13 | 1.761e-12 | -4.061e-14 | no |
-| ug_dfrbp_1_extracted | high | ss | 0.0006 | 0.0006 | 0.9105 | 5.860e-13 | 1.515e-13 | 8.231e-13 | no |
+| passgate_dff | low | tt | 2.4014 | 2.4014 | 3.2851 | 2.401e-06 | -1.464e-18 | 1.388e-16 | yes |
+| passgate_dff | high | tt | 2.4215 | 2.4215 | 2.4687 | 2.422e-06 | -2.776e-17 | 2.776e-17 | yes |
+| ug_dfrbp_1 | low | tt | 0.0000 | 0.0000 | 1.0389 | 1.943e-16 | 6.291e-13 | 2.351e-14 | no |
+| ug_dfrbp_1 | high | tt | 0.0000 | 0.0000 | 1.0387 | 1.388e-16 | 1.665e-16 | 3.233e-13 | no |
+| ug_dfrbp_1_extracted | low | tt | 0.0000 | 0.0000 | 1.0258 | 1.650e-13 | 1.335e-12 | 2.953e-13 | no |
+| ug_dfrbp_1_extracted | high | tt | 0.0000 | 0.0000 | 1.0223 | 4.311e-13 | 1.117e-13 | 6.666e-13 | no |
+| passgate_dff | low | ss | 2.1106 | 2.1106 | 2.9780 | 2.110e-06 | 2.173e-18 | -2.776e-17 | yes |
+| passgate_dff | high | ss | 2.1405 | 2.1405 | 2.2089 | 2.140e-06 | -1.388e-17 | 4.163e-17 | yes |
+| ug_dfrbp_1 | low | ss | 0.0006 | 0.0006 | 0.9177 | 2.498e-16 | 8.295e-13 | -2.957e-13 | no |
+| ug_dfrbp_1 | high | ss | 0.0006 | 0.0006 | 0.9176 | 1.943e-16 | 1.943e-16 | 2.146e-13 | no |
+| ug_dfrbp_1_extracted | low | ss | 0.0006 | 0.0006 | 0.9129 | 2.221e-13 | 1.786e-12 | -4.517e-14 | no |
+| ug_dfrbp_1_extracted | high | ss | 0.0006 | 0.0006 | 0.9105 | 5.831e-13 | 1.511e-13 | 8.194e-13 | no |
 
 For `passgate_dff`, I(D) equals VDDV / 1 MOhm to four digits, so the whole region current comes from D.
 With CLK low, mst sits 15 mV below D (tt), which shows the input gate open in sleep. The tran and op

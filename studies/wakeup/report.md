@@ -44,151 +44,151 @@ cell, up or down, from its value as the main SLEEP crosses 50 % to the end of th
 ## Results
 
 Every figure is from one run of `python -m wakeup.run` (72 ngspice runs on
-8 workers in 5.9 min). Run folders are named relative to
+8 workers in 6.7 min). Run folders are named relative to
 `build/wakeup`. The sleep current limit is 2 times the headers' summed Ioff at
 slow_3p00V_125C from their datasheets (0.101 nA a `ug_hdr_x4`, 0.404 nA a `ug_hdr_x16`).
 
 | figure | Nt | corner | value | limit | verdict | worst at | run |
 |---|---|---|---|---|---|---|---|
-| `wakeup.trickle_t95_ns` | 1 | typ_3p30V_25C | 1.62 ns | 25 ns | meets | u_hdr_m0 | `nt1/typ_3p30V_25C/trickle` |
-| `wakeup.trickle_t95_ns` | 1 | slow_3p00V_125C | 2.1 ns | 25 ns | meets | u_hdr_m0 | `nt1/slow_3p00V_125C/trickle` |
-| `wakeup.trickle_t95_ns` | 1 | ff_3p60V_m40C | 1.16 ns |  | reported | sw_reg_2 | `nt1/ff_3p60V_m40C/trickle` |
-| `wakeup.trickle_t95_ns` | 2 | typ_3p30V_25C | 1.07 ns | 25 ns | meets | sw_reg_2 | `nt2/typ_3p30V_25C/trickle` |
-| `wakeup.trickle_t95_ns` | 2 | slow_3p00V_125C | 1.33 ns | 25 ns | meets | u_hdr_m0 | `nt2/slow_3p00V_125C/trickle` |
-| `wakeup.trickle_t95_ns` | 2 | ff_3p60V_m40C | 0.784 ns |  | reported | u_hdr_m0 | `nt2/ff_3p60V_m40C/trickle` |
-| `wakeup.trickle_t95_ns` | 3 | typ_3p30V_25C | 0.879 ns | 25 ns | meets | u_hdr_m0 | `nt3/typ_3p30V_25C/trickle` |
-| `wakeup.trickle_t95_ns` | 3 | slow_3p00V_125C | 1.07 ns | 25 ns | meets | u_hdr_m0 | `nt3/slow_3p00V_125C/trickle` |
-| `wakeup.trickle_t95_ns` | 3 | ff_3p60V_m40C | 0.657 ns |  | reported | u_hdr_m0 | `nt3/ff_3p60V_m40C/trickle` |
-| `wakeup.trickle_t95_ns` | 4 | typ_3p30V_25C | 0.783 ns | 25 ns | meets | u_hdr_m0 | `nt4/typ_3p30V_25C/trickle` |
-| `wakeup.trickle_t95_ns` | 4 | slow_3p00V_125C | 0.931 ns | 25 ns | meets | u_hdr_m0 | `nt4/slow_3p00V_125C/trickle` |
-| `wakeup.trickle_t95_ns` | 4 | ff_3p60V_m40C | 0.592 ns |  | reported | u_hdr_m0 | `nt4/ff_3p60V_m40C/trickle` |
-| `wakeup.t99_ns` | 1 | typ_3p30V_25C | 2.12 ns |  | reported | u_hdr_m0 | `nt1/typ_3p30V_25C/wakeup` |
-| `wakeup.t99_ns` | 1 | slow_3p00V_125C | 2.94 ns |  | reported | u_hdr_m0 | `nt1/slow_3p00V_125C/wakeup` |
-| `wakeup.t99_ns` | 1 | ff_3p60V_m40C | 1.5 ns |  | reported | u_hdr_m0 | `nt1/ff_3p60V_m40C/wakeup` |
-| `wakeup.t99_ns` | 2 | typ_3p30V_25C | 1.37 ns |  | reported | u_hdr_m0 | `nt2/typ_3p30V_25C/wakeup` |
-| `wakeup.t99_ns` | 2 | slow_3p00V_125C | 1.83 ns |  | reported | sw_reg_2 | `nt2/slow_3p00V_125C/wakeup` |
-| `wakeup.t99_ns` | 2 | ff_3p60V_m40C | 0.983 ns |  | reported | u_hdr_m0 | `nt2/ff_3p60V_m40C/wakeup` |
-| `wakeup.t99_ns` | 3 | typ_3p30V_25C | 1.11 ns |  | reported | u_hdr_m0 | `nt3/typ_3p30V_25C/wakeup` |
-| `wakeup.t99_ns` | 3 | slow_3p00V_125C | 1.46 ns |  | reported | u_hdr_m0 | `nt3/slow_3p00V_125C/wakeup` |
-| `wakeup.t99_ns` | 3 | ff_3p60V_m40C | 0.813 ns |  | reported | u_hdr_m0 | `nt3/ff_3p60V_m40C/wakeup` |
-| `wakeup.t99_ns` | 4 | typ_3p30V_25C | 0.983 ns |  | reported | u_hdr_m0 | `nt4/typ_3p30V_25C/wakeup` |
-| `wakeup.t99_ns` | 4 | slow_3p00V_125C | 1.27 ns |  | reported | u_hdr_m0 | `nt4/slow_3p00V_125C/wakeup` |
-| `wakeup.t99_ns` | 4 | ff_3p60V_m40C | 0.726 ns |  | reported | u_hdr_m0 | `nt4/ff_3p60V_m40C/wakeup` |
-| `wakeup.inrush_ma` | 1 | typ_3p30V_25C | 0.741 mA | 2 mA | meets |  | `nt1/typ_3p30V_25C/wakeup` |
-| `wakeup.inrush_ma` | 1 | slow_3p00V_125C | 0.396 mA |  | reported |  | `nt1/slow_3p00V_125C/wakeup` |
-| `wakeup.inrush_ma` | 1 | ff_3p60V_m40C | 1.29 mA |  | reported |  | `nt1/ff_3p60V_m40C/wakeup` |
-| `wakeup.inrush_ma` | 2 | typ_3p30V_25C | 1.27 mA | 2 mA | meets |  | `nt2/typ_3p30V_25C/wakeup` |
-| `wakeup.inrush_ma` | 2 | slow_3p00V_125C | 0.673 mA |  | reported |  | `nt2/slow_3p00V_125C/wakeup` |
-| `wakeup.inrush_ma` | 2 | ff_3p60V_m40C | 2.01 mA |  | reported |  | `nt2/ff_3p60V_m40C/wakeup` |
-| `wakeup.inrush_ma` | 3 | typ_3p30V_25C | 1.54 mA | 2 mA | meets |  | `nt3/typ_3p30V_25C/wakeup` |
-| `wakeup.inrush_ma` | 3 | slow_3p00V_125C | 0.879 mA |  | reported |  | `nt3/slow_3p00V_125C/wakeup` |
-| `wakeup.inrush_ma` | 3 | ff_3p60V_m40C | 2.58 mA |  | reported |  | `nt3/ff_3p60V_m40C/wakeup` |
-| `wakeup.inrush_ma` | 4 | typ_3p30V_25C | 1.98 mA | 2 mA | meets |  | `nt4/typ_3p30V_25C/wakeup` |
-| `wakeup.inrush_ma` | 4 | slow_3p00V_125C | 1.11 mA |  | reported |  | `nt4/slow_3p00V_125C/wakeup` |
-| `wakeup.inrush_ma` | 4 | ff_3p60V_m40C | 3.49 mA |  | reported |  | `nt4/ff_3p60V_m40C/wakeup` |
-| `wakeup.reset_inrush_ma` | 1 | typ_3p30V_25C | 0.846 mA | 2 mA | meets |  | `nt1/typ_3p30V_25C/reset` |
-| `wakeup.reset_inrush_ma` | 1 | slow_3p00V_125C | 0.521 mA |  | reported |  | `nt1/slow_3p00V_125C/reset` |
-| `wakeup.reset_inrush_ma` | 1 | ff_3p60V_m40C | 1.35 mA |  | reported |  | `nt1/ff_3p60V_m40C/reset` |
-| `wakeup.reset_inrush_ma` | 2 | typ_3p30V_25C | 1.26 mA | 2 mA | meets |  | `nt2/typ_3p30V_25C/reset` |
-| `wakeup.reset_inrush_ma` | 2 | slow_3p00V_125C | 0.665 mA |  | reported |  | `nt2/slow_3p00V_125C/reset` |
-| `wakeup.reset_inrush_ma` | 2 | ff_3p60V_m40C | 2 mA |  | reported |  | `nt2/ff_3p60V_m40C/reset` |
-| `wakeup.reset_inrush_ma` | 3 | typ_3p30V_25C | 1.54 mA | 2 mA | meets |  | `nt3/typ_3p30V_25C/reset` |
-| `wakeup.reset_inrush_ma` | 3 | slow_3p00V_125C | 0.89 mA |  | reported |  | `nt3/slow_3p00V_125C/reset` |
-| `wakeup.reset_inrush_ma` | 3 | ff_3p60V_m40C | 2.6 mA |  | reported |  | `nt3/ff_3p60V_m40C/reset` |
-| `wakeup.reset_inrush_ma` | 4 | typ_3p30V_25C | 1.98 mA | 2 mA | meets |  | `nt4/typ_3p30V_25C/reset` |
-| `wakeup.reset_inrush_ma` | 4 | slow_3p00V_125C | 1.13 mA |  | reported |  | `nt4/slow_3p00V_125C/reset` |
-| `wakeup.reset_inrush_ma` | 4 | ff_3p60V_m40C | 3.51 mA |  | reported |  | `nt4/ff_3p60V_m40C/reset` |
-| `wakeup.main_step_mv` | 1 | typ_3p30V_25C | 32.3 mV |  | reported | u_hdr_m0 | `nt1/typ_3p30V_25C/wakeup` |
-| `wakeup.main_step_mv` | 1 | slow_3p00V_125C | 29.2 mV |  | reported | u_hdr_m0 | `nt1/slow_3p00V_125C/wakeup` |
-| `wakeup.main_step_mv` | 1 | ff_3p60V_m40C | 34.4 mV |  | reported | u_hdr_m0 | `nt1/ff_3p60V_m40C/wakeup` |
-| `wakeup.main_step_mv` | 2 | typ_3p30V_25C | 26.5 mV |  | reported | u_hdr_m0 | `nt2/typ_3p30V_25C/wakeup` |
-| `wakeup.main_step_mv` | 2 | slow_3p00V_125C | 24.3 mV |  | reported | u_hdr_m0 | `nt2/slow_3p00V_125C/wakeup` |
-| `wakeup.main_step_mv` | 2 | ff_3p60V_m40C | 27.9 mV |  | reported | u_hdr_m0 | `nt2/ff_3p60V_m40C/wakeup` |
-| `wakeup.main_step_mv` | 3 | typ_3p30V_25C | 22.6 mV |  | reported | u_hdr_m0 | `nt3/typ_3p30V_25C/wakeup` |
-| `wakeup.main_step_mv` | 3 | slow_3p00V_125C | 20.8 mV |  | reported | u_hdr_m0 | `nt3/slow_3p00V_125C/wakeup` |
-| `wakeup.main_step_mv` | 3 | ff_3p60V_m40C | 23.6 mV |  | reported | u_hdr_m0 | `nt3/ff_3p60V_m40C/wakeup` |
-| `wakeup.main_step_mv` | 4 | typ_3p30V_25C | 19.8 mV |  | reported | u_hdr_m0 | `nt4/typ_3p30V_25C/wakeup` |
-| `wakeup.main_step_mv` | 4 | slow_3p00V_125C | 18.2 mV |  | reported | u_hdr_m0 | `nt4/slow_3p00V_125C/wakeup` |
-| `wakeup.main_step_mv` | 4 | ff_3p60V_m40C | 20.7 mV |  | reported | u_hdr_m0 | `nt4/ff_3p60V_m40C/wakeup` |
-| `droop.vddv_min_mv` | 1 | typ_3p30V_25C | 90.7 mV |  | reported | sw_reg_3 | `nt1/typ_3p30V_25C/droop` |
-| `droop.vddv_min_mv` | 1 | slow_3p00V_125C | 92.5 mV | 150 mV | meets | sw_reg_3 | `nt1/slow_3p00V_125C/droop` |
-| `droop.vddv_min_mv` | 1 | ff_3p60V_m40C | 103 mV |  | reported | sw_reg_3 | `nt1/ff_3p60V_m40C/droop` |
-| `droop.vddv_min_mv` | 2 | typ_3p30V_25C | 81.9 mV |  | reported | sw_reg_3 | `nt2/typ_3p30V_25C/droop` |
-| `droop.vddv_min_mv` | 2 | slow_3p00V_125C | 83.1 mV | 150 mV | meets | sw_reg_3 | `nt2/slow_3p00V_125C/droop` |
-| `droop.vddv_min_mv` | 2 | ff_3p60V_m40C | 91.9 mV |  | reported | sw_reg_3 | `nt2/ff_3p60V_m40C/droop` |
-| `droop.vddv_min_mv` | 3 | typ_3p30V_25C | 74.8 mV |  | reported | sw_reg_3 | `nt3/typ_3p30V_25C/droop` |
-| `droop.vddv_min_mv` | 3 | slow_3p00V_125C | 66.5 mV | 150 mV | meets | sw_reg_3 | `nt3/slow_3p00V_125C/droop` |
-| `droop.vddv_min_mv` | 3 | ff_3p60V_m40C | 83.4 mV |  | reported | sw_reg_3 | `nt3/ff_3p60V_m40C/droop` |
-| `droop.vddv_min_mv` | 4 | typ_3p30V_25C | 66.1 mV |  | reported | sw_reg_0 | `nt4/typ_3p30V_25C/droop` |
-| `droop.vddv_min_mv` | 4 | slow_3p00V_125C | 61.4 mV | 150 mV | meets | sw_reg_0 | `nt4/slow_3p00V_125C/droop` |
-| `droop.vddv_min_mv` | 4 | ff_3p60V_m40C | 76.6 mV |  | reported | sw_reg_3 | `nt4/ff_3p60V_m40C/droop` |
-| `region_sleep.vdd_na` | 1 | typ_3p30V_25C | 0.00326 nA |  | reported |  | `nt1/typ_3p30V_25C/sleep` |
+| `wakeup.trickle_t95_ns` | 1 | typ_3p30V_25C | 1.58 ns | 25 ns | meets | u_hdr_m0 | `nt1/typ_3p30V_25C/trickle` |
+| `wakeup.trickle_t95_ns` | 1 | slow_3p00V_125C | 2.05 ns | 25 ns | meets | u_hdr_m0 | `nt1/slow_3p00V_125C/trickle` |
+| `wakeup.trickle_t95_ns` | 1 | ff_3p60V_m40C | 1.14 ns |  | reported | u_hdr_m0 | `nt1/ff_3p60V_m40C/trickle` |
+| `wakeup.trickle_t95_ns` | 2 | typ_3p30V_25C | 1.05 ns | 25 ns | meets | u_hdr_m0 | `nt2/typ_3p30V_25C/trickle` |
+| `wakeup.trickle_t95_ns` | 2 | slow_3p00V_125C | 1.3 ns | 25 ns | meets | u_hdr_m0 | `nt2/slow_3p00V_125C/trickle` |
+| `wakeup.trickle_t95_ns` | 2 | ff_3p60V_m40C | 0.773 ns |  | reported | u_hdr_m0 | `nt2/ff_3p60V_m40C/trickle` |
+| `wakeup.trickle_t95_ns` | 3 | typ_3p30V_25C | 0.867 ns | 25 ns | meets | u_hdr_m0 | `nt3/typ_3p30V_25C/trickle` |
+| `wakeup.trickle_t95_ns` | 3 | slow_3p00V_125C | 1.05 ns | 25 ns | meets | u_hdr_m0 | `nt3/slow_3p00V_125C/trickle` |
+| `wakeup.trickle_t95_ns` | 3 | ff_3p60V_m40C | 0.65 ns |  | reported | u_hdr_m0 | `nt3/ff_3p60V_m40C/trickle` |
+| `wakeup.trickle_t95_ns` | 4 | typ_3p30V_25C | 0.775 ns | 25 ns | meets | u_hdr_m0 | `nt4/typ_3p30V_25C/trickle` |
+| `wakeup.trickle_t95_ns` | 4 | slow_3p00V_125C | 0.92 ns | 25 ns | meets | sw_reg_5 | `nt4/slow_3p00V_125C/trickle` |
+| `wakeup.trickle_t95_ns` | 4 | ff_3p60V_m40C | 0.588 ns |  | reported | u_hdr_m0 | `nt4/ff_3p60V_m40C/trickle` |
+| `wakeup.t99_ns` | 1 | typ_3p30V_25C | 50.4 ns |  | reported | u_hdr_m0 | `nt1/typ_3p30V_25C/wakeup` |
+| `wakeup.t99_ns` | 1 | slow_3p00V_125C | 2.89 ns |  | reported | u_hdr_m0 | `nt1/slow_3p00V_125C/wakeup` |
+| `wakeup.t99_ns` | 1 | ff_3p60V_m40C | 1.47 ns |  | reported | u_hdr_m0 | `nt1/ff_3p60V_m40C/wakeup` |
+| `wakeup.t99_ns` | 2 | typ_3p30V_25C | 1.34 ns |  | reported | sw_reg_5 | `nt2/typ_3p30V_25C/wakeup` |
+| `wakeup.t99_ns` | 2 | slow_3p00V_125C | 1.79 ns |  | reported | u_hdr_m0 | `nt2/slow_3p00V_125C/wakeup` |
+| `wakeup.t99_ns` | 2 | ff_3p60V_m40C | 0.971 ns |  | reported | u_hdr_m0 | `nt2/ff_3p60V_m40C/wakeup` |
+| `wakeup.t99_ns` | 3 | typ_3p30V_25C | 1.1 ns |  | reported | u_hdr_m0 | `nt3/typ_3p30V_25C/wakeup` |
+| `wakeup.t99_ns` | 3 | slow_3p00V_125C | 1.43 ns |  | reported | sw_reg_5 | `nt3/slow_3p00V_125C/wakeup` |
+| `wakeup.t99_ns` | 3 | ff_3p60V_m40C | 0.804 ns |  | reported | u_hdr_m0 | `nt3/ff_3p60V_m40C/wakeup` |
+| `wakeup.t99_ns` | 4 | typ_3p30V_25C | 0.972 ns |  | reported | u_hdr_m0 | `nt4/typ_3p30V_25C/wakeup` |
+| `wakeup.t99_ns` | 4 | slow_3p00V_125C | 1.25 ns |  | reported | sw_reg_5 | `nt4/slow_3p00V_125C/wakeup` |
+| `wakeup.t99_ns` | 4 | ff_3p60V_m40C | 0.721 ns |  | reported | u_hdr_m0 | `nt4/ff_3p60V_m40C/wakeup` |
+| `wakeup.inrush_ma` | 1 | typ_3p30V_25C | 0.744 mA | 2 mA | meets |  | `nt1/typ_3p30V_25C/wakeup` |
+| `wakeup.inrush_ma` | 1 | slow_3p00V_125C | 0.401 mA |  | reported |  | `nt1/slow_3p00V_125C/wakeup` |
+| `wakeup.inrush_ma` | 1 | ff_3p60V_m40C | 1.26 mA |  | reported |  | `nt1/ff_3p60V_m40C/wakeup` |
+| `wakeup.inrush_ma` | 2 | typ_3p30V_25C | 1.21 mA | 2 mA | meets |  | `nt2/typ_3p30V_25C/wakeup` |
+| `wakeup.inrush_ma` | 2 | slow_3p00V_125C | 0.649 mA |  | reported |  | `nt2/slow_3p00V_125C/wakeup` |
+| `wakeup.inrush_ma` | 2 | ff_3p60V_m40C | 2.04 mA |  | reported |  | `nt2/ff_3p60V_m40C/wakeup` |
+| `wakeup.inrush_ma` | 3 | typ_3p30V_25C | 1.56 mA | 2 mA | meets |  | `nt3/typ_3p30V_25C/wakeup` |
+| `wakeup.inrush_ma` | 3 | slow_3p00V_125C | 0.936 mA |  | reported |  | `nt3/slow_3p00V_125C/wakeup` |
+| `wakeup.inrush_ma` | 3 | ff_3p60V_m40C | 2.57 mA |  | reported |  | `nt3/ff_3p60V_m40C/wakeup` |
+| `wakeup.inrush_ma` | 4 | typ_3p30V_25C | 1.99 mA | 2 mA | meets |  | `nt4/typ_3p30V_25C/wakeup` |
+| `wakeup.inrush_ma` | 4 | slow_3p00V_125C | 1.22 mA |  | reported |  | `nt4/slow_3p00V_125C/wakeup` |
+| `wakeup.inrush_ma` | 4 | ff_3p60V_m40C | 3.56 mA |  | reported |  | `nt4/ff_3p60V_m40C/wakeup` |
+| `wakeup.reset_inrush_ma` | 1 | typ_3p30V_25C | 0.973 mA | 2 mA | meets |  | `nt1/typ_3p30V_25C/reset` |
+| `wakeup.reset_inrush_ma` | 1 | slow_3p00V_125C | 0.549 mA |  | reported |  | `nt1/slow_3p00V_125C/reset` |
+| `wakeup.reset_inrush_ma` | 1 | ff_3p60V_m40C | 1.51 mA |  | reported |  | `nt1/ff_3p60V_m40C/reset` |
+| `wakeup.reset_inrush_ma` | 2 | typ_3p30V_25C | 1.22 mA | 2 mA | meets |  | `nt2/typ_3p30V_25C/reset` |
+| `wakeup.reset_inrush_ma` | 2 | slow_3p00V_125C | 0.643 mA |  | reported |  | `nt2/slow_3p00V_125C/reset` |
+| `wakeup.reset_inrush_ma` | 2 | ff_3p60V_m40C | 2.02 mA |  | reported |  | `nt2/ff_3p60V_m40C/reset` |
+| `wakeup.reset_inrush_ma` | 3 | typ_3p30V_25C | 1.57 mA | 2 mA | meets |  | `nt3/typ_3p30V_25C/reset` |
+| `wakeup.reset_inrush_ma` | 3 | slow_3p00V_125C | 0.967 mA |  | reported |  | `nt3/slow_3p00V_125C/reset` |
+| `wakeup.reset_inrush_ma` | 3 | ff_3p60V_m40C | 2.55 mA |  | reported |  | `nt3/ff_3p60V_m40C/reset` |
+| `wakeup.reset_inrush_ma` | 4 | typ_3p30V_25C | 2 mA | 2 mA | fails |  | `nt4/typ_3p30V_25C/reset` |
+| `wakeup.reset_inrush_ma` | 4 | slow_3p00V_125C | 1.23 mA |  | reported |  | `nt4/slow_3p00V_125C/reset` |
+| `wakeup.reset_inrush_ma` | 4 | ff_3p60V_m40C | 3.58 mA |  | reported |  | `nt4/ff_3p60V_m40C/reset` |
+| `wakeup.main_step_mv` | 1 | typ_3p30V_25C | 33 mV |  | reported | u_hdr_m0 | `nt1/typ_3p30V_25C/wakeup` |
+| `wakeup.main_step_mv` | 1 | slow_3p00V_125C | 29.6 mV |  | reported | u_hdr_m0 | `nt1/slow_3p00V_125C/wakeup` |
+| `wakeup.main_step_mv` | 1 | ff_3p60V_m40C | 35.3 mV |  | reported | u_hdr_m0 | `nt1/ff_3p60V_m40C/wakeup` |
+| `wakeup.main_step_mv` | 2 | typ_3p30V_25C | 27.1 mV |  | reported | u_hdr_m0 | `nt2/typ_3p30V_25C/wakeup` |
+| `wakeup.main_step_mv` | 2 | slow_3p00V_125C | 24.6 mV |  | reported | u_hdr_m0 | `nt2/slow_3p00V_125C/wakeup` |
+| `wakeup.main_step_mv` | 2 | ff_3p60V_m40C | 28.7 mV |  | reported | u_hdr_m0 | `nt2/ff_3p60V_m40C/wakeup` |
+| `wakeup.main_step_mv` | 3 | typ_3p30V_25C | 23.1 mV |  | reported | u_hdr_m0 | `nt3/typ_3p30V_25C/wakeup` |
+| `wakeup.main_step_mv` | 3 | slow_3p00V_125C | 21.1 mV |  | reported | u_hdr_m0 | `nt3/slow_3p00V_125C/wakeup` |
+| `wakeup.main_step_mv` | 3 | ff_3p60V_m40C | 24.4 mV |  | reported | u_hdr_m0 | `nt3/ff_3p60V_m40C/wakeup` |
+| `wakeup.main_step_mv` | 4 | typ_3p30V_25C | 20.3 mV |  | reported | u_hdr_m0 | `nt4/typ_3p30V_25C/wakeup` |
+| `wakeup.main_step_mv` | 4 | slow_3p00V_125C | 18.6 mV |  | reported | u_hdr_m0 | `nt4/slow_3p00V_125C/wakeup` |
+| `wakeup.main_step_mv` | 4 | ff_3p60V_m40C | 21.4 mV |  | reported | u_hdr_m0 | `nt4/ff_3p60V_m40C/wakeup` |
+| `droop.vddv_min_mv` | 1 | typ_3p30V_25C | 105 mV |  | reported | sw_reg_0 | `nt1/typ_3p30V_25C/droop` |
+| `droop.vddv_min_mv` | 1 | slow_3p00V_125C | 95.1 mV | 150 mV | meets | sw_reg_0 | `nt1/slow_3p00V_125C/droop` |
+| `droop.vddv_min_mv` | 1 | ff_3p60V_m40C | 116 mV |  | reported | sw_reg_0 | `nt1/ff_3p60V_m40C/droop` |
+| `droop.vddv_min_mv` | 2 | typ_3p30V_25C | 94.5 mV |  | reported | sw_reg_0 | `nt2/typ_3p30V_25C/droop` |
+| `droop.vddv_min_mv` | 2 | slow_3p00V_125C | 84.3 mV | 150 mV | meets | sw_reg_0 | `nt2/slow_3p00V_125C/droop` |
+| `droop.vddv_min_mv` | 2 | ff_3p60V_m40C | 104 mV |  | reported | sw_reg_0 | `nt2/ff_3p60V_m40C/droop` |
+| `droop.vddv_min_mv` | 3 | typ_3p30V_25C | 82.9 mV |  | reported | sw_reg_0 | `nt3/typ_3p30V_25C/droop` |
+| `droop.vddv_min_mv` | 3 | slow_3p00V_125C | 83 mV | 150 mV | meets | sw_reg_0 | `nt3/slow_3p00V_125C/droop` |
+| `droop.vddv_min_mv` | 3 | ff_3p60V_m40C | 94.5 mV |  | reported | sw_reg_0 | `nt3/ff_3p60V_m40C/droop` |
+| `droop.vddv_min_mv` | 4 | typ_3p30V_25C | 79.7 mV |  | reported | sw_reg_0 | `nt4/typ_3p30V_25C/droop` |
+| `droop.vddv_min_mv` | 4 | slow_3p00V_125C | 71.4 mV | 150 mV | meets | sw_reg_0 | `nt4/slow_3p00V_125C/droop` |
+| `droop.vddv_min_mv` | 4 | ff_3p60V_m40C | 87 mV |  | reported | sw_reg_0 | `nt4/ff_3p60V_m40C/droop` |
+| `region_sleep.vdd_na` | 1 | typ_3p30V_25C | 0.00329 nA |  | reported |  | `nt1/typ_3p30V_25C/sleep` |
 | `region_sleep.vdd_na` | 1 | slow_3p00V_125C | 0.839 nA | 1.82 nA | meets |  | `nt1/slow_3p00V_125C/sleep` |
 | `region_sleep.vdd_na` | 1 | ff_3p60V_m40C | 0.0129 nA |  | reported |  | `nt1/ff_3p60V_m40C/sleep` |
-| `region_sleep.vdd_na` | 2 | typ_3p30V_25C | 0.0036 nA |  | reported |  | `nt2/typ_3p30V_25C/sleep` |
-| `region_sleep.vdd_na` | 2 | slow_3p00V_125C | 0.876 nA | 2.02 nA | meets |  | `nt2/slow_3p00V_125C/sleep` |
-| `region_sleep.vdd_na` | 2 | ff_3p60V_m40C | 0.0137 nA |  | reported |  | `nt2/ff_3p60V_m40C/sleep` |
-| `region_sleep.vdd_na` | 3 | typ_3p30V_25C | 0.004 nA |  | reported |  | `nt3/typ_3p30V_25C/sleep` |
-| `region_sleep.vdd_na` | 3 | slow_3p00V_125C | 0.911 nA | 2.22 nA | meets |  | `nt3/slow_3p00V_125C/sleep` |
-| `region_sleep.vdd_na` | 3 | ff_3p60V_m40C | 0.0146 nA |  | reported |  | `nt3/ff_3p60V_m40C/sleep` |
-| `region_sleep.vdd_na` | 4 | typ_3p30V_25C | 0.00428 nA |  | reported |  | `nt4/typ_3p30V_25C/sleep` |
-| `region_sleep.vdd_na` | 4 | slow_3p00V_125C | 0.946 nA | 2.42 nA | meets |  | `nt4/slow_3p00V_125C/sleep` |
+| `region_sleep.vdd_na` | 2 | typ_3p30V_25C | 0.00364 nA |  | reported |  | `nt2/typ_3p30V_25C/sleep` |
+| `region_sleep.vdd_na` | 2 | slow_3p00V_125C | 0.875 nA | 2.02 nA | meets |  | `nt2/slow_3p00V_125C/sleep` |
+| `region_sleep.vdd_na` | 2 | ff_3p60V_m40C | 0.0138 nA |  | reported |  | `nt2/ff_3p60V_m40C/sleep` |
+| `region_sleep.vdd_na` | 3 | typ_3p30V_25C | 0.00405 nA |  | reported |  | `nt3/typ_3p30V_25C/sleep` |
+| `region_sleep.vdd_na` | 3 | slow_3p00V_125C | 0.91 nA | 2.22 nA | meets |  | `nt3/slow_3p00V_125C/sleep` |
+| `region_sleep.vdd_na` | 3 | ff_3p60V_m40C | 0.0147 nA |  | reported |  | `nt3/ff_3p60V_m40C/sleep` |
+| `region_sleep.vdd_na` | 4 | typ_3p30V_25C | 0.00421 nA |  | reported |  | `nt4/typ_3p30V_25C/sleep` |
+| `region_sleep.vdd_na` | 4 | slow_3p00V_125C | 0.945 nA | 2.42 nA | meets |  | `nt4/slow_3p00V_125C/sleep` |
 | `region_sleep.vdd_na` | 4 | ff_3p60V_m40C | 0.0154 nA |  | reported |  | `nt4/ff_3p60V_m40C/sleep` |
-| `region_sleep.input_pa` | 1 | typ_3p30V_25C | 0.338 pA | 1000 pA | meets | SW_RST_B | `nt1/typ_3p30V_25C/sleep` |
-| `region_sleep.input_pa` | 1 | slow_3p00V_125C | 36.1 pA | 1000 pA | meets | SW_RST_B | `nt1/slow_3p00V_125C/sleep` |
-| `region_sleep.input_pa` | 1 | ff_3p60V_m40C | 1.38 pA |  | reported | SW_RST_B | `nt1/ff_3p60V_m40C/sleep` |
-| `region_sleep.input_pa` | 2 | typ_3p30V_25C | 0.355 pA | 1000 pA | meets | SW_RST_B | `nt2/typ_3p30V_25C/sleep` |
-| `region_sleep.input_pa` | 2 | slow_3p00V_125C | 36.8 pA | 1000 pA | meets | SW_RST_B | `nt2/slow_3p00V_125C/sleep` |
-| `region_sleep.input_pa` | 2 | ff_3p60V_m40C | 1.43 pA |  | reported | SW_RST_B | `nt2/ff_3p60V_m40C/sleep` |
-| `region_sleep.input_pa` | 3 | typ_3p30V_25C | 0.369 pA | 1000 pA | meets | SW_RST_B | `nt3/typ_3p30V_25C/sleep` |
-| `region_sleep.input_pa` | 3 | slow_3p00V_125C | 37.4 pA | 1000 pA | meets | SW_RST_B | `nt3/slow_3p00V_125C/sleep` |
-| `region_sleep.input_pa` | 3 | ff_3p60V_m40C | 1.47 pA |  | reported | SW_RST_B | `nt3/ff_3p60V_m40C/sleep` |
-| `region_sleep.input_pa` | 4 | typ_3p30V_25C | 0.383 pA | 1000 pA | meets | SW_RST_B | `nt4/typ_3p30V_25C/sleep` |
-| `region_sleep.input_pa` | 4 | slow_3p00V_125C | 37.9 pA | 1000 pA | meets | SW_RST_B | `nt4/slow_3p00V_125C/sleep` |
-| `region_sleep.input_pa` | 4 | ff_3p60V_m40C | 1.51 pA |  | reported | SW_RST_B | `nt4/ff_3p60V_m40C/sleep` |
-| `region_sleep.vddv_mv` | 1 | typ_3p30V_25C | 1.62 mV |  | reported | sw_reg_0 | `nt1/typ_3p30V_25C/sleep` |
-| `region_sleep.vddv_mv` | 1 | slow_3p00V_125C | 301 mV |  | reported | sw_reg_0 | `nt1/slow_3p00V_125C/sleep` |
-| `region_sleep.vddv_mv` | 1 | ff_3p60V_m40C | 6.98 mV |  | reported | sw_reg_0 | `nt1/ff_3p60V_m40C/sleep` |
-| `region_sleep.vddv_mv` | 2 | typ_3p30V_25C | 1.7 mV |  | reported | sw_reg_0 | `nt2/typ_3p30V_25C/sleep` |
-| `region_sleep.vddv_mv` | 2 | slow_3p00V_125C | 307 mV |  | reported | sw_reg_0 | `nt2/slow_3p00V_125C/sleep` |
-| `region_sleep.vddv_mv` | 2 | ff_3p60V_m40C | 7.22 mV |  | reported | sw_reg_0 | `nt2/ff_3p60V_m40C/sleep` |
-| `region_sleep.vddv_mv` | 3 | typ_3p30V_25C | 1.77 mV |  | reported | sw_reg_0 | `nt3/typ_3p30V_25C/sleep` |
-| `region_sleep.vddv_mv` | 3 | slow_3p00V_125C | 313 mV |  | reported | sw_reg_0 | `nt3/slow_3p00V_125C/sleep` |
-| `region_sleep.vddv_mv` | 3 | ff_3p60V_m40C | 7.45 mV |  | reported | sw_reg_0 | `nt3/ff_3p60V_m40C/sleep` |
-| `region_sleep.vddv_mv` | 4 | typ_3p30V_25C | 1.83 mV |  | reported | sw_reg_0 | `nt4/typ_3p30V_25C/sleep` |
-| `region_sleep.vddv_mv` | 4 | slow_3p00V_125C | 317 mV |  | reported | sw_reg_0 | `nt4/slow_3p00V_125C/sleep` |
-| `region_sleep.vddv_mv` | 4 | ff_3p60V_m40C | 7.65 mV |  | reported | sw_reg_0 | `nt4/ff_3p60V_m40C/sleep` |
-| `region_sleep.entered_vddv_mv` | 1 | typ_3p30V_25C | 3327 mV |  | reported | u_hdr_m0 | `nt1/typ_3p30V_25C/entered` |
-| `region_sleep.entered_vddv_mv` | 1 | slow_3p00V_125C | 2998 mV |  | reported | sw_reg_0 | `nt1/slow_3p00V_125C/entered` |
-| `region_sleep.entered_vddv_mv` | 1 | ff_3p60V_m40C | 3627 mV |  | reported | u_hdr_m0 | `nt1/ff_3p60V_m40C/entered` |
-| `region_sleep.entered_vddv_mv` | 2 | typ_3p30V_25C | 3326 mV |  | reported | sw_reg_3 | `nt2/typ_3p30V_25C/entered` |
-| `region_sleep.entered_vddv_mv` | 2 | slow_3p00V_125C | 2995 mV |  | reported | u_hdr_t0 | `nt2/slow_3p00V_125C/entered` |
-| `region_sleep.entered_vddv_mv` | 2 | ff_3p60V_m40C | 3619 mV |  | reported | sw_reg_2 | `nt2/ff_3p60V_m40C/entered` |
+| `region_sleep.input_pa` | 1 | typ_3p30V_25C | 0.343 pA | 1000 pA | meets | SW_RST_B | `nt1/typ_3p30V_25C/sleep` |
+| `region_sleep.input_pa` | 1 | slow_3p00V_125C | 36.3 pA | 1000 pA | meets | SW_RST_B | `nt1/slow_3p00V_125C/sleep` |
+| `region_sleep.input_pa` | 1 | ff_3p60V_m40C | 1.39 pA |  | reported | SW_RST_B | `nt1/ff_3p60V_m40C/sleep` |
+| `region_sleep.input_pa` | 2 | typ_3p30V_25C | 0.36 pA | 1000 pA | meets | SW_RST_B | `nt2/typ_3p30V_25C/sleep` |
+| `region_sleep.input_pa` | 2 | slow_3p00V_125C | 36.9 pA | 1000 pA | meets | SW_RST_B | `nt2/slow_3p00V_125C/sleep` |
+| `region_sleep.input_pa` | 2 | ff_3p60V_m40C | 1.44 pA |  | reported | SW_RST_B | `nt2/ff_3p60V_m40C/sleep` |
+| `region_sleep.input_pa` | 3 | typ_3p30V_25C | 0.374 pA | 1000 pA | meets | SW_RST_B | `nt3/typ_3p30V_25C/sleep` |
+| `region_sleep.input_pa` | 3 | slow_3p00V_125C | 37.5 pA | 1000 pA | meets | SW_RST_B | `nt3/slow_3p00V_125C/sleep` |
+| `region_sleep.input_pa` | 3 | ff_3p60V_m40C | 1.48 pA |  | reported | SW_RST_B | `nt3/ff_3p60V_m40C/sleep` |
+| `region_sleep.input_pa` | 4 | typ_3p30V_25C | 0.388 pA | 1000 pA | meets | SW_RST_B | `nt4/typ_3p30V_25C/sleep` |
+| `region_sleep.input_pa` | 4 | slow_3p00V_125C | 38.1 pA | 1000 pA | meets | SW_RST_B | `nt4/slow_3p00V_125C/sleep` |
+| `region_sleep.input_pa` | 4 | ff_3p60V_m40C | 1.52 pA |  | reported | SW_RST_B | `nt4/ff_3p60V_m40C/sleep` |
+| `region_sleep.vddv_mv` | 1 | typ_3p30V_25C | 1.64 mV |  | reported | sw_reg_0 | `nt1/typ_3p30V_25C/sleep` |
+| `region_sleep.vddv_mv` | 1 | slow_3p00V_125C | 304 mV |  | reported | sw_reg_0 | `nt1/slow_3p00V_125C/sleep` |
+| `region_sleep.vddv_mv` | 1 | ff_3p60V_m40C | 7.06 mV |  | reported | sw_reg_0 | `nt1/ff_3p60V_m40C/sleep` |
+| `region_sleep.vddv_mv` | 2 | typ_3p30V_25C | 1.72 mV |  | reported | sw_reg_0 | `nt2/typ_3p30V_25C/sleep` |
+| `region_sleep.vddv_mv` | 2 | slow_3p00V_125C | 310 mV |  | reported | sw_reg_0 | `nt2/slow_3p00V_125C/sleep` |
+| `region_sleep.vddv_mv` | 2 | ff_3p60V_m40C | 7.3 mV |  | reported | sw_reg_0 | `nt2/ff_3p60V_m40C/sleep` |
+| `region_sleep.vddv_mv` | 3 | typ_3p30V_25C | 1.79 mV |  | reported | sw_reg_0 | `nt3/typ_3p30V_25C/sleep` |
+| `region_sleep.vddv_mv` | 3 | slow_3p00V_125C | 316 mV |  | reported | sw_reg_0 | `nt3/slow_3p00V_125C/sleep` |
+| `region_sleep.vddv_mv` | 3 | ff_3p60V_m40C | 7.52 mV |  | reported | sw_reg_0 | `nt3/ff_3p60V_m40C/sleep` |
+| `region_sleep.vddv_mv` | 4 | typ_3p30V_25C | 1.85 mV |  | reported | sw_reg_0 | `nt4/typ_3p30V_25C/sleep` |
+| `region_sleep.vddv_mv` | 4 | slow_3p00V_125C | 321 mV |  | reported | sw_reg_0 | `nt4/slow_3p00V_125C/sleep` |
+| `region_sleep.vddv_mv` | 4 | ff_3p60V_m40C | 7.72 mV |  | reported | sw_reg_0 | `nt4/ff_3p60V_m40C/sleep` |
+| `region_sleep.entered_vddv_mv` | 1 | typ_3p30V_25C | 3330 mV |  | reported | u_hdr_m0 | `nt1/typ_3p30V_25C/entered` |
+| `region_sleep.entered_vddv_mv` | 1 | slow_3p00V_125C | 2995 mV |  | reported | sw_reg_0 | `nt1/slow_3p00V_125C/entered` |
+| `region_sleep.entered_vddv_mv` | 1 | ff_3p60V_m40C | 3624 mV |  | reported | sw_reg_0 | `nt1/ff_3p60V_m40C/entered` |
+| `region_sleep.entered_vddv_mv` | 2 | typ_3p30V_25C | 3327 mV |  | reported | u_hdr_m0 | `nt2/typ_3p30V_25C/entered` |
+| `region_sleep.entered_vddv_mv` | 2 | slow_3p00V_125C | 2995 mV |  | reported | sw_reg_0 | `nt2/slow_3p00V_125C/entered` |
+| `region_sleep.entered_vddv_mv` | 2 | ff_3p60V_m40C | 3619 mV |  | reported | sw_reg_0 | `nt2/ff_3p60V_m40C/entered` |
 | `region_sleep.entered_vddv_mv` | 3 | typ_3p30V_25C | 3327 mV |  | reported | u_hdr_m0 | `nt3/typ_3p30V_25C/entered` |
 | `region_sleep.entered_vddv_mv` | 3 | slow_3p00V_125C | 2995 mV |  | reported | u_hdr_t0 | `nt3/slow_3p00V_125C/entered` |
 | `region_sleep.entered_vddv_mv` | 3 | ff_3p60V_m40C | 3620 mV |  | reported | sw_reg_0 | `nt3/ff_3p60V_m40C/entered` |
 | `region_sleep.entered_vddv_mv` | 4 | typ_3p30V_25C | 3328 mV |  | reported | u_hdr_m0 | `nt4/typ_3p30V_25C/entered` |
-| `region_sleep.entered_vddv_mv` | 4 | slow_3p00V_125C | 2996 mV |  | reported | u_hdr_t0 | `nt4/slow_3p00V_125C/entered` |
+| `region_sleep.entered_vddv_mv` | 4 | slow_3p00V_125C | 2994 mV |  | reported | u_hdr_m0 | `nt4/slow_3p00V_125C/entered` |
 | `region_sleep.entered_vddv_mv` | 4 | ff_3p60V_m40C | 3621 mV |  | reported | sw_reg_0 | `nt4/ff_3p60V_m40C/entered` |
 
 Checks of the stimulus and the operating state:
 
 | Nt | corner | main delay in reset (ns) | reset SLEEP gap to CLK (ns) | average VDD current at 40 MHz (uA) | DIN toggles | VDDV drift over the last 1 us asleep (mV) |
 |---|---|---|---|---|---|---|
-| 1 | typ_3p30V_25C | 27.00 | 0.00 | 23.49 | 1 | 0.162 |
-| 1 | slow_3p00V_125C | 27.00 | 0.00 | 21.41 | 1 | 29.621 |
-| 1 | ff_3p60V_m40C | 27.00 | 0.00 | 29.35 | 1 | 0.694 |
-| 2 | typ_3p30V_25C | 27.00 | 0.00 | 23.53 | 1 | 0.170 |
-| 2 | slow_3p00V_125C | 27.00 | 0.00 | 21.10 | 1 | 30.176 |
-| 2 | ff_3p60V_m40C | 27.00 | 0.00 | 29.42 | 1 | 0.718 |
-| 3 | typ_3p30V_25C | 27.00 | 0.00 | 23.56 | 1 | 0.177 |
-| 3 | slow_3p00V_125C | 27.00 | 0.00 | 19.79 | 1 | 30.678 |
-| 3 | ff_3p60V_m40C | 27.00 | 0.00 | 29.47 | 1 | 0.740 |
-| 4 | typ_3p30V_25C | 27.00 | 0.00 | 22.09 | 1 | 0.183 |
-| 4 | slow_3p00V_125C | 27.00 | 0.00 | 19.81 | 1 | 31.133 |
-| 4 | ff_3p60V_m40C | 27.00 | 0.00 | 29.52 | 1 | 0.760 |
+| 1 | typ_3p30V_25C | 27.00 | 0.00 | 24.51 | 1 | 0.164 |
+| 1 | slow_3p00V_125C | 27.00 | 0.00 | 21.41 | 1 | 29.957 |
+| 1 | ff_3p60V_m40C | 27.00 | 0.00 | 30.95 | 1 | 0.701 |
+| 2 | typ_3p30V_25C | 27.00 | 0.00 | 24.56 | 1 | 0.172 |
+| 2 | slow_3p00V_125C | 27.00 | 0.00 | 20.46 | 1 | 30.503 |
+| 2 | ff_3p60V_m40C | 27.00 | 0.00 | 31.04 | 1 | 0.726 |
+| 3 | typ_3p30V_25C | 27.00 | 0.00 | 23.19 | 1 | 0.179 |
+| 3 | slow_3p00V_125C | 27.00 | 0.00 | 21.37 | 1 | 30.995 |
+| 3 | ff_3p60V_m40C | 27.00 | 0.00 | 31.11 | 1 | 0.748 |
+| 4 | typ_3p30V_25C | 27.00 | 0.00 | 24.63 | 1 | 0.185 |
+| 4 | slow_3p00V_125C | 27.00 | 0.00 | 20.50 | 1 | 31.440 |
+| 4 | ff_3p60V_m40C | 27.00 | 0.00 | 31.16 | 1 | 0.767 |
 
-VDDV is still rising at the end of the sleep run, by up to 31.1 mV in the last microsecond (Nt = 4, slow_3p00V_125C). The sleep figures are therefore those 10 us after VDDV was at 0 V, and not those at the balance of header and region leakage, which lies higher. With VDDV low every header sees its whole VDS and every held input its largest bias, so the limited currents are taken there. The region that enters sleep from the on state (run entered) floats near VDD instead, with VDDV at least 2995 mV after 10 us (Nt = 2, slow_3p00V_125C). Its currents are not reported, because they changed by up to a factor of ten when the largest step of one such run was cut from 10 ns to 1 ns, while VDDV kept five digits.
+VDDV is still rising at the end of the sleep run, by up to 31.4 mV in the last microsecond (Nt = 4, slow_3p00V_125C). The sleep figures are therefore those 10 us after VDDV was at 0 V, and not those at the balance of header and region leakage, which lies higher. With VDDV low every header sees its whole VDS and every held input its largest bias, so the limited currents are taken there. The region that enters sleep from the on state (run entered) floats near VDD instead, with VDDV at least 2994 mV after 10 us (Nt = 4, slow_3p00V_125C). Its currents are not reported, because they changed by up to a factor of ten when the largest step of one such run was cut from 10 ns to 1 ns, while VDDV kept five digits.
 
 
 ![VDDV during wake-up](vddv.svg)
