@@ -12,6 +12,7 @@ from pathlib import Path
 
 from char import corners as tables
 from char.pool import workers
+from char.spice import SimulationError, kit_folder
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -49,14 +50,10 @@ COMPARE_COLUMNS = ("corner", "load_ff", "slew_ns", "old_rise_ps", "old_fall_ps",
 
 
 def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SystemExit("run.py: PDK_ROOT is not set")
-    ngspice = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    for part in ("models/cornerMOShv.lib", ".spiceinit"):
-        if not (ngspice / part).is_file():
-            raise SystemExit(f"{ngspice / part}: not found")
-    return ngspice
+    try:
+        return kit_folder()
+    except SimulationError as error:
+        raise SystemExit(f"run.py: {error}") from None
 
 
 def corners(path=LIMITS):

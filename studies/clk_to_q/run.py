@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from char.spice import SimulationError, kit_folder
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 EXTRACT = "signoff extract signoff/ughvsync.toml ug_dfrbp_1"
@@ -38,14 +40,10 @@ COLUMNS = ("flop", "netlist", "rise_ps", "fall_ps")
 
 
 def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SystemExit("run.py: PDK_ROOT is not set")
-    ngspice = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    for part in ("models/cornerMOShv.lib", ".spiceinit"):
-        if not (ngspice / part).is_file():
-            raise SystemExit(f"{ngspice / part}: not found")
-    return ngspice
+    try:
+        return kit_folder()
+    except SimulationError as error:
+        raise SystemExit(f"run.py: {error}") from None
 
 
 def c4m_netlist():
