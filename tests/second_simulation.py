@@ -21,6 +21,8 @@ KIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice"
 PUSH_OUT = 0.01
 GLITCH = 0.01
 LEVEL = 0.1
+# slews are taken from 20 to 80 % of VDD, as the Liberty header states
+SLEW_SHARE = 0.2
 
 # every search has one fixed window (ns), a fixed count of halvings and one reference run with the edges far apart
 WINDOW = (-1.0, 3.0)
@@ -39,9 +41,17 @@ ENERGY_SETTLE = 8.0
 STATE_END = 25.0
 OFF_SHARE = 0.5
 
+# transition run: the measured CLK edge, the time the outputs are given to settle (ns) and the largest step
+TRANSITION_EDGE = 4.0
+TRANSITION_SETTLE = 3.0
+TRANSITION_STEP = "1p"
+
 CONSTRAINT_TOLERANCE = 0.10
 ENERGY_TOLERANCE = 0.10
 LEAKAGE_TOLERANCE = 0.35
+# a delay or slew may differ from ngspice by 5 % of the simulated value or 2 ps, whichever is larger
+TRANSITION_TOLERANCE = 0.05
+TRANSITION_FLOOR = 0.002
 
 
 class SecondError(Exception):
@@ -98,6 +108,18 @@ def energy(liberty, cell, output, related, edge, slew, load):
     return table_point(table, slew/liberty.time, load*1e3/liberty.capacitance)*liberty.energy*1e-3
 
 
+def transition(liberty, cell, output, related, kind, edge, slew, load):
+    """The output's transition in ns of a delay arc, at the related pin's slew (ns) and the load (pF)."""
+    try:
+        arcs = datasheet.delay_arcs(liberty, cell, datasheet.cell_group(liberty, cell))
+    except datasheet.DatasheetError as error:
+        raise SecondError(str(error)) from None
+    key = (output, related, kind, edge)
+    if key not in arcs:
+        raise SecondError(f"{liberty.path}: {cell}/{output} has no {edge}_transition of {kind} from {related}")
+    return table_point(arcs[key][1], slew/liberty.time, load*1e3/liberty.capacitance)*liberty.time
+
+
 def leakage_states(liberty, cell):
     """{when: leakage in pW} of every leakage_power group."""
     where = f"{liberty.path}: {cell} leakage_power"
@@ -123,6 +145,11 @@ def extremes(states):
 
 def agrees(measured, stated, tolerance):
     return abs(measured - stated) <= tolerance*abs(stated)
+
+
+def within(measured, stated, tolerance=TRANSITION_TOLERANCE, floor=TRANSITION_FLOOR):
+    """The bound of a delay or slew, taken from the simulated value."""
+    return abs(stated - measured) <= max(tolerance*abs(measured), floor)
 
 
 # ngspice runs
@@ -341,6 +368,38 @@ def energy_run(folder, netlist, cell, slew, load):
     return (total - load*1e-12*vdd*(q_after - q_before))*1e12
 
 
+# transition
+
+def transition_run(folder, netlist, cell, slew, load):
+    """Q_N's fall time in ns, 80 to 20 % of VDD, on a rising CLK edge that takes Q up, with load on Q_N and
+    Q open, at a largest step of TRANSITION_STEP."""
+    stop = TRANSITION_EDGE + slew/0.6 + TRANSITION_SETTLE
+    values = dict(kit_values(netlist, cell), slew=f"{slew:g}", load=f"{load:g}", edge=f"{TRANSITION_EDGE:g}",
+                  stop=f"{stop:g}", step=TRANSITION_STEP)
+    simulate(folder, "second_transition_clock.sp", values)
+    time, waves = read_wave(Path(folder) / "wave.txt", ("clk", "q", "q_n"))
+    return judge_fall(folder, time, waves, TRANSITION_EDGE)
+
+
+def judge_fall(folder, time, waves, edge):
+    """The one fall of Q_N after the edge, from 80 to 20 % of VDD, while Q rises and neither comes back."""
+    vdd = CORNER.vdd
+    later = time >= edge
+    for name, before, after in (("q", 0, 1), ("q_n", 1, 0)):
+        wave = waves[name]
+        start, end = numpy.interp(edge, time, wave), wave[-1]
+        if abs(start - before*vdd) > LEVEL*vdd or abs(end - after*vdd) > LEVEL*vdd:
+            raise SecondError(f"{folder}: {name} goes from {start:.3g} V to {end:.3g} V, not from {before} to {after}")
+    found = []
+    for level in (1 - SLEW_SHARE, SLEW_SHARE):
+        down = crossings(time[later], waves["q_n"][later], level*vdd, rising=False)
+        up = crossings(time[later], waves["q_n"][later], level*vdd, rising=True)
+        if len(down) != 1 or len(up):
+            raise SecondError(f"{folder}: q_n falls {len(down)} and rises {len(up)} times through {level:.0%} of VDD")
+        found.append(down[0])
+    return float(found[1] - found[0])
+
+
 # leakage
 
 def state_of(when, cell):
@@ -497,9 +556,14 @@ def with_rows(block, rows):
 
 def doubled(text, span, row, column):
     """The text with one entry of the table at span doubled."""
+    return replaced(text, span, row, column, 2*rows_of(text[span[0]:span[1]])[row][column])
+
+
+def replaced(text, span, row, column, value):
+    """The text with one entry of the table at span set to value."""
     block = text[span[0]:span[1]]
     rows = rows_of(block)
-    rows[row][column] *= 2
+    rows[row][column] = value
     return text[:span[0]] + with_rows(block, rows) + text[span[1]:]
 
 

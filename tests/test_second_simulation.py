@@ -68,6 +68,16 @@ ENERGY_LOAD = 0.02
 ENERGY_ROW = ENERGY_COLUMN = 2
 
 LEAKAGE_CELL = "ug_sync2rbp_1"
+
+# Q_N falling on CLK at the least slew and load, where Q_N is the edge of a small inverter on Q with
+# nothing but 2 fF to drive; the swap puts Q_N's rising transition of the same arc in its place
+TRANSITION_CELL = "ug_dfrbp_1"
+TRANSITION_SLEW = 0.05
+TRANSITION_LOAD = 0.002
+TRANSITION_ROW = TRANSITION_COLUMN = 0
+# the figure that a largest step of 20 ps gave this point
+COARSE_TRANSITION = 0.04743
+EXTRACTED = (*CELLS, TRANSITION_CELL)
 # the VDD part of a state's leakage against the drain currents of its off devices
 HAND_BAND = 0.25
 
@@ -77,11 +87,12 @@ def extracted():
     assert shutil.which("signoff"), "signoff is not on PATH, so no extracted netlist can be made"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    for cell in CELLS:
+    for cell in EXTRACTED:
         if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
             subprocess.run([sys.executable, "-m", "ughvsync.build", cell], cwd=ROOT, check=True, capture_output=True)
-    subprocess.run(["signoff", "extract", "signoff/ughvsync.toml", *CELLS], cwd=ROOT, check=True, capture_output=True)
-    netlists = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in CELLS}
+    subprocess.run(["signoff", "extract", "signoff/ughvsync.toml", *EXTRACTED], cwd=ROOT, check=True,
+                   capture_output=True)
+    netlists = {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in EXTRACTED}
     for netlist in netlists.values():
         assert netlist.is_file(), f"signoff extract wrote no {netlist}"
     return netlists
@@ -107,6 +118,8 @@ def measured(extracted, states, tmp_path_factory):
             for point in POINTS}
     jobs["energy"] = lambda: second.energy_run(folder / "energy", extracted[ENERGY_CELL], ENERGY_CELL,
                                                ENERGY_SLEW, ENERGY_LOAD)
+    jobs["transition"] = lambda: second.transition_run(folder / "transition", extracted[TRANSITION_CELL],
+                                                       TRANSITION_CELL, TRANSITION_SLEW, TRANSITION_LOAD)
     for index, when in enumerate(states[1]):
         jobs[when] = lambda index=index, when=when: second.leakage_run(folder / f"leakage_{index}",
                                                                        extracted[LEAKAGE_CELL], LEAKAGE_CELL, when)
@@ -196,6 +209,54 @@ def test_energy_under_the_other_edge_name_fails(liberty_text, tmp_path):
     text = liberty_text[:start] + liberty_text[start:end].replace("rise_power", "fall_power", 1) + liberty_text[end:]
     with pytest.raises(second.SecondError, match="no rise_power table"):
         committed_energy(written(tmp_path, text))
+
+
+# transition
+
+def committed_transition(path=LIBERTY, edge="fall"):
+    return second.transition(second.read_liberty(path), TRANSITION_CELL, "Q_N", "CLK", "rising_edge", edge,
+                             TRANSITION_SLEW, TRANSITION_LOAD)
+
+
+def transition_span(text, table="fall_transition"):
+    return second.table_span(text, TRANSITION_CELL, "Q_N", "rising_edge", table)
+
+
+def test_transition_agrees_with_the_liberty(measured):
+    found, stated = measured["transition"], committed_transition()
+    assert second.within(found, stated), \
+        f"second simulation {found*1e3:.2f} ps, Liberty {stated*1e3:.2f} ps"
+
+
+def test_doubled_transition_fails(measured, liberty_text, tmp_path):
+    path = written(tmp_path, second.doubled(liberty_text, transition_span(liberty_text), TRANSITION_ROW,
+                                            TRANSITION_COLUMN))
+    assert committed_transition(path) == pytest.approx(2*committed_transition(), rel=1e-5)
+    assert not second.within(measured["transition"], committed_transition(path))
+
+
+def test_swapped_transition_fails(measured, liberty_text, tmp_path):
+    other = committed_transition(edge="rise")
+    assert not second.within(committed_transition(), other), \
+        "Q_N's rising and falling transitions lie within the bound, so a swap goes unseen at this point"
+    spans = [transition_span(liberty_text, table) for table in ("fall_transition", "rise_transition")]
+    path = written(tmp_path, second.swapped(liberty_text, *spans))
+    assert committed_transition(path) == pytest.approx(other, rel=1e-5)
+    assert not second.within(measured["transition"], committed_transition(path))
+
+
+def test_transition_of_the_coarse_step_fails(measured, liberty_text, tmp_path):
+    path = written(tmp_path, second.replaced(liberty_text, transition_span(liberty_text), TRANSITION_ROW,
+                                             TRANSITION_COLUMN, COARSE_TRANSITION))
+    assert committed_transition(path) == pytest.approx(COARSE_TRANSITION, rel=1e-5)
+    assert not second.within(measured["transition"], committed_transition(path))
+
+
+def test_missing_transition_table_fails(liberty_text, tmp_path):
+    start, end = transition_span(liberty_text)
+    path = written(tmp_path, liberty_text[:start] + liberty_text[end:])
+    with pytest.raises(second.SecondError, match="fall_transition"):
+        committed_transition(path)
 
 
 # leakage
@@ -329,6 +390,44 @@ def test_agreement_just_inside_and_past_the_tolerance(stated):
     for measured, inside in ((1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)):
         assert second.agrees(stated*measured, stated, 0.10) is inside
     assert not second.agrees(-stated, stated, 0.10)
+
+
+def test_transition_bound_just_inside_and_past():
+    # 5 % of the simulated 0.1 ns, then the 2 ps floor at 0.02 ns
+    for measured, stated, inside in ((0.1, 0.10499, True), (0.1, 0.10501, False), (0.1, 0.09501, True),
+                                     (0.1, 0.09499, False), (0.02, 0.02199, True), (0.02, 0.02201, False),
+                                     (0.02, 0.01801, True), (0.02, 0.01799, False)):
+        assert second.within(measured, stated) is inside, (measured, stated)
+
+
+def test_transition_bound_is_taken_from_the_simulation():
+    assert not second.within(0.1, 0.10520)
+    assert second.within(0.10520, 0.1)
+
+
+def fall_waves(q_n_times, q_n_levels):
+    time, clock = edge_wave([0, 4.0, 4.05, 10], [0, 0, 3.3, 3.3])
+    _, q = edge_wave([0, 4.2, 4.3, 10], [0, 0, 3.3, 3.3])
+    _, q_n = edge_wave(q_n_times, q_n_levels)
+    return time, {"clk": clock, "q": q, "q_n": q_n}
+
+
+def test_fall_of_a_straight_ramp_by_hand():
+    # 0.1 ns from 3.3 V to 0 V, so 80 to 20 % takes 0.06 ns
+    time, waves = fall_waves([0, 4.3, 4.4, 10], [3.3, 3.3, 0, 0])
+    assert second.judge_fall("bench", time, waves, 4.0) == pytest.approx(0.06, abs=2e-3)
+
+
+def test_fall_that_comes_back_fails():
+    time, waves = fall_waves([0, 4.3, 4.4, 5.0, 5.1, 6.0, 6.1, 10], [3.3, 3.3, 0, 0, 3.3, 3.3, 0, 0])
+    with pytest.raises(second.SecondError, match="q_n falls 2 and rises 1 times"):
+        second.judge_fall("bench", time, waves, 4.0)
+
+
+def test_fall_that_never_comes_fails():
+    time, waves = fall_waves([0, 10], [3.3, 3.3])
+    with pytest.raises(second.SecondError, match="not from 1 to 0"):
+        second.judge_fall("bench", time, waves, 4.0)
 
 
 def test_extremes_in_both_orders():
