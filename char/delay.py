@@ -12,9 +12,9 @@ SETTLE_PER_PF = 150.0
 PREPARE_PHASE = 3.0
 GAP = 2.0
 SETUP_RAMP = 0.1
-MAX_STEP_PS = 20
-# a gate's output edge at the smallest loads takes about 35 ps, which the 20 ps step reads up to 17 % slow
-GATE_MAX_STEP_PS = 5
+# an output edge at the smallest loads takes about 35 ps (a gate's, and Q_N's from the inverter on Q), which a
+# 20 ps step reads up to 17 % slow
+MAX_STEP_PS = 5
 STEP_PS = 1
 OPTIONS = []
 
@@ -145,13 +145,12 @@ def buffer_stimulus(cell, pin, slew, load, vdd):
     return waves, events, 2.0 + 2*half
 
 
-def deck(cell, sources, events, stop, output, load_pf, vdd, max_step_ps=None):
-    max_step_ps = MAX_STEP_PS if max_step_ps is None else max_step_ps
+def deck(cell, sources, events, stop, output, load_pf, vdd):
     body = supply_lines(cell)
     for pin, wave in sources.items():
         body.append(f"V{pin} {pin.lower()} 0 {wave.pwl()}")
     body += [cell.instance(), f"CLOAD {output.lower()} 0 {load_pf}p", *OPTIONS, ".control",
-             f"tran {STEP_PS}p {stop + 0.1}n" + (f" 0 {max_step_ps}p" if max_step_ps else "")]
+             f"tran {STEP_PS}p {stop + 0.1}n 0 {MAX_STEP_PS}p"]
     names = []
     for event in events:
         body += event.lines(output.lower(), vdd)
@@ -179,8 +178,7 @@ def point(cell, corner, kind, output, slew, load, folder, root, related=None):
     if kind == "clock" and output.endswith("_N"):
         for event in events:
             event.output_edge = "fall" if event.output_edge == "rise" else "rise"
-    body, names = deck(cell, sources, events, stop, output, load, corner.vdd,
-                       GATE_MAX_STEP_PS if kind == "buffer" else None)
+    body, names = deck(cell, sources, events, stop, output, load, corner.vdd)
     source = f" from {related}" if related else ""
     values = simulate(folder, f"{cell.name} {kind} {output}{source} at {slew} ns and {load} pF", cell.netlist(root),
                       corner, body, names)

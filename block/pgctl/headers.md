@@ -14,10 +14,10 @@ Nt is 1, the least count that meets the trickle and in-rush limits of the wake-u
 | Q_N load, wire | 2 fF |
 | CLK internal energy, rise plus fall | 236.8 fJ |
 | D internal energy, mean of rise and fall | 116 fJ |
-| Q internal energy, mean of rise and fall | 194 fJ |
-| Q_N internal energy, mean of rise and fall | 191.1 fJ |
+| Q internal energy, mean of rise and fall | 193.7 fJ |
+| Q_N internal energy, mean of rise and fall | 190.9 fJ |
 | load energy per cycle | 4.906 fJ |
-| energy per flop per cycle | 291.8 fJ |
+| energy per flop per cycle | 291.7 fJ |
 | leakage per flop | 0.3564 nW |
 | region flops (ug_dfrbp_1) | 6 |
 | supply | 3 V |
@@ -27,7 +27,7 @@ Nt is 1, the least count that meets the trickle and in-rush limits of the wake-u
 | trickle count Nt | 1 |
 | main count Nm | 2 |
 | parallel resistance at 1 ug_hdr_x4 and 2 ug_hdr_x16 | 168 ohm |
-| drop at 1 ug_hdr_x4 and 1 ug_hdr_x16 | 7.052 mV |
+| drop at 1 ug_hdr_x4 and 1 ug_hdr_x16 | 7.05 mV |
 | drop at 1 ug_hdr_x4 and 2 ug_hdr_x16 | 3.921 mV |
 | ug_hdr_x4 in the netlist | 1 |
 | ug_hdr_x16 in the netlist | 2 |

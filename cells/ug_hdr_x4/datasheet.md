@@ -65,5 +65,5 @@ Leakage and the internal energy of the first arc of the first output, from `view
 
 | figure | typ_3p30V_25C | slow_3p00V_125C | lookup |
 |---|---|---|---|
-| leakage, cell_leakage_power, the mean of 2 states | 0.587 pW | 54.7 pW | attribute |
+| leakage, cell_leakage_power, the mean of 2 states | 0.588 pW | 54.7 pW | attribute |
 | internal energy SLEEP to SLEEPOUT, rise plus fall, 0.4 ns and 8 fF | 169 fJ | 123 fJ | table point |
