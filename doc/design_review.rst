@@ -4,7 +4,7 @@ Design review
 Findings of the plan's design review, of the second plan review, of the block plan's review (B1 to
 B5), of the block's gate-level testbench (B6), of the review of the two header chains (C1 to C4),
 of a place-and-route run of the landed block (E1 to E3), of a comparison with c4m's cells and a
-mutation draw (F1 to F4) and of filed issues (G1),
+mutation draw (F1 to F4) and of filed issues (G1, G2),
 with the fix and what covers it. "Open" means nothing in the project covers the finding yet.
 
 ===== ========= ======================================================== ================================================
@@ -190,4 +190,7 @@ F4    minor     Four mutation survivors of a random draw (sync_tau       A test 
 G1    serious   Flop delay arcs are characterised at the 5 ps largest    ``tests/test_second_simulation.py``, a 1 ps run
                 step of the gate arcs. At 20 ps the fall of Q_N at 2 fF  of that point.
                 read 8.7 % slow.
+G2    minor     The README states the 2 fF load of the constraint runs,  README, Characterisation and Wake-up, in-rush
+                that ``t99`` is the last 99 % crossing, and that         and droop, from ``studies/wakeup/sweep.csv``.
+                ``wakeup.inrush_ma`` is taken with SW_CLK stopped.
 ===== ========= ======================================================== ================================================

@@ -29,8 +29,9 @@ SETTLED_MV = 1.0
 # figures of the report, with their spec names
 FIGURES = {
     "trickle_t95_ns": ("wakeup.trickle_t95_ns", "ns", "trickle SLEEP falling to VDDV at 95 % at every cell, main chain off"),
-    "t99_ns": ("wakeup.t99_ns", "ns", "trickle SLEEP falling to VDDV at 99 % at every cell, main chain 50 ns later"),
-    "inrush_ma": ("wakeup.inrush_ma", "mA", "peak VDD current during wake-up"),
+    "t99_ns": ("wakeup.t99_ns", "ns",
+               "trickle SLEEP falling to the last crossing of VDDV through 99 % at every cell, main chain 50 ns later"),
+    "inrush_ma": ("wakeup.inrush_ma", "mA", "peak VDD current during wake-up, SW_CLK stopped"),
     "reset_inrush_ma": ("wakeup.reset_inrush_ma", "mA", "peak VDD current when the controller is reset asleep"),
     "main_step_mv": ("wakeup.main_step_mv", "mV", "largest VDDV step as the main chain turns on"),
     "droop_mv": ("droop.vddv_min_mv", "mV", "VDD less the least VDDV at any cell over ten cycles at 40 MHz"),
@@ -261,7 +262,7 @@ def main():
         t95 = max(value for _, value, _ in judged(table, chosen, "trickle_t95_ns", vdd, found))
         inrush = table[chosen][TYPICAL]["inrush_ma"]
         choice = (f"Nt = {chosen} is the least count that meets the trickle and in-rush limits. It reaches 95 % in at "
-                  f"most {t95:.1f} ns at the locked corners and draws {inrush:.2f} mA at {TYPICAL}.")
+                  f"most {t95:.1f} ns at the locked corners and draws {inrush:.2f} mA at {TYPICAL} with SW_CLK stopped.")
     start, stop = experiments.droop_window()
     trickle_ns, main_ns = experiments.reset_times()
 

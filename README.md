@@ -251,8 +251,8 @@ the least load takes about 35 ps.
 | internal energy | the supply energy in the edge's window, less the static power before it over the window, and for a rising output less VDD times the charge the load took in the window |
 | pin capacitance | charge over swing of a 0.4 ns ramp, rise and fall, the other inputs of a gate at their non-controlling level (`doc/char_static.rst`) |
 | leakage | static power from every supply, per state, 5 to 10 ms after the last edge, every input state of a combinational cell (`doc/char_static.rst`) |
-| setup, hold, recovery, removal | the least offset between the two edges, 50 % to 50 %, at which the expected output edge still comes with under 1 % push-out of its delay and no glitch, against a run with the edges far apart; removal keeps Q low with its glitch grown by under 1 % of VDD; the two-stage cells are judged on stage 1's output `q1` (`char/constraints.py`) |
-| minimum pulse width | the shortest CLK high or low pulse, or RESET_B low pulse, after which the output edge it causes comes in the same way, with 0.05 ns edges |
+| setup, hold, recovery, removal | the least offset between the two edges, 50 % to 50 %, at which the expected output edge still comes with under 1 % push-out of its delay and no glitch, against a run with the edges far apart, with 2 fF on every output; removal keeps Q low with its glitch grown by under 1 % of VDD; the two-stage cells are judged on stage 1's output `q1` (`char/constraints.py`) |
+| minimum pulse width | the shortest CLK high or low pulse, or RESET_B low pulse, after which the output edge it causes comes in the same way, with 0.05 ns edges and 2 fF on every output |
 
 Signoff's arcs check simulates most Liberty figures again, but its note lists some that it leaves out.
 It does not simulate the setup, hold, recovery and removal tables or the leakage of `ug_sync2rbp_1`,
@@ -540,8 +540,8 @@ of the current tree:
 | figure | definition | typ_3p30V_25C | slow_3p00V_125C | limit |
 |---|---|---|---|---|
 | `wakeup.trickle_t95_ns` | trickle SLEEP falling to VDDV at 95 % at every region cell, main chain off | 1.58 ns | 2.05 ns | 25 ns |
-| `wakeup.t99_ns` | the same to 99 %, with the main SLEEP 50 ns after the trickle's | 50.4 ns | 2.89 ns | reported |
-| `wakeup.inrush_ma` | peak current from VDD into every header during wake-up | 0.744 mA | 0.401 mA | 2 mA at typ |
+| `wakeup.t99_ns` | trickle SLEEP falling to the last crossing of VDDV through 99 % at every region cell, with the main SLEEP 50 ns after the trickle's | 50.4 ns | 2.89 ns | reported |
+| `wakeup.inrush_ma` | peak current from VDD into every header during wake-up, SW_CLK stopped | 0.744 mA | 0.401 mA | 2 mA at typ |
 | `wakeup.reset_inrush_ma` | the same after a controller reset while asleep, CLK running | 0.973 mA | 0.549 mA | 2 mA at typ |
 | `wakeup.main_step_mv` | largest VDDV step as the main chain turns on | 33.0 mV | 29.6 mV | reported |
 | `droop.vddv_min_mv` | VDD less the least VDDV over ten cycles at 40 MHz, both chains on | 105 mV | 95.1 mV | 150 mV at slow |
@@ -550,10 +550,12 @@ of the current tree:
 | `region_sleep.vddv_mv` | VDDV then | 1.6 mV | 304 mV | reported |
 
 Every count from one to four meets the trickle and in-rush limits at the locked corners (four draw
-1.99 mA at typ), so Nt is one. At typ the trickle header alone did not bring VDDV to 99 % within the
-50 ns trickle phase in this run, so `t99` there is set by the main chain. At ff two or more trickle headers pass 2 mA, and the report gives those
-figures. The region is small, so the trickle header charges it in about 2 ns, far inside the 50 ns of
-the trickle phase, and the droop meets its limit without decoupling cells. `ug_decap_4` and
+1.99 mA at typ), so Nt is one. A wake-up with CLK running, as the block has, is covered by
+`wakeup.reset_inrush_ma` (0.973 mA at typ). At typ the main chain's turn-on step (33.0 mV) takes VDDV
+back under 99 %, so `t99` there ends after the main SLEEP. The trickle chain alone reaches 99 % in
+2.08 ns. At ff two or more trickle headers pass 2 mA, and the report gives those figures. The region
+is small, so the trickle header charges it in about 2 ns, far inside the 50 ns of the trickle phase,
+and the droop meets its limit without decoupling cells. `ug_decap_4` and
 `ug_decap_8` are therefore not built. A region that enters sleep from the on state floats near VDD
 (3330 mV at typ and 2995 mV at slow after 10 us). The sleep run from 0 V takes the limited currents,
 because every header then sees its whole VDS and every held input its largest bias. VDDV in that run is
@@ -632,7 +634,7 @@ moved it to 11.0 ns.
 | hdr16_wake | `benches/hdr_wake.sp` | at most 11.9 ns | 10.33 ns |
 | hdr16_sleepout | `benches/hdr_wake.sp` | at most 1.63 ns | 1.169 ns |
 | wakeup_trickle_t95 | `python -m wakeup.bench` | at most 25 ns | 2.05 ns |
-| wakeup_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.744 mA |
+| wakeup_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.744 mA, SW_CLK stopped |
 | wakeup_reset_inrush | `python -m wakeup.bench` | at most 2.0 mA at typ | 0.973 mA |
 | droop_vddv | `python -m wakeup.bench` | at most 150 mV at slow | 95.1 mV |
 | region_sleep_vdd | `python -m wakeup.bench` | at most 1.818 nA at slow | 0.839 nA |

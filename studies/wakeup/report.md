@@ -7,7 +7,7 @@ The trickle chain of Nt `ug_hdr_x4` turns on first and charges VDDV, and the mai
 `ug_dfrbp_1` clocked by `sw_clk` and reset by `sw_rst_b`. This study simulates the region as extracted from the
 routed block for Nt = 1, 2, 3, 4 and chooses Nt.
 
-Nt = 1 is the least count that meets the trickle and in-rush limits. It reaches 95 % in at most 2.1 ns at the locked corners and draws 0.74 mA at typ_3p30V_25C.
+Nt = 1 is the least count that meets the trickle and in-rush limits. It reaches 95 % in at most 2.1 ns at the locked corners and draws 0.74 mA at typ_3p30V_25C with SW_CLK stopped.
 
 ## Testbench
 
