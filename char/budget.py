@@ -33,8 +33,9 @@ def planned_runs(cells, corners):
 
 
 def seconds_per_run(corner, work):
-    """Time of one run of each kind, on one thread. The delay run is a two-stage clock run at 1 ns and 50 fF,
-    whose phases are longer than the table's mean; the others are a constraint reference run and a CLK edge run."""
+    """Time of one run of each kind, on one thread. The delay run is the mean of two-stage clock runs at 1 ns
+    and each table load, because the time step follows the load; the others are a constraint reference run and
+    a CLK edge run."""
     for name in ("ug_sync2rbp_1", "ug_dfrbp_1"):
         if not CELLS[name].netlist().is_file():
             raise SystemExit(f"{CELLS[name].netlist()}: missing; run signoff extract first")
@@ -50,7 +51,9 @@ def seconds_per_run(corner, work):
     race = constraints.races(constraints.cell_of(two_stage))[0]
     bench = constraints.RaceBench(constraints.cell_of(two_stage), corner, race, work / "constraint")
     return {
-        "delay": timed(lambda: delay.point(two_stage, corner, "clock", "Q", SLEWS[3], LOADS[3], work / "delay", ".")),
+        "delay": sum(timed(lambda index=index, load=load: delay.point(two_stage, corner, "clock", "Q", SLEWS[3], load,
+                                                                      work / f"delay_{index}", "."))
+                     for index, load in enumerate(LOADS))/len(LOADS),
         "constraint": timed(lambda: bench.reference(middle, middle)),
         "static": timed(lambda: static.edge_run(flop, corner, work / "static", "CLK", static.CAPACITANCE_SLEW, ".")),
     }

@@ -12,9 +12,12 @@ SETTLE_PER_PF = 150.0
 PREPARE_PHASE = 3.0
 GAP = 2.0
 SETUP_RAMP = 0.1
-# an output edge at the smallest loads takes about 35 ps (a gate's, and Q_N's from the inverter on Q), which a
-# 20 ps step reads up to 17 % slow
-MAX_STEP_PS = 5
+# A 20 ps step reads a fast output edge several per cent slow: a gate's at every load and a flop's up to
+# 8 fF (Q_N of ug_dfrbp_1, from the inverter on Q, falls in 44 ps at 2 fF). Those runs take 5 ps. A flop's
+# edges from 20 fF on take over 130 ps, and its settling phases make up most of its run.
+MAX_STEP_PS = 20
+FINE_STEP_PS = 5
+FINE_STEP_LOAD = 0.008
 STEP_PS = 1
 OPTIONS = []
 
@@ -145,12 +148,16 @@ def buffer_stimulus(cell, pin, slew, load, vdd):
     return waves, events, 2.0 + 2*half
 
 
-def deck(cell, sources, events, stop, output, load_pf, vdd):
+def max_step_ps(kind, load):
+    return FINE_STEP_PS if kind == "buffer" or load <= FINE_STEP_LOAD else MAX_STEP_PS
+
+
+def deck(cell, sources, events, stop, output, load_pf, vdd, step_ps):
     body = supply_lines(cell)
     for pin, wave in sources.items():
         body.append(f"V{pin} {pin.lower()} 0 {wave.pwl()}")
     body += [cell.instance(), f"CLOAD {output.lower()} 0 {load_pf}p", *OPTIONS, ".control",
-             f"tran {STEP_PS}p {stop + 0.1}n 0 {MAX_STEP_PS}p"]
+             f"tran {STEP_PS}p {stop + 0.1}n 0 {step_ps}p"]
     names = []
     for event in events:
         body += event.lines(output.lower(), vdd)
@@ -178,7 +185,7 @@ def point(cell, corner, kind, output, slew, load, folder, root, related=None):
     if kind == "clock" and output.endswith("_N"):
         for event in events:
             event.output_edge = "fall" if event.output_edge == "rise" else "rise"
-    body, names = deck(cell, sources, events, stop, output, load, corner.vdd)
+    body, names = deck(cell, sources, events, stop, output, load, corner.vdd, max_step_ps(kind, load))
     source = f" from {related}" if related else ""
     values = simulate(folder, f"{cell.name} {kind} {output}{source} at {slew} ns and {load} pF", cell.netlist(root),
                       corner, body, names)

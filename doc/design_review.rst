@@ -187,9 +187,9 @@ F4    minor     Four mutation survivors of a random draw (sync_tau       A test 
                 writer) and a test that needed ``make lib``'s netlists.  ``tests/test_char_liberty.py``;
                                                                          ``tests/test_char_static.py`` extracts what it
                                                                          needs.
-G1    serious   Flop delay arcs are characterised at the 5 ps largest    ``tests/test_second_simulation.py``, a 1 ps run
-                step of the gate arcs. At 20 ps the fall of Q_N at 2 fF  of that point.
-                read 8.7 % slow.
+G1    serious   Flop delay arcs up to 8 fF are characterised at the 5 ps ``tests/test_second_simulation.py``, a 1 ps run
+                largest step of the gate arcs. At 20 ps the fall of Q_N  of that point.
+                at 2 fF read 8.7 % slow.
 G2    minor     The README states the 2 fF load of the constraint runs,  README, Characterisation and Wake-up, in-rush
                 that ``t99`` is the last 99 % crossing, and that         and droop, from ``studies/wakeup/sweep.csv``.
                 ``wakeup.inrush_ma`` is taken with SW_CLK stopped.

@@ -51,6 +51,31 @@ def run_main(monkeypatch, tmp_path, delay_runs, argv, lib=600):
     budget.main(argv)
 
 
+def test_delay_run_time_is_the_mean_over_the_loads(monkeypatch, tmp_path):
+    clock, loads = [0.0], []
+
+    def spend(seconds):
+        clock[0] += seconds
+
+    def point(cell, corner, kind, output, slew, load, folder, root):
+        loads.append(load)
+        spend(1000*load)
+    monkeypatch.setattr(budget.time, "monotonic", lambda: clock[0])
+    monkeypatch.setattr(budget.delay, "point", point)
+    monkeypatch.setattr(budget.constraints.RaceBench, "reference", lambda self, clock_slew, pin_slew: spend(3.0))
+    monkeypatch.setattr(budget.static, "edge_run", lambda *arguments: spend(5.0))
+    monkeypatch.chdir(tmp_path)
+    for name in ("ug_sync2rbp_1", "ug_dfrbp_1"):
+        netlist = budget.CELLS[name].netlist()
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(f".subckt {name}\n.ends\n")
+    corner = Corner("slow_3p00V_125C", "ss", 3.0, 125)
+    times = budget.seconds_per_run(corner, tmp_path / "work")
+    assert loads == list(budget.LOADS)
+    assert times["delay"] == pytest.approx(1000*sum(budget.LOADS)/len(budget.LOADS))
+    assert times["constraint"] == pytest.approx(3.0) and times["static"] == pytest.approx(5.0)
+
+
 def test_just_under_the_budget_passes(monkeypatch, tmp_path, capsys):
     # 8 cores, 60 s a run: 416 runs are 52 min, plus 8 min of other stages
     run_main(monkeypatch, tmp_path, 416, ["--cores", "8"])

@@ -132,3 +132,18 @@ def test_flop_stimuli_keep_their_phases(cell, kind):
                         if (pin, start) != (event.input_pin, event.start):
                             assert end <= event.start or start >= event.stop, \
                                 f"{pin} moves at {start} ns inside {event.name} ({event.start} to {event.stop} ns)"
+
+
+@pytest.mark.parametrize("kind, load, step", [
+    ("buffer", LOADS[-1], 5), ("clock", LOADS[0], 5), ("clear", 0.008, 5), ("clock", 0.0081, 20),
+    ("clear", LOADS[2], 20), ("clock", LOADS[-1], 20),
+])
+def test_largest_step_follows_the_kind_and_load(kind, load, step):
+    assert delay.max_step_ps(kind, load) == step
+
+
+def test_deck_takes_the_step_it_is_given():
+    cell = CELLS["ug_dfrbp_1"]
+    sources, events, stop = delay.flop_clock_stimulus(cell, SLEWS[0], LOADS[0], 3.3)
+    body, _ = delay.deck(cell, sources, events, stop, "Q_N", LOADS[0], 3.3, 5)
+    assert [line for line in body if line.startswith("tran ")] == [f"tran 1p {stop + 0.1}n 0 5p"]

@@ -21,10 +21,10 @@ module ug_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
 
   // ns, the middle entry of each table
   specify
-    (posedge CLK => (Q : D)) = (0.62569, 0.4136);
+    (posedge CLK => (Q : D)) = (0.62617, 0.414);
     (negedge RESET_B => (Q : 1'b0)) = 0.53;
-    (posedge CLK => (Q_N : D)) = (0.5764, 0.56811);
-    (negedge RESET_B => (Q_N : 1'b1)) = 0.6852;
+    (posedge CLK => (Q_N : D)) = (0.5771, 0.56901);
+    (negedge RESET_B => (Q_N : 1'b1)) = 0.6855;
     $setuphold(posedge CLK, D, 0.457682, 0.0373698);
     $recrem(posedge RESET_B, posedge CLK, 0.0472656, 0.153646);
     $width(posedge CLK, 0.256208);

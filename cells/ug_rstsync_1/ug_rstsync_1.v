@@ -22,8 +22,8 @@ module ug_rstsync_1 (CLK, RESET_B, Q);
 
   // ns, the middle entry of each table
   specify
-    (posedge CLK => (Q : 1'b1)) = 0.5907;
-    (negedge RESET_B => (Q : 1'b0)) = 0.5158;
+    (posedge CLK => (Q : 1'b1)) = 0.5913;
+    (negedge RESET_B => (Q : 1'b0)) = 0.5157;
     $recrem(posedge RESET_B, posedge CLK, 0.0516927, 0.152214);
     $width(posedge CLK, 0.224958);
     $width(negedge CLK, 0.451521);

@@ -23,8 +23,8 @@ module ug_sync2rbp_1 (CLK, D, RESET_B, Q);
 
   // ns, the middle entry of each table
   specify
-    (posedge CLK => (Q : D)) = (0.5907, 0.4075);
-    (negedge RESET_B => (Q : 1'b0)) = 0.5158;
+    (posedge CLK => (Q : D)) = (0.5913, 0.408);
+    (negedge RESET_B => (Q : 1'b0)) = 0.5157;
     $setuphold(posedge CLK, D, 0.457682, 0.0358073);
     $recrem(posedge RESET_B, posedge CLK, 0.0516927, 0.152344);
     $width(posedge CLK, 0.224958);

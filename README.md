@@ -12,7 +12,7 @@ OpenROAD needs. Layout is generated with PDKMaster and c4m-flexcell on a canvas 
 | `make` | creates `.venv` from `pyproject.toml` on first use (the pinned packages and the project's own package, editable), then writes the GDS of every cell of `[library]` to `build/gds/` and its LEF to `build/lef/` |
 | `make test` | `make lib` where its sources changed, `make block`, pytest, then `signoff lock` and `signoff run signoff/ughvsync.toml` whole |
 | `make block` | places, fills, powers and routes the block `pgctl` with OpenROAD into `build/block/pgctl/6_final.odb`, runs the floorplan checks after the power grid, extracts the wire parasitics into `6_final.spef` with the flow platform's OpenRCX rules, checks antennas, measures the routed wire outside the core, times the routed block at both corners with the Liberty of `make lib`, merges `6_final.gds` from the DEF and the cells' GDS and runs the kit's antenna deck on it (about 20 s); it needs `PDK_ROOT` and `FLOW_HOME` |
-| `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 11 minutes on 8 cores) |
+| `make lib` | extracts every cell, runs the budget check and characterises the cells at both corners into `build/lib/` and `build/verilog/` (about 8 minutes on 8 cores) |
 | `make budget` | the CI budget check alone |
 | `make views` | copies the built LEF, Liberty and Verilog models to `views/lef/`, `views/lib/` and `cells/<cell>/`, and writes each cell's datasheet and layout picture there, where signoff's rebuilt check compares them |
 | `make datasheets` | writes every cell's datasheet into `build/datasheet/` from the committed Liberty and LEF, the built GDS and the header benches, for the rebuilt check (about 16 s) |
@@ -139,7 +139,7 @@ slave node and so the falling Q. The two-stage cells keep it at 0.76 um, because
 the master loop node `y` whose resolution `studies/sync_tau` measures. Q_N comes from flexcell's
 smallest inverter (0.76 um) on Q, so Q carries 1.37 um2 of gate where it carried 1.78 um2. None of
 this changes a cell's width. The flop's Liberty at `typ_3p30V_25C` shows the cost. CLK takes
-5.19 fF where it took 4.79 fF, CLK to Q_N rising at 50 fF takes 0.887 ns where it took 0.736 ns,
+5.19 fF where it took 4.79 fF, CLK to Q_N rising at 50 fF takes 0.888 ns where it took 0.736 ns,
 and the setup time of a falling D at 0.4 ns is 0.458 ns where it was 0.428 ns.
 
 `studies/clk_to_q/run.py` (`make study-clkq`) measures CLK to Q in one ngspice run at tt, 3.3 V and
@@ -236,8 +236,9 @@ Every ngspice run has its own folder under `build/char/`, a copy of the kit's `.
 one thread, and the kit's `cornerMOShv.lib` section of its corner. The runs are spread over a pool
 of `nproc` workers, and every search has a fixed count of steps. An input is a straight ramp whose
 20 to 80 % time is the table's slew. Delays are taken at 50 % of VDD and slews from 20 to 80 %,
-as the Liberty header states. Delay runs take a largest time step of 5 ps, because an output edge at
-the least load takes about 35 ps.
+as the Liberty header states. Delay runs take a largest time step of 5 ps, because a 20 ps step reads
+an output edge of a few tens of ps several per cent slow. A flop's runs from 20 fF on take 20 ps, because
+its edges there take over 130 ps and its settling phases make up most of the run.
 
 | table | index | values |
 |---|---|---|
@@ -274,7 +275,8 @@ transition with its falling one, and the values of the two leakage states). The 
 core (`taskset -c 5 .venv/bin/python -m pytest -q tests/test_second_simulation.py`).
 
 The budget script `python -m char.budget` counts the planned ngspice runs by kind and times one run of
-each kind on the machine, and from these it estimates `.ci/run` on `nproc` cores, with 8 minutes for
+each kind on the machine (a delay run as the mean of a two-stage clock run at each load, because the
+time step follows the load), and from these it estimates `.ci/run` on `nproc` cores, with 8 minutes for
 its other stages. Those run times follow the load on the machine, so for one plan of runs the two-core
 estimate moved between 32.6 and 72.1 minutes. The two-core figure therefore comes from a measured run.
 `char/ci_runs.toml` holds the stage times of whole `.ci/run` runs on a clean clone with an empty HOME,
@@ -429,8 +431,8 @@ from `sleep` (the Q of `u_reqsync`) or from `rst_b` through `u_rstinv`, both lau
 
 | endpoint | removal slack | from | recovery slack | from |
 |---|---|---|---|---|
-| `u_swrst_0` RESET_B | 0.63 ns | `u_reqsync`, 0.88 ns | 23.52 ns | `u_rstsync`, 1.45 ns |
-| `u_swrst_1` RESET_B | 0.63 ns | `u_reqsync`, 0.88 ns | 23.52 ns | `u_rstsync`, 1.45 ns |
+| `u_swrst_0` RESET_B | 0.63 ns | `u_reqsync`, 0.88 ns | 23.51 ns | `u_rstsync`, 1.45 ns |
+| `u_swrst_1` RESET_B | 0.63 ns | `u_reqsync`, 0.88 ns | 23.51 ns | `u_rstsync`, 1.45 ns |
 
 The main chain from `u_mainsync` Q through both x16 to `u_acksync` D takes 2.60 ns, a setup slack
 of 22.01 ns, and the path through the trickle chain to `u_mainsync` D 1.18 ns. These figures are

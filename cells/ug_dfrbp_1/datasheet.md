@@ -49,11 +49,11 @@ Delay and transition at 0.4 ns input slew and 8, 20 and 50 fF, from `views/lib/u
 | arc | output edge | typ_3p30V_25C delay (ns) | typ_3p30V_25C transition (ns) | slow_3p00V_125C delay (ns) | slow_3p00V_125C transition (ns) | lookup |
 |---|---|---|---|---|---|---|
 | CLK to Q (rising_edge) | rise | 0.513, 0.626, 0.896 | 0.239, 0.384, 0.756 | 0.792, 0.969, 1.40 | 0.374, 0.605, 1.20 | table point |
-| CLK to Q (rising_edge) | fall | 0.359, 0.414, 0.533 | 0.117, 0.174, 0.309 | 0.547, 0.628, 0.804 | 0.176, 0.261, 0.459 | table point |
-| RESET_B to Q (clear) | fall | 0.472, 0.530, 0.647 | 0.145, 0.189, 0.308 | 0.668, 0.753, 0.923 | 0.213, 0.277, 0.454 | table point |
-| CLK to Q_N (rising_edge) | rise | 0.451, 0.576, 0.887 | 0.137, 0.310, 0.747 | 0.693, 0.893, 1.38 | 0.219, 0.497, 1.20 | table point |
-| CLK to Q_N (rising_edge) | fall | 0.507, 0.568, 0.698 | 0.0763, 0.135, 0.293 | 0.787, 0.876, 1.06 | 0.115, 0.202, 0.431 | table point |
-| RESET_B to Q_N (preset) | rise | 0.560, 0.685, 0.995 | 0.137, 0.310, 0.747 | 0.809, 1.01, 1.50 | 0.220, 0.497, 1.20 | table point |
+| CLK to Q (rising_edge) | fall | 0.359, 0.414, 0.534 | 0.117, 0.174, 0.310 | 0.547, 0.628, 0.804 | 0.176, 0.261, 0.460 | table point |
+| RESET_B to Q (clear) | fall | 0.472, 0.530, 0.647 | 0.145, 0.189, 0.309 | 0.668, 0.753, 0.923 | 0.213, 0.277, 0.454 | table point |
+| CLK to Q_N (rising_edge) | rise | 0.451, 0.577, 0.888 | 0.137, 0.311, 0.747 | 0.693, 0.893, 1.39 | 0.219, 0.497, 1.20 | table point |
+| CLK to Q_N (rising_edge) | fall | 0.507, 0.569, 0.699 | 0.0763, 0.136, 0.293 | 0.787, 0.877, 1.06 | 0.115, 0.202, 0.431 | table point |
+| RESET_B to Q_N (preset) | rise | 0.560, 0.685, 0.996 | 0.137, 0.311, 0.747 | 0.809, 1.01, 1.50 | 0.220, 0.497, 1.20 | table point |
 
 ## Constraints
 

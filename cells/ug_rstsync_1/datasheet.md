@@ -47,7 +47,7 @@ Delay and transition at 0.4 ns input slew and 8, 20 and 50 fF, from `views/lib/u
 | arc | output edge | typ_3p30V_25C delay (ns) | typ_3p30V_25C transition (ns) | slow_3p00V_125C delay (ns) | slow_3p00V_125C transition (ns) | lookup |
 |---|---|---|---|---|---|---|
 | CLK to Q (rising_edge) | rise | 0.478, 0.591, 0.860 | 0.185, 0.330, 0.701 | 0.742, 0.919, 1.34 | 0.291, 0.522, 1.11 | table point |
-| RESET_B to Q (clear) | fall | 0.452, 0.516, 0.636 | 0.129, 0.173, 0.290 | 0.640, 0.734, 0.909 | 0.193, 0.255, 0.428 | table point |
+| RESET_B to Q (clear) | fall | 0.452, 0.516, 0.636 | 0.129, 0.174, 0.290 | 0.640, 0.734, 0.909 | 0.193, 0.256, 0.428 | table point |
 
 ## Constraints
 
