@@ -68,6 +68,8 @@ ENERGY_LOAD = 0.02
 ENERGY_ROW = ENERGY_COLUMN = 2
 
 LEAKAGE_CELL = "ug_sync2rbp_1"
+# the VDD part of a state's leakage against the drain currents of its off devices
+HAND_BAND = 0.25
 
 # Q_N falling on CLK at the least slew and load, where Q_N is the edge of a small inverter on Q with
 # nothing but 2 fF to drive; the swap puts Q_N's rising transition of the same arc in its place
@@ -78,8 +80,6 @@ TRANSITION_ROW = TRANSITION_COLUMN = 0
 # the figure that a largest step of 20 ps gave this point
 COARSE_TRANSITION = 0.04743
 EXTRACTED = (*CELLS, TRANSITION_CELL)
-# the VDD part of a state's leakage against the drain currents of its off devices
-HAND_BAND = 0.25
 
 
 @pytest.fixture(scope="module")

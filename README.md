@@ -281,11 +281,11 @@ its other stages. Those run times follow the load on the machine, so for one pla
 estimate moved between 32.6 and 72.1 minutes. The two-core figure therefore comes from a measured run.
 `char/ci_runs.toml` holds the stage times of whole `.ci/run` runs on a clean clone with an empty HOME,
 pinned with `taskset`, and the runs that their characterisation planned. The script scales the lib
-stage of the newest run of each core count by the planned work now against then. It fails when either
-figure passes 60 minutes. On two cores (`taskset -c 6,7`, a clean clone of c0a9f39, fourteen cells and
-the wake-up bench) `.ci/run` took 1779 s: venv 27 s, lib 1081 s (990 jobs on 2 workers in 1071 s) and
-test 671 s, with SIGNOFF PASS at its end. The datasheets and the routed-block checks came after that
-run, and the two-core time has not been measured again with them.
+stage of the newest run of each core count by the planned work now against then, so a change that makes
+each run slower at the same count, such as a finer time step, needs a new measured run. It fails when either
+figure passes 60 minutes. On two cores (`taskset -c 6,7`, a clean clone of 5234f94 with an empty HOME)
+`.ci/run` took 2600 s: venv 33 s, lib 1453 s (990 jobs on 2 workers in 1423 s) and test 1114 s, with
+SIGNOFF PASS at its end. The estimate from the run times in that run was 55.7 minutes.
 
 ## The block pgctl
 
